@@ -1,0 +1,1 @@
+"""elkloop: measurement code of the elkloop broadband LNA benches."""

@@ -1,0 +1,91 @@
+"""Strict reader for ngspice wrdata files"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+class InputError(Exception):
+    """Missing, truncated or garbled input, or a broken measurement rule"""
+
+
+def read_wrdata(path: Path, scale: str | None, vectors: dict[str, str],
+                min_rows: int = 2, increasing: bool = True) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Scale column and vectors of a wrdata file, each vector named as "real" or "complex"
+
+    The header holds the scale name (any name if scale is None), then each vector name,
+    twice for a complex vector because it fills a real and an imaginary column."""
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise InputError(f"{path}: missing") from None
+    except (OSError, UnicodeError) as err:
+        raise InputError(f"{path}: unreadable ({err})") from None
+    if not text.strip():
+        raise InputError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise InputError(f"{path}: truncated (the last row does not end with a newline)")
+
+    # Check the header
+    lines = text.split("\n")[:-1]
+    expected = [scale] + [name for name, kind in vectors.items()
+                          for _ in range(2 if kind == "complex" else 1)]
+    header = lines[0].split()
+    if len(header) != len(expected) or any(e is not None and h != e for h, e in zip(header, expected)):
+        want = " ".join(e or "<scale>" for e in expected)
+        raise InputError(f"{path}: header is '{' '.join(header)}', expected '{want}'")
+
+    # Parse the rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise InputError(f"{path}, line {number}: {len(fields)} columns, expected {len(expected)}")
+        for field in fields:
+            if field.lower().lstrip("+-") in ("nan", "inf", "infinity"):
+                raise InputError(f"{path}, line {number}: value '{field}' (NaN or infinite)")
+            if not NUMBER.fullmatch(field):
+                raise InputError(f"{path}, line {number}: non-numeric field '{field}'")
+        rows.append([float(field) for field in fields])
+    if len(rows) < min_rows:
+        raise InputError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+
+    # Check the scale rises (time may repeat a point)
+    data = np.array(rows)
+    steps = np.diff(data[:, 0])
+    if increasing and not np.all(steps > 0 if scale != "time" else steps >= 0):
+        raise InputError(f"{path}: the {header[0]} column does not increase")
+
+    # Split the columns
+    columns, column = {}, 1
+    for name, kind in vectors.items():
+        if kind == "complex":
+            columns[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            columns[name] = data[:, column]
+            column += 1
+    return data[:, 0], columns
+
+
+def require_span(path: Path, x: np.ndarray, low: float, high: float, unit: str, rel: float = 1e-3) -> None:
+    if x[0] > low * (1 + rel) or x[-1] < high * (1 - rel):
+        raise InputError(f"{path}: runs from {x[0]:g} to {x[-1]:g} {unit}, "
+                         f"must cover {low:g} to {high:g} {unit}")
+
+
+def require_density(path: Path, x: np.ndarray, low: float, high: float, *,
+                    max_step: float | None = None, per_decade: float | None = None) -> None:
+    inside = x[(x >= low * (1 - 1e-3)) & (x <= high * (1 + 1e-3))]
+    if len(inside) < 2:
+        raise InputError(f"{path}: fewer than 2 points from {low:g} to {high:g}")
+    if max_step is not None and np.max(np.diff(inside)) > max_step * (1 + 1e-3):
+        raise InputError(f"{path}: step {np.max(np.diff(inside)):g} exceeds {max_step:g} "
+                         f"from {low:g} to {high:g} (too few rows)")
+    if per_decade is not None and np.max(np.log10(inside[1:] / inside[:-1])) > (1 + 1e-3) / per_decade:
+        raise InputError(f"{path}: fewer than {per_decade:g} points per decade "
+                         f"from {low:g} to {high:g} (too few rows)")

@@ -1,0 +1,627 @@
+"""Tests of the bench figures"""
+from __future__ import annotations
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elkloop import measure
+from elkloop.wrdata import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+K_BOLTZMANN = 1.380649e-23
+SP_NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+LOOP_NAMES = ("v1", "i1", "v2", "i2")
+
+
+# Helpers
+
+def write_wrdata(path: Path, names: list[str], columns: list[np.ndarray]) -> None:
+    """Write columns as ngspice wrdata does, a complex column as real and imaginary"""
+    header, flat = [], []
+    for name, column in zip(names, columns):
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            header += [name, name]
+            flat += [column.real, column.imag]
+        else:
+            header.append(name)
+            flat.append(column)
+    lines = ["".join(" " + name.ljust(19) for name in header)]
+    lines += ["".join(f"{value: .12e} " for value in row) for row in np.column_stack(flat)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def cli(bench: str, folder: Path | None, *options: str, env_dir: Path | None = None):
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    if env_dir is not None:
+        env["SIGNOFF_DIR"] = str(env_dir)
+    command = [sys.executable, "-m", "elkloop.measure", bench, *options]
+    if folder is not None:
+        command += ["--dir", str(folder)]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
+
+
+def figures(bench: str, folder: Path, *options: str) -> dict[str, float]:
+    proc = cli(bench, folder, *options)
+    assert proc.returncode == 0, proc.stderr
+    result = {}
+    for line in proc.stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def refused(bench: str, folder: Path, *options: str) -> str:
+    """Stderr of a bench that must fail"""
+    proc = cli(bench, folder, *options)
+    assert proc.returncode != 0
+    assert proc.stdout == ""
+    assert proc.stderr.strip()
+    return proc.stderr
+
+
+def ngspice(deck: str, folder: Path, subfolders: tuple[str, ...] = ()) -> None:
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    for sub in subfolders:
+        (folder / sub).mkdir()
+    shutil.copy(CASES / deck, folder / deck)
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+
+
+def band_grid() -> np.ndarray:
+    # Use steps of 9.95 MHz to put 1.5 GHz between two points and test the interpolation.
+    return np.linspace(0.5e9, 2.5e9, 202)
+
+
+def wide_grid(per_decade: int = 50) -> np.ndarray:
+    return np.logspace(7, 10, 3 * per_decade + 1)
+
+
+# Pad and load through ngspice
+
+R_SERIES, R_SHUNT = 16.61, 66.93
+
+
+def pad_s21() -> float:
+    z_shunt = R_SHUNT * (R_SERIES + 50) / (R_SHUNT + R_SERIES + 50)
+    return 2 * z_shunt / (50 + R_SERIES + z_shunt) * 50 / (R_SERIES + 50)
+
+
+def pad_s11() -> float:
+    z_in = R_SERIES + R_SHUNT * (R_SERIES + 50) / (R_SHUNT + R_SERIES + 50)
+    return (z_in - 50) / (z_in + 50)
+
+
+def test_pad_values_make_a_6_db_pad():
+    # The rounded resistors give 6.00 dB, where 16.67 and 66.67 ohm would give 6.02 dB.
+    assert -20 * math.log10(pad_s21()) == pytest.approx(6.0, abs=0.002)
+
+
+def test_pad_sparam(tmp_path):
+    ngspice("pad_sparam.sp", tmp_path)
+    got = figures("sparam", tmp_path)
+    s21_db = 20 * math.log10(pad_s21())
+    for name in ("s21_min_db", "s21_max_db", "s21_1g5_db"):
+        assert got[name] == pytest.approx(s21_db, abs=0.002)
+    for name in ("s11_max_db", "s22_max_db"):
+        assert got[name] == pytest.approx(20 * math.log10(abs(pad_s11())), abs=0.05)
+    assert got["mu_min"] == pytest.approx(1 / pad_s21() ** 2, rel=1e-3)
+
+
+def test_100_ohm_load_s11(tmp_path):
+    ngspice("load100_sparam.sp", tmp_path)
+    z_in = 1 / (1 / 100 + 1 / (1e6 + 50))
+    assert figures("sparam", tmp_path)["s11_max_db"] == pytest.approx(
+        20 * math.log10((z_in - 50) / (z_in + 50)), abs=0.002)
+    assert 20 * math.log10(1 / 3) == pytest.approx(-9.54, abs=0.005)
+
+
+def test_pad_noise_figure_at_290_and_398_kelvin(tmp_path):
+    ngspice("pad_noise.sp", tmp_path, ("t290", "t398"))
+    loss = (1 - pad_s11() ** 2) / pad_s21() ** 2    # inverse available gain
+    for sub, kelvin in (("t290", 290.0), ("t398", 398.0)):
+        expected = 10 * math.log10(1 + (loss - 1) * kelvin / 290)
+        got = figures("noise", tmp_path / sub)
+        for name in ("nf_max_db", "nf_min_db", "nf_1g_db"):
+            assert got[name] == pytest.approx(expected, abs=0.002), (sub, name)
+
+    # 100 ohm source halves excess noise
+    got = figures("noise", tmp_path / "t290", "--rs", "100")
+    assert got["nf_1g_db"] == pytest.approx(10 * math.log10(1 + (loss - 1) / 2), abs=0.002)
+
+
+# Worst cases in both orders
+
+def write_sparam(folder: Path, reverse: bool) -> None:
+    f = band_grid()
+    x = (f - f[0]) / (f[-1] - f[0])
+    if reverse:
+        x = 1 - x
+    mag = lambda db: 10 ** (db / 20)
+    s21 = mag(12 + 3 * x) * np.exp(-1j * x)
+    s11, s22 = mag(-20 + 8 * x) + 0j, mag(-11 - 7 * x) * np.exp(1j * x)
+    write_wrdata(folder / "sparam_band.txt", ["frequency", *SP_NAMES], [f, s11, s21, 0.01 * s21 / 4, s22])
+
+    fw = wide_grid()
+    y = np.log10(fw / 1e7) / 3
+    if reverse:
+        y = 1 - y
+    s22w = (0.5 + 0.3 * y) * np.exp(-2j * y)             # unilateral, mu is 1 / |S22|
+    one = np.ones_like(fw)
+    write_wrdata(folder / "sparam_wide.txt", ["frequency", *SP_NAMES],
+                 [fw, 0.1 * one + 0j, 3 * one + 0j, 0 * one + 0j, s22w])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst-last", "worst-first"])
+def test_sparam_worst_cases(tmp_path, reverse):
+    write_sparam(tmp_path, reverse)
+    got = figures("sparam", tmp_path)
+    assert got["s21_min_db"] == pytest.approx(12, abs=1e-9)
+    assert got["s21_max_db"] == pytest.approx(15, abs=1e-9)
+    assert got["s21_1g5_db"] == pytest.approx(13.5, abs=1e-6)
+    assert got["s11_max_db"] == pytest.approx(-12, abs=1e-9)
+    assert got["s22_max_db"] == pytest.approx(-11, abs=1e-9)
+    assert got["mu_min"] == pytest.approx(1 / 0.8, abs=1e-9)
+
+
+def write_noise(folder: Path, reverse: bool, rs: float = 50) -> None:
+    f = np.linspace(0.4e9, 2.6e9, 221)
+    x = (f - 0.5e9) / 2e9
+    nf = np.where((x < -1e-9) | (x > 1 + 1e-9), 9.0, 2 + 2 * (1 - x if reverse else x))
+    inoise = np.sqrt((10 ** (nf / 10) - 1) * 4 * K_BOLTZMANN * 290 * rs)
+    write_wrdata(folder / "noise.txt", ["frequency", "inoise_spectrum"], [f, inoise])
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst-last", "worst-first"])
+def test_noise_worst_cases_and_band_limits(tmp_path, reverse):
+    write_noise(tmp_path, reverse)
+    got = figures("noise", tmp_path)          # 9 dB points outside the band
+    assert got["nf_max_db"] == pytest.approx(4, abs=1e-9)
+    assert got["nf_min_db"] == pytest.approx(2, abs=1e-9)
+    assert got["nf_1g_db"] == pytest.approx(3.5 if reverse else 2.5, abs=1e-9)
+
+
+# Two tones
+
+F1, F2, DT = 1.45e9, 1.55e9, 10e-12
+
+
+def two_tone_input(level_dbm: float, duration: float = 40e-9, dt: float = DT):
+    """Time and input voltage of two tones, each of level_dbm available from 50 ohm"""
+    t = np.arange(round(duration / dt) + 1) * dt
+    amplitude = math.sqrt(2 * 50 * 10 ** ((level_dbm - 30) / 10))
+    return t, amplitude * (np.cos(2 * math.pi * F1 * t) + np.cos(2 * math.pi * F2 * t))
+
+
+def cubic(iip3_dbm: float, a1: float = 10.0):
+    """Compressive y = a1 x + a3 x^3 with its intercept at iip3_dbm from 50 ohm"""
+    a3 = -4 * a1 / (3 * 2 * 50 * 10 ** ((iip3_dbm - 30) / 10))
+    return lambda x: a1 * x + a3 * x ** 3
+
+
+def write_tone(folder: Path, tag: str, level: float, shape, noise: float = 0.0, **kwargs) -> None:
+    t, x = two_tone_input(level, **kwargs)
+    y = shape(x) + noise * np.random.default_rng(7).standard_normal(len(t))
+    write_wrdata(folder / f"twotone_{tag}.txt", ["time", "v(load)"], [t, y])
+
+
+def test_iip3_of_a_cubic(tmp_path):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, cubic(-5.0))
+    got = figures("twotone", tmp_path)
+    assert got["iip3_dbm"] == pytest.approx(-5.0, abs=0.05)
+    assert got["iip3_m45_dbm"] == pytest.approx(-5.0, abs=0.05)
+    assert got["iip3_m40_dbm"] == pytest.approx(-5.0, abs=0.05)
+    assert got["im3_slope"] == pytest.approx(3.0, abs=0.02)
+    assert got["floor_margin_db"] > 100
+
+
+def test_tone_powers_in_dbm_into_50_ohm():
+    t, x = two_tone_input(-10.0)                  # 0.1 mW per tone across 50 ohm
+    p = measure.spectrum_dbm(t, x, 20e-9, F2, Path("synthetic"))
+    fundamental, im3, floor = measure.tone_powers(p, F1, F2, 20e-9)
+    assert fundamental == pytest.approx(-10.0, abs=1e-6)
+    assert im3 < -200 and floor < -200
+
+
+@pytest.mark.parametrize("iip3s", [(-5.0, -5.5), (-5.5, -5.0)], ids=["worst-last", "worst-first"])
+def test_iip3_is_the_lower_level(tmp_path, iip3s):
+    for (tag, level), iip3 in zip((("m45", -45), ("m40", -40)), iip3s):
+        write_tone(tmp_path, tag, level, cubic(iip3))
+    got = figures("twotone", tmp_path)
+    assert got["iip3_dbm"] == pytest.approx(-5.5, abs=0.05)
+    assert got["iip3_m45_dbm"] == pytest.approx(iip3s[0], abs=0.05)
+    assert got["iip3_m40_dbm"] == pytest.approx(iip3s[1], abs=0.05)
+    assert got["im3_slope"] == pytest.approx(3 - 2 * (iip3s[1] - iip3s[0]) / 5, abs=0.02)
+
+
+def test_levels_sorted_by_value_not_name(tmp_path):
+    for tag, level, iip3 in (("m50", -50, -5.0), ("m45", -45, -5.5), ("m30", -30, -5.0)):
+        write_tone(tmp_path, tag, level, cubic(iip3))
+    got = figures("twotone", tmp_path)
+    assert got["im3_slope"] == pytest.approx(3.2, abs=0.02)      # from -50 and -45 dBm
+    assert got["iip3_dbm"] == pytest.approx(-5.5, abs=0.05)
+    assert set(got) >= {"iip3_m50_dbm", "iip3_m45_dbm", "iip3_m30_dbm"}
+
+
+def test_clipped_amplifier_is_refused_by_the_slope_rule(tmp_path):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, lambda x: np.clip(10 * x, -0.01, 0.01))
+    assert "slope" in refused("twotone", tmp_path)
+
+
+def test_im3_under_the_noise_floor_is_refused(tmp_path):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, cubic(-5.0), noise=3.5e-6)
+    message = refused("twotone", tmp_path)
+    assert "floor" in message and "-45" in message and "slope" not in message
+
+
+@pytest.mark.parametrize("case", ["short-file", "coarse-step", "uneven-step", "one-level", "bad-name"])
+def test_twotone_sampling_rules(tmp_path, case):
+    shape = cubic(-5.0)
+    write_tone(tmp_path, "m40", -40, shape)
+    if case == "short-file":
+        write_tone(tmp_path, "m45", -45, shape, duration=15e-9)
+    elif case == "coarse-step":
+        write_tone(tmp_path, "m45", -45, shape, dt=100e-12)      # 200 samples, 311 needed
+    elif case == "uneven-step":
+        t, x = two_tone_input(-45)
+        t[3000] += 0.3 * DT
+        write_wrdata(tmp_path / "twotone_m45.txt", ["time", "v(load)"], [t, shape(x)])
+    elif case == "bad-name":
+        write_tone(tmp_path, "m45", -45, shape)
+        write_tone(tmp_path, "low", -45, shape)
+    refused("twotone", tmp_path)
+
+
+def test_window_must_hold_whole_periods(tmp_path):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, cubic(-5.0))
+    assert "periods" in refused("twotone", tmp_path, "--f1", "1.46e9")
+
+
+# Start-up
+
+RAMP, I0 = 100e-9, 5e-3
+
+
+def write_startup(folder: Path, t: np.ndarray, idd: np.ndarray, vout=None, i_op: float = I0) -> None:
+    vdd = 1.8 * np.clip(t / RAMP, 0, 1)
+    vout = 0.9 * vdd if vout is None else vout
+    write_wrdata(folder / "startup_op.txt", ["vdd", "i(vdd)"], [np.array([1.8]), np.array([-i_op])])
+    write_wrdata(folder / "startup_tran.txt", ["time", "i(vdd)", "v(vdd)", "v(out)"], [t, -idd, vdd, vout])
+
+
+def test_settle_of_an_exponential(tmp_path):
+    tau = 300e-9
+    t = np.arange(0, 5e-6 + 1e-12, 1e-9)
+    idd = np.where(t < RAMP, 0.5 * I0 * t / RAMP, I0 * (1 - 0.5 * np.exp(-(t - RAMP) / tau)))
+    write_startup(tmp_path, t, idd)
+    got = figures("startup", tmp_path)
+    assert got["settle_us"] == pytest.approx(1e6 * tau * math.log(50), rel=1e-3)
+    assert got["idd_op_ma"] == pytest.approx(5.0, rel=1e-12)
+    assert got["power_mw"] == pytest.approx(1.8 * 5.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("peak", [1.05, 0.95], ids=["overshoot", "undershoot"])
+def test_settle_is_the_last_entry_into_the_band(tmp_path, peak):
+    t = np.arange(0, 4e-6, 4e-9)
+    s = (t - RAMP) * 1e6                                     # microseconds after the ramp
+    start = 0.5 if peak > 1 else 1.5
+    level = np.interp(s, [-0.1, 0, 1, 2, 10], [0, start, peak, 1.0, 1.0])
+    write_startup(tmp_path, t, I0 * level)
+    assert figures("startup", tmp_path)["settle_us"] == pytest.approx(1.8, abs=1e-6)
+
+
+def test_power_is_a_time_average_and_ring_the_last_100_ns(tmp_path):
+    end, step = 3e-6, 2.5e-6                  # sparse samples before the step, dense after it
+    t = np.concatenate([np.arange(0, step + 1e-12, 100e-9), [step + 1e-12],
+                        np.arange(step + 1e-9, end + 1e-12, 1e-9)])
+    idd = np.where(t < step + 0.5e-12, I0, 2 * I0)
+    vout = 0.9 + np.where(t < end - 150e-9, 5e-3, 0.5e-3) * np.cos(2 * math.pi * 50e6 * t)
+    write_startup(tmp_path, t, idd, vout, i_op=2 * I0)
+    got = figures("startup", tmp_path)
+    assert got["power_mw"] == pytest.approx(1.8 * 1.5 * 5.0, rel=1e-4)
+    assert got["ring_mv"] == pytest.approx(1.0, rel=1e-6)
+    assert got["settle_us"] == pytest.approx((step - RAMP) * 1e6, abs=1e-5)
+
+
+def test_current_that_never_settles_is_refused(tmp_path):
+    t = np.arange(0, 3e-6, 1e-9)
+    write_startup(tmp_path, t, I0 * (1 - 0.5 * np.exp(-t / 2e-6)))
+    assert "never settles" in refused("startup", tmp_path)
+
+
+def test_startup_deck_through_ngspice(tmp_path):
+    ngspice("startup_rc.sp", tmp_path)
+    got = figures("startup", tmp_path)
+    assert got["idd_op_ma"] == pytest.approx(2.0, rel=1e-9)
+    assert got["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert got["ring_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert 0 <= got["settle_us"] < 0.01
+
+
+# Loop gain
+
+def two_pole(f: np.ndarray, gain: float, p1: float, p2: float) -> np.ndarray:
+    return gain / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    gain, p1, p2 = 100.0, 10e6, 500e6
+    f = wide_grid()
+    u = np.roots([1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - gain ** 2]).real.max()
+    fc = math.sqrt(u)
+    pm = 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    [(crossing, margin)] = measure.phase_margins(f, two_pole(f, gain, p1, p2))
+    assert crossing == pytest.approx(fc, rel=1e-3)
+    assert margin == pytest.approx(pm, abs=0.1)
+
+
+def test_phase_lag_past_180_gives_a_negative_margin():
+    f = wide_grid()
+    gain = two_pole(f, 1000.0, 10e6, 30e6) / (1 + 1j * f / 50e6)
+    [(_, margin)] = measure.phase_margins(f, gain)
+    assert margin < 0
+
+
+def three_crossings(f: np.ndarray, reverse: bool) -> np.ndarray:
+    """|T| of 20, -10, 10 and -20 dB at 10 MHz, 100 MHz, 1 GHz and 10 GHz"""
+    lf = np.log10(f)
+    mag = np.interp(lf, [7, 8, 9, 10], [20, -10, 10, -20])
+    phase = -60 - 90 * (lf - 7) / 3
+    return 10 ** (mag / 20) * np.exp(1j * np.radians(phase[::-1] if reverse else phase))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst-last", "worst-first"])
+def test_lowest_margin_over_crossings(tmp_path, reverse):
+    f = wide_grid()
+    margins = [pm for _, pm in measure.phase_margins(f, three_crossings(f, reverse))]
+
+    # Crossings at 10^7.667, 10^8.5 and 10^9.333 Hz, phase -80, -105 and -130 degrees unless reversed
+    assert margins == pytest.approx([50, 75, 100] if reverse else [100, 75, 50], abs=1e-6)
+
+    # Lowest margin through the command line
+    write_loops(tmp_path, f, three_crossings(f, reverse), two_pole(f, 100.0, 10e6, 500e6))
+    got = figures("loop", tmp_path)
+    assert got["crossings_vv"] == 3 and got["crossings_n2"] == 1
+    assert got["pm_vv_deg"] == pytest.approx(50, abs=1e-6)
+    assert got["peak_vv_db"] == pytest.approx(20, abs=1e-6)
+
+
+def write_loop(path: Path, gain: np.ndarray, f: np.ndarray) -> None:
+    """Probe data of an ideal break (no current in it) with the given loop gain"""
+    v1 = gain / (1 + gain)
+    zero = np.zeros_like(v1)
+    write_wrdata(path, ["frequency", *LOOP_NAMES], [f, v1, zero, np.ones_like(v1), zero])
+
+
+def write_loops(folder: Path, f: np.ndarray, vv: np.ndarray, n2: np.ndarray,
+                vv_alone: np.ndarray | None = None, n2_alone: np.ndarray | None = None) -> None:
+    """All four loop files, each loop alone the same as with the other closed unless given"""
+    curves = {"vv": vv, "n2": n2, "vv_alone": vv if vv_alone is None else vv_alone,
+              "n2_alone": n2 if n2_alone is None else n2_alone}
+    for tag, gain in curves.items():
+        write_loop(folder / f"loop_{tag}.txt", gain, f)
+
+
+def band_pass(f: np.ndarray, gain: float, corner: float, p1: float, p2: float) -> np.ndarray:
+    """Loop with three high-pass corners at one frequency and two poles above it"""
+    s = 1j * f / corner
+    return gain * (s / (1 + s)) ** 3 / ((1 + 1j * f / p1) * (1 + 1j * f / p2))
+
+
+def test_ac_coupled_loop_is_anchored_where_it_is_strongest():
+    f = wide_grid()
+    gain = band_pass(f, 4.0, 50e6, 1e9, 3e9)
+
+    # Margins straight from the formula, phase taken near 0 in the band
+    expected = []
+    for lo, hi in ((7.0, 8.7), (8.7, 10.0)):
+        rising = abs(band_pass(np.array([10 ** lo]), 4.0, 50e6, 1e9, 3e9)[0]) < 1
+        for _ in range(100):
+            mid = (lo + hi) / 2
+            above = abs(band_pass(np.array([10 ** mid]), 4.0, 50e6, 1e9, 3e9)[0]) > 1
+            lo, hi = (lo, mid) if above == rising else (mid, hi)
+        fc = 10 ** lo
+        phase = 270 - 3 * math.degrees(math.atan(fc / 50e6)) - math.degrees(math.atan(fc / 1e9) + math.atan(fc / 3e9))
+        expected.append(180 - abs(phase))
+    margins = [pm for _, pm in measure.phase_margins(f, gain)]
+    assert margins == pytest.approx(expected, abs=0.1)
+    assert min(expected) > 20              # a first-point anchor would read both below zero
+
+
+@pytest.mark.parametrize("worst", ["vv", "n2", "vv_alone", "n2_alone"])
+def test_lowest_margin_over_all_four_loops(tmp_path, worst):
+    f = wide_grid()
+    good, bad = two_pole(f, 100.0, 10e6, 5e9), two_pole(f, 100.0, 10e6, 500e6)
+    curves = {tag: bad if tag == worst else good for tag in measure.LOOPS}
+    write_loops(tmp_path, f, **curves)
+    got = figures("loop", tmp_path)
+    [(_, pm_bad)] = measure.phase_margins(f, bad)
+    [(_, pm_good)] = measure.phase_margins(f, good)
+    assert pm_good > pm_bad + 20
+    assert got["pm_deg"] == pytest.approx(pm_bad, abs=1e-9)
+    assert got[f"pm_{worst}_deg"] == pytest.approx(pm_bad, abs=1e-9)
+
+
+def loop_deck_gain(f: np.ndarray, gain: float, c1: float) -> np.ndarray:
+    """Loop gain of either loop of loop_two_pole.sp"""
+    w = 2 * math.pi * f
+    z_node = 1 / (1j * w * 0.15915494e-12 + 1 / 2e3)      # c2 with the 2 kohm divider
+    return gain / (1 + 1j * w * 1e3 * c1) * z_node / (1e3 + z_node) * 0.5
+
+
+def analytic_margin(gain_of) -> float:
+    # Bisect for the 0 dB crossing
+    low, high = 7.0, 10.0
+    for _ in range(100):
+        mid = (low + high) / 2
+        low, high = (mid, high) if abs(gain_of(np.array([10 ** mid]))[0]) > 1 else (low, mid)
+    return 180 - abs(math.degrees(np.angle(gain_of(np.array([10 ** low]))[0])))
+
+
+def test_tian_probe_through_ngspice(tmp_path):
+    ngspice("loop_two_pole.sp", tmp_path)
+    for tag in ("vv", "n2"):
+        shutil.copy(tmp_path / f"loop_{tag}.txt", tmp_path / f"loop_{tag}_alone.txt")
+    loops = {"vv": (100.0, 1.5915494e-12), "n2": (20.0, 0.53051648e-12)}
+    for tag, (gain, c1) in loops.items():
+        f, vec = read_wrdata(tmp_path / f"loop_{tag}.txt", "frequency",
+                             {n: "complex" for n in LOOP_NAMES})
+        measured = measure.tian_loop_gain(*(vec[n] for n in LOOP_NAMES))
+        for index in (0, 50, 100, 120, 150):
+            assert measured[index] == pytest.approx(loop_deck_gain(f[index:index + 1], gain, c1)[0], rel=1e-6)
+        assert measured[0].real > 5          # negative feedback gives positive T
+
+    # Margins against the analytic loops
+    got = figures("loop", tmp_path)
+    pm = {tag: analytic_margin(lambda f, g=g, c=c: loop_deck_gain(f, g, c)) for tag, (g, c) in loops.items()}
+    assert got["pm_vv_deg"] == pytest.approx(pm["vv"], abs=0.1)
+    assert got["pm_n2_deg"] == pytest.approx(pm["n2"], abs=0.1)
+    assert got["pm_deg"] == pytest.approx(min(pm.values()), abs=0.1)
+    assert got["crossings_vv"] == 1 and got["crossings_n2"] == 1
+    assert got["peak_vv_db"] == pytest.approx(20 * math.log10(abs(loop_deck_gain(np.array([1e7]), 100.0, 1.5915494e-12)[0])), abs=1e-4)
+
+    # Swap the loops
+    (tmp_path / "loop_vv.txt").rename(tmp_path / "swap.txt")
+    (tmp_path / "loop_n2.txt").rename(tmp_path / "loop_vv.txt")
+    (tmp_path / "swap.txt").rename(tmp_path / "loop_n2.txt")
+    for tag in ("vv", "n2"):
+        shutil.copy(tmp_path / f"loop_{tag}.txt", tmp_path / f"loop_{tag}_alone.txt")
+    swapped = figures("loop", tmp_path)
+    assert swapped["pm_n2_deg"] == pytest.approx(got["pm_vv_deg"])
+    assert swapped["pm_deg"] == pytest.approx(got["pm_deg"])
+
+
+def test_vv_loop_that_never_crosses_fails(tmp_path):
+    f = wide_grid()
+    write_loops(tmp_path, f, two_pole(f, 100.0, 10e6, 500e6), two_pole(f, 100.0, 10e6, 500e6),
+                vv_alone=two_pole(f, 0.5, 1e9, 2e9))
+    assert "V-V loop with N2 open never crosses 0 dB" in refused("loop", tmp_path)
+
+
+def test_vv_loop_below_0_db_with_n2_closed_is_noted(tmp_path):
+    f = wide_grid()
+    write_loops(tmp_path, f, two_pole(f, 0.5, 1e9, 2e9), two_pole(f, 100.0, 10e6, 500e6),
+                vv_alone=two_pole(f, 100.0, 10e6, 500e6))
+    proc = cli("loop", tmp_path)
+    assert proc.returncode == 0 and "V-V loop, N2 closed: never crosses" in proc.stderr
+    assert "pm_vv_deg" not in proc.stdout and "crossings_vv = 0" in proc.stdout
+
+
+def test_n2_loop_that_never_crosses_is_noted(tmp_path):
+    f = wide_grid()
+    write_loops(tmp_path, f, two_pole(f, 100.0, 10e6, 500e6), two_pole(f, 0.5, 1e9, 2e9))
+    proc = cli("loop", tmp_path)
+    assert proc.returncode == 0 and "N2 loop, V-V closed: never crosses" in proc.stderr
+    assert "pm_n2_deg" not in proc.stdout and "crossings_n2 = 0" in proc.stdout
+    got = figures("loop", tmp_path)
+    assert got["pm_deg"] == got["pm_vv_deg"]
+
+
+# Broken inputs
+
+def valid_set(bench: str, folder: Path) -> None:
+    if bench == "sparam":
+        write_sparam(folder, False)
+    elif bench == "noise":
+        write_noise(folder, False)
+    elif bench == "twotone":
+        for tag, level in (("m45", -45), ("m40", -40)):
+            write_tone(folder, tag, level, cubic(-5.0))
+    elif bench == "startup":
+        t = np.arange(0, 3e-6, 1e-9)
+        write_startup(folder, t, I0 * np.clip(t / RAMP, 0, 1))
+    else:
+        f = wide_grid()
+        write_loops(folder, f, two_pole(f, 100.0, 10e6, 500e6), two_pole(f, 30.0, 10e6, 500e6))
+
+
+def corrupt(path: Path, how: str) -> None:
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    row = min(5, len(lines) - 1)
+    fields = lines[row].split()
+    if how == "truncated":
+        cut = sum(map(len, lines[:row])) + len(lines[row]) // 2
+        path.write_text(text[:cut])
+    elif how == "non-numeric":
+        lines[row] = lines[row].replace(fields[-1], fields[-1][:-3] + "x12", 1)
+        path.write_text("".join(lines))
+    elif how == "nan":
+        lines[row] = lines[row].replace(fields[-1], "nan", 1)
+        path.write_text("".join(lines))
+    elif how == "extra-column":
+        lines[row] = lines[row].rstrip("\n") + " 1.0\n"
+        path.write_text("".join(lines))
+    elif how == "wrong-header":
+        lines[0] = lines[0].replace(lines[0].split()[-1], "v(wrong)")
+        path.write_text("".join(lines))
+    elif how == "empty":
+        path.write_text("")
+    elif how == "missing":
+        path.unlink()
+    elif how == "too-few-rows":
+        path.write_text("".join(lines[: max(1, len(lines) * 3 // 10)]))
+
+
+FILES = [("sparam", "sparam_band.txt"), ("sparam", "sparam_wide.txt"), ("noise", "noise.txt"),
+         ("twotone", "twotone_m45.txt"), ("startup", "startup_op.txt"),
+         ("startup", "startup_tran.txt"), ("loop", "loop_vv.txt"), ("loop", "loop_n2.txt"),
+         ("loop", "loop_vv_alone.txt"), ("loop", "loop_n2_alone.txt")]
+DAMAGE = ["truncated", "non-numeric", "nan", "extra-column", "wrong-header", "empty", "missing",
+          "too-few-rows"]
+
+
+@pytest.mark.parametrize("bench", ["sparam", "noise", "twotone", "startup", "loop"])
+def test_valid_sets_pass(tmp_path, bench):
+    valid_set(bench, tmp_path)
+    assert figures(bench, tmp_path)
+
+
+@pytest.mark.parametrize("how", DAMAGE)
+@pytest.mark.parametrize("bench,name", FILES, ids=[name for _, name in FILES])
+def test_broken_input_fails(tmp_path, bench, name, how):
+    valid_set(bench, tmp_path)
+    corrupt(tmp_path / name, how)
+    refused(bench, tmp_path)
+
+
+def test_non_increasing_frequency_fails(tmp_path):
+    write_noise(tmp_path, False)
+    lines = (tmp_path / "noise.txt").read_text().splitlines(keepends=True)
+    lines[4], lines[5] = lines[5], lines[4]
+    (tmp_path / "noise.txt").write_text("".join(lines))
+    assert "increase" in refused("noise", tmp_path)
+
+
+def test_folder_from_environment_and_dir_precedence(tmp_path):
+    good, empty = tmp_path / "good", tmp_path / "empty"
+    good.mkdir()
+    empty.mkdir()
+    write_noise(good, False)
+    assert cli("noise", None, env_dir=good).returncode == 0
+    assert cli("noise", good, env_dir=empty).returncode == 0
+    assert cli("noise", empty, env_dir=good).returncode != 0
+    proc = cli("noise", None)
+    assert proc.returncode != 0 and "SIGNOFF_DIR" in proc.stderr
+
+
+def test_settle_crossing_between_samples_around_the_ramp_end():
+    t = np.array([0, 90e-9, 150e-9, 1e-6])
+    i = np.array([0, 0.5, 1.0, 1.0])
+    # The band edge 0.99 is crossed at 90 + 60 * 0.49 / 0.5 = 148.8 ns, 48.8 ns after the ramp.
+    assert measure.settle_time(t, i, 1.0, RAMP) == pytest.approx(48.8e-9, rel=1e-9)
+    assert measure.settle_time(t, np.ones(4), 1.0, RAMP) == 0.0
+    assert measure.settle_time(t, np.array([0, 1, 1, 0.5]), 1.0, RAMP) is None
