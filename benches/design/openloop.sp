@@ -1,0 +1,28 @@
+elkloop N1 open loop
+.include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna.spice
+.option num_threads=1
+
+* supply and PTAT reference
+vdd vdd 0 dc {vdd}
+bref vdd iref i = 200u * (temper + 273.15) / 300.15
+
+* both loops open, out loaded by 50 ohm and a replica of R2, Cf and R1
+vsrc src 0 dc 0 ac 1
+rsrc src in 50
+xol in out fbv fbn iref vdd 0 lna_open
+vopenv fbv 0 dc 0
+vopenn fbn 0 dc 0
+xrep out rep 0 lna_feedback
+cout out load 100p
+rload load 0 50
+
+.control
+ac lin 201 0.5g 2.5g
+let a = mag(v(out) / v(xol.g1))
+meas ac a_0g5 find a at=0.5e9
+meas ac a_1g5 find a at=1.5e9
+meas ac a_2g5 find a at=2.5e9
+meas ac a_min min a
+.endc
+.end

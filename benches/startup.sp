@@ -1,0 +1,29 @@
+elkloop power-up
+.include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna.spice
+.option num_threads=1
+
+* supply ramps from zero in 100 ns, the reference follows it
+vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+bref vdd iref i = 200u * (temper + 273.15) / 300.15 * min(max(v(vdd) / {vdd}, 0), 1)
+
+* quiet 50 ohm source, load coupled through 100 pF
+rsrc in 0 50
+xdut in out iref vdd 0 lna
+cout out load 100p
+rload load 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* operating point at full supply
+op
+wrdata startup_op.txt i(vdd)
+
+* power-up over 30 us
+tran 1n 30u 0 4n
+wrdata startup_tran.txt i(vdd) v(vdd) v(out)
+.endc
+.end

@@ -1,0 +1,39 @@
+elkloop two-tone intermodulation
+.include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna.spice
+.option num_threads=1
+.option reltol=1e-6 abstol=1e-15 vntol=1e-10 chgtol=1e-18
+
+* supply and PTAT reference, 200 uA at 27 C
+vdd vdd 0 dc {vdd}
+bref vdd iref i = 200u * (temper + 273.15) / 300.15
+
+* two tones from 50 ohm, amplitude is the open-circuit voltage of one tone
+.param tone = 6.3246e-3
+va src1 0 dc 0 sin(0 {tone} 1.45g)
+vb src src1 dc 0 sin(0 {tone} 1.55g)
+rsrc src in 50
+xdut in out iref vdd 0 lna
+cout out load 100p
+rload load 0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* -40 dBm per tone
+* Steps of 1 ps keep the numerical floor near -145 dBm, because IM3 at ff_cold lies
+* only about 25 dB above it. The FFT takes the last 20 ns of 100 ns.
+tran 1p 100n 0 1p
+linearize v(load)
+wrdata twotone_m40.txt v(load)
+
+* -35 dBm per tone
+alterparam tone = 1.1247e-2
+reset
+tran 1p 100n 0 1p
+linearize v(load)
+wrdata twotone_m35.txt v(load)
+.endc
+.end
