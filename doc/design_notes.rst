@@ -48,7 +48,7 @@ Phase margins read 360 degrees off for AC-coupled loops
 The V-V loop never crosses 0 dB while N2 is closed
    With N2 closed, the V-V loop gain is divided by one plus the N2 loop gain,
    because both loops sense the same output. The V-V loop then peaks at
-   -6.3 dB at tt (``signoff run``), although on its own it peaks at +1.4 dB.
+   -6.3 dB at tt (``signoff run``), although on its own it peaks at +1.2 dB.
    The rule that the V-V loop must cross, which catches a misplaced probe, is
    therefore applied to the V-V loop with N2 open. The loop bench measures all
    four curves (each loop with the other closed and with it open), and
@@ -105,15 +105,18 @@ Two-tone levels of -45 and -40 dBm sat on the numerical floor
    at least 27.7 dB above the floor in every run, with slopes of 2.97 to 3.18.
 
 mu below 1 (open)
-   Rollett's mu is 0.12 to 0.67 (``signoff run``). Both loops sense the output
-   and pull its impedance down to about 5 ohm, so |S22| is near 0.9, and mu
-   stays below 1 from about 30 MHz to 5 GHz. The row is listed in
+   Rollett's mu is 0.12 to 0.67 (``signoff run``), lowest near 50 MHz. Both
+   loops sense the output and pull its impedance down to about 5 ohm, so |S22|
+   is near 0.8 and mu lies near 0.9 to 1.04 in the band at tt. Below the band
+   the cascode path through M2's source still gives 6 to 9 dB of gain while S11
+   is only -3 to -6 dB, and mu falls further. No fix has been tried yet. The
+   row is listed in
    ``signoff/pending``. The loop margins, the power-up transients at every
    corner and the DC-short startup show no oscillation with 50 ohm ports.
 
 V-V loop at ff_hot (open)
-   At ff_hot the V-V loop with N2 open peaks at -2.3 dB, because A falls to
-   3.5 to 5.3. The loop bench refuses that run, and ``loop_stability`` is
+   At ff_hot the V-V loop with N2 open peaks at -2.8 dB (``signoff sim`` of
+   loop), because A falls to 3.5 to 5.3. The loop bench refuses that run, and ``loop_stability`` is
    listed in ``signoff/pending``. The margins at the locked corners are 84
    (ff_cold) to 112 degrees (ss_hot).
 

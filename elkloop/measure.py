@@ -321,7 +321,7 @@ def loop(folder: Path) -> tuple[Figures, list[str]]:
 
     # The V-V loop on its own sets the gain, so a probe that sees no crossing there is misplaced
     if not margins["vv_alone"]:
-        raise InputError("V-V loop with N2 open never crosses 0 dB")
+        raise InputError(f"V-V loop with N2 open never crosses 0 dB (peak {peaks['vv_alone']:.2f} dB)")
 
     for tag, label in LOOPS.items():
         if margins[tag]:

@@ -105,4 +105,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 
 | Date | Packages | Netlists | Tests | Sign-off | Total |
 |---|---|---|---|---|---|
-| 2026-12-23 | | | | | |
+| 2026-12-23 | 26 s | 0 s | 31 s | 128 s | 3 min 5 s |
