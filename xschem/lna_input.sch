@@ -12,7 +12,7 @@ C {opin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=d1}
 C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=s1}
 C {iopin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=pd}
 C {iopin.sym} -150 200 0 0 {name=p7 sim_pinnumber=7 lab=vss}
-T {64 fingers of 6 um: gm near 75 mS at 6.4 mA, and half the flicker noise of a 32 finger device} 340 -30 0 0 0.25 0.25 {}
+T {64 fingers of 6 um: gm near 72 mS at 6.3 mA, and half the flicker noise of a 32 finger device} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
 L=0.15
 W=384

@@ -21,7 +21,7 @@ N 200 -50 200 -30 {lab=fbn}
 C {lab_pin.sym} 200 -50 1 0 {name=l1 lab=fbn}
 N 200 30 200 50 {lab=g3}
 C {lab_pin.sym} 200 50 3 0 {name=l2 lab=g3}
-T {96 um at about 1.4 mA, gm well above 1/Rx} 340 220 0 0 0.25 0.25 {}
+T {96 um at about 0.75 mA, gm near 11 mS against 8 mS for 1/Rx, so Rx sets most of the Gm} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M3
 L=0.15
 W=96
