@@ -80,14 +80,19 @@ def noise_figure_db(inoise: np.ndarray, rs: float) -> np.ndarray:
     return 10 * np.log10(1 + inoise ** 2 / (4 * K_BOLTZMANN * T0 * rs))
 
 
-def noise(folder: Path, rs: float) -> tuple[Figures, list[str]]:
+def noise_curve(folder: Path, rs: float) -> tuple[np.ndarray, np.ndarray]:
+    """Frequencies and noise figure in dB of noise.txt over the band"""
     path = folder / "noise.txt"
     f, vec = read_wrdata(path, "frequency", {"inoise_spectrum": "real"})
     require_span(path, f, *BAND, "Hz")
     require_density(path, f, *BAND, per_decade=10)
     keep = within(f, *BAND)
-    nf = noise_figure_db(vec["inoise_spectrum"][keep], rs)
-    return {"nf_max_db": nf.max(), "nf_1g_db": float(np.interp(1e9, f[keep], nf)),
+    return f[keep], noise_figure_db(vec["inoise_spectrum"][keep], rs)
+
+
+def noise(folder: Path, rs: float) -> tuple[Figures, list[str]]:
+    f, nf = noise_curve(folder, rs)
+    return {"nf_max_db": nf.max(), "nf_1g_db": float(np.interp(1e9, f, nf)),
             "nf_min_db": nf.min()}, []
 
 
@@ -281,8 +286,8 @@ def phase_margins(f: np.ndarray, gain: np.ndarray) -> list[tuple[float, float]]:
     phase = np.degrees(np.unwrap(np.angle(gain)))
 
     # Anchor the phase where the loop is strongest
-    # An AC-coupled loop leads by up to 90 degrees a corner below the band, so the
-    # sweep's first point is no reference for it.
+    # An AC-coupled loop leads by up to 90 degrees for each corner below the band,
+    # so the sweep's first point is no reference for it.
     peak = int(np.argmax(mag))
     phase += 180 - np.mod(180 - phase[peak], 360) - phase[peak]
 
@@ -296,6 +301,7 @@ def phase_margins(f: np.ndarray, gain: np.ndarray) -> list[tuple[float, float]]:
     return margins
 
 
+LOOP_VECTORS = ("v1", "i1", "v2", "i2")
 LOOPS = {
     "vv": "V-V loop, N2 closed",
     "n2": "N2 loop, V-V closed",
@@ -311,11 +317,11 @@ def loop(folder: Path) -> tuple[Figures, list[str]]:
     # Read every loop
     for tag in LOOPS:
         path = folder / f"loop_{tag}.txt"
-        f, vec = read_wrdata(path, "frequency", {n: "complex" for n in ("v1", "i1", "v2", "i2")})
+        f, vec = read_wrdata(path, "frequency", {n: "complex" for n in LOOP_VECTORS})
         require_span(path, f, *WIDE, "Hz")
         require_density(path, f, *WIDE, per_decade=20)
         keep = within(f, *WIDE)
-        gain = tian_loop_gain(*(vec[n][keep] for n in ("v1", "i1", "v2", "i2")))
+        gain = tian_loop_gain(*(vec[n][keep] for n in LOOP_VECTORS))
         margins[tag] = [pm for _, pm in phase_margins(f[keep], gain)]
         peaks[tag] = db20(gain).max()
 

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from elkloop.measure import BAND, WIDE, db20, noise_figure_db, read_network
-from elkloop.wrdata import InputError, read_wrdata
+from elkloop.measure import BAND, WIDE, db20, noise_curve, read_network
+from elkloop.wrdata import InputError
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -24,12 +24,10 @@ def main(argv: list[str] | None = None) -> int:
     # Read both runs
     try:
         wide = read_network(args.sparam_dir / "sparam_wide.txt", *WIDE)
-        path = args.noise_dir / "noise.txt"
-        f_noise, vec = read_wrdata(path, "frequency", {"inoise_spectrum": "real"})
+        f_noise, nf = noise_curve(args.noise_dir, 50.0)
     except InputError as err:
         print(f"elkloop.report: {err}", file=sys.stderr)
         return 1
-    nf = noise_figure_db(vec["inoise_spectrum"], 50.0)
 
     # Write the Touchstone file
     args.out.parent.mkdir(parents=True, exist_ok=True)
