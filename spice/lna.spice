@@ -1,34 +1,36 @@
 * elkloop LNA
 
-* Both loops open at fbv and fbn for the loop and block benches
-.subckt lna_open in out fbv fbn iref vdd vss
+* Both loops open at fbv and fbn for the loop and block testbenches
+.subckt lna_open in out sense fbv fbn iref vdd vss
+xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref vdd vss lna_core
 
-* input stage, gate inductor and the pin's shunt inductor
-xin in gx g1 d1 s1 pd vss lna_input
-xlb in gx ind_q10 l=1n
-xlpd pd vss ind_q10 l=150n
-
-* second stage with its interstage network and shunt peaking
-xs2 d1 x g2 s2 out pk vdd vss lna_stage2
+* inductors, outside the core
+xlb in gx ind_q10 l=2n
+xlpd pd vss ind_q10 l=75n
 xld d1 s2 ind_q10 l=60n
-xlg x g2 ind_q10 l=25n
+xlg x g2 ind_q10 l=22n
 xlpk vdd pk ind_q10 l=2n
 
-* feedback, N2 and bias
-xfb fbv s1 vss lna_feedback
-xn2 fbn g3 in vdd vss lna_n2
-xbias iref g1 g3 vss lna_bias
+* Route and inductor terminal loads of the nets that leave the core
+* Ld and Lpd are off-chip, so d1, s2 and pd each carry a bond pad (60 um on met5, about
+* 40 fF), its ESD diodes (about 60 fF) and 20 fF of route. Lg is an on-chip spiral of
+* about 22 nH with near 200 fF of shunt capacitance, half at each end, plus 10 fF of
+* route. Lb and Lpk are small spirals, 20 fF at each terminal with 10 fF of route.
+cw_in in vss 30f
+cw_gx gx vss 30f
+cw_d1 d1 vss 120f
+cw_s2 s2 vss 120f
+cw_pd pd vss 120f
+cw_x x vss 100f
+cw_g2 g2 vss 100f
+cw_pk pk vss 30f
 
-* wire loads between blocks
-cw_in in vss 10f
-cw_g1 g1 vss 10f
-cw_d1 d1 vss 10f
-cw_g2 g2 vss 10f
+* route from the core's edge to the output pin and the feedback taps
 cw_out out vss 10f
-cw_g3 g3 vss 5f
+cw_sense sense vss 10f
 .ends lna_open
 
-* Both loops closed
+* Both loops closed at sense
 .subckt lna in out iref vdd vss
-xcore in out out out iref vdd vss lna_open
+xcore in out sense sense sense iref vdd vss lna_open
 .ends lna

@@ -9,10 +9,10 @@ NETLIST_DIR = ROOT / "build" / "xschem"
 
 PORTS = {
     "lna_input": ["in", "gx", "g1", "d1", "s1", "pd", "vss"],
-    "lna_stage2": ["d1", "x", "g2", "s2", "out", "pk", "vdd", "vss"],
+    "lna_stage2": ["d1", "x", "g2", "s2", "sense", "out", "pk", "vdd", "vss"],
     "lna_feedback": ["fbv", "s1", "vss"],
     "lna_n2": ["fbn", "g3", "in", "vdd", "vss"],
-    "lna_bias": ["iref", "g1", "g3", "vss"],
+    "lna_bias": ["iref", "g1", "g3", "vdd", "vss"],
 }
 
 NFET = "sky130_fd_pr__nfet_01v8"

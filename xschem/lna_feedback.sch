@@ -34,8 +34,8 @@ N 200 280 200 300 {lab=mid}
 C {lab_pin.sym} 200 300 3 0 {name=l5 lab=mid}
 N 160 250 180 250 {lab=vss}
 C {lab_pin.sym} 160 250 0 0 {name=l6 lab=vss}
-T {20 pF, 16 ohm at 0.5 GHz, well below R2} 340 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=Cf[10:0]
+T {60 pF keeps the V-V loop closed down to 50 MHz, below the frequency where N2 and the cascode path through Ld fade} 340 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=Cf[32:0]
 model=cap_mim_m3_1
 W=30
 L=30

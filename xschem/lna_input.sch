@@ -12,9 +12,9 @@ C {opin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=d1}
 C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=s1}
 C {iopin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=pd}
 C {iopin.sym} -150 200 0 0 {name=p7 sim_pinnumber=7 lab=vss}
-T {64 fingers of 6 um: gm near 72 mS at 6.3 mA, and half the flicker noise of a 32 finger device} 340 -30 0 0 0.25 0.25 {}
+T {64 fingers of 6 um: gm near 70 mS at 6.3 mA, half the flicker noise of 32 fingers. L of 0.18 um halves gds at ff and 125 C against 0.15 um and holds the mirror against VDD} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
-L=0.15
+L=0.18
 W=384
 nf=64
 mult=1
@@ -34,8 +34,8 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=g1}
 N 220 30 220 50 {lab=s1}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s1}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {5.4 pF isolates the gate, corner near 3 MHz with Rb1} 340 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=Cin[2:0]
+T {16 pF isolates the gate; 20 ohm at 0.5 GHz keeps Cin out of the noise and the match at the low band edge} 340 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=Cin[8:0]
 model=cap_mim_m3_1
 W=30
 L=30
@@ -45,8 +45,8 @@ N 200 200 200 220 {lab=gx}
 C {lab_pin.sym} 200 200 1 0 {name=l5 lab=gx}
 N 200 280 200 300 {lab=g1}
 C {lab_pin.sym} 200 300 3 0 {name=l6 lab=g1}
-T {80 ohm in series with the 150 nH Lpd holds the pin at ground and loads it below the band, where N2 would make Re(Yin) negative} 340 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rpd[1:0]
+T {40 ohm in series with the 75 nH Lpd holds the pin at ground and loads it below the band, where N2 would make Re(Yin) negative} 340 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rpd[3:0]
 W=5.73
 L=1.54
 model=res_high_po

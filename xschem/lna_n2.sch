@@ -43,10 +43,10 @@ C {lab_pin.sym} 160 250 0 0 {name=l4 lab=g3}
 N 220 280 220 300 {lab=s3}
 C {lab_pin.sym} 220 300 3 0 {name=l5 lab=s3}
 C {lab_pin.sym} 220 250 0 1 {name=l6 lab=vss}
-T {about 130 ohm sets the Gm of N2 and with it the input resistance} 340 470 0 0 0.25 0.25 {}
+T {about 170 ohm sets the Gm of N2 and with it the input resistance} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rx
 W=5.73
-L=1.0
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -56,7 +56,7 @@ N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l8 lab=vss}
 N 160 500 180 500 {lab=vss}
 C {lab_pin.sym} 160 500 0 0 {name=l9 lab=vss}
-T {about 0.2 pF lifts Gm at the top of the band; larger values raise the N2 loop gain near 5 GHz} 340 720 0 0 0.25 0.25 {}
+T {about 0.2 pF lifts Gm at the top of the band; larger values raise S12 and take mu below 1 near 4 GHz} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 750 0 0 {name=Ccomp
 model=cap_mim_m3_1
 W=10

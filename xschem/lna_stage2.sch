@@ -9,15 +9,16 @@ C {ipin.sym} -150 -40 0 0 {name=p1 sim_pinnumber=1 lab=d1}
 C {iopin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=x}
 C {iopin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=g2}
 C {iopin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=s2}
-C {opin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=out}
-C {iopin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=pk}
-C {iopin.sym} -150 200 0 0 {name=p7 sim_pinnumber=7 lab=vdd}
-C {iopin.sym} -150 240 0 0 {name=p8 sim_pinnumber=8 lab=vss}
-T {160 um carries the stack with 0.2 V above Vdsat left at ff_hot} 340 -30 0 0 0.25 0.25 {}
+C {opin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=sense}
+C {opin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=out}
+C {iopin.sym} -150 200 0 0 {name=p7 sim_pinnumber=7 lab=pk}
+C {iopin.sym} -150 240 0 0 {name=p8 sim_pinnumber=8 lab=vdd}
+C {iopin.sym} -150 280 0 0 {name=p9 sim_pinnumber=9 lab=vss}
+T {240 um lowers Vgs2, which gives M1 more Vds and so less gds at the hot corners, and leaves M2 0.14 V above Vdsat at ff_hot} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=0.15
-W=160
-nf=16
+W=240
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,8 +29,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 220 -50 220 -30 {lab=out}
-C {lab_pin.sym} 220 -50 1 0 {name=l1 lab=out}
+N 220 -50 220 -30 {lab=sense}
+C {lab_pin.sym} 220 -50 1 0 {name=l1 lab=sense}
 N 160 0 180 0 {lab=g2}
 C {lab_pin.sym} 160 0 0 0 {name=l2 lab=g2}
 N 220 30 220 50 {lab=s2}
@@ -46,8 +47,8 @@ N 200 200 200 220 {lab=d1}
 C {lab_pin.sym} 200 200 1 0 {name=l5 lab=d1}
 N 200 280 200 300 {lab=x}
 C {lab_pin.sym} 200 300 3 0 {name=l6 lab=x}
-T {40 pF grounds the M2 source from the low band edge up} 340 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=C2[21:0]
+T {120 pF grounds the M2 source down to 50 MHz, so the cascode path through Ld does not carry M1's current to the output below the band} 340 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=C2[65:0]
 model=cap_mim_m3_1
 W=30
 L=30
@@ -79,14 +80,14 @@ spiceprefix=X
 mult=1}
 N 200 950 200 970 {lab=pk}
 C {lab_pin.sym} 200 950 1 0 {name=l12 lab=pk}
-N 200 1030 200 1050 {lab=out}
-C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=out}
+N 200 1030 200 1050 {lab=sense}
+C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=sense}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
-T {250 ohm across Lg damps the resonance of Lg with the d1 capacitance near 3.6 GHz, which made both loops oscillate} 340 1220 0 0 0.25 0.25 {}
+T {about 155 ohm across Lg damps its resonances near 3.5 GHz, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg
-W=2.85
-L=0.94
+W=5.73
+L=0.6
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -96,3 +97,16 @@ N 200 1280 200 1300 {lab=g2}
 C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=g2}
 N 160 1250 180 1250 {lab=vss}
 C {lab_pin.sym} 160 1250 0 0 {name=l17 lab=vss}
+T {10 legs, about 10 ohm between the loops' sense node and the pin, lifts the output impedance so that mu holds in the band} 340 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rso[9:0]
+W=5.73
+L=0.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1450 200 1470 {lab=sense}
+C {lab_pin.sym} 200 1450 1 0 {name=l18 lab=sense}
+N 200 1530 200 1550 {lab=out}
+C {lab_pin.sym} 200 1550 3 0 {name=l19 lab=out}
+N 160 1500 180 1500 {lab=vss}
+C {lab_pin.sym} 160 1500 0 0 {name=l20 lab=vss}

@@ -1,5 +1,6 @@
 elkloop N1 open loop
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
 .option num_threads=1
 
@@ -7,19 +8,19 @@ elkloop N1 open loop
 vdd vdd 0 dc {vdd}
 bref vdd iref i = 200u * (temper + 273.15) / 300.15
 
-* both loops open, out loaded by 50 ohm and a replica of R2, Cf and R1
+* both loops open, sense loaded by a replica of R2, Cf and R1, out by 50 ohm
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
-xol in out fbv fbn iref vdd 0 lna_open
+xol in out sense fbv fbn iref vdd 0 lna_open
 vopenv fbv 0 dc 0
 vopenn fbn 0 dc 0
-xrep out rep 0 lna_feedback
+xrep sense rep 0 lna_feedback
 cout out load 100p
 rload load 0 50
 
 .control
 ac lin 201 0.5g 2.5g
-let a = mag(v(out) / v(xol.g1))
+let a = mag(v(sense) / v(xol.xcore.g1))
 meas ac a_0g5 find a at=0.5e9
 meas ac a_1g5 find a at=1.5e9
 meas ac a_2g5 find a at=2.5e9

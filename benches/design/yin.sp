@@ -1,5 +1,6 @@
 elkloop input admittance below the band
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
 .option num_threads=1
 
