@@ -1,9 +1,12 @@
 elkloop power-up
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
 .option num_threads=1
 
 * supply ramps from zero in 100 ns, the reference follows it
+* tstop is a .csparam so that the control block runs and records the same stop time.
+.csparam tstop = 30u
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 bref vdd iref i = 200u * (temper + 273.15) / 300.15 * min(max(v(vdd) / {vdd}, 0), 1)
 
@@ -23,7 +26,8 @@ op
 wrdata startup_op.txt i(vdd)
 
 * power-up over 30 us
-tran 1n 30u 0 4n
+tran 1n $&tstop 0 4n
+print tstop > startup_tran.run
 wrdata startup_tran.txt i(vdd) v(vdd) v(out)
 .endc
 .end

@@ -1,5 +1,6 @@
 elkloop two-tone intermodulation
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
 .option num_threads=1
 .option reltol=1e-6 abstol=1e-15 vntol=1e-10 chgtol=1e-18
@@ -9,7 +10,9 @@ vdd vdd 0 dc {vdd}
 bref vdd iref i = 200u * (temper + 273.15) / 300.15
 
 * two tones from 50 ohm, amplitude is the open-circuit voltage of one tone
+* tstop is a .csparam so that the control block runs and records the same stop time.
 .param tone = 6.3246e-3
+.csparam tstop = 100n
 va src1 0 dc 0 sin(0 {tone} 1.45g)
 vb src src1 dc 0 sin(0 {tone} 1.55g)
 rsrc src in 50
@@ -25,14 +28,20 @@ option numdgt=12
 * -40 dBm per tone
 * Steps of 1 ps keep the numerical floor near -145 dBm, because IM3 at ff_cold lies
 * only about 25 dB above it. The FFT takes the last 20 ns of 100 ns.
-tran 1p 100n 0 1p
+tran 1p $&tstop 0 1p
+let tone1 = @va[sin][1]
+let tone2 = @vb[sin][1]
+print tstop tone1 tone2 > twotone_m40.run
 linearize v(load)
 wrdata twotone_m40.txt v(load)
 
 * -35 dBm per tone
 alterparam tone = 1.1247e-2
 reset
-tran 1p 100n 0 1p
+tran 1p $&tstop 0 1p
+let tone1 = @va[sin][1]
+let tone2 = @vb[sin][1]
+print tstop tone1 tone2 > twotone_m35.run
 linearize v(load)
 wrdata twotone_m35.txt v(load)
 .endc

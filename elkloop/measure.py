@@ -12,7 +12,8 @@ from typing import NamedTuple
 import numpy as np
 import skrf
 
-from elkloop.wrdata import InputError, read_wrdata, require_density, require_span
+from elkloop.wrdata import (InputError, read_printed, read_wrdata, require_density, require_span,
+                            require_stop)
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -103,6 +104,8 @@ MAX_ORDER = 5
 FLOOR_BAND = (0.2e9, 3.5e9)
 MIN_FLOOR_MARGIN = 20.0
 SLOPE_RANGE = (2.7, 3.3)
+LEVEL_TOLERANCE = 0.01
+TONE_RUN = ("tstop", "tone1", "tone2")
 
 
 class ToneLevel(NamedTuple):
@@ -131,6 +134,25 @@ def level_files(folder: Path) -> list[tuple[float, str, Path]]:
     return levels
 
 
+def available_dbm(amplitude: float) -> float:
+    """Power available from a 50 ohm source of the given open-circuit amplitude, dBm"""
+    return 10 * math.log10(amplitude ** 2 / (8 * Z0) / 1e-3)
+
+
+def check_tone_run(path: Path, level: float, t: np.ndarray) -> None:
+    """Hold a two-tone record to the stop time and source amplitudes its deck printed"""
+    run_path = path.with_suffix(".run")
+    run = read_printed(run_path, TONE_RUN)
+    require_stop(path, t, run["tstop"], run_path)
+    for name in ("tone1", "tone2"):
+        if not run[name] > 0:
+            raise InputError(f"{run_path}: {name} is {run[name]:g} V")
+        written = available_dbm(run[name])
+        if abs(written - level) > LEVEL_TOLERANCE:
+            raise InputError(f"{run_path}: {name} of {run[name]:g} V is {written:.3f} dBm available, "
+                             f"the name gives {level:g} dBm")
+
+
 def spectrum_dbm(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path: Path) -> np.ndarray:
     """Power into 50 ohm (dBm) of each FFT bin over the last window seconds of v(t)"""
     dt = (t[-1] - t[0]) / (len(t) - 1)
@@ -150,6 +172,12 @@ def spectrum_dbm(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path
         return 10 * np.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
 
 
+def im3_products(p: np.ndarray, f1: float, f2: float, window: float) -> tuple[float, float]:
+    """(2f1 - f2, 2f2 - f1) third-order products in dBm"""
+    k1, k2 = round(f1 * window), round(f2 * window)
+    return p[2 * k1 - k2], p[2 * k2 - k1]
+
+
 def tone_powers(p: np.ndarray, f1: float, f2: float, window: float) -> tuple[float, float, float]:
     """(mean fundamental, larger IM3, floor) in dBm from a spectrum of bin width 1/window"""
     k1, k2 = round(f1 * window), round(f2 * window)
@@ -163,21 +191,29 @@ def tone_powers(p: np.ndarray, f1: float, f2: float, window: float) -> tuple[flo
         clear &= np.abs(bins - k) > 1
 
     fundamental = (p[k1] + p[k2]) / 2
-    im3 = p[2 * k1 - k2]
-    return fundamental, im3, p[clear].max()
+    return fundamental, max(im3_products(p, f1, f2, window)), p[clear].max()
 
 
 def twotone(folder: Path, f1: float, f2: float, window: float) -> tuple[Figures, list[str]]:
     for f in (f1, f2):
         if abs(f * window - round(f * window)) > 1e-6 * f * window:
             raise InputError(f"the window {window:g} s holds no whole number of periods of {f:g} Hz")
+    if not 2 * min(f1, f2) > max(f1, f2):
+        raise InputError(f"the tones {f1:g} and {f2:g} Hz put 2f1 - f2 at or below zero")
 
-    rows = []
+    rows, notes = [], []
     for level, tag, path in level_files(folder):
         t, vec = read_wrdata(path, "time", {"v(load)": "real"})
+        check_tone_run(path, level, t)
         p = spectrum_dbm(t, vec["v(load)"], window, max(f1, f2), path)
         fundamental, im3, floor = tone_powers(p, f1, f2, window)
         rows.append(ToneLevel(level, tag, level + (fundamental - im3) / 2, im3, im3 - floor))
+
+        # Name the larger product
+        lower, upper = im3_products(p, f1, f2, window)
+        larger, frequency = ("2f2 - f1", 2 * f2 - f1) if upper > lower else ("2f1 - f2", 2 * f1 - f2)
+        notes.append(f"{path.name}: IM3 from {larger} at {frequency / 1e9:g} GHz, "
+                     f"{abs(upper - lower):.2f} dB above the other product")
 
     # Check slope and floor
     low, next_low = rows[:2]
@@ -196,7 +232,7 @@ def twotone(folder: Path, f1: float, f2: float, window: float) -> tuple[Figures,
     figures = {"iip3_dbm": min(row.iip3 for row in rows), "im3_slope": slope}
     figures.update({f"iip3_{row.tag}_dbm": row.iip3 for row in rows})
     figures["floor_margin_db"] = min(row.margin for row in rows)
-    return figures, []
+    return figures, notes
 
 
 # Start-up
@@ -243,8 +279,10 @@ def startup(folder: Path, ramp: float) -> tuple[Figures, list[str]]:
     if not i_op > 0:
         raise InputError(f"{op_path}: the supply delivers {i_op:g} A at the operating point")
 
-    # Read the transient
+    # Read the transient and hold it to the deck's stop time
     t, vec = read_wrdata(tran_path, "time", {"i(vdd)": "real", "v(vdd)": "real", "v(out)": "real"})
+    run_path = tran_path.with_suffix(".run")
+    require_stop(tran_path, t, read_printed(run_path, ("tstop",))["tstop"], run_path)
     idd, end = -vec["i(vdd)"], t[-1]
     if end - 1e-6 < ramp:
         raise InputError(f"{tran_path}: the run ends at {end:g} s, before the ramp {ramp:g} s + 1 us")
@@ -312,7 +350,7 @@ LOOPS = {
 
 def loop(folder: Path) -> tuple[Figures, list[str]]:
     figures: Figures = {}
-    margins, peaks, notes = {}, {}, []
+    margins, peaks, lows, notes = {}, {}, {}, []
 
     # Read every loop
     for tag in LOOPS:
@@ -323,18 +361,28 @@ def loop(folder: Path) -> tuple[Figures, list[str]]:
         keep = within(f, *WIDE)
         gain = tian_loop_gain(*(vec[n][keep] for n in LOOP_VECTORS))
         margins[tag] = [pm for _, pm in phase_margins(f[keep], gain)]
-        peaks[tag] = db20(gain).max()
+        peaks[tag], lows[tag] = db20(gain).max(), db20(gain).min()
 
-    # The V-V loop on its own sets the gain, so a probe that sees no crossing there is misplaced
-    if not margins["vv_alone"]:
-        raise InputError(f"V-V loop with N2 open never crosses 0 dB (peak {peaks['vv_alone']:.2f} dB)")
-
+    # A loop below 0 dB everywhere cannot encircle -1, so it is stable with its peak as gain margin.
+    # One above 0 dB over the whole sweep crosses outside it and cannot be judged.
     for tag, label in LOOPS.items():
         if margins[tag]:
             figures[f"pm_{tag}_deg"] = min(margins[tag])
-        else:
+        elif peaks[tag] < 0:
+            figures[f"gm_{tag}_db"] = -peaks[tag]
             notes.append(f"{label}: never crosses 0 dB from 10 MHz to 10 GHz (peak {peaks[tag]:.2f} dB)")
-    figures["pm_deg"] = min(sum(margins.values(), []))
+        else:
+            raise InputError(f"{label}: stays above 0 dB from 10 MHz to 10 GHz (lowest "
+                             f"{lows[tag]:.2f} dB), so its crossings lie outside the sweep")
+
+    # Take the lowest margin, or 180 degrees if no loop crosses
+    crossings = sum(margins.values(), [])
+    if crossings:
+        figures["pm_deg"] = min(crossings)
+    else:
+        figures["pm_deg"] = 180.0
+        notes.append("no loop crosses 0 dB, pm_deg is 180; peaks "
+                     + ", ".join(f"{tag} {peaks[tag]:.2f} dB" for tag in LOOPS))
     for tag in LOOPS:
         figures[f"peak_{tag}_db"] = peaks[tag]
         figures[f"crossings_{tag}"] = len(margins[tag])
@@ -365,20 +413,28 @@ BENCH_FILES = {
              "'setplot noise1', over 0.5 to 2.5 GHz with at least 10 points a decade. "
              "The source and load resistors must be noisy=0.",
     "twotone": "Reads twotone_m45.txt, twotone_m40.txt and so on (m45 is -45 dBm available "
-               "per tone), each written by 'wrdata FILE v(load)' after tran and linearize. "
-               "The IM3 slope between the two lowest levels must lie in 2.7 to 3.3, and IM3 "
-               "must stand at least 20 dB above the numerical floor at every level.",
-    "startup": "Reads startup_op.txt ('wrdata startup_op.txt i(vdd)' after op) and "
-               "startup_tran.txt ('wrdata startup_tran.txt i(vdd) v(vdd) v(out)' after tran). "
-               "The transient must last the ramp plus 1 us, with at least 20 samples "
-               "in the last 100 ns.",
+               "per tone), each written by 'wrdata FILE v(load)' after tran and linearize, and "
+               "beside each a twotone_m45.run from 'print tstop tone1 tone2 > FILE': the tran "
+               "stop time and the open-circuit amplitude of each 50 ohm tone source. Each record "
+               "must end at tstop, and each amplitude must give the name's level within 0.01 dB. "
+               "IM3 is the larger of 2f1 - f2 and 2f2 - f1. Its slope between the two lowest "
+               "levels must lie in 2.7 to 3.3, and it must stand at least 20 dB above the "
+               "numerical floor at every level.",
+    "startup": "Reads startup_op.txt ('wrdata startup_op.txt i(vdd)' after op), "
+               "startup_tran.txt ('wrdata startup_tran.txt i(vdd) v(vdd) v(out)' after tran) "
+               "and startup_tran.run ('print tstop > startup_tran.run', the tran stop time). "
+               "The transient must end at tstop and last the ramp plus 1 us, with at least 20 "
+               "samples in the last 100 ns.",
     "loop": "Reads loop_vv.txt (V-V loop, N2 closed), loop_n2.txt (N2 loop, V-V closed), "
             "loop_vv_alone.txt (V-V loop, N2 open) and loop_n2_alone.txt (N2 loop, V-V open), "
             "each written by 'wrdata FILE v1 i1 v2 i2'. "
             "v1 and i1 are v(x) and i(vprobe) of the voltage injection run, v2 and i2 those "
             "of the current injection run. The probe is vprobe from x to y with iprobe "
             "from ground into x. "
-            "Every file covers 10 MHz to 10 GHz with at least 20 points a decade.",
+            "Every file covers 10 MHz to 10 GHz with at least 20 points a decade. "
+            "pm_deg is the lowest margin over every crossing, or 180 if no loop crosses. "
+            "A loop below 0 dB throughout prints its gain margin, one above 0 dB throughout "
+            "is refused.",
 }
 
 

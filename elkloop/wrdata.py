@@ -1,4 +1,4 @@
-"""Strict reader for ngspice wrdata files"""
+"""Strict readers for ngspice wrdata and print files"""
 from __future__ import annotations
 
 import re
@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+PRINTED = re.compile(r"(?:\w+\.)?(\w+) = (\S+)")
 
 
 class InputError(Exception):
@@ -89,3 +90,50 @@ def require_density(path: Path, x: np.ndarray, low: float, high: float, *,
     if per_decade is not None and np.max(np.log10(inside[1:] / inside[:-1])) > (1 + 1e-3) / per_decade:
         raise InputError(f"{path}: fewer than {per_decade:g} points per decade "
                          f"from {low:g} to {high:g} (too few rows)")
+
+
+def read_printed(path: Path, names: tuple[str, ...]) -> dict[str, float]:
+    """Scalars of a file written by ngspice 'print NAME ... > FILE', exactly the given names
+
+    Each line reads 'name = value'. ngspice puts the plot before the name (const.tstop)
+    when the vectors come from more than one plot, so that prefix is dropped."""
+    try:
+        text = path.read_text(encoding="ascii")
+    except FileNotFoundError:
+        raise InputError(f"{path}: missing") from None
+    except (OSError, UnicodeError) as err:
+        raise InputError(f"{path}: unreadable ({err})") from None
+    if not text.strip():
+        raise InputError(f"{path}: empty")
+    if not text.endswith("\n"):
+        raise InputError(f"{path}: truncated (the last line does not end with a newline)")
+
+    # Parse every line
+    values: dict[str, float] = {}
+    for number, line in enumerate(text.split("\n")[:-1], start=1):
+        match = PRINTED.fullmatch(line.strip())
+        if not match:
+            raise InputError(f"{path}, line {number}: '{line.strip()}' is not 'name = value'")
+        name, field = match[1], match[2]
+        if field.lower().lstrip("+-") in ("nan", "inf", "infinity"):
+            raise InputError(f"{path}, line {number}: value '{field}' (NaN or infinite)")
+        if not NUMBER.fullmatch(field):
+            raise InputError(f"{path}, line {number}: non-numeric value '{field}'")
+        if name in values:
+            raise InputError(f"{path}, line {number}: {name} is given twice")
+        values[name] = float(field)
+
+    # Require exactly the expected names
+    if set(values) != set(names):
+        raise InputError(f"{path}: holds {', '.join(values) or 'nothing'}, "
+                         f"expected {', '.join(names)}")
+    return values
+
+
+def require_stop(path: Path, t: np.ndarray, stop: float, source: Path, rel: float = 1e-6) -> None:
+    """Refuse a time record that does not end at the stop time read from source"""
+    if not stop > 0:
+        raise InputError(f"{source}: the stop time is {stop:g} s")
+    if abs(t[-1] - stop) > rel * stop:
+        raise InputError(f"{path}: ends at {t[-1]:g} s, the run stops at {stop:g} s by {source.name} "
+                         f"(the record is cut or belongs to another run)")

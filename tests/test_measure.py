@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from elkloop import measure
-from elkloop.wrdata import read_wrdata
+from elkloop.wrdata import read_printed, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -39,6 +39,11 @@ def write_wrdata(path: Path, names: list[str], columns: list[np.ndarray]) -> Non
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_printed(path: Path, **values: float) -> None:
+    """Write scalars as ngspice 'print NAME ... > FILE' does, with a plot before each name"""
+    path.write_text("".join(f"const.{name} = {value:.12e}\n" for name, value in values.items()))
+
+
 def cli(bench: str, folder: Path | None, *options: str, env_dir: Path | None = None):
     env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
     if env_dir is not None:
@@ -49,14 +54,19 @@ def cli(bench: str, folder: Path | None, *options: str, env_dir: Path | None = N
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
 
 
-def figures(bench: str, folder: Path, *options: str) -> dict[str, float]:
+def figures_and_notes(bench: str, folder: Path, *options: str) -> tuple[dict[str, float], str]:
+    """Figures and stderr of a bench that must pass"""
     proc = cli(bench, folder, *options)
     assert proc.returncode == 0, proc.stderr
     result = {}
     for line in proc.stdout.splitlines():
         name, value = line.split(" = ")
         result[name] = float(value)
-    return result
+    return result, proc.stderr
+
+
+def figures(bench: str, folder: Path, *options: str) -> dict[str, float]:
+    return figures_and_notes(bench, folder, *options)[0]
 
 
 def refused(bench: str, folder: Path, *options: str) -> str:
@@ -173,6 +183,53 @@ def test_sparam_worst_cases(tmp_path, reverse):
     assert got["mu_min"] == pytest.approx(1 / 0.8, abs=1e-9)
 
 
+def boundary_mu(s: np.ndarray) -> float:
+    """Least |Gamma_L| over |Gamma_in| = 1, found by sampling and then golden-section search"""
+    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
+    delta = s11 * s22 - s12 * s21
+    load = lambda theta: abs((np.exp(1j * theta) - s11) / (s22 * np.exp(1j * theta) - delta))
+    theta = np.linspace(0, 2 * math.pi, 20001)
+    best = theta[np.argmin(load(theta))]
+    low, high = best - 2 * math.pi / 20000, best + 2 * math.pi / 20000
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        a, b = high - ratio * (high - low), low + ratio * (high - low)
+        low, high = (low, b) if load(a) < load(b) else (a, high)
+    return float(load((low + high) / 2))
+
+
+def polar(magnitude: float, degrees: float) -> complex:
+    return magnitude * complex(math.cos(math.radians(degrees)), math.sin(math.radians(degrees)))
+
+
+BILATERAL = {
+    "stable": [[polar(0.3, -60), polar(0.05, 40)], [polar(2.5, 110), polar(0.45, -35)]],
+    "unstable": [[polar(0.6, -150), polar(0.12, 70)], [polar(3.2, 95), polar(0.7, -20)]],
+}
+
+
+def test_boundary_mu_of_a_unilateral_two_port():
+    s = np.array([[polar(0.4, -70), 0], [polar(3.0, 120), polar(0.6, -45)]])
+    assert boundary_mu(s) == pytest.approx(1 / 0.6, rel=1e-9)
+    assert measure.mu_factor(s) == pytest.approx(1 / 0.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", BILATERAL)
+def test_mu_of_a_bilateral_two_port(tmp_path, case):
+    s = np.array(BILATERAL[case])
+    mu = boundary_mu(s)
+    assert (mu > 1) == (case == "stable")
+    assert measure.mu_factor(s) == pytest.approx(mu, rel=1e-7)
+
+    # Through the command line, over a wide file of this one two-port
+    write_sparam(tmp_path, False)
+    fw = wide_grid()
+    one = np.ones_like(fw)
+    write_wrdata(tmp_path / "sparam_wide.txt", ["frequency", *SP_NAMES],
+                 [fw, s[0, 0] * one, s[1, 0] * one, s[0, 1] * one, s[1, 1] * one])
+    assert figures("sparam", tmp_path)["mu_min"] == pytest.approx(mu, rel=1e-7)
+
+
 def write_noise(folder: Path, reverse: bool, rs: float = 50) -> None:
     f = np.linspace(0.4e9, 2.6e9, 221)
     x = (f - 0.5e9) / 2e9
@@ -208,10 +265,25 @@ def cubic(iip3_dbm: float, a1: float = 10.0):
     return lambda x: a1 * x + a3 * x ** 3
 
 
+def open_circuit(level_dbm: float) -> float:
+    """Open-circuit amplitude of a 50 ohm source with level_dbm available"""
+    return math.sqrt(8 * 50 * 10 ** ((level_dbm - 30) / 10))
+
+
+def write_tone_run(folder: Path, tag: str, level: float, stop: float,
+                   tone1: float | None = None, tone2: float | None = None) -> None:
+    """Run file of one level: stop time and both source amplitudes, matching level unless given"""
+    amplitude = open_circuit(level)
+    write_printed(folder / f"twotone_{tag}.run", tstop=stop,
+                  tone1=amplitude if tone1 is None else tone1,
+                  tone2=amplitude if tone2 is None else tone2)
+
+
 def write_tone(folder: Path, tag: str, level: float, shape, noise: float = 0.0, **kwargs) -> None:
     t, x = two_tone_input(level, **kwargs)
     y = shape(x) + noise * np.random.default_rng(7).standard_normal(len(t))
     write_wrdata(folder / f"twotone_{tag}.txt", ["time", "v(load)"], [t, y])
+    write_tone_run(folder, tag, level, t[-1])
 
 
 def test_iip3_of_a_cubic(tmp_path):
@@ -278,6 +350,7 @@ def test_twotone_sampling_rules(tmp_path, case):
         t, x = two_tone_input(-45)
         t[3000] += 0.3 * DT
         write_wrdata(tmp_path / "twotone_m45.txt", ["time", "v(load)"], [t, shape(x)])
+        write_tone_run(tmp_path, "m45", -45, t[-1])
     elif case == "bad-name":
         write_tone(tmp_path, "m45", -45, shape)
         write_tone(tmp_path, "low", -45, shape)
@@ -288,6 +361,158 @@ def test_window_must_hold_whole_periods(tmp_path):
     for tag, level in (("m45", -45), ("m40", -40)):
         write_tone(tmp_path, tag, level, cubic(-5.0))
     assert "periods" in refused("twotone", tmp_path, "--f1", "1.46e9")
+    assert "2f1 - f2 at or below zero" in refused("twotone", tmp_path, "--f2", "3e9")
+
+
+def write_products(folder: Path, tag: str, level: float, iip3_lower: float | None,
+                   iip3_upper: float | None, slopes: tuple[float, float] = (3.0, 3.0),
+                   noise: float = 0.0, a1: float = 10.0) -> None:
+    """Gain a1 and the products 2f1 - f2 and 2f2 - f1 set apart, each by its own intercept
+
+    The intercepts hold at -45 dBm, from where each product grows at its own slope in dB
+    per dB. An intercept of None leaves that product out."""
+    t, x = two_tone_input(level)
+    y = a1 * x + noise * np.random.default_rng(11).standard_normal(len(t))
+    swing = lambda dbm: math.sqrt(2 * 50 * 10 ** ((dbm - 30) / 10))
+    for iip3, frequency, phase, slope in ((iip3_lower, 2 * F1 - F2, 0.3, slopes[0]),
+                                          (iip3_upper, 2 * F2 - F1, 1.1, slopes[1])):
+        if iip3 is not None:
+            amplitude = a1 * swing(-45) ** 3 / swing(iip3) ** 2 * (swing(level) / swing(-45)) ** slope
+            y = y + amplitude * np.cos(2 * math.pi * frequency * t + phase)
+    write_wrdata(folder / f"twotone_{tag}.txt", ["time", "v(load)"], [t, y])
+    write_tone_run(folder, tag, level, t[-1])
+
+
+@pytest.mark.parametrize("larger", ["lower", "upper"])
+def test_iip3_from_the_larger_product(tmp_path, larger):
+    # The larger product stands 6.8 dB above the other, so it reads IIP3 3.4 dB lower.
+    iip3s = (-8.4, -5.0) if larger == "lower" else (-5.0, -8.4)
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, *iip3s)
+    got, notes = figures_and_notes("twotone", tmp_path)
+    assert got["iip3_dbm"] == pytest.approx(-8.4, abs=0.01)
+    assert got["iip3_m45_dbm"] == pytest.approx(-8.4, abs=0.01)
+    assert got["iip3_m40_dbm"] == pytest.approx(-8.4, abs=0.01)
+    assert got["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    product = "2f1 - f2 at 1.35 GHz" if larger == "lower" else "2f2 - f1 at 1.65 GHz"
+    assert notes.count(f"IM3 from {product}, 6.80 dB above") == 2
+
+
+@pytest.mark.parametrize("larger", ["lower", "upper"])
+def test_slope_rule_takes_the_larger_product(tmp_path, larger):
+    # The larger product grows at 1 dB per dB, the smaller one at 3.
+    iip3s, slopes = ((-15.0, -5.0), (1.0, 3.0)) if larger == "lower" else ((-5.0, -15.0), (3.0, 1.0))
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, *iip3s, slopes=slopes)
+    assert "IM3 slope 1.000 between -45 and -40 dBm" in refused("twotone", tmp_path)
+
+    # The same slopes on the smaller product pass
+    iip3s, slopes = ((-5.0, -15.0), (1.0, 3.0)) if larger == "lower" else ((-15.0, -5.0), (3.0, 1.0))
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, *iip3s, slopes=slopes)
+    got, _ = figures_and_notes("twotone", tmp_path)
+    assert got["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert got["iip3_dbm"] == pytest.approx(-15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("larger", ["lower", "upper"])
+def test_floor_rule_takes_the_larger_product(tmp_path, larger):
+    # The other product is left in the floor, about 40 dB under the larger one at -45 dBm.
+    iip3s = (-5.0, None) if larger == "lower" else (None, -5.0)
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, *iip3s, noise=2e-7)
+    got, _ = figures_and_notes("twotone", tmp_path)
+    assert got["iip3_dbm"] == pytest.approx(-5.0, abs=0.01)
+    assert 30 < got["floor_margin_db"] < 50
+
+    # The larger product in the floor fails
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, *iip3s, noise=3e-6)
+    message = refused("twotone", tmp_path)
+    assert "IM3 at -45 dBm stands" in message and "floor" in message
+
+
+def test_level_of_the_deck_amplitudes():
+    # The amplitudes of benches/twotone.sp
+    assert measure.available_dbm(6.3246e-3) == pytest.approx(-40.0, abs=1e-3)
+    assert measure.available_dbm(1.1247e-2) == pytest.approx(-35.0, abs=1e-3)
+    assert open_circuit(-40.0) == pytest.approx(6.3246e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("case", ["halved-both", "halved-tone2", "doubled-tone1", "named-m35"])
+def test_amplitude_must_match_the_level_of_the_name(tmp_path, case):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, cubic(-5.0))
+    half = open_circuit(-40.0) / 2
+    if case == "halved-both":
+        # Both sources at half amplitude, as the deck would run and print them
+        write_tone(tmp_path, "m40", -40 - 20 * math.log10(2), cubic(-5.0))
+        assert (tmp_path / "twotone_m40.run").read_text().count(f"{half:.12e}") == 2
+    elif case == "halved-tone2":
+        write_tone_run(tmp_path, "m40", -40, 40e-9, tone2=half)
+    elif case == "doubled-tone1":
+        write_tone_run(tmp_path, "m45", -45, 40e-9, tone1=2 * open_circuit(-45.0))
+    else:
+        write_tone_run(tmp_path, "m40", -35, 40e-9)
+    message = refused("twotone", tmp_path)
+    assert "dBm available, the name gives" in message
+    assert ("twotone_m45.run" if case == "doubled-tone1" else "twotone_m40.run") in message
+
+
+def test_amplitude_within_a_hundredth_of_a_db_passes(tmp_path):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, cubic(-5.0))
+    write_tone_run(tmp_path, "m40", -40, 40e-9, tone1=open_circuit(-40.008), tone2=open_circuit(-39.992))
+    assert figures("twotone", tmp_path)["iip3_m40_dbm"] == pytest.approx(-5.0, abs=0.05)
+    write_tone_run(tmp_path, "m40", -40, 40e-9, tone2=open_circuit(-39.98))
+    assert "-39.980 dBm available" in refused("twotone", tmp_path)
+
+
+@pytest.mark.parametrize("tag,level", [("m45", -45), ("m40", -40)])
+def test_cut_twotone_record_fails(tmp_path, tag, level):
+    # Cut one record at the row of 60 ns of a 100 ns run.
+    for other, other_level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, other, other_level, cubic(-5.0), duration=100e-9)
+    assert figures("twotone", tmp_path)["iip3_dbm"] == pytest.approx(-5.0, abs=0.05)
+    path = tmp_path / f"twotone_{tag}.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: 1 + round(60e-9 / DT) + 1]))
+    assert f"twotone_{tag}.txt: ends at 6e-08 s, the run stops at 1e-07 s" in refused("twotone", tmp_path)
+
+
+def test_twotone_record_past_the_stop_time_fails(tmp_path):
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_tone(tmp_path, tag, level, cubic(-5.0))
+    write_tone_run(tmp_path, "m45", -45, 30e-9)
+    assert "the run stops at 3e-08 s" in refused("twotone", tmp_path)
+
+
+def notch_gain(f: float) -> complex:
+    """v(load) over v(amp) of twotone_notch.sp"""
+    w = 2 * math.pi * f
+    z_notch = 10 + 1j * w * 10e-9 + 1 / (1j * w * 1.389865e-12)
+    z_load = 1 / (1 / 50 + 1 / z_notch)
+    return z_load / (50 + z_load)
+
+
+def test_twotone_deck_through_ngspice(tmp_path):
+    ngspice("twotone_notch.sp", tmp_path)
+    got, notes = figures_and_notes("twotone", tmp_path)
+
+    # The notch puts each product's intercept apart from the -5 dBm of the cubic.
+    db = lambda f: 20 * math.log10(abs(notch_gain(f)))
+    fundamental = (db(F1) + db(F2)) / 2
+    upper, lower = (-5 + (fundamental - db(f)) / 2 for f in (2 * F2 - F1, 2 * F1 - F2))
+    assert lower - upper > 4
+    assert got["iip3_dbm"] == pytest.approx(upper, abs=0.03)
+    assert got["iip3_m40_dbm"] == pytest.approx(upper, abs=0.03)
+    assert got["im3_slope"] == pytest.approx(3.0, abs=0.01)
+    assert notes.count("IM3 from 2f2 - f1 at 1.65 GHz") == 2
+
+    # Halve one run's amplitude after the fact
+    run = tmp_path / "twotone_m35.run"
+    run.write_text(run.read_text().replace("1.124700000000e-02", "5.623500000000e-03"))
+    assert "twotone_m35.run: tone1 of 0.0056235 V" in refused("twotone", tmp_path)
 
 
 # Start-up
@@ -295,18 +520,24 @@ def test_window_must_hold_whole_periods(tmp_path):
 RAMP, I0 = 100e-9, 5e-3
 
 
-def write_startup(folder: Path, t: np.ndarray, idd: np.ndarray, vout=None, i_op: float = I0) -> None:
-    vdd = 1.8 * np.clip(t / RAMP, 0, 1)
+def write_startup(folder: Path, t: np.ndarray, idd: np.ndarray, vout=None, i_op: float = I0,
+                  supply: float = 1.8, stop: float | None = None) -> None:
+    """Op, transient and run files of a power-up, the run stopping at the last sample unless given"""
+    vdd = supply * np.clip(t / RAMP, 0, 1)
     vout = 0.9 * vdd if vout is None else vout
-    write_wrdata(folder / "startup_op.txt", ["vdd", "i(vdd)"], [np.array([1.8]), np.array([-i_op])])
+    write_wrdata(folder / "startup_op.txt", ["vdd", "i(vdd)"], [np.array([supply]), np.array([-i_op])])
     write_wrdata(folder / "startup_tran.txt", ["time", "i(vdd)", "v(vdd)", "v(out)"], [t, -idd, vdd, vout])
+    write_printed(folder / "startup_tran.run", tstop=t[-1] if stop is None else stop)
+
+
+def exponential_start(t: np.ndarray, tau: float, i_op: float = I0) -> np.ndarray:
+    return np.where(t < RAMP, 0.5 * i_op * t / RAMP, i_op * (1 - 0.5 * np.exp(-(t - RAMP) / tau)))
 
 
 def test_settle_of_an_exponential(tmp_path):
     tau = 300e-9
     t = np.arange(0, 5e-6 + 1e-12, 1e-9)
-    idd = np.where(t < RAMP, 0.5 * I0 * t / RAMP, I0 * (1 - 0.5 * np.exp(-(t - RAMP) / tau)))
-    write_startup(tmp_path, t, idd)
+    write_startup(tmp_path, t, exponential_start(t, tau))
     got = figures("startup", tmp_path)
     assert got["settle_us"] == pytest.approx(1e6 * tau * math.log(50), rel=1e-3)
     assert got["idd_op_ma"] == pytest.approx(5.0, rel=1e-12)
@@ -342,13 +573,65 @@ def test_current_that_never_settles_is_refused(tmp_path):
     assert "never settles" in refused("startup", tmp_path)
 
 
-def test_startup_deck_through_ngspice(tmp_path):
-    ngspice("startup_rc.sp", tmp_path)
+def test_settle_and_power_at_1v98(tmp_path):
+    # A resistive load draws 10% more at 1.98 V than at 1.8 V.
+    tau, i_op = 300e-9, I0 * 1.98 / 1.8
+    t = np.arange(0, 5e-6 + 1e-12, 1e-9)
+    write_startup(tmp_path, t, exponential_start(t, tau, i_op), i_op=i_op, supply=1.98)
     got = figures("startup", tmp_path)
-    assert got["idd_op_ma"] == pytest.approx(2.0, rel=1e-9)
-    assert got["power_mw"] == pytest.approx(3.6, rel=1e-6)
+    assert got["settle_us"] == pytest.approx(1e6 * tau * math.log(50), rel=1e-3)
+    assert got["idd_op_ma"] == pytest.approx(5.5, rel=1e-12)
+    assert got["power_mw"] == pytest.approx(1.98 * 5.5, rel=1e-6)
+
+    # Settle follows the operating point of the 1.98 V run
+    write_startup(tmp_path, t, exponential_start(t, tau, i_op), i_op=I0, supply=1.98)
+    assert "never settles within 1% of 0.005 A" in refused("startup", tmp_path)
+
+
+def test_supply_current_of_the_wrong_sign_fails(tmp_path):
+    t = np.arange(0, 3e-6, 1e-9)
+    write_startup(tmp_path, t, I0 * np.clip(t / RAMP, 0, 1), i_op=-I0)
+    assert "startup_op.txt: the supply delivers -0.005 A" in refused("startup", tmp_path)
+
+
+@pytest.mark.parametrize("supply,current", [(1.8, 2.0), (1.98, 2.2)], ids=["1v8", "1v98"])
+def test_startup_deck_through_ngspice(tmp_path, supply, current):
+    (tmp_path / "supply.inc").write_text(f".param supply = {supply}\n")
+    ngspice("startup_supply.sp", tmp_path)
+    got = figures("startup", tmp_path)
+    assert got["idd_op_ma"] == pytest.approx(current, rel=1e-9)
+    assert got["power_mw"] == pytest.approx(supply * current, rel=1e-6)
     assert got["ring_mv"] == pytest.approx(0.0, abs=1e-6)
     assert 0 <= got["settle_us"] < 0.01
+
+    # Cut the record at the row of 1.5 us
+    path = tmp_path / "startup_tran.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    cut = next(n for n, line in enumerate(lines[1:], start=1) if float(line.split()[0]) >= 1.5e-6)
+    path.write_text("".join(lines[: cut + 1]))
+    assert "the run stops at 2e-06 s" in refused("startup", tmp_path)
+
+
+def test_startup_deck_without_a_stop_time_fails(tmp_path):
+    # startup_rc.sp writes no startup_tran.run.
+    ngspice("startup_rc.sp", tmp_path)
+    assert "startup_tran.run: missing" in refused("startup", tmp_path)
+
+
+def test_cut_startup_record_fails(tmp_path):
+    # A bump of 5% from 10 to 12 us leaves the band until 11.8 us, which a record cut at 2 us misses.
+    t = np.arange(0, 30e-6 + 1e-12, 4e-9)
+    idd = exponential_start(t, 100e-9) + 0.05 * I0 * np.interp(t, [10e-6, 11e-6, 12e-6], [0, 1, 0])
+    write_startup(tmp_path, t, idd)
+    assert figures("startup", tmp_path)["settle_us"] == pytest.approx(11.7, abs=1e-3)
+    path = tmp_path / "startup_tran.txt"
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: 1 + round(2e-6 / 4e-9) + 1]))
+    assert "startup_tran.txt: ends at 2e-06 s, the run stops at 3e-05 s" in refused("startup", tmp_path)
+
+    # The cut record alone reads settled
+    write_printed(tmp_path / "startup_tran.run", tstop=2e-6)
+    assert figures("startup", tmp_path)["settle_us"] == pytest.approx(0.1 * math.log(50), rel=1e-3)
 
 
 # Loop gain
@@ -504,11 +787,50 @@ def test_tian_probe_through_ngspice(tmp_path):
     assert swapped["pm_deg"] == pytest.approx(got["pm_deg"])
 
 
-def test_vv_loop_that_never_crosses_fails(tmp_path):
+@pytest.mark.parametrize("worst", ["vv", "n2_alone"])
+def test_vv_loop_alone_below_0_db_is_stable(tmp_path, worst):
     f = wide_grid()
-    write_loops(tmp_path, f, two_pole(f, 100.0, 10e6, 500e6), two_pole(f, 100.0, 10e6, 500e6),
-                vv_alone=two_pole(f, 0.5, 1e9, 2e9))
-    assert "V-V loop with N2 open never crosses 0 dB" in refused("loop", tmp_path)
+    good, bad = two_pole(f, 100.0, 10e6, 5e9), two_pole(f, 100.0, 10e6, 500e6)
+    low = two_pole(f, 0.5, 1e9, 2e9)                      # peak -6.02 dB at 10 MHz
+    curves = {"vv": good, "n2": good, "n2_alone": good, **{worst: bad}}
+    write_loops(tmp_path, f, curves["vv"], curves["n2"], vv_alone=low, n2_alone=curves["n2_alone"])
+    got, notes = figures_and_notes("loop", tmp_path)
+    [(_, pm_bad)] = measure.phase_margins(f, bad)
+    [(_, pm_good)] = measure.phase_margins(f, good)
+    assert pm_good > pm_bad + 20
+    assert got["pm_deg"] == pytest.approx(pm_bad, abs=1e-9)
+    assert got[f"pm_{worst}_deg"] == pytest.approx(pm_bad, abs=1e-9)
+    peak = 20 * math.log10(abs(low[0]))
+    assert peak == pytest.approx(-6.02, abs=0.01)
+    assert got["peak_vv_alone_db"] == pytest.approx(peak, abs=1e-9)
+    assert got["gm_vv_alone_db"] == pytest.approx(-peak, abs=1e-9)
+    assert got["crossings_vv_alone"] == 0 and "pm_vv_alone_deg" not in got
+    assert f"V-V loop, N2 open: never crosses 0 dB from 10 MHz to 10 GHz (peak {peak:.2f} dB)" in notes
+
+
+def test_no_loop_crossing_gives_180_degrees(tmp_path):
+    f = wide_grid()
+    gains = {"vv": 0.5, "n2": 0.25, "vv_alone": 0.7, "n2_alone": 0.35}
+    write_loops(tmp_path, f, *(two_pole(f, gains[tag], 1e9, 2e9) for tag in ("vv", "n2")),
+                **{tag: two_pole(f, gains[tag], 1e9, 2e9) for tag in ("vv_alone", "n2_alone")})
+    got, notes = figures_and_notes("loop", tmp_path)
+    assert got["pm_deg"] == 180
+    assert not any(name.startswith("pm_") and name != "pm_deg" for name in got)
+    peaks = {tag: 20 * math.log10(abs(two_pole(f[:1], gain, 1e9, 2e9)[0])) for tag, gain in gains.items()}
+    for tag, peak in peaks.items():
+        assert got[f"peak_{tag}_db"] == pytest.approx(peak, abs=1e-9)
+        assert got[f"gm_{tag}_db"] == pytest.approx(-peak, abs=1e-9)
+        assert got[f"crossings_{tag}"] == 0
+    assert got["gm_n2_db"] == pytest.approx(12.04, abs=0.01)
+    assert ("no loop crosses 0 dB, pm_deg is 180; peaks "
+            + ", ".join(f"{tag} {peaks[tag]:.2f} dB" for tag in measure.LOOPS)) in notes
+
+
+def test_loop_above_0_db_over_the_whole_sweep_fails(tmp_path):
+    f = wide_grid()
+    crossing = two_pole(f, 100.0, 10e6, 500e6)
+    write_loops(tmp_path, f, crossing, crossing, n2_alone=crossing * 0 + 2.0)
+    assert "N2 loop, V-V open: stays above 0 dB" in refused("loop", tmp_path)
 
 
 def test_vv_loop_below_0_db_with_n2_closed_is_noted(tmp_path):
@@ -596,6 +918,43 @@ def test_broken_input_fails(tmp_path, bench, name, how):
     valid_set(bench, tmp_path)
     corrupt(tmp_path / name, how)
     refused(bench, tmp_path)
+
+
+RUN_FILES = [("twotone", "twotone_m45.run"), ("twotone", "twotone_m40.run"), ("startup", "startup_tran.run")]
+RUN_DAMAGE = {
+    "missing": None,
+    "empty": "",
+    "truncated": "const.tstop = 4.000000000000e-0",
+    "non-numeric": "const.tstop = 4.0000x0000000e-08\n",
+    "nan": "const.tstop = nan\n",
+    "no-equals": "const.tstop 4.000000000000e-08\n",
+    "extra-field": "const.tstop = 4.000000000000e-08 1.0\n",
+    "unknown-name": "const.tstart = 4.000000000000e-08\n",
+    "repeated": "const.tstop = 4.000000000000e-08\nconst.tstop = 4.000000000000e-08\n",
+    "zero-stop": "const.tstop = 0\n",
+}
+
+
+@pytest.mark.parametrize("how", RUN_DAMAGE)
+@pytest.mark.parametrize("bench,name", RUN_FILES, ids=[name for _, name in RUN_FILES])
+def test_broken_run_file_fails(tmp_path, bench, name, how):
+    valid_set(bench, tmp_path)
+    path = tmp_path / name
+    kept = "".join(line for line in path.read_text().splitlines(keepends=True) if "tstop" not in line)
+    if how == "missing":
+        path.unlink()
+    elif how in ("empty", "truncated"):
+        path.write_text(RUN_DAMAGE[how])
+    else:
+        # Replace the tstop line and keep the amplitudes of a two-tone file
+        path.write_text(kept + RUN_DAMAGE[how])
+    assert name in refused(bench, tmp_path)
+
+
+def test_printed_values_read_with_and_without_a_plot(tmp_path):
+    path = tmp_path / "values.run"
+    path.write_text("const.tstop = 1.000000000000e-07\ntran3.tone1 = 1.124700000000e-02\ntone2 = 1.1247e-2\n")
+    assert read_printed(path, ("tstop", "tone1", "tone2")) == {"tstop": 1e-7, "tone1": 1.1247e-2, "tone2": 1.1247e-2}
 
 
 def test_non_increasing_frequency_fails(tmp_path):

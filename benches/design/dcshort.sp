@@ -1,9 +1,12 @@
 elkloop power-up with a DC-short source
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
 .option num_threads=1
 
 * supply ramps from zero in 100 ns, the reference follows it
+* tstop is a .csparam so that the control block runs and records the same stop time.
+.csparam tstop = 30u
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 bref vdd iref i = 200u * (temper + 273.15) / 300.15 * min(max(v(vdd) / {vdd}, 0), 1)
 
@@ -21,13 +24,14 @@ option numdgt=12
 * operating point at full supply
 op
 wrdata startup_op.txt i(vdd)
-let g1_op = v(xdut.xcore.g1)
+let g1_op = v(xdut.xcore.xcore.g1)
 echo "g1_op_v = $&g1_op"
 
 * power-up over 30 us
-tran 1n 30u 0 4n
+tran 1n $&tstop 0 4n
+print tstop > startup_tran.run
 wrdata startup_tran.txt i(vdd) v(vdd) v(out)
-meas tran g1_end_v find v(xdut.xcore.g1) at=30u
-meas tran in_end_v find v(in) at=30u
+meas tran g1_end_v find v(xdut.xcore.xcore.g1) at=$&tstop
+meas tran in_end_v find v(in) at=$&tstop
 .endc
 .end
