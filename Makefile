@@ -9,7 +9,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 SIM := signoff sim signoff/elkloop.toml
 DESIGN := signoff sim benches/design/design.toml
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+CORNERS := tt ss_cold ff_cold ff_hot ff_hot_low
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # processes start in the same second.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
 
-.PHONY: all netlists venv check test typical design-runs signoff clean
+.PHONY: all netlists venv check test typical design-runs bias-loop signoff clean
 
 all: netlists
 
@@ -65,6 +65,20 @@ design-runs: netlists venv
 	$(DESIGN) yin --corner ff_cold --samples 0 2>&1 | tee build/design/yin.log
 	for c in $(CORNERS); do $(SIM) headroom --corner $$c --samples 0 || exit 1; done 2>&1 | tee build/design/headroom.log
 	$(DESIGN) dcshort --corner tt --samples 0 2>&1 | tee build/design/dcshort.log
+	$(MAKE) --no-print-directory bias-loop
+
+# Bias network with the follower's gate brought out as vf, for its loop gain
+build/design/lna_bias_open.spice: build/xschem/lna_bias.spice
+	@mkdir -p build/design
+	sed -e 's/^\.subckt lna_bias iref /.subckt lna_bias_open iref vf /' \
+	  -e 's/^XM7 vdd iref vb /XM7 vdd vf vb /' $< > $@
+	@test $$(grep -c '^\.subckt lna_bias_open iref vf \|^XM7 vdd vf vb ' $@) = 2 \
+	  || { rm -f $@; echo "error: $< no longer has the follower XM7 vdd iref vb" >&2; exit 1; }
+
+bias-loop: build/design/lna_bias_open.spice venv
+	@mkdir -p build/design
+	for c in $(CORNERS); do signoff sim benches/design/biasloop.toml biasloop --corner $$c --samples 0 || exit 1; done 2>&1 \
+	  | tee build/design/biasloop.log
 
 # Whole sign-off of every configuration
 signoff: netlists venv
@@ -75,3 +89,13 @@ signoff: netlists venv
 
 clean:
 	rm -rf build/xschem build/signoff build/typical build/design
+
+# Corner sweep and gate-resistance noise, outside sign-off
+.PHONY: sweep gate-noise
+
+sweep: netlists venv
+	$(VPY) -m elkloop.sweep --jobs 8
+
+gate-noise: netlists venv
+	@mkdir -p build/gate
+	$(VPY) benches/design/gate_noise.py 2>&1 | tee build/gate/gate-noise.log
