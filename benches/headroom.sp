@@ -25,7 +25,7 @@ xr1 rd1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 l=0.18 w=384 nf=64 ad={32*6*jn} as={33
 ed2 rd2 0 xdut.sense 0 1
 eg2 rg2 0 xdut.xcore.g2 0 1
 es2 rs2 0 xdut.xcore.s2 0 1
-xr2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=24 ad={12*10*jn} as={13*10*jn} pd={24*(10+jn)} ps={26*(10+jn)}
+xr2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=28 ad={14*10*jn} as={15*10*jn} pd={28*(10+jn)} ps={30*(10+jn)}
 ed3 rd3 0 xdut.xcore.xcore.xn2.d3 0 1
 eg3 rg3 0 xdut.xcore.xcore.g3 0 1
 es3 rs3 0 xdut.xcore.xcore.xn2.s3 0 1

@@ -14,11 +14,11 @@ C {opin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=out}
 C {iopin.sym} -150 200 0 0 {name=p7 sim_pinnumber=7 lab=pk}
 C {iopin.sym} -150 240 0 0 {name=p8 sim_pinnumber=8 lab=vdd}
 C {iopin.sym} -150 280 0 0 {name=p9 sim_pinnumber=9 lab=vss}
-T {240 um lowers Vgs2, which gives M1 more Vds and so less gds at the hot corners, and leaves M2 0.14 V above Vdsat at ff_hot} 340 -30 0 0 0.25 0.25 {}
+T {280 um lowers Vgs2, which gives M1 more Vds and so less gds at the hot corners with low supply, and leaves M2 0.2 V above Vdsat at ff_hot} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=0.15
-W=240
-nf=24
+W=280
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,10 +71,10 @@ N 200 780 200 800 {lab=g2}
 C {lab_pin.sym} 200 800 3 0 {name=l10 lab=g2}
 N 160 750 180 750 {lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l11 lab=vss}
-T {64 ohm in three legs, bounded by M2 headroom (Vgs2 - I Rload)} 340 970 0 0 0.25 0.25 {}
+T {about 70 ohm in three legs; M2's headroom (Vgs2 - I Rload) at ff_hot sets the IIP3 there, so Rload is kept below 80 ohm} 340 970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rload[2:0]
 W=5.73
-L=2.1
+L=1.6
 model=res_high_po
 spiceprefix=X
 mult=1}
