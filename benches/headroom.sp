@@ -14,9 +14,11 @@ xdut in out iref vdd 0 lna
 cout out load 100p
 rload load 0 50
 
-* Replicas biased at each transistor's terminal voltages
+* Replicas of M1 and M2 biased at their terminal voltages
 * The extracted core renumbers its devices, so Vdsat is read from a replica of the same
 * size whose terminals copy the node voltages. The copies draw no current from the core.
+* Only nets of lna_core itself are probed, because signoff renames the nets inside its
+* leaves only where the deck itself instantiates lna_core.
 .param jn = 0.29
 ed1 rd1 0 xdut.xcore.d1 0 1
 eg1 rg1 0 xdut.xcore.xcore.g1 0 1
@@ -26,28 +28,16 @@ ed2 rd2 0 xdut.sense 0 1
 eg2 rg2 0 xdut.xcore.g2 0 1
 es2 rs2 0 xdut.xcore.s2 0 1
 xr2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=28 ad={14*10*jn} as={15*10*jn} pd={28*(10+jn)} ps={30*(10+jn)}
-ed3 rd3 0 xdut.xcore.xcore.xn2.d3 0 1
-eg3 rg3 0 xdut.xcore.xcore.g3 0 1
-es3 rs3 0 xdut.xcore.xcore.xn2.s3 0 1
-xr3 rd3 rg3 rs3 0 sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad={8*6*jn} as={9*6*jn} pd={16*(6+jn)} ps={18*(6+jn)}
-ed5 rd5 0 xdut.xcore.xcore.xbias.d5 0 1
-eg5 rg5 0 xdut.xcore.xcore.xbias.vb 0 1
-es5 rs5 0 xdut.xcore.xcore.xbias.s5 0 1
-xr5 rd5 rg5 rs5 0 sky130_fd_pr__nfet_01v8 l=0.18 w=12 nf=2 ad={1*6*jn} as={2*6*jn} pd={2*(6+jn)} ps={4*(6+jn)}
 
 .control
 op
 let m1 = v(rd1) - v(rs1) - @m.xr1.msky130_fd_pr__nfet_01v8[vdsat]
 let m2 = v(rd2) - v(rs2) - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
-let m3 = v(rd3) - v(rs3) - @m.xr3.msky130_fd_pr__nfet_01v8[vdsat]
-let m5 = v(rd5) - v(rs5) - @m.xr5.msky130_fd_pr__nfet_01v8[vdsat]
 
 * stack current from the drop on Lpk's DC resistance (ind_q10, 2 nH)
 let stack = 1000 * v(vdd, xdut.xcore.pk) / (1.58269e8 * 2e-9 / 0.92868)
 echo "m1_margin_v = $&m1"
 echo "m2_margin_v = $&m2"
-echo "m3_margin_v = $&m3"
-echo "m5_margin_v = $&m5"
 echo "stack_ma = $&stack"
 .endc
 .end

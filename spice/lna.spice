@@ -5,16 +5,16 @@
 xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref vdd vss lna_core
 
 * inductors, outside the core
-xlb in gx ind_q10 l=2n
+xlb in gx ind_q10 l=3n
 xlpd pd vss ind_q10 l=75n
-xld d1 s2 ind_q10 l=60n
-xlg x g2 ind_q10 l=22n
+xld d1 s2 ind_q10 l=50n
+xlg x g2 ind_q10 l=16n
 xlpk vdd pk ind_q10 l=2n
 
 * Route and inductor terminal loads of the nets that leave the core
 * Ld and Lpd are off-chip, so d1, s2 and pd each carry a bond pad (60 um on met5, about
 * 40 fF), its ESD diodes (about 60 fF) and 20 fF of route. Lg is an on-chip spiral of
-* about 22 nH with near 200 fF of shunt capacitance, half at each end, plus 10 fF of
+* about 16 nH with near 200 fF of shunt capacitance, half at each end, plus 10 fF of
 * route. Lb and Lpk are small spirals, 20 fF at each terminal with 10 fF of route.
 cw_in in vss 30f
 cw_gx gx vss 30f

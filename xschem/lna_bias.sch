@@ -10,7 +10,7 @@ C {opin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=g1}
 C {opin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=g3}
 C {iopin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=vdd}
 C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vss}
-T {two 6 um fingers against 64 in M1 at the same L, so the stack copies 32 times the reference} 340 -30 0 0 0.25 0.25 {}
+T {two 6 um fingers against 64 in M1 at the same L, placed at the centre of M1's row} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M5
 L=0.18
 W=12
@@ -32,7 +32,7 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=vb}
 N 220 30 220 50 {lab=s5}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s5}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {two legs in series make 32 times R1} 340 220 0 0 0.25 0.25 {}
+T {two legs in series, about 210 ohm against R1's 4.6 ohm, so the stack runs near 36 times the reference} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=Rbx[0]
 W=5.73
 L=0.6

@@ -8,8 +8,8 @@ T {elkloop feedback network} -200 -170 0 0 0.5 0.5 {}
 C {ipin.sym} -150 -40 0 0 {name=p1 sim_pinnumber=1 lab=fbv}
 C {iopin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=s1}
 C {iopin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=vss}
-T {30 legs of 192 ohm, 6.4 ohm, so R1 holds under a fifth of the noise} 340 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1[29:0]
+T {42 legs of 192 ohm, 4.6 ohm, so R1 holds under a tenth of the noise} 340 -30 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1[41:0]
 W=5.73
 L=2.1
 model=res_high_po
@@ -21,8 +21,8 @@ N 200 30 200 50 {lab=vss}
 C {lab_pin.sym} 200 50 3 0 {name=l2 lab=vss}
 N 160 0 180 0 {lab=vss}
 C {lab_pin.sym} 160 0 0 0 {name=l3 lab=vss}
-T {four legs, 48 ohm, so 1 + R2/R1 is about 8.5} 340 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R2[3:0]
+T {six legs, 32 ohm, so 1 + R2/R1 is about 8} 340 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=R2[5:0]
 W=5.73
 L=2.1
 model=res_high_po

@@ -34,17 +34,17 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=g1}
 N 220 30 220 50 {lab=s1}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s1}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {16 pF isolates the gate; 20 ohm at 0.5 GHz keeps Cin out of the noise and the match at the low band edge} 340 220 0 0 0.25 0.25 {}
+T {16 pF isolates the gate; 20 ohm at 0.5 GHz keeps Cin out of the noise and the match at the low band edge. The bottom plate faces gx, away from M1's gate} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=Cin[8:0]
 model=cap_mim_m3_1
 W=30
 L=30
 MF=1
 spiceprefix=X}
-N 200 200 200 220 {lab=gx}
-C {lab_pin.sym} 200 200 1 0 {name=l5 lab=gx}
-N 200 280 200 300 {lab=g1}
-C {lab_pin.sym} 200 300 3 0 {name=l6 lab=g1}
+N 200 200 200 220 {lab=g1}
+C {lab_pin.sym} 200 200 1 0 {name=l5 lab=g1}
+N 200 280 200 300 {lab=gx}
+C {lab_pin.sym} 200 300 3 0 {name=l6 lab=gx}
 T {40 ohm in series with the 75 nH Lpd holds the pin at ground and loads it below the band, where N2 would make Re(Yin) negative} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rpd[3:0]
 W=5.73

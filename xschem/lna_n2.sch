@@ -56,11 +56,11 @@ N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l8 lab=vss}
 N 160 500 180 500 {lab=vss}
 C {lab_pin.sym} 160 500 0 0 {name=l9 lab=vss}
-T {about 0.2 pF lifts Gm at the top of the band; larger values raise S12 and take mu below 1 near 4 GHz} 340 720 0 0 0.25 0.25 {}
+T {about 0.4 pF lifts Gm at the top of the band against the drawn core's capacitance at sense; larger values raise S12 and take mu below 1 near 4 GHz} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 750 0 0 {name=Ccomp
 model=cap_mim_m3_1
-W=10
-L=10
+W=14
+L=14
 MF=1
 spiceprefix=X}
 N 200 700 200 720 {lab=s3}
@@ -80,14 +80,14 @@ N 200 1030 200 1050 {lab=d3}
 C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=d3}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
-T {16 pF couples d3 to the pin, 20 ohm at 0.5 GHz so S11 holds at the low edge} 340 1220 0 0 0.25 0.25 {}
+T {16 pF couples d3 to the pin, 20 ohm at 0.5 GHz so S11 holds at the low edge. The bottom plate faces d3, away from the pin} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1250 0 0 {name=Cc3[8:0]
 model=cap_mim_m3_1
 W=30
 L=30
 MF=1
 spiceprefix=X}
-N 200 1200 200 1220 {lab=d3}
-C {lab_pin.sym} 200 1200 1 0 {name=l15 lab=d3}
-N 200 1280 200 1300 {lab=in}
-C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=in}
+N 200 1200 200 1220 {lab=in}
+C {lab_pin.sym} 200 1200 1 0 {name=l15 lab=in}
+N 200 1280 200 1300 {lab=d3}
+C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=d3}

@@ -71,10 +71,10 @@ N 200 780 200 800 {lab=g2}
 C {lab_pin.sym} 200 800 3 0 {name=l10 lab=g2}
 N 160 750 180 750 {lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l11 lab=vss}
-T {about 70 ohm in three legs; M2's headroom (Vgs2 - I Rload) at ff_hot sets the IIP3 there, so Rload is kept below 80 ohm} 340 970 0 0 0.25 0.25 {}
+T {about 43 ohm in three legs. M2's headroom (Vgs2 - I Rload) at ff_hot sets the IIP3 there, and the output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain} 340 970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rload[2:0]
 W=5.73
-L=1.6
+L=1.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -84,10 +84,10 @@ N 200 1030 200 1050 {lab=sense}
 C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=sense}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
-T {about 155 ohm across Lg damps its resonances near 3.5 GHz, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg
+T {two legs, about 96 ohm across Lg, damp its resonances near 3.5 GHz, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg[1:0]
 W=5.73
-L=0.6
+L=2.1
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -97,10 +97,10 @@ N 200 1280 200 1300 {lab=g2}
 C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=g2}
 N 160 1250 180 1250 {lab=vss}
 C {lab_pin.sym} 160 1250 0 0 {name=l17 lab=vss}
-T {10 legs, about 10 ohm between the loops' sense node and the pin, lifts the output impedance so that mu holds in the band} 340 1470 0 0 0.25 0.25 {}
+T {10 legs, about 11 ohm between the loops' sense node and the pin, lifts the output impedance so that mu holds in the band. Legs shorter than 0.51 um fail Magic's poly width rule} 340 1470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rso[9:0]
 W=5.73
-L=0.5
+L=0.6
 model=res_high_po
 spiceprefix=X
 mult=1}
