@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # processes start in the same second.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
 
-.PHONY: all netlists venv check test typical design-runs bias-loop signoff clean
+.PHONY: all netlists venv check test typical stability-plot design-runs bias-loop signoff clean
 
 all: netlists
 
@@ -51,15 +51,21 @@ test: check
 	$(VPY) -m pytest -v tests
 
 # S-parameters and noise at typical, with a Touchstone file and a plot
-typical: netlists venv
+typical: netlists venv layout
 	$(SIM) sparam --corner tt --samples 0
 	$(SIM) noise --corner tt --samples 0
 	$(VPY) -m elkloop.report build/signoff/elkloop.sim.sparam/spec/sparam/tt \
 	  build/signoff/elkloop.sim.noise/spec/noise/tt build/typical/elkloop_tt \
-	  --title "elkloop at tt, schematic"
+	  --title "elkloop at tt, extracted core, make typical"
+
+# mu with S11, S21 and S22 at ff_cold, the corner of lowest mu
+stability-plot: netlists venv layout
+	$(SIM) sparam --corner ff_cold --samples 0
+	$(VPY) -m elkloop.stability build/signoff/elkloop.sim.sparam/spec/sparam/ff_cold \
+	  doc/elkloop_mu_ff_cold.png --title "elkloop at ff_cold, extracted core, make stability-plot"
 
 # Design runs outside sign-off, logged in build/design
-design-runs: netlists venv
+design-runs: netlists venv layout
 	@mkdir -p build/design
 	for c in $(CORNERS); do $(DESIGN) openloop --corner $$c --samples 0 || exit 1; done 2>&1 | tee build/design/openloop.log
 	$(DESIGN) yin --corner ff_cold --samples 0 2>&1 | tee build/design/yin.log
@@ -81,7 +87,7 @@ bias-loop: build/design/lna_bias_open.spice venv
 	  | tee build/design/biasloop.log
 
 # Whole sign-off of every configuration
-signoff: netlists venv
+signoff: netlists venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -91,11 +97,54 @@ clean:
 	rm -rf build/xschem build/signoff build/typical build/design
 
 # Corner sweep and gate-resistance noise, outside sign-off
-.PHONY: sweep gate-noise
+.PHONY: sweep sweep-schematic gate-noise
 
-sweep: netlists venv
+sweep: netlists venv layout
 	$(VPY) -m elkloop.sweep --jobs 8
+
+sweep-schematic: netlists venv
+	$(VPY) -m elkloop.sweep --jobs 8 --schematic --out build/sweep-schematic
 
 gate-noise: netlists venv
 	@mkdir -p build/gate
 	$(VPY) benches/design/gate_noise.py 2>&1 | tee build/gate/gate-noise.log
+
+# Core layout in Magic, and a picture of it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+define LAYOUT_PNG
+import struct, sys, zlib
+import klayout.lay as lay
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, 0)
+view.load_layer_props("$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1000, 800)
+image = open(png, "rb").read()
+text = b"Software\0make layout-png, from " + gds.encode()
+chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+open(png, "wb").write(image[:33] + chunk + image[33:])
+endef
+export LAYOUT_PNG
+
+.PHONY: layout layout-png
+
+# Magic stops at the first Tcl error and writes nothing, so an empty build/layout is a failure.
+layout:
+	@rm -rf build/layout
+	@mkdir -p build/layout
+	@echo "layout lna_core"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log >&2; echo "error: magic failed on layout/lna_core.tcl" >&2; exit 1; }
+	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.mag \
+	  || { tail -20 build/layout/magic.log >&2; echo "error: magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
+	@grep "^lna_core: " build/layout/magic.log
+
+layout-png: layout
+	@$(PYTHON_EXE) -c "$$LAYOUT_PNG" build/layout/lna_core.gds doc/lna_core_layout.png
+	@echo "layout-png: wrote doc/lna_core_layout.png from build/layout/lna_core.gds"

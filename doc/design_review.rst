@@ -1,11 +1,15 @@
 elkloop design review
 =====================
 
-The plan of the LNA was read against the specification in two reviews before
-the first cut was built. Nothing was simulated in either review. Each case
-below held for the plan; the table gives the fix that the design carries, or
-the reason for none, and the test or run that covers it. Rows 1 to 12 are the
-first review, row 13 the second.
+The plan of the LNA was read against the specification in three rounds. The
+first and third rounds worked cases by reading and arithmetic, with nothing
+simulated. The second round simulated the first transistor cut at one corner
+each, read its netlists and testbenches, and ran mutations of its measurement
+code against its tests. Each case below held for the plan or the first cut.
+The table gives the fix that the design carries, or the reason for none, and
+the test or run that covers it. Rows 1 to 12 are the first round, 13 to 25
+the second and 26 to 30 the third. The runs are described in
+``doc/design_notes.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -30,45 +34,46 @@ first review, row 13 the second.
    * - 2
      - A 10 nH Ld tuned mid-band leaves N1 with a gain near 1.6 at 0.5 GHz.
      - serious
-     - One broad tank (Ld 60 nH). The open-loop bench gives A of 5.2 to 8.8 at
-       tt, below the plan's 12 (see the design notes).
-     - Open-loop N1 design run; rows ``gain_corners`` and ``s21_band``
+     - One broad tank (Ld 60 nH, off-chip).
+     - Open-loop N1 design run at five corners; rows ``gain_corners`` and
+       ``s21_band``
    * - 3
      - Headroom sums that leave out the inductors' DC resistance, the high
        resistor corner and 125 C can put M1 or M2 in triode.
      - serious
      - Headroom is taken from the .op of the whole LNA with the inductor
-       models, at every corner.
-     - Rows ``m1_headroom`` and ``m2_headroom``; the .op table in the design
-       notes
+       models. Vdsat is read from a replica of each transistor biased at its
+       terminal voltages, which also works on the extracted core.
+     - Rows ``m1_headroom`` and ``m2_headroom``; the headroom columns of the
+       corner sweep
    * - 4
      - A single series resistor gives the inductor Q = f / 150 MHz, which
        overstates the gain at the top edge and understates Lb's noise.
      - serious
      - ind_q10 is an R-L ladder with Q within 10 +/- 0.1. Its DC resistance is
        0.54 of the loss at 0.5 GHz, because the plan's value cannot coexist
-       with that Q (design notes).
+       with that Q.
      - ``tests/test_ind_q10.py``
    * - 5
      - Below the band, N2 makes Re(Yin) negative near 20 to 80 MHz, and mu
        falls below 1, while N2's loop gain stays well below 1.
      - serious
-     - The coupling corners did not fix it in this circuit (swept, design
-       notes). An 80 ohm resistor with 150 nH from the pin to ground loads the
-       pin below the band. mu stays below 1 for another cause and is pending.
+     - Rpd with Lpd loads the pin below the band, and Cf and C2 keep the V-V
+       loop closed and the cascode path through Ld grounded down to 50 MHz.
      - Yin design run at ff_cold; row ``mu_stability``
    * - 6
      - With fbv and fbn merged into out, the extracted core has no loop to
        break, and a margin of 180 degrees for a loop that never crosses would
        pass a misplaced probe.
      - serious
-     - out, fbv and fbn are distinct ports of lna_open, tied in lna.spice. The
-       lowest margin over every crossing is taken, the V-V loop (with N2 open)
-       must cross, and each loop's peak gain is printed.
-     - Row ``loop_stability``; pytest cases of the two-pole loop, the loop
-       that never crosses and the lowest margin over four loops
+     - out, sense, fbv and fbn are distinct ports of lna_core in schematic and
+       layout, tied in ``spice/lna.spice``. The lowest margin over every
+       crossing is taken, and the V-V loop with N2 open must cross at tt
+       (row 26).
+     - Rows ``loop_stability`` and ``vv_loop_crossing``; pytest cases of the
+       loop measurement
    * - 7
-     - A noisy 50 ohm load in the noise bench reads a 6 dB pad as 9 dB.
+     - A noisy 50 ohm load in the noise testbench reads a 6 dB pad as 9 dB.
      - minor
      - Source and load resistors are noisy=0 and F is referred to 290 K.
      - pytest: 6 dB pad at 290 K and at 398 K
@@ -78,7 +83,7 @@ first review, row 13 the second.
      - minor
      - Levels are -40 and -35 dBm per tone, with 1 ps steps, a tight reltol and
        IM3 at least 20 dB above the floor. The plan's -45 dBm put IM3 on the
-       floor, because IIP3 is higher than planned (design notes).
+       floor.
      - Row ``iip3``; pytest of the slope and floor rules
    * - 9
      - Taking Rin = (Rx + 1/gm3)/A with the open-loop A gives S11 near -8 dB.
@@ -86,19 +91,19 @@ first review, row 13 the second.
      - Rx is sized with the closed-loop gain, and S11 is simulated.
      - Row ``s11_band``
    * - 10
-     - A model block bench with fbv left open drops R1 + R2 from the output and
-       reads A too high.
+     - A model block testbench with fbv left open drops R1 + R2 from the
+       output and reads A too high.
      - minor
-     - Not built yet. The loop bench and the open-loop N1 bench already load
-       out with a replica of R2, Cf and R1 when the V-V loop is open; the
-       model bench must do the same.
+     - Not built yet. The loop testbench and the open-loop N1 run load sense
+       with a replica of R2, Cf and R1 when the V-V loop is open; the model
+       testbench must do the same.
      - Row ``model_agreement`` (pending)
    * - 11
      - A startup run with a tiny maximum step, and a model band sweep in every
        run, would make CI take over an hour.
      - minor
-     - The startup bench uses 1 ns steps with a 4 ns maximum, and the twotone
-       bench only 100 ns. CI times are kept in the README.
+     - The startup testbench uses 1 ns steps with a 4 ns maximum, and the
+       two-tone testbench only 100 ns. CI times are kept in the README.
      - CI time table in the README
    * - 12
      - Raising the stack current within the power row ignores M2's headroom.
@@ -107,12 +112,127 @@ first review, row 13 the second.
        a row of its own.
      - Row ``m2_headroom``
    * - 13
-     - M2's headroom was checked at ss_hot, but fast devices at 125 C with high
-       resistors and 1.62 V have the lowest threshold with the highest current
-       and Rload, and no locked corner covers them.
+     - M2's headroom is lowest at ff, 125 C, 1.62 V with high resistors, a
+       corner that the table lacked.
      - serious
-     - The corner ff_hot is added to the project's configuration. M2's margin
-       there is 0.198 V against 0.217 V at ss_hot (rule 0.1 V), S21 is at
-       least 10.5 dB and IIP3 is -3.6 dBm. Every unrestricted locked row runs
-       there too.
-     - Rows ``m2_headroom``, ``gain_ff_hot`` and ``iip3_ff_hot``
+     - ff_hot is a locked corner.
+     - Row ``m2_headroom`` at ff_hot and ff_hot_low
+   * - 14
+     - At ff_hot the first cut missed S11, the noise figure and mu, and only
+       gain, IIP3 and headroom were judged there.
+     - serious
+     - Every mismatch row runs at the five locked corners.
+     - Rows ``s11_band``, ``nf_band``, ``mu_stability`` and
+       ``loop_stability`` at ff_hot
+   * - 15
+     - N1's open-loop gain was 5.2 to 8.8 at tt, so S21 followed Rload and Rx
+       rather than R2/R1.
+     - serious
+     - M1 at L of 0.18 um halves its gds at the hot corners, M2 at 280 um
+       gives M1 more Vds, and the V-V loop with N2 open now crosses 0 dB at
+       every locked corner. The drawn capacitance at d1 holds A near 4 to 5
+       at 1.5 GHz on the extracted core.
+     - Open-loop design run at five corners; rows ``loop_stability`` and
+       ``vv_loop_crossing``
+   * - 16
+     - The first locked corners paired ss with 1.62 V and ff with 1.98 V and
+       missed the worst S21 and noise figure of the 16 combinations.
+     - serious
+     - The lock's five corners were chosen from the sweep. The sweep was run
+       again on the revised schematic, and one combination that missed S21
+       at 1.5 GHz by 0.07 dB was mended by M2's width.
+     - Every locked row at five corners; ``make sweep`` (table in the design
+       notes)
+   * - 17
+     - mu was 0.12 to 0.67, in three regions with three causes.
+     - serious
+     - Rso of 10 ohm between sense and out; Cf of 60 pF and C2 of 120 pF with
+       Rpd of 40 ohm and Lpd of 75 nH below the band; Rlg of about 96 ohm
+       near 3.5 GHz, with Ccomp held at 0.4 pF.
+     - Row ``mu_stability``; ``make stability-plot`` at ff_cold
+   * - 18
+     - The nets to off-core inductors carried only 10 fF. 100 fF more at g2
+       took S11 from -12.7 to -10.3 dB at tt.
+     - serious
+     - Every net that leaves the core carries its route and terminal
+       estimate, with its basis in ``spice/lna.spice``. Lb, Cin and Rx were
+       retuned with the loads in place.
+     - Row ``s11_band``
+   * - 19
+     - M1's gate resistance is missing, because nfet_01v8 has rgatemod = 0
+       and the extraction adds none.
+     - serious
+     - The layout contacts M1's gates at both ends. The estimated resistance
+       is simulated in a copy of the input stage at ff_hot_low.
+     - ``make gate-noise``
+   * - 20
+     - IIP3 was read from the lower IM3 product only, which at tt is 6.8 dB
+       below the upper one.
+     - serious
+     - The larger product sets the IIP3, the slope and the floor.
+     - pytest: unequal products in both orders
+   * - 21
+     - Dropping the conjugate from the mu formula passed every test.
+     - minor
+     - A complex, bilateral two-port whose mu is found by a separate search
+       over the load plane.
+     - pytest: ``test_mu_of_a_bilateral_two_port``
+   * - 22
+     - A time record cut at a row boundary was accepted.
+     - serious
+     - Each transient deck writes its stop time beside its record, and a
+       record that ends before it is refused.
+     - pytest: cut startup and two-tone records
+   * - 23
+     - The tone level was taken from the file's name only.
+     - minor
+     - The two-tone deck writes each source's amplitude, which must match the
+       level of the name.
+     - pytest: halved and doubled amplitudes
+   * - 24
+     - The startup tests ran only at 1.8 V with a current of the right sign.
+     - minor
+     - Cases at 1.98 V and with a reversed .op current.
+     - pytest: ``test_settle_and_power_at_1v98``,
+       ``test_supply_current_of_the_wrong_sign_fails``
+   * - 25
+     - 1 ohm of metal in series with R1 costs 0.43 dB of S21.
+     - minor
+     - R1's legs form one array with wide straps to s1 and vss. The
+       extraction is capacitance only, so the straps' resistance is not
+       simulated.
+     - Layout; extracted rows (capacitance)
+   * - 26
+     - A cannot reach 8 at the hot fast corners, and a V-V loop that must
+       cross everywhere would fail a locked corner.
+     - serious
+     - A loop that stays below 0 dB is stable and prints its gain margin.
+       The V-V loop with N2 open must cross at tt.
+     - Row ``vv_loop_crossing``; pytest cases of loops that never cross
+   * - 27
+     - The noise corner is the hot fast one, and gate resistance, Rso and pin
+       loading add to it.
+     - serious
+     - The noise figure is judged at ff_hot and ff_hot_low with Rso in place.
+       The low-band fix uses Cf and C2 and also halves Lpd, which costs about
+       0.14 dB at 0.5 GHz. On the extracted core the row is still missed
+       (5.24 dB at ff_hot) and stands in ``signoff/pending``.
+     - Row ``nf_band``; ``make gate-noise``
+   * - 28
+     - The worst combinations for S21 and its spread were crossings that CI
+       never ran.
+     - serious
+     - The lock's corners were re-chosen from the sweep.
+     - Every locked row and goal at the five corners
+   * - 29
+     - Rso has no place in the model.
+     - serious
+     - The model comes later, with an output series element for Rso.
+     - Row ``model_agreement`` (pending)
+   * - 30
+     - The locked configuration is of kind models, which checks no layout.
+     - minor
+     - ``signoff/lna_core.toml``, of kind analog, judges the core's DRC, LVS
+       and extraction, and the models configuration lists lna_core with its
+       layout key.
+     - ``signoff run signoff/lna_core.toml``

@@ -266,10 +266,10 @@ def write_csv(path: Path, rows: list[list[str]]) -> None:
 
 # Runs
 
-def simulate(config: Path, bench: str, corner: str, out: Path) -> tuple[Run, float]:
+def simulate(config: Path, bench: str, corner: str, out: Path, schematic: bool = False) -> tuple[Run, float]:
     start = time.monotonic()
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1",
-               "--out", str(out / "runs" / f"{corner}.{bench}")]
+               "--out", str(out / "runs" / f"{corner}.{bench}")] + (["--schematic"] if schematic else [])
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
@@ -308,6 +308,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--config", default="signoff/elkloop.toml", help="configuration to include")
     parser.add_argument("--out", type=Path, default=Path("build/sweep"))
     parser.add_argument("--jobs", type=int, default=8, help="signoff runs at a time")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematic of drawn cells")
     args = parser.parse_args(argv)
     start = time.monotonic()
 
@@ -322,7 +323,8 @@ def main(argv: list[str] | None = None) -> int:
     runs: dict[tuple[str, str], Run] = {}
     print(f"sweep: {len(jobs)} runs of {config}, {args.jobs} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        started = {pool.submit(simulate, config, bench, corner, args.out): (corner, bench) for corner, bench in jobs}
+        started = {pool.submit(simulate, config, bench, corner, args.out, args.schematic): (corner, bench)
+                   for corner, bench in jobs}
         for count, future in enumerate(as_completed(started), 1):
             corner, bench = started[future]
             run, seconds = future.result()

@@ -1,0 +1,48 @@
+"""Tests of the stability plot"""
+from __future__ import annotations
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tests.test_measure import SP_NAMES, wide_grid, write_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run(folder: Path, out: Path) -> subprocess.CompletedProcess:
+    command = [sys.executable, "-m", "elkloop.stability", str(folder), str(out)]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=120)
+
+
+def write_unilateral(folder: Path, s22: np.ndarray, f: np.ndarray) -> None:
+    one = np.ones_like(f)
+    write_wrdata(folder / "sparam_wide.txt", ["frequency", *SP_NAMES],
+                 [f, 0.1 * one + 0j, 3 * one + 0j, 0 * one + 0j, s22 + 0j])
+
+
+def test_lowest_mu_in_each_region(tmp_path):
+    # Unilateral, so mu is 1 / |S22|: dips to 1/0.9, 1/0.8 and 1/0.95 below, in and above the band
+    f = wide_grid()
+    s22 = 0.5 * np.ones_like(f)
+    for f0, peak in ((50e6, 0.9), (1.5e9, 0.8), (4e9, 0.95)):
+        s22[np.argmin(abs(f - f0))] = peak
+    write_unilateral(tmp_path, s22, f)
+    proc = run(tmp_path, tmp_path / "mu.png")
+    assert proc.returncode == 0, proc.stderr
+    lines = proc.stdout.splitlines()
+    assert lines[0].startswith(f"lowest mu below the band: {1 / 0.9:.3f}")
+    assert lines[1].startswith(f"lowest mu in the band: {1 / 0.8:.3f}")
+    assert lines[2].startswith(f"lowest mu above the band: {1 / 0.95:.3f}")
+    assert (tmp_path / "mu.png").stat().st_size > 1000
+
+
+def test_missing_or_short_sweep_fails(tmp_path):
+    assert run(tmp_path, tmp_path / "mu.png").returncode != 0
+    f = wide_grid()[:100]
+    write_unilateral(tmp_path, 0.5 * np.ones_like(f), f)
+    proc = run(tmp_path, tmp_path / "mu.png")
+    assert proc.returncode != 0 and "elkloop.stability" in proc.stderr
+    assert not (tmp_path / "mu.png").exists()

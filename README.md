@@ -5,57 +5,71 @@ elkloop is a broadband low-noise amplifier IP for 0.5 to 2.5 GHz in SKY130
 active dual-loop negative feedback. N1, a current-reuse two-stage voltage
 amplifier, is closed by R2 and R1 and sets the gain near 1 + R2/R1. N2, the
 transconductor M3 with its source resistor Rx, senses the output and returns a
-current to the input, which sets the input resistance. The core is not drawn
-yet, so every figure below comes from the schematic.
+current to the input, which sets the input resistance. Both loops sense M2's
+drain (sense), and Rso joins sense to the pin out. The core is drawn in Magic,
+and the figures below come from its extracted netlist.
 
 ```
         in ──┬── Rpd ── Lpd ── vss              vdd ── Lpk ── Rload ──┐
              ├── Lb ── Cin ── g1 ─ M1 ─ d1 ── Ld ── s2 ─ C2 ─ vss     │
-             │                      │    └─ C1 ─ Lg‖Rlg ─ g2 ─ M2 ── out ── 100 pF ── load
+             │                      │    └─ C1 ─ Lg‖Rlg ─ g2 ─ M2 ── sense ── Rso ── out ── 100 pF ── load
              │                      s1 ─ R1 ─ vss                     │
              │                      └── Cf ── R2 ────────────── fbv ──┤
              └── Cc3 ── d3 ─ M3 ─ s3 ─ Rx‖Ccomp ─ vss                 │
                          g3 ── Cg3 ─────────────────────────── fbn ──┘
-        iref ── M5 (32 : 1 mirror of M1) ── Rbx ── vss;  Rb1 to g1, Rb3 to g3
+        iref ── M6 (replica of M2) ── M5 ── Rbx ── vss;  follower M7 drives vb;
+        Rb1 from vb to g1, Rb3 from vb to g3
 ```
 
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` of 2026-12-23 on the schematic netlists
-(no layout is extracted yet), with 16 mismatch samples where the row asks for
-them. Rows that are not met are listed in `signoff/pending` with their reasons.
+`signoff run signoff/elkloop.toml` of 2026-12-23 on the extracted core
+(capacitance only), with 16 mismatch samples where the row asks for them.
+Rows that are not met are listed in `signoff/pending` with their reasons, so
+the run ends in SIGNOFF OPEN; nothing is signed off yet. The corner sweep
+(`make sweep`) misses three more figures at combinations that no locked
+corner holds, listed there too. The two loop rows are marked
+as schematic by signoff, because the loop testbench loads sense with a
+schematic replica of R2, Cf and R1 when it opens the V-V loop; the LNA itself
+is the extracted core there too.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_typical | S21 at least 10 dB | 11.91 dB | tt | met, schematic |
-| gain_corners | S21 at least 10 dB | 10.50 dB | ff_hot | met, schematic |
-| s21_band | S21 at least 10 dB | 11.46 dB | ff_cold sample 5 | met, schematic |
-| s21_1g5_typical | at least 10 dB | 12.42 dB | tt | met, schematic |
-| s21_1g5_lowest | at least 10 dB | 11.73 dB | ff_cold sample 5 | met, schematic |
-| s21_1g5_highest | at most 30 dB | 13.30 dB | ss_cold sample 9 | met, schematic |
-| s11_band | at most -10 dB | -10.81 dB | ss_hot sample 8 | met, schematic |
-| nf_band | at most 5 dB | 4.82 dB | ss_hot sample 8 | met, schematic |
-| mu_stability | at least 1 | 0.12 | ff_cold sample 5 | missed, schematic (pending) |
-| iip3 | at least -12 dBm | -4.65 dBm | ss_hot sample 9 | met, schematic |
-| power | at most 16 mW | 13.48 mW | tt sample 9 | met, schematic |
+| gain_typical | S21 at least 10 dB | 11.87 dB | tt | met, extracted |
+| gain_corners | S21 at least 10 dB | 11.28 dB | ff_hot_low | met, extracted |
+| s21_band | S21 at least 10 dB | 11.19 dB | ff_hot_low sample 9 | met, extracted |
+| s21_1g5_typical | at least 10 dB | 12.55 dB | tt | met, extracted |
+| s21_1g5_lowest | at least 10 dB | 11.56 dB | ff_hot_low sample 13 | met, extracted |
+| s21_1g5_highest | at most 30 dB | 12.94 dB | ss_cold sample 15 | met, extracted |
+| s11_band | at most -10 dB | -10.56 dB | ff_hot_low sample 13 | met, extracted |
+| nf_band | at most 5 dB | 5.24 dB | ff_hot sample 9 | missed, extracted (pending) |
+| mu_stability | at least 1 | 1.14 | ff_cold sample 15 | met, extracted |
+| iip3 | at least -12 dBm | -13.77 dBm | ss_cold sample 14 | missed, extracted (pending) |
+| power | at most 16 mW | 15.44 mW | tt sample 15 | met, extracted |
 | model_agreement | at most 0.5 dB | none | | model not built (pending) |
-| loop_stability | at least 45 deg | none; 84.2 deg over the locked corners | ff_hot refused | missed at ff_hot, schematic (pending) |
-| no_oscillation | at most 1 mV | 1.9e-6 mV | ff_cold | met, schematic |
-| startup | at most 10 us | 0.56 us | ss_hot | met, schematic |
-| nf_1g_stretch (stretch) | at most 3.5 dB | 3.61 dB | tt | missed, schematic |
-| iip3_model_stretch (stretch) | at least -8 dBm | none | | model not built |
-| goal s21_1g5_rise_db | at most 1 dB | 0.89 dB | | met, schematic |
-| goal s21_1g5_fall_db | at most 1 dB | 0.69 dB | | met, schematic |
-| m2_headroom (project) | at least 0.1 V | 0.198 V | ff_hot | met, schematic |
-| m1_headroom (project) | at least 0.2 V | 0.460 V | ss_cold | met, schematic |
-| gain_ff_hot (project) | S21 at least 10 dB | 10.50 dB | ff_hot | met, schematic |
-| iip3_ff_hot (project) | at least -12 dBm | -3.65 dBm | ff_hot | met, schematic |
+| loop_stability | at least 45 deg | 86.1 deg | ff_cold | met, extracted core with a schematic replica load |
+| no_oscillation | at most 1 mV | 1.4e-7 mV | ff_hot_low | met, extracted |
+| startup | at most 10 us | 1.41 us | ff_hot | met, extracted |
+| nf_1g_stretch (stretch) | at most 3.5 dB | 3.32 dB | tt | met, extracted |
+| iip3_model_stretch (stretch) | at least -8 dBm | none | | model not built (pending) |
+| goal s21_1g5_rise_db | at most 1 dB | 0.39 dB | | met, extracted |
+| goal s21_1g5_fall_db | at most 1 dB | 0.99 dB | | met, extracted |
+| m2_headroom (project) | at least 0.1 V | 0.263 V | ff_hot | met, extracted |
+| m1_headroom (project) | at least 0.2 V | 0.401 V | ff_hot | met, extracted |
+| vv_loop_crossing (project) | at least 0 dB | 6.49 dB | tt | met, extracted core with a schematic replica load |
 
-The corner ff_hot (ff, 1.62 V, 125 C, high resistors and capacitors) is the
-project's own, added because M2 has the least headroom there. The planted
-fault (R1 and R2 exchanged in the feedback schematic) is caught by
-`gain_typical`.
+`signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
+SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
+extraction, the coupling row (sense to fbn, 0.0003 fF against 50 fF) and
+the planted layout fault. The core measures 594 x 464 um (275,980 um2).
+
+Both planted faults are caught: R1 and R2 exchanged in the feedback schematic
+and the drawn core (`gain_typical`), and Rb3 strapped to g1 in the layout
+script (LVS).
+
+The specification asks for no logic, so there is no logic testbench, reset
+test or OpenROAD flow.
 
 ## Tools
 
@@ -64,12 +78,18 @@ The project needs these on the machine:
 - `signoff`, the machine's tested sign-off command. It is the project's
   sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
   off; `SIGNOFF OPEN` means that all that failed is on the pending list.
-- ngspice (45), xschem and the sky130A kit under `$PDK_ROOT` (default
-  `/opt/pdk`).
+- ngspice (45), xschem, Magic, netgen, KLayout and the sky130A kit under
+  `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3.11 with venv. `make venv` installs numpy, scikit-rf, matplotlib and
   pytest from `requirements.txt` into `build/venv`.
 
 ## Use
+
+Draw the core and write `build/layout/lna_core.gds`, or a PNG of it in
+`doc/`:
+
+    make layout
+    make layout-png
 
 Run the LNA at typical, S-parameters and noise, with a Touchstone file and a
 plot in `build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
@@ -77,27 +97,33 @@ plot in `build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
     make typical
 
 Run the tests (netlist check of the five leaves and the pytest cases of the
-measurements and the inductor model):
+measurements, the corner sweep, the stability plot and the inductor model):
 
     make test
 
 The other targets are `make netlists` (xschem netlists into `build/xschem`),
 `make design-runs` (open-loop N1 gain, input conductance below the band, the
-operating point at five corners and the DC-short startup, logged in
-`build/design`) and `make signoff` (`signoff run` on each configuration in
-`signoff/`). `.ci/run` runs all of it as CI does and prints `signoff/pending`.
+operating point at five corners, the DC-short startup and the bias loop,
+logged in `build/design`), `make sweep` and `make sweep-schematic` (the 16
+combinations of process, supply, temperature and passives, on the extracted
+core and on the schematic), `make gate-noise` (M1's gate resistance at
+ff_hot_low), `make stability-plot` (mu with the S-parameters at ff_cold) and
+`make signoff` (`signoff run` on each configuration in `signoff/`).
+`.ci/run` runs the tests and the sign-off as CI does and prints
+`signoff/pending`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | the five leaf cells: lna_input, lna_stage2, lna_feedback, lna_n2, lna_bias |
-| `spice/` | `lna.spice` (leaves, inductors, wire loads; lna_open with both loops open, lna with both closed) and `ind_q10.spice` (inductor with Q of 10) |
+| `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_core, the inductors and the loads of the nets that leave the core; lna_open with both loops open, lna with both closed) and `ind_q10.spice` (inductor with Q of 10) |
+| `layout/` | `lna_core.tcl`, the Magic script that draws the core |
 | `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/design/` holds the design runs |
-| `elkloop/` | measurements (`measure.py`), ngspice data reader, Touchstone and plot writer (`report.py`) |
-| `signoff/` | locked limits, the configuration, the pending list |
-| `tests/` | pytest cases, test decks in `tests/cases/`, the planted fault in `tests/faults/` |
-| `doc/` | datasheet, design notes, design review |
+| `elkloop/` | measurements (`measure.py`), ngspice data reader, corner sweep, Touchstone, noise and stability plots |
+| `signoff/` | locked limits, the LNA and core configurations, the pending list |
+| `tests/` | pytest cases, test decks in `tests/cases/`, the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design notes, design review, plots |
 
 ## CI time
 
@@ -108,3 +134,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-23 | 26 s | 0 s | 31 s | 128 s | 3 min 5 s |
 | 2026-12-23 | 22 s | 0 s | 24 s | 130 s | 2 min 56 s |
 | 2026-12-23 | 21 s | 0 s | 23 s | 117 s | 2 min 40 s |
+@@CI@@
