@@ -14,12 +14,8 @@ class InputError(Exception):
     """Missing, truncated or garbled input, or a broken measurement rule"""
 
 
-def read_wrdata(path: Path, scale: str | None, vectors: dict[str, str],
-                min_rows: int = 2, increasing: bool = True) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """Scale column and vectors of a wrdata file, each vector named as "real" or "complex"
-
-    The header holds the scale name (any name if scale is None), then each vector name,
-    twice for a complex vector because it fills a real and an imaginary column."""
+def read_text(path: Path, unit: str) -> str:
+    """Whole text of an ngspice output file, which must end with a complete line"""
     try:
         text = path.read_text(encoding="ascii")
     except FileNotFoundError:
@@ -29,7 +25,17 @@ def read_wrdata(path: Path, scale: str | None, vectors: dict[str, str],
     if not text.strip():
         raise InputError(f"{path}: empty")
     if not text.endswith("\n"):
-        raise InputError(f"{path}: truncated (the last row does not end with a newline)")
+        raise InputError(f"{path}: truncated (the last {unit} does not end with a newline)")
+    return text
+
+
+def read_wrdata(path: Path, scale: str | None, vectors: dict[str, str],
+                min_rows: int = 2, increasing: bool = True) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Scale column and vectors of a wrdata file, each vector named as "real" or "complex"
+
+    The header holds the scale name (any name if scale is None), then each vector name,
+    twice for a complex vector because it fills a real and an imaginary column."""
+    text = read_text(path, "row")
 
     # Check the header
     lines = text.split("\n")[:-1]
@@ -97,16 +103,7 @@ def read_printed(path: Path, names: tuple[str, ...]) -> dict[str, float]:
 
     Each line reads 'name = value'. ngspice puts the plot before the name (const.tstop)
     when the vectors come from more than one plot, so that prefix is dropped."""
-    try:
-        text = path.read_text(encoding="ascii")
-    except FileNotFoundError:
-        raise InputError(f"{path}: missing") from None
-    except (OSError, UnicodeError) as err:
-        raise InputError(f"{path}: unreadable ({err})") from None
-    if not text.strip():
-        raise InputError(f"{path}: empty")
-    if not text.endswith("\n"):
-        raise InputError(f"{path}: truncated (the last line does not end with a newline)")
+    text = read_text(path, "line")
 
     # Parse every line
     values: dict[str, float] = {}
