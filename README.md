@@ -134,3 +134,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-23 | 26 s | 0 s | 31 s | 128 s | 3 min 5 s |
 | 2026-12-23 | 22 s | 0 s | 24 s | 130 s | 2 min 56 s |
 | 2026-12-23 | 21 s | 0 s | 23 s | 117 s | 2 min 40 s |
+| 2026-12-23, extracted core | 36 s | 1 s | 69 s | 864 s | 16 min 10 s |
