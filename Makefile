@@ -19,9 +19,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # processes start in the same second.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
 
-.PHONY: all netlists venv check test typical stability-plot design-runs bias-loop signoff clean
+.PHONY: all netlists venv model check test typical stability-plot design-runs bias-loop signoff datasheet-plots clean
 
-all: netlists
+all: netlists model
 
 netlists: $(NETLISTS)
 
@@ -36,6 +36,14 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log >&2; echo "error: xschem wrote no $@" >&2; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { rm -f $@; echo "error: $@ has no .subckt $*" >&2; exit 1; }
 
+# Verilog-A model, compiled by OpenVAF
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
+	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
+
 # Python packages of the measurements
 venv: $(VENV)/.done
 
@@ -47,7 +55,7 @@ $(VENV)/.done: requirements.txt
 check: netlists venv
 	$(VPY) tests/check_netlists.py
 
-test: check
+test: check model
 	$(VPY) -m pytest -v tests
 
 # S-parameters and noise at typical, with a Touchstone file and a plot
@@ -87,14 +95,19 @@ bias-loop: build/design/lna_bias_open.spice venv
 	  | tee build/design/biasloop.log
 
 # Whole sign-off of every configuration
-signoff: netlists venv layout
+signoff: netlists venv layout model
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
+# Datasheet plots from the data of the last make signoff
+datasheet-plots: venv layout-png
+	$(VPY) -m elkloop.datasheet build/signoff/elkloop/spec doc
+
 clean:
-	rm -rf build/xschem build/signoff build/typical build/design
+	rm -rf build/xschem build/signoff build/typical build/design build/model build/layout \
+	  build/sweep build/sweep-schematic build/gate
 
 # Corner sweep and gate-resistance noise, outside sign-off
 .PHONY: sweep sweep-schematic gate-noise

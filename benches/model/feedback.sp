@@ -1,0 +1,25 @@
+elkloop feedback network block
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ind_q10.spice
+.include @ROOT@/spice/lna.spice
+.option num_threads=1
+
+* supply and PTAT reference, 200 uA at 27 C
+vdd vdd 0 dc {vdd}
+bref vdd iref i = 200u * (temper + 273.15) / 300.15
+
+* fbv driven with the input held, loads as in the N1 block
+xdut in out sense fbv sense iref vdd 0 lna_open
+xreplica sense replica 0 lna_feedback
+vin in 0 dc 0
+vfbv fbv 0 dc 0 ac 1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+ac lin 81 0.5g 2.5g
+wrdata feedback.txt v(sense) i(vin)
+.endc
+.end

@@ -1,0 +1,27 @@
+elkloop transistor LNA noise for the model
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ind_q10.spice
+.include @ROOT@/spice/lna.spice
+.option num_threads=1
+
+* supply and PTAT reference, 200 uA at 27 C
+vdd vdd 0 dc {vdd}
+bref vdd iref i = 200u * (temper + 273.15) / 300.15
+
+* noiseless 50 ohm source and load, so that F is referred to 290 K
+vsrc src 0 dc 0 ac 1
+rsrc src in 50 noisy=0
+xdut in out iref vdd 0 lna
+cout out load 100p
+rload load 0 50 noisy=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+noise v(load) vsrc lin 1 1g 1g
+setplot noise1
+wrdata lna_noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,35 @@
+elkloop N1 block noise
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ind_q10.spice
+.include @ROOT@/spice/lna.spice
+.option num_threads=1
+
+* supply and PTAT reference, 200 uA at 27 C
+vdd vdd 0 dc {vdd}
+bref vdd iref i = 200u * (temper + 273.15) / 300.15
+
+* input held by a voltage source for vn, fed by a current source for in
+xshort ins outs senses fbvs senses iref vdd 0 lna_open
+xreps senses reps 0 lna_feedback
+vin ins 0 dc 0 ac 1
+vfbvs fbvs 0 dc 0
+xopen ino outo senseo fbvo senseo irefo vdd 0 lna_open
+xrepo senseo repo 0 lna_feedback
+brefo vdd irefo i = 200u * (temper + 273.15) / 300.15
+iin 0 ino dc 0 ac 1
+vfbvo fbvo 0 dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+noise v(senses) vin lin 1 1g 1g
+setplot noise1
+wrdata n1_noise_short.txt inoise_spectrum
+setplot const
+noise v(senseo) iin lin 1 1g 1g
+setplot noise2
+wrdata n1_noise_open.txt inoise_spectrum
+.endc
+.end

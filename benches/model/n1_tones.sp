@@ -1,0 +1,43 @@
+elkloop N1 block two tones
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/ind_q10.spice
+.include @ROOT@/spice/lna.spice
+.option num_threads=1
+.option reltol=1e-5 abstol=1e-15 vntol=1e-10 chgtol=1e-18
+
+* supply and PTAT reference, 200 uA at 27 C
+vdd vdd 0 dc {vdd}
+bref vdd iref i = 200u * (temper + 273.15) / 300.15
+
+* loads as in the N1 block; the held input carries two tones of amplitude tone each
+.param tone = 2m
+.csparam tstop = 80n
+xdut in out sense fbv sense iref vdd 0 lna_open
+xreplica sense replica 0 lna_feedback
+va in1 0 dc 0 sin(0 {tone} 1.45g)
+vb in in1 dc 0 sin(0 {tone} 1.55g)
+vfbv fbv 0 dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* Steps of at most 4 ps, as in the LNA's two-tone testbench. The FFT takes the last 20 ns.
+tran 2p $&tstop 0 4p
+let tone1 = @va[sin][1]
+print tstop tone1 > n1_tones_low.run
+linearize v(sense)
+wrdata n1_tones_low.txt v(sense)
+
+* twice the amplitude, for the slope
+alterparam tone = 4m
+reset
+tran 2p $&tstop 0 4p
+let tone1 = @va[sin][1]
+print tstop tone1 > n1_tones_high.run
+linearize v(sense)
+wrdata n1_tones_high.txt v(sense)
+.endc
+.end

@@ -1,0 +1,207 @@
+"""Model fit and figures against known answers"""
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elkloop import model
+from elkloop.wrdata import InputError
+
+# Parameters near the fit at typical
+KNOWN = {"re": 71.3, "le": 1.17e-9, "ce": 2.99e-12, "a0": 16.5, "f0": 3.40e9, "q": 0.881,
+         "beta0": 0.129, "beta_zero": 2.28e10, "beta_pole": 4.0e10, "rs": 17.4, "cs": 0.25e-12,
+         "rsh": 697.0, "csh": 1.07e-12, "gm0": 3.34e-3, "gm_zero": 1.90e9, "gm_pole": 3.09e9,
+         "rso": 10.66}
+GRID = np.linspace(0.5e9, 2.5e9, 81)
+
+
+def known_blocks(p=KNOWN, f=GRID):
+    s = 2j * np.pi * f
+    return model.Blocks(f, model.n1_gain(p, s), model.feedback_factor(p, s), model.sense_impedance(p, s),
+                        model.input_branch(p, s), model.pin_admittance(p, s),
+                        model.n2_transconductance(p, s), np.full(len(f), p["rso"], dtype=complex))
+
+
+def write_complex(path, f, columns):
+    """wrdata file of complex vectors, each name twice as ngspice writes it"""
+    names = "".join(f" {name:<19} {name:<19}" for name in columns)
+    rows = [f" {x:.12e}" + "".join(f" {v.real: .12e} {v.imag: .12e}" for v in values)
+            for x, values in zip(f, zip(*columns.values()))]
+    path.write_text(f" frequency          {names}\n" + "\n".join(rows) + "\n")
+
+
+def write_block_files(folder, p=KNOWN, f=GRID):
+    """The four block files that the testbenches write, from known parameters"""
+    b = known_blocks(p, f)
+    a_fb = -b.a * b.beta
+    write_complex(folder / "n1_in.txt", f, {"v(sense)": b.a, "i(vin)": -(b.ysh + b.ye + b.gm * b.a)})
+    write_complex(folder / "n1_out.txt", f, {"v(sense)": b.zs, "v(out)": b.zs + b.rso})
+    write_complex(folder / "feedback.txt", f, {"v(sense)": a_fb, "i(vin)": -(-b.ye * b.beta + b.gm * a_fb)})
+    write_complex(folder / "n2.txt", f, {"v(sense)": b.zs, "i(vin)": -b.gm * b.zs})
+
+
+def close(value, expected, rel):
+    return abs(value - expected) <= rel * abs(expected)
+
+
+# Fit
+
+def test_fit_gives_back_known_parameters():
+    print("fitting blocks built from known parameters")
+    fitted = model.fit_blocks(known_blocks())
+    for name, value in KNOWN.items():
+        assert close(fitted[name], value, 0.01), (name, fitted[name], value)
+
+
+def test_fit_of_one_form_is_exact_on_its_own_curve():
+    s = 2j * np.pi * GRID
+    data = model.n2_transconductance({"gm0": 5e-3, "gm_zero": 1e9, "gm_pole": 4e9}, s)
+    fitted = model.fit_form(model.FORMS["n2"], model.n2_transconductance, GRID, data)
+    assert close(fitted["gm0"], 5e-3, 1e-3) and close(fitted["gm_zero"], 1e9, 1e-3)
+    assert close(fitted["gm_pole"], 4e9, 1e-3)
+
+
+def test_fit_needs_points_in_its_band():
+    s = 2j * np.pi * GRID
+    data = model.sense_impedance({"rs": 20, "cs": 1e-13}, s)
+    with pytest.raises(InputError, match="too few"):
+        model.fit_form(model.FORMS["sense"], model.sense_impedance, GRID, data, band=(3e9, 4e9))
+
+
+# Block files
+
+def test_block_files_give_back_the_responses(tmp_path):
+    write_block_files(tmp_path)
+    blocks = model.read_blocks(tmp_path)
+    expected = known_blocks()
+    for name in ("a", "beta", "zs", "ye", "ysh", "gm", "rso"):
+        assert np.allclose(getattr(blocks, name), getattr(expected, name), rtol=1e-9), name
+
+
+def test_missing_block_file_fails(tmp_path):
+    write_block_files(tmp_path)
+    (tmp_path / "feedback.txt").unlink()
+    with pytest.raises(InputError, match="missing"):
+        model.read_blocks(tmp_path)
+
+
+def test_truncated_block_file_fails(tmp_path):
+    write_block_files(tmp_path)
+    path = tmp_path / "n2.txt"
+    path.write_text(path.read_text()[:-30])
+    with pytest.raises(InputError):
+        model.read_blocks(tmp_path)
+
+
+def test_block_file_short_of_the_band_fails(tmp_path):
+    write_block_files(tmp_path, f=np.linspace(0.5e9, 2.0e9, 61))
+    with pytest.raises(InputError, match="must cover"):
+        model.read_blocks(tmp_path)
+
+
+def test_garbled_block_file_fails(tmp_path):
+    write_block_files(tmp_path)
+    path = tmp_path / "n1_in.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError):
+        model.read_blocks(tmp_path)
+
+
+# Closed loop
+
+def test_ideal_dual_loop_gives_matched_input_and_gain():
+    print("ideal nullors: Acl = a0 / (1 + a0 beta), Zin = 1 / (Gm Acl)")
+    a0, beta, rso = 100.0, 0.125, 10.0
+    closed = a0 / (1 + a0 * beta)
+    p = {"re": 1.0, "le": 1e-15, "ce": 1e-18, "a0": a0, "f0": 1e15, "q": 0.5, "beta0": beta,
+         "beta_zero": 1e15, "beta_pole": 1e15, "rs": 1e-3, "cs": 0.0, "rsh": 1e12, "csh": 0.0,
+         "gm0": 1 / (50 * closed), "gm_zero": 1e15, "gm_pole": 1e15, "rso": rso}
+    s = model.sparameters(p, np.array([1e9]))[0]
+    coupling = 1 / (2j * np.pi * 1e9 * model.COUPLING)
+    expected = closed * 50 / (50 + rso + coupling)
+    assert abs(s[0, 0]) < 1e-3
+    assert abs(20 * math.log10(abs(s[1, 0])) - 20 * math.log10(abs(expected))) < 0.01
+
+
+def test_s21_error_is_a_magnitude_in_both_orders():
+    assert model.s21_error(12.0, 12.3) == pytest.approx(0.3)
+    assert model.s21_error(12.3, 12.0) == pytest.approx(0.3)
+
+
+def test_lowest_iip3_in_both_orders():
+    assert model.lowest_iip3([(0.5e9, -6.0), (2.5e9, -9.0)]) == (2.5e9, -9.0)
+    assert model.lowest_iip3([(0.5e9, -9.0), (2.5e9, -6.0)]) == (0.5e9, -9.0)
+    with pytest.raises(InputError):
+        model.lowest_iip3([])
+
+
+# Cubic term
+
+def write_tones(folder, name, tone, gain, c3, f1=1.45e9, f2=1.55e9, stop=80e-9, step=2e-12):
+    t = np.arange(round(stop / step) + 1) * step
+    x = gain * tone * (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t))
+    y = x - c3 * x ** 3
+    (folder / f"{name}.txt").write_text(" time                v(sense)\n"
+                                        + "".join(f" {a:.12e} {b: .12e}\n" for a, b in zip(t, y)))
+    (folder / f"{name}.run").write_text(f"tstop = {stop:.6e}\ntone1 = {tone:.6e}\n")
+
+
+def test_cubic_term_of_a_known_polynomial(tmp_path):
+    print("y = x - 3 x^3 behind a gain of 8, tones of 2 and 4 mV")
+    write_tones(tmp_path, "n1_tones_low", 2e-3, 8.0, 3.0)
+    write_tones(tmp_path, "n1_tones_high", 4e-3, 8.0, 3.0)
+    assert close(model.cubic_term(tmp_path), 3.0, 0.01)
+
+
+def test_cubic_term_refuses_a_wrong_slope(tmp_path):
+    write_tones(tmp_path, "n1_tones_low", 2e-3, 8.0, 3.0)
+    write_tones(tmp_path, "n1_tones_high", 4e-3, 4.0, 3.0)
+    with pytest.raises(InputError, match="slope"):
+        model.cubic_term(tmp_path)
+
+
+def test_cubic_term_needs_its_run_file(tmp_path):
+    write_tones(tmp_path, "n1_tones_low", 2e-3, 8.0, 3.0)
+    write_tones(tmp_path, "n1_tones_high", 4e-3, 8.0, 3.0)
+    (tmp_path / "n1_tones_high.run").unlink()
+    with pytest.raises(InputError, match="missing"):
+        model.cubic_term(tmp_path)
+
+
+# Noise
+
+def test_noise_sources_read_at_one_gigahertz(tmp_path):
+    for name, value in (("short", 7e-10), ("open", 1.2e-11)):
+        (tmp_path / f"n1_noise_{name}.txt").write_text(
+            f" frequency           inoise_spectrum\n 1.000000000000e+09  {value:.12e}\n")
+    assert model.noise_sources(tmp_path) == {"vn": pytest.approx(7e-10), "in_noise": pytest.approx(1.2e-11)}
+
+
+def test_noise_sources_refuse_another_frequency(tmp_path):
+    for name in ("short", "open"):
+        (tmp_path / f"n1_noise_{name}.txt").write_text(
+            " frequency           inoise_spectrum\n 2.000000000000e+09  1e-10\n")
+    with pytest.raises(InputError, match="one row"):
+        model.noise_sources(tmp_path)
+
+
+# Compiled model against its equations
+
+def test_compiled_model_follows_its_equations(tmp_path):
+    print("compiling model/lna.va and running an S-parameter sweep")
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    osdi = tmp_path / "lna.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "lna.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    model.simulate(model.write_deck("model_sp", tmp_path, parameters=model.model_line(KNOWN | {"c3": 0.0}),
+                                    osdi=str(osdi)))
+    f, s = model.read_sparameters(tmp_path / "model_sp.txt")
+    expected = model.sparameters(KNOWN, f)
+    for i, j in ((0, 0), (1, 0), (1, 1)):
+        assert np.allclose(s[:, i, j], expected[:, i, j], atol=1e-4), (i, j)
