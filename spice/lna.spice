@@ -1,9 +1,7 @@
 * elkloop LNA
 
-* Both loops open at fbv and fbn for the loop and block testbenches
-.subckt lna_open in out sense fbv fbn iref vdd vss
-xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref vdd vss lna_core
-
+* Inductors and the loads of the nets that leave the core
+.subckt lna_passives in gx d1 s2 x g2 pk pd sense out vdd vss
 * inductors, outside the core
 xlb in gx ind_q10 l=3n
 xlpd pd vss ind_q10 l=75n
@@ -28,6 +26,12 @@ cw_pk pk vss 30f
 * route from the core's edge to the output pin and the feedback taps
 cw_out out vss 10f
 cw_sense sense vss 10f
+.ends lna_passives
+
+* Both loops open at fbv and fbn for the loop and block testbenches
+.subckt lna_open in out sense fbv fbn iref vdd vss
+xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref vdd vss lna_core
+xpassives in gx d1 s2 x g2 pk pd sense out vdd vss lna_passives
 .ends lna_open
 
 * Both loops closed at sense

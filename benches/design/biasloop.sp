@@ -1,5 +1,6 @@
 elkloop bias loop gain
 .include $ROOT/spice/ind_q10.spice
+.include $ROOT/spice/lna.spice
 .option num_threads=1
 
 * Core and LNA with the follower's gate of the bias network brought out as vf
@@ -13,11 +14,7 @@ xbias iref vf g1 g3 vdd vss lna_bias_open
 
 .subckt lna_bias_loop in out iref vf vdd vss
 xcore in gx d1 s2 x g2 pk pd sense out iref vf vdd vss lna_core_bias
-xlb in gx ind_q10 l=3n
-xlpd pd vss ind_q10 l=75n
-xld d1 s2 ind_q10 l=50n
-xlg x g2 ind_q10 l=16n
-xlpk vdd pk ind_q10 l=2n
+xpassives in gx d1 s2 x g2 pk pd sense out vdd vss lna_passives
 .ends lna_bias_loop
 
 * supply and PTAT reference
