@@ -7,7 +7,7 @@ import os
 import re
 import sys
 from pathlib import Path
-from typing import NamedTuple
+from typing import Callable, NamedTuple
 
 import numpy as np
 import skrf
@@ -473,19 +473,10 @@ def run(args: argparse.Namespace, folder: Path) -> tuple[Figures, list[str]]:
     return loop(folder)
 
 
-def main(argv: list[str] | None = None) -> int:
-    args = parser().parse_args(argv)
-    prefix = f"elkloop.measure {args.bench}"
-
-    # Find the data folder
-    folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
-    if folder is None or not folder.is_dir():
-        print(f"{prefix}: no data folder (give --dir or SIGNOFF_DIR; got {folder})", file=sys.stderr)
-        return 1
-
-    # Print all figures or none
+def print_figures(prefix: str, compute: Callable[[], tuple[Figures, list[str]]]) -> int:
+    """Print every figure as 'name = value', or none and the reason on stderr"""
     try:
-        figures, notes = run(args, folder)
+        figures, notes = compute()
         bad = [name for name, value in figures.items() if not math.isfinite(value)]
         if bad:
             raise InputError(f"not finite: {', '.join(bad)}")
@@ -497,6 +488,19 @@ def main(argv: list[str] | None = None) -> int:
     for name, value in figures.items():
         print(f"{name} = {value if isinstance(value, int) else repr(float(value))}")
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = parser().parse_args(argv)
+    prefix = f"elkloop.measure {args.bench}"
+
+    # Find the data folder
+    folder = args.dir or (Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else None)
+    if folder is None or not folder.is_dir():
+        print(f"{prefix}: no data folder (give --dir or SIGNOFF_DIR; got {folder})", file=sys.stderr)
+        return 1
+
+    return print_figures(prefix, lambda: run(args, folder))
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from elkloop.measure import BAND, Z0, db20, noise_figure_db, spectrum_dbm, tone_powers, twotone, within
-from elkloop.measure import MIN_FLOOR_MARGIN, SLOPE_RANGE
+from elkloop.measure import MIN_FLOOR_MARGIN, SLOPE_RANGE, print_figures
 from elkloop.wrdata import InputError, read_printed, read_wrdata, require_density, require_span, require_stop
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -407,18 +407,8 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     nominal_typical = env["CORNER"] == "tt" and not env["SEED"]
 
-    try:
-        figures = run_model(Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]),
-                            nominal_typical, args.osdi.resolve())
-        bad = [name for name, value in figures.items() if not math.isfinite(value)]
-        if bad:
-            raise InputError(f"not finite: {', '.join(bad)}")
-    except InputError as err:
-        print(f"elkloop.model: {err}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
+    return print_figures("elkloop.model", lambda: (run_model(
+        Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), nominal_typical, args.osdi.resolve()), []))
 
 
 if __name__ == "__main__":

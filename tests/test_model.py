@@ -205,3 +205,30 @@ def test_compiled_model_follows_its_equations(tmp_path):
     expected = model.sparameters(KNOWN, f)
     for i, j in ((0, 0), (1, 0), (1, 1)):
         assert np.allclose(s[:, i, j], expected[:, i, j], atol=1e-4), (i, j)
+
+
+# Command line
+
+def test_command_without_its_run_settings_fails(monkeypatch, capsys):
+    for name in ("DIR", "HEADER", "NETLIST", "CORNER", "SEED"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    assert model.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_command_without_the_compiled_model_fails(monkeypatch, tmp_path, capsys):
+    for name in ("DIR", "HEADER", "NETLIST", "CORNER"):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path))
+    assert model.main(["--osdi", str(tmp_path / "none.osdi")]) == 1
+    assert "no compiled model" in capsys.readouterr().err
+
+
+def test_command_with_a_failed_block_run_prints_no_figure(monkeypatch, tmp_path, capsys):
+    osdi = tmp_path / "lna.osdi"
+    osdi.write_bytes(b"")
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "missing_header.spice"),
+                        ("NETLIST", tmp_path / "missing_cells.spice"), ("CORNER", "tt"), ("SEED", "1")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    assert model.main(["--osdi", str(osdi)]) == 1
+    captured = capsys.readouterr()
+    assert "ngspice failed" in captured.err and " = " not in captured.out
