@@ -1,15 +1,19 @@
 elkloop datasheet
 =================
 
-elkloop is a 0.5 to 2.5 GHz low-noise amplifier in SKY130 with a 50 ohm input,
-at least 10 dB of gain and active dual-loop feedback. The core is drawn in
-Magic, and every figure below is from its extracted netlist (capacitance
-only) unless it says otherwise. The run of each figure is named beside it.
+elkloop is a low-noise amplifier for 0.5 to 2.5 GHz in SKY130. It gives you a
+50 ohm input match and at least 10 dB of gain from a 1.8 V supply, for the
+front end of a multi-band receiver. Two feedback loops set its behaviour. The
+V-V loop (R2 and R1 around the two-stage amplifier N1) sets the gain, and the
+V-I loop (the transconductor N2) returns a current to the input that sets
+the input resistance from that gain. The core is drawn in Magic, and unless a
+figure says otherwise it comes from the core's extracted netlist
+(capacitance only).
 
 Ports
 -----
 
-The top cell is ``lna`` in ``spice/lna.spice``. It holds the drawn core
+You instantiate ``lna`` from ``spice/lna.spice``. It holds the drawn core
 ``lna_core``, the five inductors and the estimated loads of the nets that
 leave the core.
 
@@ -21,117 +25,198 @@ in     input       RF input, 50 ohm. It carries no DC and may be driven by a
 out    output      RF output, behind Rso. It sits near VDD - I Rload, so you must
                    couple the load through a capacitor (the testbenches use
                    100 pF).
-iref   input       Bias reference current from VDD, 200 uA at 27 C,
-                   proportional to absolute temperature, ramping with VDD.
-vdd    supply      1.8 V (1.62 to 1.98 V).
+iref   input       Bias reference current from VDD.
+vdd    supply      1.8 V nominal.
 vss    supply      Ground.
 =====  ==========  ==============================================================
 
 ``lna_open`` has the same ports plus sense, fbv and fbn. Both loops sense M2's
-drain at sense, ahead of Rso; fbv is the input of the V-V loop and fbn that of
-N2. ``lna`` ties fbv and fbn to sense.
+drain at sense, ahead of Rso. fbv is the input of the V-V loop and fbn that
+of N2, and ``lna`` ties both to sense. Use ``lna_open`` only to open the loops.
+
+Operating conditions
+--------------------
+
+======================  ======================================================
+Condition               Range
+======================  ======================================================
+VDD                     1.62 to 1.98 V
+Temperature             -40 to 125 C
+Reference current       200 uA at 27 C, proportional to absolute temperature,
+                        ramping with VDD
+Source                  50 ohm
+Load                    50 ohm through at least 100 pF
+======================  ======================================================
+
+The stack current is about 36 times the reference (7.2 mA at tt). If you feed
+a current that does not track temperature, the current and gain will be lower
+when hot.
 
 Performance
 -----------
 
-From ``signoff run signoff/elkloop.toml`` of 2026-12-23 on the extracted
-core (typical: tt, 1.8 V, 27 C, nominal devices; range: over the five locked
-corners tt, ss_cold, ff_cold, ff_hot and ff_hot_low with 16 mismatch samples
-each).
+The transistor figures are from ``signoff run signoff/elkloop.toml`` of
+2026-12-23 on the extracted core. Typical is tt (1.8 V, 27 C) with nominal
+devices, or the range of the 16 mismatch samples at tt where the row runs
+with mismatch only. The range is over the five locked corners tt, ss_cold,
+ff_cold, ff_hot and ff_hot_low, each with 16 mismatch samples. The model
+figures come from the same run's model testbench.
 
-==========================  ==================  =================  ==========================
-Parameter                   Typical             Range              Limit
-==========================  ==================  =================  ==========================
-S21, 0.5 to 2.5 GHz         11.9 dB min         11.2 dB min        at least 10 dB
-S21 at 1.5 GHz              12.6 dB             11.6 to 12.9 dB    within 1 dB of typical
-S11, 0.5 to 2.5 GHz         -13.1 dB max        -10.6 dB max       at most -10 dB
-Noise figure, band          4.1 dB max          5.24 dB max        at most 5 dB (missed)
-Noise figure at 1 GHz       3.3 dB                                 3.5 dB (stretch)
-IIP3 (1.45, 1.55 GHz)       -9.9 to -10.2 dBm   -13.8 to -7.8 dBm  at least -12 dBm (missed)
-Supply power                14.9 mW             15.4 mW max at tt  at most 16 mW
-Start-up settling           1.1 us              1.4 us max         at most 10 us
-Rollett mu, 10 MHz-10 GHz   1.18 min            1.14 min           at least 1
-Loop phase margin           95 deg              86 deg min         at least 45 deg
-==========================  ==================  =================  ==========================
+==============================  ===================  ===================  ==========================  =========
+Parameter                       Typical              Range                Limit                       View
+==============================  ===================  ===================  ==========================  =========
+S21, 0.5 to 2.5 GHz, lowest     11.9 dB              11.2 dB              at least 10 dB              extracted
+S21 at 1.5 GHz                  12.6 dB              11.6 to 12.9 dB      within 1 dB of typical      extracted
+S11, 0.5 to 2.5 GHz, highest    -13.1 dB             -10.6 dB             at most -10 dB              extracted
+Noise figure, band, highest     4.1 dB               5.24 dB              at most 5 dB (missed)       extracted
+Noise figure at 1 GHz           3.3 dB                                    3.5 dB (stretch)            extracted
+IIP3, tones 1.45 and 1.55 GHz   -9.9 to -10.2 dBm    -13.8 to -7.8 dBm    at least -12 dBm (missed)   extracted
+IIP3 across the band, lowest    -16.2 dBm                                 -8 dBm (stretch, missed)    model
+Supply power                    14.9 mW              15.4 mW at tt        at most 16 mW               extracted
+Start-up settling               1.1 us               1.4 us               at most 10 us               extracted
+Rollett mu, 10 MHz to 10 GHz    1.18                 1.14                 above 1                     extracted
+Loop phase margin               95 deg               86 deg               at least 45 deg             extracted
+Model S21 error at 1.5 GHz      0.15 dB              0.23 dB              at most 0.5 dB              model
+==============================  ===================  ===================  ==========================  =========
 
-The typical IIP3 is the range of the 16 mismatch samples at tt, because the
-row runs with mismatch only.
+The loop margins are read with a schematic replica of R2, Cf and R1 loading
+sense while the V-V loop is open, and the model's block testbenches load
+sense the same way.
 
-The typical S-parameters and noise figure below are written by ``make typical``
-(generated by ``python -m elkloop.report``, which also writes the Touchstone
-file ``build/typical/elkloop_tt.s2p``).
+S-parameters from 10 MHz to 10 GHz at the five corners with nominal devices:
 
-.. image:: elkloop_tt.png
+.. image:: elkloop_sparam.png
+
+Rollett mu at the five corners:
+
+.. image:: elkloop_mu.png
+
+Noise figure across the band, the highest of the 16 samples at each corner:
+
+.. image:: elkloop_noise.png
+
+The model against the extracted transistors at tt, and the model's IIP3
+across the band:
+
+.. image:: elkloop_model.png
+
+The plots are written by ``make datasheet-plots`` from the data of the last
+``make signoff``. ``make typical`` writes the Touchstone file
+``build/typical/elkloop_tt.s2p`` from a run at tt.
 
 Inductors
 ---------
 
-The inductors are outside the core and are modelled by ``ind_q10`` with a Q of
-10 from 0.5 to 2.5 GHz. Their pads and terminals are estimated in
+The inductors are outside the drawn core and are modelled by ``ind_q10``, with
+a Q of 10 from 0.5 to 2.5 GHz. Their pads and terminals are estimated in
 ``spice/lna.spice``.
 
 =====  ======  ===============================  ==============================
-Name   Value   Place                            On-chip spiral
+Name   Value   Place                            Realisation
 =====  ======  ===============================  ==============================
-Lb     3 nH    pin to Cin                       practical
-Lpk    2 nH    VDD to Rload (shunt peaking)     practical
-Lg     19 nH   C1 to M2's gate                  large, low self-resonance
-Ld     50 nH   M1's drain to M2's source        not practical, off-chip
-Lpd    75 nH   Rpd to ground at the pin         not practical, off-chip
+Lb     3 nH    pin to Cin                       on-chip spiral
+Lpk    2 nH    VDD to Rload (shunt peaking)     on-chip spiral
+Lg     16 nH   C1 to M2's gate                  large spiral, low self-resonance
+Ld     50 nH   M1's drain to M2's source        off-chip, through two pads
+Lpd    75 nH   Rpd to ground at the pin         off-chip, through one pad
 =====  ======  ===============================  ==============================
 
-Operation
----------
+Layout
+------
 
-The stack M1 and M2 shares one current, near 36 times the reference (7.2 mA
-at tt, ``make design-runs``). That is more than twice the 3.2 mA of the
-original budget, and the supply power is near 15 mW against about 8 mW. M1
-was doubled to 64 fingers for its gm and flicker noise at 0.5 GHz, and R1 was
-lowered to 4.6 ohm for the noise figure at the hot corners, which raised the
-current again. M2's headroom bounds any further rise: its gate sits at VDD,
-so its Vds is Vgs2 less the drop on Rload and Lpk, lowest at ff_hot.
+The drawn core measures 594 x 464 um (275,980 um2). It holds every transistor,
+resistor and MIM capacitor, and no inductor. M5 sits at the centre of M1's
+finger row, so the mirror ratio holds. The picture is written by
+``make layout-png``.
 
-M5 copies the reference into M1's gate. A replica of M2 (M6, with its gate at
-VDD) holds M5's drain at the voltage of M1's, so the stack current does not
-follow the supply, and a follower (M7) drives the gates of M5, M1 and M3.
+.. image:: lna_core_layout.png
 
-The input pin has no DC path other than Rpd and Lpd to ground, so a source
-that is a DC short leaves the bias unchanged.
+Views
+-----
+
+=================================  ===============================================
+View                               Where
+=================================  ===============================================
+Leaf schematics (xschem)           ``xschem/``: lna_input, lna_stage2,
+                                   lna_feedback, lna_n2, lna_bias
+SPICE                              ``spice/lna_core.spice``, ``spice/lna.spice``,
+                                   ``spice/ind_q10.spice``
+Layout                             ``make layout`` writes
+                                   ``build/layout/lna_core.gds``
+Extracted netlist                  ``signoff extract signoff/lna_core.toml
+                                   lna_core`` after ``make layout``
+Verilog-A model                    ``model/lna.va``, compiled by ``make model``
+                                   into ``build/model/lna.osdi``
+Touchstone file                    ``make typical`` writes
+                                   ``build/typical/elkloop_tt.s2p``
+=================================  ===============================================
+
+The model is a two-port with ports in, out and vss. Its parameters come from
+block testbenches of N1, the feedback network and N2 on the extracted core, so
+take them for your corner from ``model_parameters.txt`` in the model
+testbench's folder. For example, at tt:
+
+.. code-block:: text
+
+   signoff sim signoff/elkloop.toml model --corner tt --samples 0
+   cat build/signoff/elkloop.sim.model/spec/model/tt/model_parameters.txt
+
+Then load ``build/model/lna.osdi`` with ``pre_osdi`` in a ``.control`` block
+and write a ``.model NAME elkloop_lna`` line with those values. The model is
+continuous-time, with white noise sources at their 1 GHz density, and its
+cubic term is characterised only at tt. It follows S21 within about 0.7 dB
+from 0.5 to 2.5 GHz, and S11 more loosely at the band edges.
 
 Changes from the published design
 ---------------------------------
 
-============================== ==================================================
-Change                         Reason
-============================== ==================================================
-Band 0.5 to 2.5 GHz            SKY130's nfet_01v8 is slower than the published
-                               0.13 um device.
-1.8 V supply                   The current-reuse stack needs the headroom.
-Stack current 7.2 mA           Noise figure and gain at the hot corners.
-Rso between sense and out      Both loops pull the output impedance near
-                               4 ohm, so mu fell below 1 in the band.
-Rpd and Lpd at the pin         Below the band N2 made the input conductance
-                               negative.
-Rlg across Lg                  Damps the Lg resonance near 3.5 GHz, where both
-                               loops oscillated.
-Cf 60 pF and C2 120 pF         Keep the V-V loop closed and M2's source grounded
-                               down to 50 MHz, for mu below the band.
-Mirror with a replica of M2    Holds the stack current against the supply.
-============================== ==================================================
+The design follows the published conference paper on a low-noise amplifier
+for UWB and broadband use with active dual-loop negative feedback (2 to
+7 GHz, 0.13 um CMOS, 1.2 V), sections II and III, with these changes.
+
+==================================  ==================================================
+Change                              Reason
+==================================  ==================================================
+Band 0.5 to 2.5 GHz                 SKY130's nfet_01v8 is slower than the published
+                                    0.13 um device.
+1.8 V supply                        The current-reuse stack needs the headroom. M2's
+                                    gate sits at VDD, and its Vds is Vgs2 less the
+                                    drop on Rload and Lpk, lowest at ff_hot.
+Stack current 7.2 mA, not 3.2 mA    M1 was doubled to 64 fingers and R1 lowered to
+                                    4.6 ohm for the noise figure and the gain at the
+                                    hot corners. The power is near 15 mW against
+                                    about 8 mW in the original budget.
+Rso between sense and out           Both loops pull the output impedance near
+                                    4 ohm, and mu fell below 1 in the band.
+Rpd and Lpd at the pin              Below the band N2 made the input conductance
+                                    negative.
+Rlg across Lg                       Damps the Lg resonance near 3.5 GHz, where both
+                                    loops oscillated.
+Cf 60 pF, C2 120 pF                 Keep the V-V loop closed and M2's source grounded
+                                    down to 50 MHz, for mu below the band.
+Ccomp 0.4 pF                        Larger values raise S12 and take mu below 1 near
+                                    4 GHz.
+Plain shunt peaking                 Lpk in place of the bridged T-coil, as the
+                                    specification asks.
+Mirror with a replica of M2         Holds the stack current against the supply.
+==================================  ==================================================
 
 Limitations
 -----------
 
 The noise figure exceeds 5 dB at the top of the band at the hot fast corners
-(5.24 dB at ff_hot), and IIP3 falls to -13.8 dBm at ss_cold. Both are listed
-in ``signoff/pending`` with their analysis. The corner sweep on the extracted
+(5.24 dB at ff_hot), and IIP3 falls to -13.8 dBm at ss_cold. The model's IIP3
+falls below -8 dBm above about 1.3 GHz. All three are listed in
+``signoff/pending`` with their analysis. The corner sweep on the extracted
 core (``make sweep``) also shows mu of 0.54 and S11 of -8.9 dB at ff,
-1.98 V, -40 C with high passives, and S21 at 1.5 GHz 1.15 dB below typical
-at ss, 1.62 V, 125 C with low passives. Those combinations lie outside the
-five locked corners, and they are listed too. S21 rises by about 3 dB from
-0.5 to 2.5 GHz at typical.
+1.98 V, -40 C with high passives, and S21 at 1.5 GHz 1.15 dB below typical at
+ss, 1.62 V, 125 C with low passives. Those combinations lie outside the five
+locked corners, and they are listed too. S21 rises by about 3 dB from 0.5 to
+2.5 GHz at typical.
 
-Simulate the extracted core (``make layout`` and ``signoff extract
-signoff/lna_core.toml lna_core``) rather than the leaf schematics. The
-circuit is tuned with the core's drawn capacitance, and without it the
-schematic gives mu of -0.2 near 4 GHz at ff_cold.
+Simulate the extracted core rather than the leaf schematics. The circuit is
+tuned with the core's drawn capacitance, and without it the schematic gives
+mu of -0.2 near 4 GHz at ff_cold.
+
+The specification asks for no logic, so you get no logic testbench, reset
+test or OpenROAD flow.

@@ -4,8 +4,8 @@ elkloop design notes
 These notes keep each design failure met while the LNA was built, with its
 cause and its fix, followed by the design runs that sign-off does not judge.
 The core is drawn (``layout/lna_core.tcl``) and every locked row is judged on
-its extracted netlist (capacitance only). Figures are marked *extracted* or
-*schematic*. None comes from the model, which is not built yet.
+its extracted netlist (capacitance only). Figures are marked *extracted*,
+*schematic* or *model*.
 
 The figures name their run:
 
@@ -17,6 +17,11 @@ The figures name their run:
    ``signoff sim signoff/elkloop.toml BENCH --corner CORNER --samples 0``,
    one testbench at one corner with nominal devices, on the extracted core, or
    on the schematic where ``--schematic`` is named.
+
+``model runs``
+   ``signoff sim signoff/elkloop.toml model --corner CORNER`` at each of the
+   five corners, nominal devices and 16 mismatch samples, on 2026-12-23 at
+   commit d26804f. The model testbench's files are in each run's folder.
 
 ``make`` targets
    ``make design-runs``, ``make sweep``, ``make sweep-schematic``,
@@ -164,8 +169,81 @@ The schematic alone is not stable
    the band. Simulate the extracted core, which ``make layout`` and
    ``signoff extract`` write, rather than the leaves.
 
+Design failures of the model
+----------------------------
+
+Opening N2 at fbn lost M3's gate load at sense
+   The first block testbenches opened both loops, at fbv and at fbn, with a
+   replica of R2, Cf and R1 at sense. Composed exactly from the block
+   responses, without any fit, that left S21 at 1.5 GHz 0.26 dB low and
+   0.59 dB low at 2.5 GHz at tt (trial, extracted). The fbn pin of the drawn
+   core loads sense with about 0.35 pF (M3's gate, Cg3's bottom plate and the
+   route), which the open pin drops. The V-I loop is now broken where N2's
+   current lands: the input is held by the source of the testbench, fbn stays
+   on sense, and Gm is the current into the held input per volt at sense.
+   With the measured responses in the model's equations, S21 at 1.5 GHz is
+   then within 0.02 dB (trial, tt).
+
+A one-pole input and a two-pole gain missed the top of the band
+   An input conductance with one capacitor and A with two poles, fitted from
+   1.0 to 2.0 GHz, gave S21 within 0.2 dB up to 1.75 GHz but 1.05 dB low at
+   2 GHz and 4.5 dB low at 2.5 GHz (trial, tt), because Lb resonates with
+   Cin and M1's gate near 2.3 GHz. N1's input is now a series branch of re,
+   le and ce driven by the error voltage, and the voltage on ce drives A's
+   pole pair. S21 then follows the transistors within 0.7 dB from 0.5 to
+   2.5 GHz (trial, tt).
+
+The input current noise came out negative
+   The first fit took in as the open-input density less vn times the
+   block's input admittance, as if the two were uncorrelated, and got a
+   negative square. In the model vn sits ahead of every admittance, so a
+   current source at an open input sees in alone, and in is now the
+   open-input density itself.
+
 Design runs
 -----------
+
+The model
+~~~~~~~~~
+
+``model/lna.va`` has an input branch (re, le, ce) driven by the error
+voltage v(in) - beta v(sense), a core gain a0 / (1 + s / (q w0) + s^2 / w0^2)
+on the voltage of ce, an impedance rs parallel cs at sense, rso to the pin,
+a pin network rsh parallel csh, N2's gm0 (1 + s / wz) / (1 + s / wp), a
+feedback factor beta0 (1 + s / wz) / (1 + s / wp), a cubic term c3 on the
+open-circuit voltage at sense, and white noise sources vn and in at the
+input. ``elkloop/model.py`` fits each form to its block response from 1.0 to
+2.0 GHz. Its parameters at tt with nominal devices (model runs):
+
+==========  =====================================  =================================
+Parameter   Value                                  From
+==========  =====================================  =================================
+re, le, ce  71.3 ohm, 1.17 nH, 2.99 pF             N1 and feedback testbenches
+a0, f0, q   16.5, 3.40 GHz, 0.88                   N1 testbench
+beta0       0.129, zero at 22.8 GHz                feedback testbench
+rs, cs      17.4 ohm, 0.25 pF                      N2 testbench (current into sense)
+rsh, csh    697 ohm, 1.07 pF                       all three
+gm0         3.34 mS, zero 1.90 GHz, pole 3.09 GHz  N2 testbench
+rso         10.7 ohm                               N1 testbench (current into out)
+c3          2.92 per square volt                   two tones of 2 and 4 mV on N1
+vn, in      0.69 nV and 11.5 pA per root Hz        N1 noise testbench at 1 GHz
+==========  =====================================  =================================
+
+S21 at 1.5 GHz of the model and the extracted transistors differ by 0.13 to
+0.17 dB at tt, 0.11 to 0.14 dB at ss_cold, 0.14 to 0.17 dB at ff_cold, 0.15
+to 0.18 dB at ff_hot and 0.19 to 0.23 dB at ff_hot_low over the 16 samples
+(model runs), against 0.5 dB. The model is about 0.15 dB high everywhere,
+which is the fit's error at 1.5 GHz. The model's noise figure at 1 GHz at tt
+is 3.03 dB against 3.32 dB from the transistors' noise testbench (model runs),
+within the 0.5 dB aimed at. The model takes vn and in as uncorrelated, and
+its densities are those at 1 GHz.
+
+The model's IIP3 falls from -5.7 dBm at 0.5 GHz to -16.2 dBm at 2.5 GHz and
+is -9.4 dBm at 1.5 GHz, where the transistors give -9.9 to -10.2 dBm over
+the 16 samples at tt (model runs, two-tone testbench in ``signoff run``).
+Only the output cubic term is modelled, and its suppression follows the
+loop gain, which falls with A above the band's middle.
+
 
 Open-loop N1 gain
 ~~~~~~~~~~~~~~~~~

@@ -94,16 +94,19 @@ the second and 26 to 30 the third. The runs are described in
      - A model block testbench with fbv left open drops R1 + R2 from the
        output and reads A too high.
      - minor
-     - Not built yet. The loop testbench and the open-loop N1 run load sense
-       with a replica of R2, Cf and R1 when the V-V loop is open; the model
-       testbench must do the same.
-     - Row ``model_agreement`` (pending)
+     - Every block testbench of the model loads sense with a replica of R2, Cf
+       and R1 when the V-V loop is open. The V-I loop is broken where N2's
+       current lands, at the held input, so fbn stays on sense and its load
+       is kept too.
+     - Row ``model_agreement``
    * - 11
      - A startup run with a tiny maximum step, and a model band sweep in every
        run, would make CI take over an hour.
      - minor
      - The startup testbench uses 1 ns steps with a 4 ns maximum, and the
-       two-tone testbench only 100 ns. CI times are kept in the README.
+       two-tone testbench 80 ns. The model's two tones on N1 and its band
+       IIP3 sweep run at tt with nominal devices only. CI times are kept in
+       the README.
      - CI time table in the README
    * - 12
      - Raising the stack current within the power row ignores M2's headroom.
@@ -227,8 +230,9 @@ the second and 26 to 30 the third. The runs are described in
    * - 29
      - Rso has no place in the model.
      - serious
-     - The model comes later, with an output series element for Rso.
-     - Row ``model_agreement`` (pending)
+     - The model has an output series element for Rso and the impedance at
+       sense, and reads A at sense.
+     - Row ``model_agreement``
    * - 30
      - The locked configuration is of kind models, which checks no layout.
      - minor

@@ -7,7 +7,10 @@ amplifier, is closed by R2 and R1 and sets the gain near 1 + R2/R1. N2, the
 transconductor M3 with its source resistor Rx, senses the output and returns a
 current to the input, which sets the input resistance. Both loops sense M2's
 drain (sense), and Rso joins sense to the pin out. The core is drawn in Magic,
-and the figures below come from its extracted netlist.
+and the figures below come from its extracted netlist. A Verilog-A model,
+fitted at each corner from block testbenches of the extracted core, stands in
+for the transistors in system simulations. The datasheet
+(`doc/datasheet.rst`) is the user guide.
 
 ```
         in ──┬── Rpd ── Lpd ── vss              vdd ── Lpk ── Rload ──┐
@@ -29,10 +32,10 @@ Every row of the specification and of the project's own configuration, from
 Rows that are not met are listed in `signoff/pending` with their reasons, so
 the run ends in SIGNOFF OPEN; nothing is signed off yet. The corner sweep
 (`make sweep`) misses three more figures at combinations that no locked
-corner holds, listed there too. The two loop rows are marked
-as schematic by signoff, because the loop testbench loads sense with a
-schematic replica of R2, Cf and R1 when it opens the V-V loop; the LNA itself
-is the extracted core there too.
+corner holds, listed there too. The two loop rows and the two model rows are
+marked as schematic by signoff, because their testbenches load sense with a
+schematic replica of R2, Cf and R1 when they open the V-V loop; the LNA
+itself is the extracted core there too.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -47,12 +50,12 @@ is the extracted core there too.
 | mu_stability | at least 1 | 1.14 | ff_cold sample 15 | met, extracted |
 | iip3 | at least -12 dBm | -13.77 dBm | ss_cold sample 14 | missed, extracted (pending) |
 | power | at most 16 mW | 15.44 mW | tt sample 15 | met, extracted |
-| model_agreement | at most 0.5 dB | none | | model not built (pending) |
+| model_agreement | at most 0.5 dB | 0.227 dB | ff_hot_low sample 13 | met, model against extracted transistors (marked schematic, see below) |
 | loop_stability | at least 45 deg | 86.1 deg | ff_cold | met, extracted core with a schematic replica load |
 | no_oscillation | at most 1 mV | 1.4e-7 mV | ff_hot_low | met, extracted |
 | startup | at most 10 us | 1.41 us | ff_hot | met, extracted |
 | nf_1g_stretch (stretch) | at most 3.5 dB | 3.32 dB | tt | met, extracted |
-| iip3_model_stretch (stretch) | at least -8 dBm | none | | model not built (pending) |
+| iip3_model_stretch (stretch) | at least -8 dBm | -16.2 dBm | tt, at 2.5 GHz | missed, model (pending) |
 | goal s21_1g5_rise_db | at most 1 dB | 0.39 dB | | met, extracted |
 | goal s21_1g5_fall_db | at most 1 dB | 0.99 dB | | met, extracted |
 | m2_headroom (project) | at least 0.1 V | 0.263 V | ff_hot | met, extracted |
@@ -64,9 +67,15 @@ SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
 extraction, the coupling row (sense to fbn, 0.0003 fF against 50 fF) and
 the planted layout fault. The core measures 594 x 464 um (275,980 um2).
 
-Both planted faults are caught: R1 and R2 exchanged in the feedback schematic
-and the drawn core (`gain_typical`), and Rb3 strapped to g1 in the layout
-script (LVS).
+The planted faults are all caught: R1 and R2 exchanged in the feedback
+schematic and the drawn core (`gain_typical`), Rx drawn as two legs in
+parallel, which moves the model's Gm from 3.34 to 5.53 mS (`gain_typical`),
+and Rb3 strapped to g1 in the layout script (LVS).
+
+The model testbench also compares noise at tt with nominal devices: the
+model gives 3.03 dB at 1 GHz and the transistors' noise testbench 3.32 dB.
+Its parameters at each corner are written to `model_parameters.txt` in the
+run's folder.
 
 The specification asks for no logic, so there is no logic testbench, reset
 test or OpenROAD flow.
@@ -78,10 +87,10 @@ The project needs these on the machine:
 - `signoff`, the machine's tested sign-off command. It is the project's
   sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
   off; `SIGNOFF OPEN` means that all that failed is on the pending list.
-- ngspice (45), xschem, Magic, netgen, KLayout and the sky130A kit under
-  `$PDK_ROOT` (default `/opt/pdk`).
-- Python 3.11 with venv. `make venv` installs numpy, scikit-rf, matplotlib and
-  pytest from `requirements.txt` into `build/venv`.
+- ngspice (45), OpenVAF, xschem, Magic, netgen, KLayout and the sky130A kit
+  under `$PDK_ROOT` (default `/opt/pdk`).
+- Python 3.11 with venv. `make venv` installs numpy, scipy, scikit-rf,
+  matplotlib and pytest from `requirements.txt` into `build/venv`.
 
 ## Use
 
@@ -96,8 +105,13 @@ plot in `build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
 
     make typical
 
+Compile the Verilog-A model into `build/model/lna.osdi`:
+
+    make model
+
 Run the tests (netlist check of the five leaves and the pytest cases of the
-measurements, the corner sweep, the stability plot and the inductor model):
+measurements, the model fit, the corner sweep, the plots and the inductor
+model):
 
     make test
 
@@ -107,8 +121,10 @@ operating point at five corners, the DC-short startup and the bias loop,
 logged in `build/design`), `make sweep` and `make sweep-schematic` (the 16
 combinations of process, supply, temperature and passives, on the extracted
 core and on the schematic), `make gate-noise` (M1's gate resistance at
-ff_hot_low), `make stability-plot` (mu with the S-parameters at ff_cold) and
-`make signoff` (`signoff run` on each configuration in `signoff/`).
+ff_hot_low), `make stability-plot` (mu with the S-parameters at ff_cold),
+`make signoff` (`signoff run` on each configuration in `signoff/`) and
+`make datasheet-plots` (the datasheet's plots, from the data of the last
+`make signoff`).
 `.ci/run` runs the tests and the sign-off as CI does and prints
 `signoff/pending`.
 
@@ -117,10 +133,11 @@ ff_hot_low), `make stability-plot` (mu with the S-parameters at ff_cold) and
 | Path | Contents |
 |---|---|
 | `xschem/` | the five leaf cells: lna_input, lna_stage2, lna_feedback, lna_n2, lna_bias |
-| `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_core, the inductors and the loads of the nets that leave the core; lna_open with both loops open, lna with both closed) and `ind_q10.spice` (inductor with Q of 10) |
+| `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_passives, the inductors and the loads of the nets that leave the core; lna_open, the core and lna_passives with both loops open; lna with both closed) and `ind_q10.spice` (inductor with Q of 10) |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core |
-| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/design/` holds the design runs |
-| `elkloop/` | measurements (`measure.py`), ngspice data reader, corner sweep, Touchstone, noise and stability plots |
+| `model/` | `lna.va`, the Verilog-A two-port model |
+| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs |
+| `elkloop/` | measurements (`measure.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
 | `signoff/` | locked limits, the LNA and core configurations, the pending list |
 | `tests/` | pytest cases, test decks in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, design review, plots |
