@@ -68,7 +68,7 @@ Parameter                       Typical              Range                Limit 
 S21, 0.5 to 2.5 GHz, lowest     11.9 dB              11.2 dB              at least 10 dB              extracted
 S21 at 1.5 GHz                  12.6 dB              11.6 to 12.9 dB      within 1 dB of typical      extracted
 S11, 0.5 to 2.5 GHz, highest    -13.1 dB             -10.6 dB             at most -10 dB              extracted
-Noise figure, band, highest     4.1 dB               5.24 dB              at most 5 dB (missed)       extracted
+Noise figure, band, highest     4.07 to 4.14 dB      5.24 dB              at most 5 dB (missed)       extracted
 Noise figure at 1 GHz           3.3 dB                                    3.5 dB (stretch)            extracted
 IIP3, tones 1.45 and 1.55 GHz   -9.9 to -10.2 dBm    -13.8 to -7.8 dBm    at least -12 dBm (missed)   extracted
 IIP3 across the band, lowest    -16.2 dBm                                 -8 dBm (stretch, missed)    model

@@ -152,3 +152,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-23 | 22 s | 0 s | 24 s | 130 s | 2 min 56 s |
 | 2026-12-23 | 21 s | 0 s | 23 s | 117 s | 2 min 40 s |
 | 2026-12-23, extracted core | 36 s | 1 s | 69 s | 864 s | 16 min 10 s |
+| 2026-12-23, with the model | 35 s | 0 s | 78 s | 1081 s | 19 min 54 s |
