@@ -8,12 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from elkloop.measure import BAND, WIDE, db20, mu_factor, noise_curve, read_network, twotone
-from elkloop.model import read_sparameters
+from elkloop.model import IIP3_CENTRES, read_sparameters
 from elkloop.wrdata import NUMBER, InputError, read_text
 
 CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot", "ff_hot_low")
 TARGET = "make datasheet-plots"
-IIP3_POINTS = 9
 
 
 def read_iip3_band(path: Path) -> tuple[np.ndarray, np.ndarray]:
@@ -24,8 +23,8 @@ def read_iip3_band(path: Path) -> tuple[np.ndarray, np.ndarray]:
         if len(fields) != 2 or not all(NUMBER.fullmatch(x) for x in fields):
             raise InputError(f"{path}: line {number} is not two numbers")
         rows.append([float(x) for x in fields])
-    if len(rows) != IIP3_POINTS:
-        raise InputError(f"{path}: {len(rows)} rows, {IIP3_POINTS} expected")
+    if len(rows) != len(IIP3_CENTRES):
+        raise InputError(f"{path}: {len(rows)} rows, {len(IIP3_CENTRES)} expected")
     f, iip3 = np.array(rows).T
     return f, iip3
 

@@ -227,19 +227,21 @@ def fit_blocks(blocks: Blocks, band: tuple[float, float] = FIT_BAND) -> Paramete
 
 # Noise and the cubic term
 
+def read_noise_density(path: Path) -> float:
+    """Input-referred noise density of a one-row noise file at NOISE_FREQUENCY"""
+    f, vec = read_wrdata(path, "frequency", {"inoise_spectrum": "real"}, min_rows=1)
+    if len(f) != 1 or abs(f[0] - NOISE_FREQUENCY) > 1e-6 * NOISE_FREQUENCY:
+        raise InputError(f"{path}: one row at {NOISE_FREQUENCY:g} Hz expected")
+    return float(vec["inoise_spectrum"][0])
+
+
 def noise_sources(folder: Path) -> Parameters:
     """vn from the N1 block with its input held, in with its input fed by a current source
 
     vn sits ahead of every admittance of the model, so an open input leaves in alone.
     The two are taken as uncorrelated."""
-    values = {}
-    for name in ("short", "open"):
-        path = folder / f"n1_noise_{name}.txt"
-        f, vec = read_wrdata(path, "frequency", {"inoise_spectrum": "real"}, min_rows=1)
-        if len(f) != 1 or abs(f[0] - NOISE_FREQUENCY) > 1e-6 * NOISE_FREQUENCY:
-            raise InputError(f"{path}: one row at {NOISE_FREQUENCY:g} Hz expected")
-        values[name] = float(vec["inoise_spectrum"][0])
-    return {"vn": values["short"], "in_noise": values["open"]}
+    return {"vn": read_noise_density(folder / "n1_noise_short.txt"),
+            "in_noise": read_noise_density(folder / "n1_noise_open.txt")}
 
 
 def tone_amplitudes(path: Path, f1: float, f2: float) -> tuple[float, float, float, float]:
@@ -324,10 +326,7 @@ def at(f: np.ndarray, values: np.ndarray, frequency: float, path: Path) -> compl
 
 
 def read_noise_figure(path: Path) -> float:
-    f, vec = read_wrdata(path, "frequency", {"inoise_spectrum": "real"}, min_rows=1)
-    if len(f) != 1 or abs(f[0] - NOISE_FREQUENCY) > 1e-6 * NOISE_FREQUENCY:
-        raise InputError(f"{path}: one row at {NOISE_FREQUENCY:g} Hz expected")
-    return float(noise_figure_db(vec["inoise_spectrum"], Z0)[0])
+    return float(noise_figure_db(np.array([read_noise_density(path)]), Z0)[0])
 
 
 def iip3_sweep(folder: Path, p: Parameters, osdi: Path) -> list[tuple[float, float]]:
