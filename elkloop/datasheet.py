@@ -11,7 +11,7 @@ from elkloop.measure import BAND, WIDE, db20, mu_factor, noise_curve, read_netwo
 from elkloop.model import IIP3_CENTRES, read_sparameters
 from elkloop.wrdata import NUMBER, InputError, read_text
 
-CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot", "ff_hot_low")
+CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot", "ss_hot_low")
 TARGET = "make datasheet-plots"
 
 

@@ -42,7 +42,7 @@ def test_sixteen_corners_with_own_names():
     names = [corner.name for corner in sweep.corners()]
     assert len(set(names)) == 16
     assert "ss_1v62_m40_low" in names and "ff_1v98_125_high" in names
-    assert not set(names) & {"tt", "ss_cold", "ff_cold", "ff_hot", "ff_hot_low"}
+    assert not set(names) & {"tt", "ss_cold", "ff_cold", "ff_hot", "ss_hot_low"}
 
 
 def test_config_includes_the_base():

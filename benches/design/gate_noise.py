@@ -16,7 +16,7 @@ SOURCE = ROOT / "build/xschem/lna_input.spice"
 OUT = ROOT / "build/gate"
 CONFIG = "benches/design/gate.toml"
 LIMITS = ROOT / "signoff/elkloop.limits.toml"
-CORNER = "ff_hot_low"
+CORNER = "ss_hot_low"
 FIGURES = ("nf_max_db", "nf_1g_db")
 NF_LIMIT_DB = 5.0
 
