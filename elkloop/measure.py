@@ -162,10 +162,14 @@ def spectrum_dbm(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path
     if abs(n * dt - window) > 1e-3 * dt:
         raise InputError(f"{path}: the window {window:g} s is not a whole number of steps {dt:g} s")
 
+    if n > len(t):
+        raise InputError(f"{path}: the record holds {len(t)} samples, the window needs {n}")
+
     # Keep every product up to order 5 below Nyquist
     needed = math.floor(2 * MAX_ORDER * f_max * window) + 1
-    if n > len(t) or n < needed:
-        raise InputError(f"{path}: the window holds {min(n, len(t))} samples, {max(n, needed)} needed")
+    if n < needed:
+        raise InputError(f"{path}: the window holds {n} samples, {needed} needed to keep order "
+                         f"{MAX_ORDER} products below Nyquist")
 
     amplitude = 2 * np.abs(np.fft.rfft(v[-n:])) / n
     with np.errstate(divide="ignore"):
@@ -314,29 +318,56 @@ def tian_loop_gain(v1: np.ndarray, i1: np.ndarray, v2: np.ndarray, i2: np.ndarra
         return x / (1 - x)
 
 
+def anchored_phase(gain: np.ndarray) -> np.ndarray:
+    """Unwrapped phase in degrees, placed in (-180, 180] where |gain| is highest
+
+    An AC-coupled loop leads by up to 90 degrees for each corner below the band,
+    so the sweep's first point is no reference for it."""
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    peak = int(np.argmax(db20(gain)))
+    return phase + 180 - np.mod(180 - phase[peak], 360) - phase[peak]
+
+
+def log_crossing(f: np.ndarray, j: int, a: float) -> float:
+    """Frequency a fraction a of the way from f[j] to f[j + 1] in log frequency"""
+    return float(10 ** ((1 - a) * np.log10(f[j]) + a * np.log10(f[j + 1])))
+
+
 def phase_margins(f: np.ndarray, gain: np.ndarray) -> list[tuple[float, float]]:
     """(frequency, margin in degrees) at each 0 dB crossing of |gain|, up or down
 
-    The phase is unwrapped and then placed in (-180, 180] where |gain| is highest, so a lag
-    past 180 degrees from there gives a negative margin. Crossings are interpolated in log
-    frequency."""
-    mag = db20(gain)
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-
-    # Anchor the phase where the loop is strongest
-    # An AC-coupled loop leads by up to 90 degrees for each corner below the band,
-    # so the sweep's first point is no reference for it.
-    peak = int(np.argmax(mag))
-    phase += 180 - np.mod(180 - phase[peak], 360) - phase[peak]
-
-    # Interpolate each crossing
+    The margin is 180 - |phase| in the phase of anchored_phase, so a lag past 180 degrees
+    from the peak gives a negative margin. Crossings are interpolated in log frequency."""
+    mag, phase = db20(gain), anchored_phase(gain)
     above = mag >= 0
     margins = []
     for j in np.flatnonzero(above[:-1] != above[1:]):
         a = mag[j] / (mag[j] - mag[j + 1])
-        crossing = 10 ** ((1 - a) * np.log10(f[j]) + a * np.log10(f[j + 1]))
-        margins.append((float(crossing), float(180 - abs((1 - a) * phase[j] + a * phase[j + 1]))))
+        margins.append((log_crossing(f, j, a), float(180 - abs((1 - a) * phase[j] + a * phase[j + 1]))))
     return margins
+
+
+def gain_margins(f: np.ndarray, gain: np.ndarray) -> list[tuple[float, float]]:
+    """(frequency, margin in dB) at each crossing of 180 degrees by the phase of anchored_phase
+
+    The margin is 0 dB less |gain| there, interpolated in log frequency as phase_margins does."""
+    mag, phase = db20(gain), anchored_phase(gain)
+
+    # Count every odd multiple of 180 degrees, since a lag past 540 crosses the negative real axis again
+    turn = np.ceil((phase - 180) / 360)
+    margins = []
+    for j in np.flatnonzero(turn[:-1] != turn[1:]):
+        for k in range(int(min(turn[j], turn[j + 1])), int(max(turn[j], turn[j + 1]))):
+            a = (phase[j] - (180 + 360 * k)) / (phase[j] - phase[j + 1])
+            margins.append((log_crossing(f, j, a), float(-((1 - a) * mag[j] + a * mag[j + 1]))))
+    return margins
+
+
+def nearest_180(gain: np.ndarray) -> tuple[int, float]:
+    """(index, phase) where the phase of anchored_phase lies nearest +-180 degrees"""
+    phase = anchored_phase(gain)
+    j = int(np.argmax(np.abs(phase)))
+    return j, float(phase[j])
 
 
 LOOP_VECTORS = ("v1", "i1", "v2", "i2")
@@ -350,7 +381,7 @@ LOOPS = {
 
 def loop(folder: Path) -> tuple[Figures, list[str]]:
     figures: Figures = {}
-    margins, peaks, lows, notes = {}, {}, {}, []
+    margins, gains, peaks, lows, nearest, notes = {}, {}, {}, {}, {}, []
 
     # Read every loop
     for tag in LOOPS:
@@ -359,21 +390,26 @@ def loop(folder: Path) -> tuple[Figures, list[str]]:
         require_span(path, f, *WIDE, "Hz")
         require_density(path, f, *WIDE, per_decade=20)
         keep = within(f, *WIDE)
-        gain = tian_loop_gain(*(vec[n][keep] for n in LOOP_VECTORS))
-        margins[tag] = [pm for _, pm in phase_margins(f[keep], gain)]
+        f, gain = f[keep], tian_loop_gain(*(vec[n][keep] for n in LOOP_VECTORS))
+        margins[tag] = [pm for _, pm in phase_margins(f, gain)]
+        gains[tag] = [gm for _, gm in gain_margins(f, gain)]
         peaks[tag], lows[tag] = db20(gain).max(), db20(gain).min()
+        j, phase = nearest_180(gain)
+        nearest[tag] = (float(db20(gain[j])), float(f[j]), phase)
 
-    # A loop below 0 dB everywhere cannot encircle -1, so it is stable with its peak as gain margin.
+    # A loop below 0 dB everywhere cannot encircle -1, so it is stable by its peak's distance from 0 dB.
     # One above 0 dB over the whole sweep crosses outside it and cannot be judged.
     for tag, label in LOOPS.items():
         if margins[tag]:
             figures[f"pm_{tag}_deg"] = min(margins[tag])
         elif peaks[tag] < 0:
-            figures[f"gm_{tag}_db"] = -peaks[tag]
+            figures[f"peak_margin_{tag}_db"] = -peaks[tag]
             notes.append(f"{label}: never crosses 0 dB from 10 MHz to 10 GHz (peak {peaks[tag]:.2f} dB)")
         else:
             raise InputError(f"{label}: stays above 0 dB from 10 MHz to 10 GHz (lowest "
                              f"{lows[tag]:.2f} dB), so its crossings lie outside the sweep")
+        if gains[tag]:
+            figures[f"gm_{tag}_db"] = min(gains[tag])
 
     # Take the lowest margin, or 180 degrees if no loop crosses
     crossings = sum(margins.values(), [])
@@ -383,6 +419,20 @@ def loop(folder: Path) -> tuple[Figures, list[str]]:
         figures["pm_deg"] = 180.0
         notes.append("no loop crosses 0 dB, pm_deg is 180; peaks "
                      + ", ".join(f"{tag} {peaks[tag]:.2f} dB" for tag in LOOPS))
+
+    # Take the lowest gain margin over every 180 degree crossing
+    # With no crossing the margin is unbounded, so the loop that comes nearest -1 is printed
+    # instead of a sentinel, and a note says so.
+    turns = sum(gains.values(), [])
+    if turns:
+        figures["gain_margin_db"] = min(turns)
+    else:
+        tag = max(LOOPS, key=lambda name: nearest[name][0])
+        mag, frequency, phase = nearest[tag]
+        figures["gain_margin_db"] = -mag
+        notes.append(f"no loop's phase reaches 180 degrees from 10 MHz to 10 GHz, so gain_margin_db "
+                     f"is 0 dB less the highest |T| of any loop where its phase comes nearest 180 degrees "
+                     f"({tag}, {mag:.2f} dB at {frequency / 1e9:.3g} GHz, phase {phase:.1f} degrees)")
     for tag in LOOPS:
         figures[f"peak_{tag}_db"] = peaks[tag]
         figures[f"crossings_{tag}"] = len(margins[tag])
@@ -433,8 +483,11 @@ BENCH_FILES = {
             "from ground into x. "
             "Every file covers 10 MHz to 10 GHz with at least 20 points a decade. "
             "pm_deg is the lowest margin over every crossing, or 180 if no loop crosses. "
-            "A loop below 0 dB throughout prints its gain margin, one above 0 dB throughout "
-            "is refused.",
+            "A loop below 0 dB throughout prints peak_margin_<tag>_db, its peak's distance below "
+            "0 dB, and one above 0 dB throughout is refused. gain_margin_db is the lowest of 0 dB "
+            "less |T| where a loop's phase crosses 180 degrees. If no phase does, it is 0 dB less "
+            "the highest |T| where a loop's phase comes nearest 180 degrees, and a note says so. "
+            "Each phase is placed in (-180, 180] where its |T| peaks.",
 }
 
 

@@ -325,6 +325,15 @@ def at(f: np.ndarray, values: np.ndarray, frequency: float, path: Path) -> compl
     return complex(values[index])
 
 
+def s21_figures(folder: Path) -> dict[str, float]:
+    """S21 at the centre frequency of model_sp.txt and lna_sp.txt, and their difference"""
+    f_model, s_model = read_sparameters(folder / "model_sp.txt")
+    f_lna, s_lna = read_sparameters(folder / "lna_sp.txt")
+    s21_model = db20(at(f_model, s_model[:, 1, 0], CENTRE, folder / "model_sp.txt"))
+    s21_lna = db20(at(f_lna, s_lna[:, 1, 0], CENTRE, folder / "lna_sp.txt"))
+    return {"s21_error_db": s21_error(s21_model, s21_lna), "s21_model_db": s21_model, "s21_lna_db": s21_lna}
+
+
 def read_noise_figure(path: Path) -> float:
     return float(noise_figure_db(np.array([read_noise_density(path)]), Z0)[0])
 
@@ -367,11 +376,7 @@ def run_model(folder: Path, header: Path, netlist: Path, nominal_typical: bool, 
 
     # Compiled model against the transistors at 1.5 GHz
     simulate(write_deck("model_sp", folder, parameters=model_line(p), osdi=str(osdi)))
-    f_model, s_model = read_sparameters(folder / "model_sp.txt")
-    f_lna, s_lna = read_sparameters(folder / "lna_sp.txt")
-    s21_model = db20(at(f_model, s_model[:, 1, 0], CENTRE, folder / "model_sp.txt"))
-    s21_lna = db20(at(f_lna, s_lna[:, 1, 0], CENTRE, folder / "lna_sp.txt"))
-    figures = {"s21_error_db": s21_error(s21_model, s21_lna), "s21_model_db": s21_model, "s21_lna_db": s21_lna}
+    figures = s21_figures(folder)
 
     # Noise at 1 GHz and the band IIP3 sweep, at tt with nominal devices only
     if nominal_typical:

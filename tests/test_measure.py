@@ -3,6 +3,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -151,8 +152,9 @@ def test_pad_noise_figure_at_290_and_398_kelvin(tmp_path):
 
 # Worst cases in both orders
 
-def write_sparam(folder: Path, reverse: bool) -> None:
-    f = band_grid()
+def write_sparam(folder: Path, reverse: bool, band: np.ndarray | None = None,
+                 wide: np.ndarray | None = None) -> None:
+    f = band_grid() if band is None else band
     x = (f - f[0]) / (f[-1] - f[0])
     if reverse:
         x = 1 - x
@@ -161,7 +163,7 @@ def write_sparam(folder: Path, reverse: bool) -> None:
     s11, s22 = mag(-20 + 8 * x) + 0j, mag(-11 - 7 * x) * np.exp(1j * x)
     write_wrdata(folder / "sparam_band.txt", ["frequency", *SP_NAMES], [f, s11, s21, 0.01 * s21 / 4, s22])
 
-    fw = wide_grid()
+    fw = wide_grid() if wide is None else wide
     y = np.log10(fw / 1e7) / 3
     if reverse:
         y = 1 - y
@@ -230,8 +232,8 @@ def test_mu_of_a_bilateral_two_port(tmp_path, case):
     assert figures("sparam", tmp_path)["mu_min"] == pytest.approx(mu, rel=1e-7)
 
 
-def write_noise(folder: Path, reverse: bool, rs: float = 50) -> None:
-    f = np.linspace(0.4e9, 2.6e9, 221)
+def write_noise(folder: Path, reverse: bool, rs: float = 50, f: np.ndarray | None = None) -> None:
+    f = np.linspace(0.4e9, 2.6e9, 221) if f is None else f
     x = (f - 0.5e9) / 2e9
     nf = np.where((x < -1e-9) | (x > 1 + 1e-9), 9.0, 2 + 2 * (1 - x if reverse else x))
     inoise = np.sqrt((10 ** (nf / 10) - 1) * 4 * K_BOLTZMANN * 290 * rs)
@@ -245,6 +247,49 @@ def test_noise_worst_cases_and_band_limits(tmp_path, reverse):
     assert got["nf_max_db"] == pytest.approx(4, abs=1e-9)
     assert got["nf_min_db"] == pytest.approx(2, abs=1e-9)
     assert got["nf_1g_db"] == pytest.approx(3.5 if reverse else 2.5, abs=1e-9)
+
+
+# Point density
+
+SPARSE = {
+    # file: (grid at the limit, grid just short of it, refusal)
+    "sparam_band.txt": (np.linspace(0.5e9, 2.5e9, 201), np.linspace(0.5e9, 2.5e9, 181),
+                        "sparam_band.txt: step 1.11111e+07 exceeds 1e+07 from 5e+08 to 2.5e+09 (too few rows)"),
+    "sparam_wide.txt": (wide_grid(50), wide_grid(49),
+                        "sparam_wide.txt: fewer than 50 points per decade from 1e+07 to 1e+10 (too few rows)"),
+    "noise.txt": (np.geomspace(0.5e9, 2.5e9, 8), np.geomspace(0.5e9, 2.5e9, 7),
+                  "noise.txt: fewer than 10 points per decade from 5e+08 to 2.5e+09 (too few rows)"),
+    "loop_n2.txt": (wide_grid(20), wide_grid(19),
+                    "loop_n2.txt: fewer than 20 points per decade from 1e+07 to 1e+10 (too few rows)"),
+}
+
+
+def write_sparse(folder: Path, name: str, grid: np.ndarray) -> str:
+    """Write the set of one bench with the named file on grid, and give the bench's name"""
+    if name == "sparam_band.txt":
+        write_sparam(folder, False, band=grid)
+        return "sparam"
+    if name == "sparam_wide.txt":
+        write_sparam(folder, False, wide=grid)
+        return "sparam"
+    if name == "noise.txt":
+        write_noise(folder, False, f=grid)
+        return "noise"
+    f = wide_grid()
+    write_loops(folder, f, two_pole(f, 100.0, 10e6, 500e6), two_pole(f, 30.0, 10e6, 500e6))
+    write_loop(folder / name, two_pole(grid, 30.0, 10e6, 500e6), grid)
+    return "loop"
+
+
+@pytest.mark.parametrize("name", SPARSE)
+def test_file_over_the_whole_range_with_too_few_points_fails(tmp_path, name):
+    enough, sparse, message = SPARSE[name]
+    print(f"{name}: {len(enough)} points pass, {len(sparse)} fail")
+    assert enough[0] == pytest.approx(sparse[0]) and enough[-1] == pytest.approx(sparse[-1])
+    bench = write_sparse(tmp_path, name, enough)
+    assert figures(bench, tmp_path)
+    write_sparse(tmp_path, name, sparse)
+    assert message in refused(bench, tmp_path)
 
 
 # Two tones
@@ -338,7 +383,16 @@ def test_im3_under_the_noise_floor_is_refused(tmp_path):
     assert "floor" in message and "-45" in message and "slope" not in message
 
 
-@pytest.mark.parametrize("case", ["short-file", "coarse-step", "uneven-step", "one-level", "bad-name"])
+SAMPLING = {
+    "short-file": "twotone_m45.txt: the record holds 1501 samples, the window needs 2000",
+    "coarse-step": "twotone_m45.txt: the window holds 200 samples, 311 needed to keep order 5 products",
+    "uneven-step": "twotone_m45.txt: the time step is not uniform",
+    "one-level": "1 twotone_*.txt files, at least 2 levels needed",
+    "bad-name": "twotone_low.txt: the name gives no level",
+}
+
+
+@pytest.mark.parametrize("case", SAMPLING)
 def test_twotone_sampling_rules(tmp_path, case):
     shape = cubic(-5.0)
     write_tone(tmp_path, "m40", -40, shape)
@@ -354,7 +408,7 @@ def test_twotone_sampling_rules(tmp_path, case):
     elif case == "bad-name":
         write_tone(tmp_path, "m45", -45, shape)
         write_tone(tmp_path, "low", -45, shape)
-    refused("twotone", tmp_path)
+    assert SAMPLING[case] in refused("twotone", tmp_path)
 
 
 def test_window_must_hold_whole_periods(tmp_path):
@@ -366,11 +420,12 @@ def test_window_must_hold_whole_periods(tmp_path):
 
 def write_products(folder: Path, tag: str, level: float, iip3_lower: float | None,
                    iip3_upper: float | None, slopes: tuple[float, float] = (3.0, 3.0),
-                   noise: float = 0.0, a1: float = 10.0) -> None:
+                   noise: float = 0.0, a1: float = 10.0,
+                   spurs: tuple[tuple[float, float], ...] = ()) -> None:
     """Gain a1 and the products 2f1 - f2 and 2f2 - f1 set apart, each by its own intercept
 
     The intercepts hold at -45 dBm, from where each product grows at its own slope in dB
-    per dB. An intercept of None leaves that product out."""
+    per dB. An intercept of None leaves that product out. Each spur is (frequency, dBm)."""
     t, x = two_tone_input(level)
     y = a1 * x + noise * np.random.default_rng(11).standard_normal(len(t))
     swing = lambda dbm: math.sqrt(2 * 50 * 10 ** ((dbm - 30) / 10))
@@ -379,6 +434,8 @@ def write_products(folder: Path, tag: str, level: float, iip3_lower: float | Non
         if iip3 is not None:
             amplitude = a1 * swing(-45) ** 3 / swing(iip3) ** 2 * (swing(level) / swing(-45)) ** slope
             y = y + amplitude * np.cos(2 * math.pi * frequency * t + phase)
+    for frequency, dbm in spurs:
+        y = y + swing(dbm) * np.cos(2 * math.pi * frequency * t + 0.7)
     write_wrdata(folder / f"twotone_{tag}.txt", ["time", "v(load)"], [t, y])
     write_tone_run(folder, tag, level, t[-1])
 
@@ -430,6 +487,59 @@ def test_floor_rule_takes_the_larger_product(tmp_path, larger):
         write_products(tmp_path, tag, level, *iip3s, noise=3e-6)
     message = refused("twotone", tmp_path)
     assert "IM3 at -45 dBm stands" in message and "floor" in message
+
+
+def im3_dbm(level: float) -> float:
+    """IM3 of write_products with both intercepts at -5 dBm and slope 3"""
+    return -105 + 3 * (level + 45)
+
+
+LEVELS = (("m50", -50), ("m45", -45), ("m40", -40))
+
+
+@pytest.mark.parametrize("worst", ["m50", "m45", "m40"])
+def test_floor_margin_is_the_lowest_level(tmp_path, worst):
+    # Spurs at 1 GHz, 25 dB under IM3 at the worst level and 35 dB at the others
+    print(f"floor 25 dB under IM3 at {worst}")
+    for tag, level in LEVELS:
+        spur = im3_dbm(level) - (25 if tag == worst else 35)
+        write_products(tmp_path, tag, level, -5.0, -5.0, spurs=((1.0e9, spur),))
+    got = figures("twotone", tmp_path)
+    assert got["floor_margin_db"] == pytest.approx(25.0, abs=1e-3)
+    assert got["iip3_dbm"] == pytest.approx(-5.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst,level", [("m50", -50), ("m45", -45), ("m40", -40)])
+def test_floor_rule_checks_every_level(tmp_path, worst, level):
+    # The slope rule reads the two lowest levels, the floor rule must read them all.
+    print(f"floor 15 dB under IM3 at {worst} only")
+    for tag, other in LEVELS:
+        spurs = ((1.0e9, im3_dbm(other) - 15),) if tag == worst else ()
+        write_products(tmp_path, tag, other, -5.0, -5.0, spurs=spurs)
+    message = refused("twotone", tmp_path)
+    assert f"IM3 at {level:g} dBm stands 15.0 dB above the numerical floor, 20 dB needed" in message
+    assert message.count("numerical floor") == 1 and "slope" not in message
+
+
+@pytest.mark.parametrize("spur,counted", [(3.5e9, True), (3.55e9, False), (2.7e9, True)],
+                         ids=["3g5-edge", "past-the-edge", "2g7"])
+def test_floor_band_reaches_3g5(tmp_path, spur, counted):
+    # Bins 54, 70 and 71 of the 20 ns window are clear of every product up to order 5.
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, -5.0, -5.0, spurs=((spur, im3_dbm(level) - 25),))
+    got = figures("twotone", tmp_path)
+    if counted:
+        assert got["floor_margin_db"] == pytest.approx(25.0, abs=1e-3)
+    else:
+        assert got["floor_margin_db"] > 100
+
+
+def test_floor_leaves_out_the_bins_next_to_a_product(tmp_path):
+    # Bin 36 (1.8 GHz) lies next to 3f2 - 2f1 at bin 35, and bin 37 (1.85 GHz) two bins from it.
+    for tag, level in (("m45", -45), ("m40", -40)):
+        write_products(tmp_path, tag, level, -5.0, -5.0,
+                       spurs=((1.80e9, im3_dbm(level) + 10), (1.85e9, im3_dbm(level) - 25)))
+    assert figures("twotone", tmp_path)["floor_margin_db"] == pytest.approx(25.0, abs=1e-3)
 
 
 def test_level_of_the_deck_amplitudes():
@@ -803,8 +913,8 @@ def test_vv_loop_alone_below_0_db_is_stable(tmp_path, worst):
     peak = 20 * math.log10(abs(low[0]))
     assert peak == pytest.approx(-6.02, abs=0.01)
     assert got["peak_vv_alone_db"] == pytest.approx(peak, abs=1e-9)
-    assert got["gm_vv_alone_db"] == pytest.approx(-peak, abs=1e-9)
-    assert got["crossings_vv_alone"] == 0 and "pm_vv_alone_deg" not in got
+    assert got["peak_margin_vv_alone_db"] == pytest.approx(-peak, abs=1e-9)
+    assert got["crossings_vv_alone"] == 0 and "pm_vv_alone_deg" not in got and "gm_vv_alone_db" not in got
     assert f"V-V loop, N2 open: never crosses 0 dB from 10 MHz to 10 GHz (peak {peak:.2f} dB)" in notes
 
 
@@ -819,9 +929,10 @@ def test_no_loop_crossing_gives_180_degrees(tmp_path):
     peaks = {tag: 20 * math.log10(abs(two_pole(f[:1], gain, 1e9, 2e9)[0])) for tag, gain in gains.items()}
     for tag, peak in peaks.items():
         assert got[f"peak_{tag}_db"] == pytest.approx(peak, abs=1e-9)
-        assert got[f"gm_{tag}_db"] == pytest.approx(-peak, abs=1e-9)
+        assert got[f"peak_margin_{tag}_db"] == pytest.approx(-peak, abs=1e-9)
         assert got[f"crossings_{tag}"] == 0
-    assert got["gm_n2_db"] == pytest.approx(12.04, abs=0.01)
+        assert f"gm_{tag}_db" not in got
+    assert got["peak_margin_n2_db"] == pytest.approx(12.04, abs=0.01)
     assert ("no loop crosses 0 dB, pm_deg is 180; peaks "
             + ", ".join(f"{tag} {peaks[tag]:.2f} dB" for tag in measure.LOOPS)) in notes
 
@@ -850,6 +961,121 @@ def test_n2_loop_that_never_crosses_is_noted(tmp_path):
     assert "pm_n2_deg" not in proc.stdout and "crossings_n2 = 0" in proc.stdout
     got = figures("loop", tmp_path)
     assert got["pm_deg"] == got["pm_vv_deg"]
+
+
+# Gain margin
+
+def three_pole(f: np.ndarray, gain: float, pole: float) -> np.ndarray:
+    return gain / (1 + 1j * f / pole) ** 3
+
+
+@pytest.mark.parametrize("gain,margin", [(4.0, 6.0206), (2.0, 12.0412), (16.0, -6.0206)],
+                         ids=["6db", "12db", "past-minus-1"])
+def test_gain_margin_of_a_three_pole_loop(tmp_path, gain, margin):
+    # The phase reaches -180 degrees at sqrt(3) times the pole, where |T| is gain / 8.
+    print(f"three poles at 100 MHz, gain {gain:g}")
+    f = wide_grid()
+    [(crossing, gm)] = measure.gain_margins(f, three_pole(f, gain, 100e6))
+    assert crossing == pytest.approx(math.sqrt(3) * 100e6, rel=1e-3)
+    assert gm == pytest.approx(margin, abs=0.01)
+    assert margin == pytest.approx(-20 * math.log10(gain / 8), abs=1e-4)
+
+    # Through the command line, with a wide margin on the other loop
+    write_loops(tmp_path, f, three_pole(f, gain, 100e6), three_pole(f, 0.5, 100e6))
+    got = figures("loop", tmp_path)
+    assert got["gm_vv_db"] == pytest.approx(margin, abs=0.01)
+    assert got["gm_n2_db"] == pytest.approx(24.08, abs=0.01)
+    assert got["gain_margin_db"] == pytest.approx(margin, abs=0.01)
+
+
+@pytest.mark.parametrize("worst", ["vv", "n2", "vv_alone", "n2_alone"])
+def test_lowest_gain_margin_over_all_four_loops(tmp_path, worst):
+    print(f"6 dB margin on {worst}, 12 dB on the others")
+    f = wide_grid()
+    curves = {tag: three_pole(f, 4.0 if tag == worst else 2.0, 100e6) for tag in measure.LOOPS}
+    write_loops(tmp_path, f, **curves)
+    got, notes = figures_and_notes("loop", tmp_path)
+    assert got["gain_margin_db"] == pytest.approx(6.02, abs=0.01)
+    for tag in measure.LOOPS:
+        assert got[f"gm_{tag}_db"] == pytest.approx(6.02 if tag == worst else 12.04, abs=0.01)
+    assert "180 degrees" not in notes
+
+
+def past_540(f: np.ndarray, reverse: bool) -> np.ndarray:
+    """Phase from -100 to -600 degrees, linear in log frequency, with |T| of -10 and -4 dB
+    where it crosses -180 and -540 degrees (at 10^7.48 and 10^9.64 Hz), or the other way round"""
+    lf = np.log10(f)
+    first, second = (-4.0, -10.0) if reverse else (-10.0, -4.0)
+    mag = first + (second - first) * (lf - 7.48) / (9.64 - 7.48)
+    phase = -100 - 500 * (lf - 7) / 3
+    return 10 ** (mag / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst-last", "worst-first"])
+def test_lowest_gain_margin_over_crossings(tmp_path, reverse):
+    f = wide_grid()
+    crossings = measure.gain_margins(f, past_540(f, reverse))
+    assert [c for c, _ in crossings] == pytest.approx([10 ** 7.48, 10 ** 9.64], rel=1e-9)
+    assert [gm for _, gm in crossings] == pytest.approx([4, 10] if reverse else [10, 4], abs=1e-9)
+
+    # Lowest margin through the command line
+    write_loops(tmp_path, f, past_540(f, reverse), three_pole(f, 2.0, 100e6))
+    got = figures("loop", tmp_path)
+    assert got["gm_vv_db"] == pytest.approx(4, abs=1e-9)
+    assert got["gain_margin_db"] == pytest.approx(4, abs=1e-9)
+
+
+def test_lead_past_180_below_the_band_is_a_crossing(tmp_path):
+    # Three corners at 50 MHz lead by 270 degrees at DC, so the phase passes +180 near 29 MHz.
+    f = wide_grid()
+    gain = band_pass(f, 4.0, 50e6, 1e9, 3e9)
+    phase = lambda x: 270 - math.degrees(3 * math.atan(x / 50e6) + math.atan(x / 1e9) + math.atan(x / 3e9))
+    low, high = 1e7, 1e8
+    for _ in range(100):
+        mid = math.sqrt(low * high)
+        low, high = (mid, high) if phase(mid) > 180 else (low, mid)
+    expected = -20 * math.log10(abs(band_pass(np.array([low]), 4.0, 50e6, 1e9, 3e9)[0]))
+    assert 27e6 < low < 29e6 and 6.5 < expected < 7.5
+    [(crossing, gm)] = measure.gain_margins(f, gain)
+    assert crossing == pytest.approx(low, rel=1e-3)
+    assert gm == pytest.approx(expected, abs=0.01)
+
+    write_loops(tmp_path, f, gain, three_pole(f, 2.0, 100e6))
+    got = figures("loop", tmp_path)
+    assert got["gm_vv_db"] == pytest.approx(expected, abs=0.01)
+    assert got["gain_margin_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["worst-last", "worst-first"])
+def test_no_180_degree_crossing_prints_the_nearest_approach(tmp_path, reverse):
+    # Two poles lag by less than 180 degrees, most at 10 GHz, where |T| is -46.03 and -56.48 dB.
+    f = wide_grid()
+    strong, weak = two_pole(f, 100.0, 10e6, 500e6), two_pole(f, 30.0, 10e6, 500e6)
+    vv, n2 = (weak, strong) if reverse else (strong, weak)
+    write_loops(tmp_path, f, vv, n2)
+    got, notes = figures_and_notes("loop", tmp_path)
+    nearest = -20 * math.log10(abs(strong[-1]))
+    assert nearest == pytest.approx(46.03, abs=0.01)
+    assert -20 * math.log10(abs(weak[-1])) == pytest.approx(56.48, abs=0.01)
+    assert got["gain_margin_db"] == pytest.approx(nearest, abs=1e-9)
+    assert not any(name.startswith("gm_") for name in got)
+    tag = "n2" if reverse else "vv"
+    assert ("no loop's phase reaches 180 degrees from 10 MHz to 10 GHz, so gain_margin_db is 0 dB less "
+            f"the highest |T| of any loop where its phase comes nearest 180 degrees ({tag}, -46.03 dB "
+            "at 10 GHz, phase -177.1 degrees)") in notes
+
+
+@pytest.mark.parametrize("how", ["non-numeric", "nan", "truncated"])
+def test_garbled_loop_record_gives_no_gain_margin(tmp_path, how):
+    f = wide_grid()
+    write_loops(tmp_path, f, three_pole(f, 4.0, 100e6), three_pole(f, 2.0, 100e6))
+    assert figures("loop", tmp_path)["gain_margin_db"] == pytest.approx(6.02, abs=0.01)
+    corrupt(tmp_path / "loop_n2_alone.txt", how)
+    message = refused("loop", tmp_path)
+    expected = {"non-numeric": "loop_n2_alone.txt, line 6: non-numeric field",
+                "nan": "loop_n2_alone.txt, line 6: value 'nan' (NaN or infinite)",
+                "truncated": "loop_n2_alone.txt: truncated"}[how]
+    assert expected in message
 
 
 # Broken inputs
@@ -912,15 +1138,45 @@ def test_valid_sets_pass(tmp_path, bench):
     assert figures(bench, tmp_path)
 
 
+def damage_message(name: str, how: str) -> str:
+    """Pattern of the refusal of a file damaged by corrupt"""
+    file, line = re.escape(name), 2 if name == "startup_op.txt" else 6
+    if how == "missing" and name.startswith("twotone"):
+        return re.escape("1 twotone_*.txt files, at least 2 levels needed")
+    if how == "too-few-rows":
+        if name == "startup_op.txt":
+            return f"{file}: 0 data rows, at least 1 needed"
+        if name.startswith(("twotone", "startup")):
+            return f"{file}: ends at .* the run stops at"
+        return f"{file}: runs from .* must cover"
+    return {"truncated": f"{file}: truncated", "non-numeric": f"{file}, line {line}: non-numeric field",
+            "nan": rf"{file}, line {line}: value 'nan' \(NaN or infinite\)",
+            "extra-column": rf"{file}, line {line}: \d+ columns, expected \d+",
+            "wrong-header": f"{file}: header is '.*', expected", "empty": f"{file}: empty",
+            "missing": f"{file}: missing"}[how]
+
+
 @pytest.mark.parametrize("how", DAMAGE)
 @pytest.mark.parametrize("bench,name", FILES, ids=[name for _, name in FILES])
 def test_broken_input_fails(tmp_path, bench, name, how):
     valid_set(bench, tmp_path)
     corrupt(tmp_path / name, how)
-    refused(bench, tmp_path)
+    assert re.search(damage_message(name, how), refused(bench, tmp_path))
 
 
 RUN_FILES = [("twotone", "twotone_m45.run"), ("twotone", "twotone_m40.run"), ("startup", "startup_tran.run")]
+RUN_REFUSAL = {
+    "missing": "{name}: missing",
+    "empty": "{name}: empty",
+    "truncated": "{name}: truncated",
+    "non-numeric": "{name}, line {line}: non-numeric value '4.0000x0000000e-08'",
+    "nan": "{name}, line {line}: value 'nan' (NaN or infinite)",
+    "no-equals": "{name}, line {line}: 'const.tstop 4.000000000000e-08' is not 'name = value'",
+    "extra-field": "{name}, line {line}: 'const.tstop = 4.000000000000e-08 1.0' is not 'name = value'",
+    "unknown-name": "{name}: holds",
+    "repeated": "{name}, line {repeat}: tstop is given twice",
+    "zero-stop": "{name}: the stop time is 0 s",
+}
 RUN_DAMAGE = {
     "missing": None,
     "empty": "",
@@ -948,7 +1204,11 @@ def test_broken_run_file_fails(tmp_path, bench, name, how):
     else:
         # Replace the tstop line and keep the amplitudes of a two-tone file
         path.write_text(kept + RUN_DAMAGE[how])
-    assert name in refused(bench, tmp_path)
+    lines = len(kept.splitlines())
+    message = refused(bench, tmp_path)
+    assert RUN_REFUSAL[how].format(name=name, line=lines + 1, repeat=lines + 2) in message
+    if how == "unknown-name":
+        assert "tstart" in message and "expected tstop" in message
 
 
 def test_printed_values_read_with_and_without_a_plot(tmp_path):
@@ -972,7 +1232,9 @@ def test_folder_from_environment_and_dir_precedence(tmp_path):
     write_noise(good, False)
     assert cli("noise", None, env_dir=good).returncode == 0
     assert cli("noise", good, env_dir=empty).returncode == 0
-    assert cli("noise", empty, env_dir=good).returncode != 0
+    assert "empty/noise.txt: missing" in refused("noise", empty)
+    proc = cli("noise", empty, env_dir=good)
+    assert proc.returncode != 0 and "empty/noise.txt: missing" in proc.stderr
     proc = cli("noise", None)
     assert proc.returncode != 0 and "SIGNOFF_DIR" in proc.stderr
 

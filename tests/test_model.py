@@ -56,6 +56,16 @@ def test_fit_gives_back_known_parameters():
         assert close(fitted[name], value, 0.01), (name, fitted[name], value)
 
 
+def test_rso_is_the_mean_over_the_fit_band():
+    print("rso of 10.66 ohm about a symmetric ramp from 1 to 2 GHz, 30 ohm outside")
+    blocks = known_blocks()
+    f = blocks.f
+    inside = (f >= 1e9 - 1) & (f <= 2e9 + 1)
+    rso = np.where(inside, 10.66 + 0.5 * (f - 1.5e9) / 0.5e9, 30.0) + 5j
+    assert inside.sum() == 41
+    assert model.fit_blocks(blocks._replace(rso=rso))["rso"] == pytest.approx(10.66, rel=1e-9)
+
+
 def test_fit_of_one_form_is_exact_on_its_own_curve():
     s = 2j * np.pi * GRID
     data = model.n2_transconductance({"gm0": 5e-3, "gm_zero": 1e9, "gm_pole": 4e9}, s)
@@ -92,7 +102,7 @@ def test_truncated_block_file_fails(tmp_path):
     write_block_files(tmp_path)
     path = tmp_path / "n2.txt"
     path.write_text(path.read_text()[:-30])
-    with pytest.raises(InputError):
+    with pytest.raises(InputError, match=r"n2\.txt: truncated"):
         model.read_blocks(tmp_path)
 
 
@@ -108,7 +118,14 @@ def test_garbled_block_file_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[5] = lines[5].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(InputError):
+    with pytest.raises(InputError, match=r"n1_in\.txt, line 6: non-numeric field"):
+        model.read_blocks(tmp_path)
+
+
+def test_block_file_with_too_coarse_a_step_fails(tmp_path):
+    # 26.3 MHz steps over the band, where 25 MHz is the coarsest allowed
+    write_block_files(tmp_path, f=np.linspace(0.5e9, 2.5e9, 77))
+    with pytest.raises(InputError, match=r"n1_in\.txt: step 2\.63158e\+07 exceeds 2\.5e\+07"):
         model.read_blocks(tmp_path)
 
 
@@ -136,16 +153,17 @@ def test_s21_error_is_a_magnitude_in_both_orders():
 def test_lowest_iip3_in_both_orders():
     assert model.lowest_iip3([(0.5e9, -6.0), (2.5e9, -9.0)]) == (2.5e9, -9.0)
     assert model.lowest_iip3([(0.5e9, -9.0), (2.5e9, -6.0)]) == (0.5e9, -9.0)
-    with pytest.raises(InputError):
+    with pytest.raises(InputError, match="gave no point"):
         model.lowest_iip3([])
 
 
 # Cubic term
 
-def write_tones(folder, name, tone, gain, c3, f1=1.45e9, f2=1.55e9, stop=80e-9, step=2e-12):
+def write_tones(folder, name, tone, gain, c3, f1=1.45e9, f2=1.55e9, stop=80e-9, step=2e-12, spur=0.0):
+    """Two tones through y = x - c3 x^3, with a spur of the given amplitude at 0.5 GHz as the floor"""
     t = np.arange(round(stop / step) + 1) * step
     x = gain * tone * (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t))
-    y = x - c3 * x ** 3
+    y = x - c3 * x ** 3 + spur * np.cos(2 * np.pi * 0.5e9 * t + 0.4)
     (folder / f"{name}.txt").write_text(" time                v(sense)\n"
                                         + "".join(f" {a:.12e} {b: .12e}\n" for a, b in zip(t, y)))
     (folder / f"{name}.run").write_text(f"tstop = {stop:.6e}\ntone1 = {tone:.6e}\n")
@@ -156,6 +174,32 @@ def test_cubic_term_of_a_known_polynomial(tmp_path):
     write_tones(tmp_path, "n1_tones_low", 2e-3, 8.0, 3.0)
     write_tones(tmp_path, "n1_tones_high", 4e-3, 8.0, 3.0)
     assert close(model.cubic_term(tmp_path), 3.0, 0.01)
+
+
+def im3_at_sense(tone, gain, c3):
+    return 0.75 * c3 * (gain * tone) ** 3
+
+
+def test_cubic_term_with_im3_30_db_over_the_floor(tmp_path):
+    print("spur 30 dB under the IM3 of the low level")
+    spur = im3_at_sense(2e-3, 8.0, 3.0) / 10 ** (30 / 20)
+    write_tones(tmp_path, "n1_tones_low", 2e-3, 8.0, 3.0, spur=spur)
+    write_tones(tmp_path, "n1_tones_high", 4e-3, 8.0, 3.0, spur=spur)
+    _, _, im3, floor = model.tone_amplitudes(tmp_path / "n1_tones_low.txt", 1.45e9, 1.55e9)
+    assert 20 * math.log10(im3 / floor) == pytest.approx(30.0, abs=1e-3)
+
+    # The cubic compresses the fundamental by 9/4 c3 A^2, so the low level reads c3 slightly high.
+    assert close(model.cubic_term(tmp_path), 3.0 / (1 - 2.25 * 3.0 * 0.016 ** 2) ** 3, 1e-5)
+
+
+@pytest.mark.parametrize("level", ["low", "high"])
+def test_cubic_term_refuses_im3_15_db_over_the_floor(tmp_path, level):
+    print(f"spur 15 dB under the IM3 of the {level} level only")
+    for name, tone in (("low", 2e-3), ("high", 4e-3)):
+        spur = im3_at_sense(tone, 8.0, 3.0) / 10 ** (15 / 20) if name == level else 0.0
+        write_tones(tmp_path, f"n1_tones_{name}", tone, 8.0, 3.0, spur=spur)
+    with pytest.raises(InputError, match=f"n1_tones_{level}: IM3 stands less than 20 dB above the floor"):
+        model.cubic_term(tmp_path)
 
 
 def test_cubic_term_refuses_a_wrong_slope(tmp_path):
@@ -188,6 +232,41 @@ def test_noise_sources_refuse_another_frequency(tmp_path):
             " frequency           inoise_spectrum\n 2.000000000000e+09  1e-10\n")
     with pytest.raises(InputError, match="one row"):
         model.noise_sources(tmp_path)
+
+
+@pytest.mark.parametrize("excess", [1.0, 3.0])
+def test_noise_figure_of_a_known_density(tmp_path, excess):
+    # Input noise of excess times the 50 ohm source's own gives 10 log(1 + excess).
+    print(f"input noise {excess:g} times that of 50 ohm at 290 K")
+    density = math.sqrt(excess * 4 * 1.380649e-23 * 290 * 50)
+    path = tmp_path / "model_noise.txt"
+    path.write_text(f" frequency           inoise_spectrum\n 1.000000000000e+09  {density:.12e}\n")
+    assert model.read_noise_figure(path) == pytest.approx(10 * math.log10(1 + excess), abs=1e-6)
+
+
+def write_two_port(path, f, s21_db, s11, s12, s22):
+    """wrdata file of a two-port whose S21 falls 1 dB per GHz through s21_db at 1.5 GHz"""
+    s21 = 10 ** ((s21_db - (f - 1.5e9) / 1e9) / 20) * np.exp(-1j * f / 1e9)
+    one = np.ones(len(f))
+    write_complex(path, f, {"s_1_1": s11 * one, "s_2_1": s21, "s_1_2": s12 * one, "s_2_2": s22 * one})
+
+
+def test_figure_step_reads_s21_at_1g5(tmp_path):
+    print("model S21 12.0 dB and transistor S21 12.3 dB at 1.5 GHz, other terms far apart")
+    write_two_port(tmp_path / "model_sp.txt", GRID, 12.0, 0.1 + 0.05j, 0.02 - 0.01j, 0.3j)
+    write_two_port(tmp_path / "lna_sp.txt", GRID, 12.3, 0.2, 0.03j, -0.25)
+    got = model.s21_figures(tmp_path)
+    assert got["s21_model_db"] == pytest.approx(12.0, abs=1e-9)
+    assert got["s21_lna_db"] == pytest.approx(12.3, abs=1e-9)
+    assert got["s21_error_db"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_figure_step_needs_a_point_at_1g5(tmp_path):
+    f = np.linspace(0.5e9, 2.5e9, 82)
+    write_two_port(tmp_path / "model_sp.txt", f, 12.0, 0.1, 0.02, 0.3)
+    write_two_port(tmp_path / "lna_sp.txt", GRID, 12.3, 0.2, 0.03, 0.25)
+    with pytest.raises(InputError, match=r"model_sp\.txt: no point at 1\.5e\+09 Hz"):
+        model.s21_figures(tmp_path)
 
 
 # Compiled model against its equations

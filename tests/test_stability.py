@@ -39,10 +39,28 @@ def test_lowest_mu_in_each_region(tmp_path):
     assert (tmp_path / "mu.png").stat().st_size > 1000
 
 
+def test_in_band_dip_below_the_others(tmp_path):
+    # Dips to 1/0.8, 1/0.9 and 1/0.7, so the band holds the lowest mu of the sweep
+    print("lowest mu in the band, higher below and above it")
+    f = wide_grid()
+    s22 = 0.5 * np.ones_like(f)
+    for f0, peak in ((50e6, 0.8), (1.5e9, 0.9), (4e9, 0.7)):
+        s22[np.argmin(abs(f - f0))] = peak
+    write_unilateral(tmp_path, s22, f)
+    proc = run(tmp_path, tmp_path / "mu.png")
+    assert proc.returncode == 0, proc.stderr
+    lines = proc.stdout.splitlines()
+    assert lines[0].startswith(f"lowest mu below the band: {1 / 0.8:.3f} at 50 MHz")
+    assert lines[1].startswith(f"lowest mu in the band: {1 / 0.9:.3f} at 1514 MHz")
+    assert lines[2].startswith(f"lowest mu above the band: {1 / 0.7:.3f} at 3981 MHz")
+
+
 def test_missing_or_short_sweep_fails(tmp_path):
-    assert run(tmp_path, tmp_path / "mu.png").returncode != 0
+    proc = run(tmp_path, tmp_path / "mu.png")
+    assert proc.returncode != 0 and "sparam_wide.txt: missing" in proc.stderr
     f = wide_grid()[:100]
     write_unilateral(tmp_path, 0.5 * np.ones_like(f), f)
     proc = run(tmp_path, tmp_path / "mu.png")
-    assert proc.returncode != 0 and "elkloop.stability" in proc.stderr
+    assert proc.returncode != 0
+    assert "elkloop.stability: " in proc.stderr and "must cover 1e+07 to 1e+10 Hz" in proc.stderr
     assert not (tmp_path / "mu.png").exists()
