@@ -9,7 +9,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 SIM := signoff sim signoff/elkloop.toml
 DESIGN := signoff sim benches/design/design.toml
-CORNERS := tt ss_cold ff_cold ff_hot ff_hot_low
+CORNERS := tt ss_cold ff_cold ff_hot ss_hot_low
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -161,3 +161,9 @@ layout:
 layout-png: layout
 	@$(PYTHON_EXE) -c "$$LAYOUT_PNG" build/layout/lna_core.gds doc/lna_core_layout.png
 	@echo "layout-png: wrote doc/lna_core_layout.png from build/layout/lna_core.gds"
+
+# Shares of F - 1 by element at the noise corner, the landed design beside the working tree
+.PHONY: noise-shares
+
+noise-shares: netlists venv layout
+	$(VPY) -m elkloop.noise_shares

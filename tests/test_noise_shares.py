@@ -1,0 +1,355 @@
+"""Tests of the noise shares"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from elkloop import noise_shares as ns
+from elkloop.noise_shares import Column, Device, InputError, SimulationError
+
+CASES = Path(__file__).parent / "cases"
+DECK = CASES / "noise_shares_divider.sp"
+CELLS = CASES / "noise_shares_divider.spice"
+CORNER = "tt"
+
+# Known answer of the divider, F - 1 by group
+R1_PART = 0.25
+LB_PART = 0.625
+RSO_PART = 0.9375
+F_MINUS_1 = R1_PART + LB_PART + RSO_PART
+
+
+def make_sim(folder: Path, deck: str | None = None) -> Path:
+    """A signoff sim folder for the divider, with the noise.txt of its own run"""
+    run_dir = folder / "spec" / "noise" / CORNER
+    run_dir.mkdir(parents=True)
+    (run_dir / "run.sp").write_text(deck if deck is not None else DECK.read_text())
+    shutil.copy(CELLS, run_dir / "cells.spice")
+    (folder / "spice").mkdir()
+    (folder / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run_dir, capture_output=True, text=True,
+                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder / "spice")})
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+@pytest.fixture(scope="module")
+def trial(tmp_path_factory):
+    print("running the divider deck and its trial with ngspice")
+    root = tmp_path_factory.mktemp("divider")
+    sim = make_sim(root / "sim")
+    vectors, cells, corner = ns.run_trial(sim, CORNER, root / "trial")
+    return sim, vectors, cells, corner
+
+
+def rewrite_column(source: Path, target: Path, change) -> None:
+    """Copy a wrdata file with change(header, data) applied to its numbers"""
+    lines = source.read_text().split("\n")[:-1]
+    header = lines[0].split()
+    data = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    header, data = change(header, data)
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in data]
+    target.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def scale(name: str, factor: float):
+    def change(header, data):
+        data[:, header.index(name)] *= factor
+        return header, data
+    return change
+
+
+def drop(prefix: str):
+    def change(header, data):
+        keep = [index for index, name in enumerate(header) if not name.startswith(prefix)]
+        return [header[index] for index in keep], data[:, keep]
+    return change
+
+
+# Known answer
+
+def test_divider_shares_by_group_and_device(trial):
+    sim, vectors, cells, corner = trial
+    assert corner == "290 K, a resistive divider of known noise shares"
+    points = ns.analyse(vectors, cells)
+    assert sorted(points) == [1.5e9, 2.5e9]
+    for at, point in points.items():
+        print(f"{at / 1e9:g} GHz: F - 1 = {point.f_minus_1:.6f}")
+        assert point.frequency == pytest.approx(at, rel=1e-9)
+        assert point.f_minus_1 == pytest.approx(F_MINUS_1, rel=1e-5)
+        assert point.nf_db == pytest.approx(10 * math.log10(1 + F_MINUS_1), abs=1e-5)
+        groups = point.groups()
+        assert groups["R1"] == pytest.approx(R1_PART, rel=1e-5)
+        assert groups["Lb"] == pytest.approx(LB_PART, rel=1e-5)
+        assert groups["Rso"] == pytest.approx(RSO_PART, rel=1e-5)
+        assert 0 < groups["other"] < 1e-6
+        assert sum(groups.values()) == pytest.approx(point.f_minus_1, rel=1e-9)
+        assert set(groups) == set(ns.GROUPS)
+
+        # Each R1 leg carries half of R1, X3 is on no element
+        by_device = {share.device.name: share for share in point.shares}
+        assert sorted(by_device) == ["X0", "X1", "X2", "X3", "xlb.rdc"]
+        assert by_device["X0"].part == pytest.approx(R1_PART / 2, rel=1e-5)
+        assert by_device["X1"].part == pytest.approx(R1_PART / 2, rel=1e-5)
+        assert by_device["X2"].fraction == pytest.approx(RSO_PART / F_MINUS_1, rel=1e-5)
+        assert by_device["X2"].element == "Rso" and by_device["xlb.rdc"].element == "Lb"
+        assert by_device["X3"].element is None and by_device["X3"].group == "other"
+
+    # Agree with the signoff run
+    ns.require_same_run(points, vectors, sim / "spec" / "noise" / CORNER / "noise.txt")
+
+
+def test_source_resistance_scales_f_minus_1(trial):
+    _, vectors, cells, _ = trial
+    point = ns.analyse(vectors, cells, rs=100.0)[2.5e9]
+    assert point.f_minus_1 == pytest.approx(F_MINUS_1 / 2, rel=1e-5)
+    assert point.groups()["Rso"] == pytest.approx(RSO_PART / 2, rel=1e-5)
+
+
+def test_trial_deck_keeps_every_device():
+    deck = ns.trial_deck(DECK.read_text(), DECK)
+    assert "noise v(load) vsrc lin 41 0.5g 2.5g 1\nsetplot noise1\nwrdata shares.txt all\n" in deck
+    assert "lin 201" not in deck
+
+
+def test_table_columns_in_order(trial):
+    _, vectors, cells, _ = trial
+    landed = Column("Landed", "abc1234", "commit abc1234", "tt", "290 K", ns.analyse(vectors, cells))
+    present = Column("Present", "working tree", "the working tree", "tt", "290 K",
+                     ns.analyse(vectors, cells, rs=100.0))
+    text = ns.table([landed, present])
+    print(text)
+    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines()
+            if line.split() and line.split()[0] in ("R1", "Rso", "Total")}
+    assert rows["R1"] == ["13.8", "0.250", "13.8", "0.250", "13.8", "0.125", "13.8", "0.125"]
+    assert rows["Rso"] == ["51.7", "0.937", "51.7", "0.937", "51.7", "0.469", "51.7", "0.469"]
+    assert rows["Total"] == ["100.0", "1.812", "100.0", "1.812", "100.0", "0.906", "100.0", "0.906"]
+    assert "Landed is commit abc1234, at tt (290 K)." in " ".join(text.split())
+    assert not any(line.startswith("- ") for line in text.splitlines())
+    assert " ".join(text.split("\n\n")[0].split()).count("F - 1") == 3 and "\u00a0" not in text
+    header = next(line for line in text.splitlines() if "Landed (abc1234) at tt" in line)
+    assert header.index("Landed") < header.index("Present (working tree) at tt")
+
+    # Write the devices
+    path = vectors.parent / "shares.csv"
+    ns.write_csv(path, [landed, present])
+    lines = path.read_text().splitlines()
+    assert lines[0].split(",") == list(ns.CSV_FIELDS)
+    assert len(lines) == 1 + 2 * 2 * 5
+    first = lines[1].split(",")
+    assert first[:3] == ["Landed", "abc1234", "tt"] and first[4] == "X2" and first[7] == "Rso"
+
+
+# Grouping by nets
+
+def fet(*nets: str) -> Device:
+    return Device("X9", "sky130_fd_pr__nfet_01v8", "fet", nets + ("vss",))
+
+
+def res(*nets: str) -> Device:
+    return Device("X9", "sky130_fd_pr__res_high_po_5p73", "res", nets + ("vss",))
+
+
+def test_fet_drain_and_source_swap_but_not_gate():
+    assert ns.element_of(fet("d1", "g1", "s1")) == ("M1", "M1")
+    assert ns.element_of(fet("s1", "g1", "d1")) == ("M1", "M1")
+    assert ns.element_of(fet("g1", "d1", "s1")) is None
+    assert ns.element_of(fet("xn2_s3", "g3", "xn2_d3")) == ("M3", "M3")
+    assert ns.element_of(fet("xbias_vb", "xbias_d5", "xbias_s5")) is None
+
+
+def test_resistor_either_way_and_groups():
+    assert ns.element_of(res("vss", "xn2_s3")) == ("Rx", "Rx")
+    assert ns.element_of(res("xn2_s3", "vss")) == ("Rx", "Rx")
+    assert ns.element_of(res("vdd", "g2")) == ("Rg2", "bias")
+    assert ns.element_of(res("xbias_vb", "g3")) == ("Rb3", "bias")
+    assert ns.element_of(res("g3", "vss")) is None
+    assert ns.element_of(fet("s1", "vss", "vss")) is None
+
+
+def test_overlapping_rows_are_refused():
+    elements = ns.ELEMENTS + (("Rnew", "other", "res", "s1 vss"),)
+    with pytest.raises(InputError, match="matches R1 and Rnew"):
+        ns.element_of(res("s1", "vss"), elements)
+
+
+def test_source_totals_leave_out_parts():
+    names = ["onoise_spectrum", "inoise_spectrum",
+             "onoise.m.xdut.xcore.xcore.x1.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xdut.xcore.xcore.x1.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xdut.xcore.xcore.x1.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise_r.xdut.xcore.xcore.x10.x0.rbody", "onoise_r.xdut.xcore.xcore.x10.x0.rbody_thermal",
+             "onoise_r.xdut.xcore.xcore.x10.x0.rhead"]
+    assert ns.source_vectors(names) == ["onoise.m.xdut.xcore.xcore.x1.msky130_fd_pr__nfet_01v8",
+                                        "onoise_r.xdut.xcore.xcore.x10.x0.rbody",
+                                        "onoise_r.xdut.xcore.xcore.x10.x0.rhead"]
+
+
+def test_inductor_by_instance():
+    device, mapped = ns.source_device("onoise_r.xdut.xcore.xpassives.xlpd.r2", {})
+    assert device.name == "xlpd.r2" and mapped == ("Lpd", "Lpd")
+    device, mapped = ns.source_device("onoise_r.xdut.xcore.xpassives.xlnew.rdc", {})
+    assert mapped is None
+
+
+def test_unnamed_net_of_one_element(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core vss\nX1 xbias_s5 net_5_6 vss sky130_fd_pr__res_high_po_5p73 l=0.6\n"
+                    "X2 net_5_6 vss vss sky130_fd_pr__res_high_po_5p73 l=0.6\n.ends\n")
+    ns.require_unnamed_nets(ns.read_extracted(path))
+
+    # A new resistor on the same unnamed net
+    path.write_text(path.read_text().replace(".ends", "X3 net_5_6 s1 vss sky130_fd_pr__res_high_po_5p73 l=1\n.ends"))
+    with pytest.raises(InputError, match="unnamed net net_5_6 joins Rbx, an unmapped device"):
+        ns.require_unnamed_nets(ns.read_extracted(path))
+
+
+# Faults that must fail
+
+def test_renamed_net_leaves_a_large_unmapped_device(trial, tmp_path):
+    _, vectors, _, _ = trial
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.read_text().replace("sense", "sense_new"))
+    with pytest.raises(InputError, match=r"X2 \(sense_new out vss\) makes 51\.72% of the output noise"):
+        ns.analyse(vectors, cells)
+
+
+def test_element_row_removed(trial):
+    _, vectors, cells, _ = trial
+    elements = tuple(row for row in ns.ELEMENTS if row[0] != "Lb")
+    with pytest.raises(InputError, match=r"xlb\.rdc makes 34\.48% of the output noise"):
+        ns.analyse(vectors, cells, elements=elements)
+
+
+def test_sum_within_one_percent(trial, tmp_path):
+    _, vectors, cells, _ = trial
+    path = tmp_path / "shares.txt"
+    rewrite_column(vectors, path, scale("onoise_spectrum", math.sqrt(1.005)))
+    assert ns.analyse(path, cells)[2.5e9].f_minus_1 == pytest.approx(F_MINUS_1, rel=1e-5)
+    rewrite_column(vectors, path, scale("onoise_spectrum", math.sqrt(1.02)))
+    with pytest.raises(InputError, match=r"add up to 0\.9804 of the total"):
+        ns.analyse(path, cells)
+    rewrite_column(vectors, path, scale("onoise_spectrum", math.sqrt(0.98)))
+    with pytest.raises(InputError, match=r"add up to 1\.0204 of the total"):
+        ns.analyse(path, cells)
+
+
+def test_silent_resistor(trial, tmp_path):
+    _, vectors, cells, _ = trial
+    path = tmp_path / "shares.txt"
+    rewrite_column(vectors, path, scale("onoise_r.xdut.xcore.xcore.x3.rbody", 0.0))
+    with pytest.raises(InputError, match="resistors without noise at 1.5 GHz: X3$"):
+        ns.analyse(path, cells)
+
+
+def test_missing_device_vector(trial, tmp_path):
+    _, vectors, cells, _ = trial
+    path = tmp_path / "shares.txt"
+    rewrite_column(vectors, path, drop("onoise_r.xdut.xcore.xcore.x1."))
+    with pytest.raises(InputError, match="no noise vector for X1"):
+        ns.analyse(path, cells)
+
+
+def test_vector_of_a_device_not_extracted(trial, tmp_path):
+    _, vectors, _, _ = trial
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.read_text().replace("X3 out vss vss sky130_fd_pr__res_high_po_test r=1e9\n", ""))
+    with pytest.raises(InputError, match="names x3, which the extracted netlist lacks"):
+        ns.analyse(vectors, cells)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda text: text[:-30], "truncated"),
+    (lambda text: text.replace("e+09", "e+0x", 1), "non-numeric field"),
+    (lambda text: re.sub(r"\n\s*\S+", "\n nan", text, count=1), r"line 2: frequency is 'nan' \(NaN"),
+    (lambda text: text.replace("onoise_spectrum", "onoise_other"), "no vector onoise_spectrum"),
+    (lambda text: text.replace("inoise_spectrum", "inoise_other"), "no vector inoise_spectrum"),
+    (lambda text: "\n".join(text.split("\n")[:2]) + "\n", "1 data rows"),
+    (lambda text: "", "empty"),
+])
+def test_garbled_vectors(trial, tmp_path, garble, message):
+    _, vectors, cells, _ = trial
+    path = tmp_path / "shares.txt"
+    path.write_text(garble(vectors.read_text()))
+    with pytest.raises(InputError, match=message):
+        ns.analyse(path, cells)
+
+
+def test_frequency_off_the_sweep(trial):
+    _, vectors, cells, _ = trial
+    with pytest.raises(InputError, match="0 rows at 1.525 GHz"):
+        ns.analyse(vectors, cells, frequencies=(1.525e9,))
+
+
+def test_missing_files(trial, tmp_path):
+    _, vectors, cells, _ = trial
+    with pytest.raises(InputError, match="missing"):
+        ns.analyse(tmp_path / "none.txt", cells)
+    with pytest.raises(InputError, match="missing"):
+        ns.analyse(vectors, tmp_path / "none.spice")
+    with pytest.raises(SimulationError, match="signoff sim left no run"):
+        ns.run_trial(tmp_path, CORNER, tmp_path / "trial")
+
+
+def test_garbled_extracted_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core a b\nX1 a\n.ends\n")
+    with pytest.raises(InputError, match="cannot read the device line"):
+        ns.read_extracted(path)
+    path.write_text(".subckt lna_core a b\nX1 a b vss sky130_fd_pr__res_high_po_5p73 l=1\n")
+    with pytest.raises(InputError, match="has no .ends"):
+        ns.read_extracted(path)
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(InputError, match="0 definitions of .subckt lna_core"):
+        ns.read_extracted(path)
+
+
+def test_failed_simulation(tmp_path):
+    sim = make_sim(tmp_path / "sim")
+    run = sim / "spec" / "noise" / CORNER / "run.sp"
+    run.write_text(run.read_text().replace("xdut in load 0 lna", "xdut in load 0 lna_missing"))
+    with pytest.raises(SimulationError, match="ngspice failed .*unknown subckt"):
+        ns.run_trial(sim, CORNER, tmp_path / "trial")
+
+
+def test_deck_without_noise_line(tmp_path):
+    sim = make_sim(tmp_path / "sim")
+    run = sim / "spec" / "noise" / CORNER / "run.sp"
+    run.write_text(run.read_text().replace("noise v(load)", "ac v(load)"))
+    with pytest.raises(InputError, match="0 noise lines"):
+        ns.run_trial(sim, CORNER, tmp_path / "trial")
+
+
+def test_trial_differs_from_the_signoff_run(trial, tmp_path):
+    sim, vectors, cells, _ = trial
+    noise = tmp_path / "noise.txt"
+    rewrite_column(sim / "spec" / "noise" / CORNER / "noise.txt", noise, scale("inoise_spectrum", 1.01))
+    with pytest.raises(InputError, match="the signoff run gives"):
+        ns.require_same_run(ns.analyse(vectors, cells), vectors, noise)
+
+
+# Corner of the landed tree
+
+HOT_LOW = {"name": "ss_hot_low", "process": "ss", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"}
+TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+
+
+def test_corner_added_where_the_landed_limits_lack_it():
+    text = ns.corner_config({"ss_hot_low": HOT_LOW, "tt": TYPICAL}, {"tt": TYPICAL}, "ss_hot_low", "abc1234")
+    assert text == ('include = "signoff/elkloop.toml"\nname = "elkloop"\n\n[[corner]]\nname = "ss_hot_low"\n'
+                    'process = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"\n')
+    assert "[[corner]]" not in ns.corner_config({"tt": TYPICAL}, {"tt": TYPICAL}, "tt", "abc1234")
+
+
+def test_corner_differing_or_unknown():
+    with pytest.raises(InputError, match="corner ss_hot_low of abc1234 differs"):
+        ns.corner_config({"ss_hot_low": HOT_LOW}, {"ss_hot_low": {**HOT_LOW, "vdd": 1.98}}, "ss_hot_low", "abc1234")
+    with pytest.raises(InputError, match="has no corner ff_hot_low"):
+        ns.corner_config({"ss_hot_low": HOT_LOW}, {}, "ff_hot_low", "abc1234")
