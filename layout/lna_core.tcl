@@ -20,17 +20,18 @@ set devices {
     Rb1    res     0.69  20    1   {vb g1}
     Rb3    res     0.69  20    1   {vb g3}
     R7     res     0.69  15    1   {vb vss}
-    Rx     res     5.73  1.5   1   {s3 vss}
+    Rx     res     5.73  1.8   1   {s3 vss}
     Rd3    res     1.41  3.5   1   {vdd d3}
     Rg2    res     0.69  9.5   1   {vdd g2}
     Rload  res     5.73  1.0   3   {pk sense}
-    Rlg    res     5.73  2.1   2   {x g2}
+    Rlg    res     5.73  1.1   4   {x g2}
     Rso    res     5.73  0.6   10  {sense out}
+    Rg3    res     5.73  2.2   2   {gc3 g3}
     Cin    mim     30    30    9   {g1 gx}
     Cf     mim     30    30    33  {mid s1}
     Cvb    mim     20    20    1   {iref vss}
-    Cg3    mim     30    30    3   {fbn g3}
-    Ccomp  mim     14    14    1   {s3 vss}
+    Cg3    mim     30    30    3   {fbn gc3}
+    Ccomp  mim     11    11    1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
     C1     mim     30    30    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}
@@ -39,10 +40,10 @@ set devices {
 # Device row from left to right; M1 is split in two halves around M5
 # N2 sits beside the pin's resistor, M1 between R1 and the second stage, which keeps
 # d1, x, g2 and sense short on their way to the right edge.
-set row {Rpd M3 Rx Rd3 Rb3 Rb1 R7 Rbx M7 M6 R1 MD M1 M5 M1 MD R2 M2 Rg2 Rlg Rload Rso}
+set row {Rpd M3 Rg3 Rx Rd3 Rb3 Rb1 R7 Rbx M7 M6 R1 MD M1 M5 M1 MD R2 M2 Rg2 Rlg Rload Rso}
 
 # MIM columns from left to right, at most mim_rows units high
-# Cg3 sits at the right end, so fbn stays short and g3, which Rb3 holds, runs the length
+# Cg3 sits at the right end, so fbn stays short and gc3 runs the length to Rg3 beside M3
 set mims {Cc3 Ccomp Cvb Cf Cin C1 C2 Cg3}
 set mim_rows 10
 
@@ -51,7 +52,7 @@ set mim_rows 10
 # sense, out, fbv and fbn are adjacent, so that their pins sit side by side.
 set tracks {
     vss 4  s1 6  vb 2  g1 3  vdd 2  d1 3  s2 3  x 2  d5 2  g2 2  iref 2  pk 2
-    sense 2  out 2  fbv 2  fbn 2  s5 2  mid 2  pd 2  in 2  gx 2  d3 2  s3 2  g3 2
+    sense 2  out 2  fbv 2  fbn 2  s5 2  mid 2  pd 2  in 2  gx 2  d3 2  s3 2  g3 2  gc3 2
 }
 
 # Ports on the left and the right edge

@@ -3,7 +3,7 @@
 * Inductors and the loads of the nets that leave the core
 .subckt lna_passives in gx d1 s2 x g2 pk pd sense out vdd vss
 * inductors, outside the core
-xlb in gx ind_q10 l=3n
+xlb in gx ind_q10 l=4n
 xlpd pd vss ind_q10 l=75n
 xld d1 s2 ind_q10 l=50n
 xlg x g2 ind_q10 l=16n
