@@ -10,27 +10,26 @@ its extracted netlist (capacitance only). Figures are marked *extracted*,
 The figures name their run:
 
 ``signoff run``
-   ``signoff run signoff/elkloop.toml`` of 2026-12-23 on the extracted core,
-   16 mismatch samples at every corner; report in ``build/signoff/elkloop/``.
+   ``signoff run signoff/elkloop.toml`` of 2026-12-23 at commit 7ed2ae7 on the
+   extracted core, 16 mismatch samples at every corner; report in
+   ``build/signoff/elkloop/``. Figures of the landed core before the band-top
+   revision come from the same command at commit 143eff4, with the corners of
+   that time (ff_hot_low in place of ss_hot_low).
 
 ``signoff sim``
    ``signoff sim signoff/elkloop.toml BENCH --corner CORNER --samples 0``,
    one testbench at one corner with nominal devices, on the extracted core, or
    on the schematic where ``--schematic`` is named.
 
-``model runs``
-   ``signoff sim signoff/elkloop.toml model --corner CORNER`` at each of the
-   five corners, nominal devices and 16 mismatch samples, on 2026-12-23 at
-   commit d26804f. The model testbench's files are in each run's folder.
-
 ``make`` targets
    ``make design-runs``, ``make sweep``, ``make sweep-schematic``,
-   ``make gate-noise``, ``make bias-loop`` and ``make stability-plot``, each
-   run on 2026-12-23 at the committed sources.
+   ``make noise-shares``, ``make gate-noise``, ``make bias-loop`` and
+   ``make stability-plot``, each run on 2026-12-23 at commit 7ed2ae7.
 
 ``trial``
    A scratch copy of a testbench, run by ngspice with the start-up file that
-   signoff writes (``ngbehavior=hsa``), with one value changed. Trials are not
+   signoff writes (``ngbehavior=hsa``), with one or a few values changed,
+   or with an ideal element added for diagnosis. Trials are not
    committed. Without that start-up file, S21 at 1.5 GHz at ss, 1.62 V, 125 C
    read 0.27 dB high, so earlier trials were repeated with it.
 
@@ -139,35 +138,123 @@ The two-tone testbench took five minutes a run on the extracted core
    of 1e-5 take about 80 s, move IIP3 by 0.01 dB, and keep IM3 36 to 55 dB
    above the numerical floor (``signoff sim`` of twotone, extracted).
 
-The noise figure misses 5 dB at the hot fast corners (open)
-   On the extracted core the noise figure at 2.5 GHz is 5.24 dB at ff_hot and
-   5.15 dB at ff_hot_low (``signoff run``), and the gate resistance of M1
-   adds about 0.11 dB (``make gate-noise``, schematic). At 125 C every
-   resistor and channel makes 1.37 times its noise at 290 K, which alone
-   takes the 4.1 dB of tt to about 5.1 dB. At 2.5 GHz N1's open-loop gain is
-   only 2.3 to 2.9 (``make design-runs``, extracted), so Rlg, M2 and Lb's loss
-   add to M1's own noise. Three attempts are recorded above: the revision on
-   the schematic (4.74 dB, which the extraction took to 6.4 dB), the layout
-   rework (6.0 to 5.5 dB, trial) and the retune on the extracted netlist
-   (5.24 dB). The row stays in ``signoff/pending``.
+The noise figure missed 5 dB at the hot fast corners
+   On the landed core the noise figure at 2.5 GHz was 5.24 dB at ff_hot and
+   5.15 dB at ff_hot_low (``signoff run``, commit 143eff4), and the gate
+   resistance of M1 adds about 0.11 dB (``make gate-noise``, schematic). At
+   125 C every resistor and channel makes 1.37 times its noise at 290 K,
+   which alone takes the 4.1 dB of tt to about 5.1 dB. Three attempts were
+   recorded then: the revision on the schematic (4.74 dB, which the
+   extraction took to 6.4 dB), the layout rework (6.0 to 5.5 dB, trial) and
+   the retune on the extracted netlist (5.24 dB). The band-top revision
+   below met the row.
 
 IIP3 misses -12 dBm at ss_cold (open)
-   On the extracted core IIP3 is -13.8 dBm at ss_cold and -7.8 to -10.2 dBm at
-   the other corners (``signoff run``). The upper IM3 product is 6 dB above
-   the lower one there. Trials at ss_cold on the extracted netlist gave
-   -12.5 dBm with Lb at 2.5 nH (S11 then -9.1 dB at ss_cold), -13.3 dBm with
-   Ccomp at 0.3 pF, -13.3 dBm with R1 at 5.3 or 6.4 ohm, -13.3 dBm with M3 at
-   128 um and -12.9 dBm with M2 at 240 um. The asymmetry points at the 100 MHz
-   beat of the two tones, which falls inside the gain that the low-band
-   stability fix keeps down to 50 MHz, but that cause is not confirmed. The
-   row stays in ``signoff/pending``.
+   On the landed core IIP3 was -13.8 dBm at ss_cold. Trials at ss_cold on
+   the extracted netlist gave -12.5 dBm with Lb at 2.5 nH (S11 then -9.1 dB
+   at ss_cold), -13.3 dBm with Ccomp at 0.3 pF, -13.3 dBm with R1 at 5.3 or
+   6.4 ohm, -13.3 dBm with M3 at 128 um and -12.9 dBm with M2 at 240 um. The
+   revised core and its attempts are described below.
 
-The schematic alone is not stable
+The schematic alone is not stable (open)
    The circuit is tuned on the extracted core. Without the core's drawn
-   capacitance, the schematic gives mu of -0.20 at ff_cold near 4 GHz
-   (``signoff sim --schematic``), because the larger Ccomp then lifts N2 above
-   the band. Simulate the extracted core, which ``make layout`` and
+   capacitance the leaf schematics give mu below 1 at 15 of the 16
+   combinations of ``make sweep-schematic``, down to -0.36 at ff, 1.98 V,
+   -40 C with high passives. Near 3.6 to 4.4 GHz Lb resonates with M1's gate
+   and lifts S11 above 0 dB, where the drawn capacitance at d1, x, g2 and
+   sense holds it on the extracted core. Grounded estimates of that
+   capacitance (331, 247, 102 and 371 fF) gave mu of 1.18 at tt but 0.41 at
+   ff_cold, and with the couplings d1 to s1 (109 fF), d1 to x (90 fF) and
+   sense to out (115 fF) added, 1.18 and 1.19, with S21 at 1.5 GHz 2.4 dB
+   below the extraction (trials, schematic, before the last retune). Drawing
+   that compensation as elements means retuning the extracted core around
+   it, which has not been done, so the item stands in ``signoff/pending``.
+   Simulate the extracted core, which ``make layout`` and
    ``signoff extract`` write, rather than the leaves.
+
+Design failures of the band-top revision
+----------------------------------------
+
+The locked corners were re-chosen from the 16-combination sweep. ff_cold
+now has high passives and ss_hot_low (ss, 1.62 V, 125 C, low passives)
+replaced ff_hot_low. On the landed core (commit 143eff4) with the new
+corners, nominal devices gave S11 of -8.91 dB and mu of 0.54 at ff_cold, a
+noise figure of 5.32 dB at ss_hot_low, IIP3 of -13.53 dBm at ss_cold and S21
+at 1.5 GHz 1.15 dB below typical at ss_hot_low (``signoff sim``). The
+trials of this section are copies of the signoff run decks of the extracted
+core, nominal devices.
+
+The N2 loop had 4.6 dB of gain margin at ff_cold
+   At ff, 1.98 V, -40 C with high MIM, mu fell to 0.54 near 2.9 GHz and the
+   loop testbench gave 4.98 dB of gain margin where the N2 loop's phase
+   crosses 180 degrees. Ccomp is a MIM, so its boost of N2 grows with the
+   capacitor corner, and the input resonance of Lb lifts the loop there.
+   Attempts: Ccomp at 12 um square (0.29 pF) gave mu 1.02 at ff_cold but S11
+   of -9.1 dB at ff_hot and -9.2 dB at ss_hot_low; R1 and R2 1.5 times
+   larger gave mu 0.85 and a noise figure of 5.64 dB at ss_hot_low; 100 ohm
+   in series with Ccomp gave mu 0.82 and S11 of -9.3 dB at ff_hot. A
+   resistor of about 100 ohm between Cg3 and M3's gate (Rg3, two legs) rolls
+   off the N2 loop above the band against M3's gate capacitance, and held mu
+   at 1.19 at ff_cold with S11 of -13 dB there. The gain margin is now
+   7.36 dB at ff_cold and 8.7 to 10.7 dB elsewhere (``signoff run``).
+
+The noise figure at the top of the band
+   With the N2 loop held by Rg3, Lb could rise, which gives the input more
+   voltage gain ahead of M1, and a lower Rlg also lowered the noise figure.
+   One-value trials
+   at ss_hot_low from the landed 5.32 dB: Rlg at half 5.17 dB, Lb 3.5 nH
+   5.16 dB (but mu 0.11 at ff_cold without Rg3), Lb 4 nH with Rg3 4.90 dB.
+   A grid over Lb (4 to 4.5 nH), Rg3 (100 and 150 ohm) and Ccomp (11 and
+   12 um square) on the drawn core with Rg3 gave 4.92 to 5.08 dB, and
+   Ccomp at 11 um with Rx at 175 ohm brought it to 4.92 dB. The revised
+   circuit has Lb 4 nH, Rlg 34 ohm (four legs), Ccomp 0.25 pF (11 um
+   square), Rx 175 ohm and Rg3 100 ohm. Its noise figure is at most 4.95 dB
+   at ss_hot_low over 16 samples and 4.97 dB at ss, 1.62 V, 125 C with high
+   passives (``make sweep``), against 5 dB. The noise table below gives the
+   shares by element.
+
+The tones' beat reaches two mixing nodes (open)
+   IIP3 is -13.60 dBm at ss_cold and -13.36 dBm at ff_cold on the revised
+   core (``signoff run``), against -12 dBm. Two paths carry the 100 MHz beat
+   of the tones into a device that mixes it back onto IM3, and trials with
+   ideal elements, for diagnosis only, located both:
+
+   - sense to M3's gate through Cg3 (5.4 pF), whose corner with Rb3 is near
+     3 MHz. Holding g3 at ground below the band (50 ohm to a 1 nF node) took
+     IIP3 at ss_cold from -13.53 to -9.73 dBm on the landed core.
+   - the stack node s2, where C2 of 120 pF is about 13 ohm at 100 MHz and
+     M1's and M2's beat currents meet. An ideal 1 nF at s2 took IM3 down to
+     the numerical floor, while damping the Ld-C2 resonance with 20 ohm and
+     300 pF moved nothing (-13.63 dBm).
+
+   Attempts on the revised core before its last retune (Ccomp 0.29 pF, Rx
+   159 ohm), at ss_cold: Rb3 of 600 ohm from a node held by 50 pF, -11.96 dBm
+   but S11 of -10.03 dB at ff_hot; Rb3 of 400 ohm straight from vb, -12.55 dBm
+   with S11 of -10.44 dB at ff_hot; a reference with half the PTAT slope,
+   -12.93 dBm with S11 of -8.9 dB at ff_cold; Rg2 ten times longer, so that
+   g2 follows s2, -13.70 dBm. A high-pass at g3 only moves the beat path
+   with the tone spacing, and s2 would need several times C2's area, so the
+   row stands in ``signoff/pending``. The revision raised the gain at
+   1.5 GHz at tt by 0.8 dB, and IIP3 at tt fell by about as much (-10.0 to
+   -10.8 dBm).
+
+The gain at 1.5 GHz spreads by 2.1 dB (open)
+   S21 at 1.5 GHz is 13.33 dB at tt, 11.94 dB at ss_hot_low and 14.04 dB at
+   ff_cold over 16 samples (``signoff run``), so the fall goal reads 1.40 dB
+   against 1 dB, and no shift of the typical value can centre a 2.1 dB
+   spread. The landed core spread by 1.61 dB. With Lb at 4 nH the mid-band
+   gain follows the input resonance more. Attempts (trials): a reference 1.3
+   times steeper than PTAT left the fall at 1.07 dB with Lb at 3.5 nH, R2 1.3
+   times larger gave 1.11 dB, and Lb at 3.5 nH 1.07 dB but 5.16 dB of noise
+   figure at ss_hot_low. The goal stands in ``signoff/pending``.
+
+The bias reference
+   The stack current follows the PTAT reference, and the PTAT slope holds the
+   match at both temperature ends. At tt with a constant 200 uA in place of
+   the PTAT reference (trial), S11 rises from -14.1 to -11.2 dB at -40 C and
+   from -12.8 to -10.5 dB at 125 C, and the lowest S21 across the band falls
+   from 12.2 to 10.8 dB at 125 C. The supply current is then 8.29 and
+   8.20 mA in place of 6.48 and 10.79 mA.
 
 Design failures of the model
 ----------------------------
@@ -213,37 +300,83 @@ a pin network rsh parallel csh, N2's gm0 (1 + s / wz) / (1 + s / wp), a
 feedback factor beta0 (1 + s / wz) / (1 + s / wp), a cubic term c3 on the
 open-circuit voltage at sense, and white noise sources vn and in at the
 input. ``elkloop/model.py`` fits each form to its block response from 1.0 to
-2.0 GHz. Its parameters at tt with nominal devices (model runs):
+2.0 GHz. Its parameters at tt with nominal devices (``signoff run``):
 
 ==========  =====================================  =================================
 Parameter   Value                                  From
 ==========  =====================================  =================================
-re, le, ce  71.3 ohm, 1.17 nH, 2.99 pF             N1 and feedback testbenches
-a0, f0, q   16.5, 3.40 GHz, 0.88                   N1 testbench
-beta0       0.129, zero at 22.8 GHz                feedback testbench
-rs, cs      17.4 ohm, 0.25 pF                      N2 testbench (current into sense)
-rsh, csh    697 ohm, 1.07 pF                       all three
-gm0         3.34 mS, zero 1.90 GHz, pole 3.09 GHz  N2 testbench
+re, le, ce  66.1 ohm, 2.56 nH, 3.35 pF             N1 and feedback testbenches
+a0, f0, q   15.3, 3.86 GHz, 1.18                   N1 testbench
+beta0       0.119, zero at 20.5 GHz                feedback testbench
+rs, cs      17.4 ohm, 0.18 pF                      N2 testbench (current into sense)
+rsh, csh    679 ohm, 1.13 pF                       all three
+gm0         3.21 mS, no zero, pole 25.7 GHz        N2 testbench
 rso         10.7 ohm                               N1 testbench (current into out)
-c3          2.92 per square volt                   two tones of 2 and 4 mV on N1
-vn, in      0.69 nV and 11.5 pA per root Hz        N1 noise testbench at 1 GHz
+c3          2.93 per square volt                   two tones of 2 and 4 mV on N1
+vn, in      0.68 nV and 11.8 pA per root Hz        N1 noise testbench at 1 GHz
 ==========  =====================================  =================================
 
-S21 at 1.5 GHz of the model and the extracted transistors differ by 0.13 to
-0.17 dB at tt, 0.11 to 0.14 dB at ss_cold, 0.14 to 0.17 dB at ff_cold, 0.15
-to 0.18 dB at ff_hot and 0.19 to 0.23 dB at ff_hot_low over the 16 samples
-(model runs), against 0.5 dB. The model is about 0.15 dB high everywhere,
-which is the fit's error at 1.5 GHz. The model's noise figure at 1 GHz at tt
-is 3.03 dB against 3.32 dB from the transistors' noise testbench (model runs),
-within the 0.5 dB aimed at. The model takes vn and in as uncorrelated, and
-its densities are those at 1 GHz.
+With Ccomp at 0.25 pF and Rg3 ahead of M3, the fit puts N2's zero far above
+the band (the fit's limit), where the landed core had it at 1.90 GHz.
 
-The model's IIP3 falls from -5.7 dBm at 0.5 GHz to -16.2 dBm at 2.5 GHz and
-is -9.4 dBm at 1.5 GHz, where the transistors give -9.9 to -10.2 dBm over
-the 16 samples at tt (model runs, two-tone testbench in ``signoff run``).
-Only the output cubic term is modelled, and its suppression follows the
-loop gain, which falls with A above the band's middle.
+S21 at 1.5 GHz of the model and the extracted transistors differ by 0.31 to
+0.34 dB at tt, 0.30 to 0.34 dB at ss_cold, 0.24 to 0.26 dB at ff_cold, 0.35
+to 0.38 dB at ff_hot and 0.32 to 0.36 dB at ss_hot_low over the 16 samples
+(``signoff run``), against 0.5 dB. The model is high everywhere, about twice
+as far as on the landed core (0.11 to 0.23 dB). The model's noise figure at 1 GHz
+at tt is 3.03 dB against 3.30 dB from the transistors' noise testbench. The
+model takes vn and in as uncorrelated, and its densities are those at 1 GHz.
 
+The model's IIP3 falls from -6.8 dBm at 0.5 GHz to -16.5 dBm at 2.5 GHz and
+is -11.1 dBm at 1.5 GHz, where the transistors give -10.7 to -10.9 dBm over
+the 16 samples at tt (``signoff run``). Only the output cubic term is
+modelled, and its suppression follows the loop gain, which falls with A
+above the band's middle.
+
+
+Noise by element
+~~~~~~~~~~~~~~~~
+
+Shares of F - 1 by element at ss_hot_low, the locked corner of the highest
+noise figure, on the landed core (commit 143eff4) and the revised one
+(commit 7ed2ae7), extracted, nominal devices (``make noise-shares``). Share is
+the element's part of F - 1 in percent, and the F - 1 column gives that part
+itself. Rg3 is counted under "N2 other".
+
+========  ========  ========  ========  ========  ========  ========  ========  ========
+\         Landed (143eff4) at ss_hot_low          Present (working tree) at ss_hot_low
+--------  --------------------------------------  --------------------------------------
+\         1.5 GHz             2.5 GHz             1.5 GHz             2.5 GHz
+--------  ------------------  ------------------  ------------------  ------------------
+Group        Share     F - 1     Share     F - 1     Share     F - 1     Share     F - 1
+========  ========  ========  ========  ========  ========  ========  ========  ========
+M1            46.6     0.861      34.8     0.837      43.0     0.748      31.4     0.662
+M2             3.7     0.068       9.9     0.238       4.3     0.075      11.3     0.238
+M3            12.8     0.236      14.6     0.351      11.3     0.197      13.9     0.292
+Rx            10.3     0.189       7.1     0.170      10.4     0.180       7.8     0.165
+Rd3            3.7     0.068       2.8     0.068       3.9     0.068       3.2     0.068
+N2 other       0.0     0.000       0.0     0.000       4.1     0.071       4.0     0.085
+Rlg            3.4     0.064      11.3     0.272       1.7     0.030       5.2     0.110
+R1             8.0     0.148       6.8     0.162       7.6     0.132       5.7     0.121
+R2             1.9     0.035       1.9     0.045       2.1     0.037       2.5     0.053
+Rload          0.6     0.012       1.3     0.031       0.7     0.013       1.5     0.031
+Rso            2.3     0.043       0.8     0.020       2.0     0.036       1.0     0.021
+Rpd            0.0     0.000       0.3     0.008       0.0     0.000       0.4     0.008
+Lb             4.9     0.091       6.8     0.162       7.0     0.122      10.4     0.219
+Ld             0.1     0.002       0.1     0.001       0.1     0.002       0.0     0.001
+Lg             0.2     0.004       0.4     0.009       0.0     0.001       0.1     0.001
+Lpk            0.0     0.001       0.1     0.003       0.0     0.001       0.1     0.003
+Lpd            0.5     0.010       0.2     0.006       0.5     0.010       0.3     0.006
+bias           0.8     0.014       0.9     0.021       1.0     0.017       1.2     0.024
+other          0.0     0.000       0.0     0.000       0.0     0.000       0.0     0.000
+Total        100.0     1.846     100.0     2.404     100.0     1.739     100.0     2.107
+NF (dB)                 4.54                5.32                4.38                4.92
+========  ========  ========  ========  ========  ========  ========  ========  ========
+
+From 1.5 to 2.5 GHz F - 1 rose by 0.56 on the landed core, most of it from
+Rlg, M2, M3 and Lb. The revision took F - 1 at 2.5 GHz from 2.40 to 2.11. M1
+(-0.18) and Rlg (-0.16) gave most of the drop, M3 another 0.06, while Lb's
+larger loss added 0.06 and Rg3 0.09.
 
 Open-loop N1 gain
 ~~~~~~~~~~~~~~~~~
@@ -254,18 +387,18 @@ Cf and R1 and out by 50 ohm through 100 pF (``make design-runs``, extracted).
 ========== ======= ======= =======
 Corner     0.5 GHz 1.5 GHz 2.5 GHz
 ========== ======= ======= =======
-tt         11.06   4.89    2.65
-ss_cold    11.65   5.07    2.73
-ff_cold    11.01   5.23    2.87
-ff_hot     10.36   4.66    2.49
-ff_hot_low 8.35    4.13    2.28
+tt         10.65   4.47    2.49
+ss_cold    11.19   4.58    2.55
+ff_cold    13.64   5.44    2.99
+ff_hot     9.94    4.19    2.32
+ss_hot_low 7.33    3.71    2.14
 ========== ======= ======= =======
 
 The plan asked for at least 8 across the band. A single tank at d1 cannot
 hold that across 5 to 1 with the drawn capacitance at d1 (about 0.3 pF of
 route, finger and MIM fringe beside the device and Ld's pad), so the loop
 gain is near 1 above 1 GHz. The V-V loop with N2 open still crosses 0 dB at
-every corner (peak 6.5 dB at tt, ``signoff run``).
+every corner (peak 6.4 dB at tt, ``signoff run``).
 
 Corner sweep
 ~~~~~~~~~~~~
@@ -275,70 +408,71 @@ devices at all 16 combinations of process, supply, temperature and passives,
 on the extracted core, and ``make sweep-schematic`` does the same on the
 schematic. Both write the whole table to ``build/``, with a * on every
 figure that misses its limit. S21 at 1.5 GHz must lie within 1 dB of its tt
-value, which is 12.55 dB extracted and 11.94 dB on the schematic. The stack
+value, which is 13.33 dB extracted and 12.46 dB on the schematic. The stack
 current is in mA. A combination is named by process, supply and temperature
 (ss_1v62_m40 is ss, 1.62 V, -40 C).
 
 Extracted core (``make sweep``):
 
-================ ======== ======= ======== ========= ========= ======== ======= ======= ======
-Combination      Passives S21 min S21 1.5G S11 max   mu min    NF max   M1 (V)  M2 (V)  Stack
-================ ======== ======= ======== ========= ========= ======== ======= ======= ======
-ss_1v62_m40_low  low      11.124  11.696   -10.301   1.1555    3.5353   0.49721 0.67044 5.4769
-ss_1v62_m40_high high     11.924  12.74    -11.607   1.1896    3.5534   0.48346 0.60505 5.5926
-ss_1v62_125_low  low      10.843  11.404 * -10.043   1.1616    5.3195 * 0.34782 0.42854 9.3084
-ss_1v62_125_high high     11.572  12.268   -11.039   1.1928    5.4103 * 0.32232 0.31234 9.485
-ss_1v98_m40_low  low      11.285  11.898   -11.202   1.1555    3.4442   0.82859 0.69922 5.521
-ss_1v98_m40_high high     12.07   12.878   -12.809   1.1895    3.4574   0.81453 0.63369 5.6356
-ss_1v98_125_low  low      11.313  11.909   -11.547   1.1618    5.1442 * 0.67594 0.45979 9.3989
-ss_1v98_125_high high     12.037  12.721   -12.226   1.1932    5.2146 * 0.64988 0.34275 9.5809
-ff_1v62_m40_low  low      11.34   12.064   -11.866   1.1548    3.2562   0.60986 0.60179 5.5142
-ff_1v62_m40_high high     12.162  12.879   -10.509   0.82937 * 3.2747   0.59389 0.53774 5.6299
-ff_1v62_125_low  low      11.281  11.667   -10.676   1.1603    5.1118 * 0.43374 0.37627 9.3583
-ff_1v62_125_high high     12.029  12.599   -10.736   1.1894    5.2103 * 0.40127 0.26328 9.5314
-ff_1v98_m40_low  low      11.377  12.062   -11.565   1.1546    3.1888   0.95638 0.61621 5.5756
-ff_1v98_m40_high high     12.191  12.794   -8.9078 * 0.54401 * 3.1997   0.93963 0.55245 5.6885
-ff_1v98_125_low  low      11.542  11.923   -12.323   1.1603    4.9553   0.77591 0.39601 9.4662
-ff_1v98_125_high high     12.302  12.787   -11.717   1.1888    5.0261 * 0.74196 0.2831  9.6426
-================ ======== ======= ======== ========= ========= ======== ======= ======= ======
+================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== ========
+corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min nf_max_db nf_1g_db m1_margin_v m2_margin_v stack_ma
+================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== ========
+ss_1v62_m40_low  ss      1.62  -40    low      11.469     12.302 *   -12.409    1.1557 3.2568    2.8582   0.49721     0.67044     5.4769
+ss_1v62_m40_high ss      1.62  -40    high     12.262     13.503     -11.326    1.1895 3.2426    2.7467   0.48346     0.60505     5.5926
+ss_1v62_125_low  ss      1.62  125    low      11.167     11.989 *   -11.896    1.1618 4.9236    4.322    0.34782     0.42854     9.3084
+ss_1v62_125_high ss      1.62  125    high     11.88      12.953     -10.705    1.1927 4.971     4.1988   0.32232     0.31234     9.485
+ss_1v98_m40_low  ss      1.98  -40    low      11.647     12.558     -13.607    1.1557 3.1855    2.8242   0.82859     0.69922     5.521
+ss_1v98_m40_high ss      1.98  -40    high     12.423     13.722     -12.51     1.1894 3.1692    2.7126   0.81453     0.63369     5.6356
+ss_1v98_125_low  ss      1.98  125    low      11.679     12.572     -13.3      1.162  4.7828    4.2349   0.67594     0.45979     9.3989
+ss_1v98_125_high ss      1.98  125    high     12.39      13.552     -12.023    1.1932 4.817     4.1062   0.64988     0.34275     9.5809
+ff_1v62_m40_low  ff      1.62  -40    low      11.749     12.947     -13.584    1.1551 3.0765    2.7489   0.60986     0.60179     5.5142
+ff_1v62_m40_high ff      1.62  -40    high     12.548     13.951     -13.154    1.1879 3.0033    2.6204   0.59389     0.53774     5.6299
+ff_1v62_125_low  ff      1.62  125    low      11.226     12.187 *   -12.323    1.1605 4.744     4.1596   0.43374     0.37627     9.3583
+ff_1v62_125_high ff      1.62  125    high     12.334     13.162     -10.97     1.189  4.7858    4.0333   0.40127     0.26328     9.5314
+ff_1v98_m40_low  ff      1.98  -40    low      11.815     13.013     -12.807    1.155  3.0808    2.7313   0.95638     0.61621     5.5756
+ff_1v98_m40_high ff      1.98  -40    high     12.604     13.959     -12.173    1.1872 2.9569    2.5994   0.93963     0.55245     5.6885
+ff_1v98_125_low  ff      1.98  125    low      11.816     12.531     -13.038    1.1606 4.6287    4.0878   0.77591     0.39601     9.4662
+ff_1v98_125_high ff      1.98  125    high     12.651     13.503     -11.808    1.1885 4.6507    3.9499   0.74196     0.2831      9.6426
+================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== ========
 
-The misses are the noise figure above 5 dB at every hot combination but one
-(up to 5.41 dB at ss, 1.62 V, 125 C, high), which the pending noise row
-covers, and three that no locked corner holds. At ff, -40 C with high
-passives the high capacitor corner pulls the Lg and input resonances into
-the top of the band, where S21 peaks near 17.6 dB, and mu falls to 0.54 at
-1.98 V (0.83 at 1.62 V) near 2.9 GHz with S11 at -8.9 dB. At ss, 1.62 V,
-125 C with low passives S21 at 1.5 GHz lies 1.15 dB below typical. A trial
-with Ccomp at 0.3 pF and Rlg at 64 ohm held mu at 1.19 at the first of these,
-but took S11 at ff_hot to -9.2 dB and the spread at ff_hot_low to 1.03 dB.
-These misses stand in ``signoff/pending``.
+
+Every figure holds but the gain spread at 1.5 GHz, which misses at three
+combinations with low passives, most at ss, 1.62 V, 125 C (1.34 dB below
+typical). That goal stands in ``signoff/pending``. The noise figure peaks at
+4.97 dB at ss, 1.62 V, 125 C with high passives, the combination that no
+locked corner holds, and S11 at -10.7 dB there. mu is at least 1.15 at every
+combination, where the landed core gave 0.54 at ff, 1.98 V, -40 C with high
+passives.
 
 Schematic (``make sweep-schematic``):
 
-================ ======== ======= ======== ========= =========== ====== ======= ======= ======
-Combination      Passives S21 min S21 1.5G S11 max   mu min      NF max M1 (V)  M2 (V)  Stack
-================ ======== ======= ======== ========= =========== ====== ======= ======= ======
-ss_1v62_m40_low  low      11.177  11.344   -14.639   0.72455 *   3.2086 0.49574 0.66933 5.5203
-ss_1v62_m40_high high     11.956  11.966   -13.291   0.18346 *   3.1007 0.48203 0.60364 5.6317
-ss_1v62_125_low  low      10.899  11.063   -13.996   0.67739 *   4.6731 0.34502 0.42795 9.3461
-ss_1v62_125_high high     11.574  11.575   -12.198   0.27302 *   4.5592 0.31954 0.31159 9.5174
-ss_1v98_m40_low  low      11.328  11.495   -14.811   0.4813 *    3.1885 0.82711 0.69811 5.5647
-ss_1v98_m40_high high     12.07   12.078   -13.579   0.016039 *  3.08   0.81308 0.63228 5.6749
-ss_1v98_125_low  low      11.355  11.479   -14.497   0.37545 *   4.5952 0.67312 0.45918 9.4379
-ss_1v98_125_high high     11.947  11.948   -12.903   0.010473 *  4.4756 0.64708 0.34195 9.6147
-ff_1v62_m40_low  low      11.358  11.52    -12.704   -0.069652 * 3.1304 0.60795 0.60508 5.4542
-ff_1v62_m40_high high     12.103  12.111   -10.887   -0.353 *    3.0024 0.59196 0.54157 5.5728
-ff_1v62_125_low  low      11.334  11.482   -13.361   1.1607      4.5288 0.43027 0.38001 9.2941
-ff_1v62_125_high high     12.051  12.055   -11.713   0.60815 *   4.4136 0.3978  0.26765 9.4699
-ff_1v98_m40_low  low      11.383  11.496   -11.255   -0.23127 *  3.129  0.95451 0.61955 5.5141
-ff_1v98_m40_high high     12.044  12.045   -9.6427 * -0.49661 *  2.9968 0.93775 0.55633 5.6301
-ff_1v98_125_low  low      11.577  11.649   -13.497   0.63861 *   4.4602 0.77245 0.39982 9.4004
-ff_1v98_125_high high     12.177  12.177   -12.204   0.20069 *   4.335  0.7385  0.28756 9.5798
-================ ======== ======= ======== ========= =========== ====== ======= ======= ======
+================ ======= ===== ====== ======== ========== ========== ========== ========== ========= ======== =========== =========== ========
+corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min     nf_max_db nf_1g_db m1_margin_v m2_margin_v stack_ma
+================ ======= ===== ====== ======== ========== ========== ========== ========== ========= ======== =========== =========== ========
+ss_1v62_m40_low  ss      1.62  -40    low      11.48      11.973     -14.303    0.80197 *  3.2423    2.8778   0.49574     0.66933     5.5203
+ss_1v62_m40_high ss      1.62  -40    high     12.254     12.701     -12.849    0.2555 *   3.1321    2.7615   0.48203     0.60364     5.6317
+ss_1v62_125_low  ss      1.62  125    low      11.187     11.675 *   -13.462    0.71673 *  4.7124    4.3333   0.34502     0.42795     9.3461
+ss_1v62_125_high ss      1.62  125    high     11.882     12.268     -11.672    0.30988 *  4.5935    4.2005   0.31954     0.31159     9.5174
+ss_1v98_m40_low  ss      1.98  -40    low      11.645     12.153     -14.673    0.56482 *  3.2248    2.8472   0.82711     0.69811     5.5647
+ss_1v98_m40_high ss      1.98  -40    high     12.407     12.854     -13.271    0.097355 * 3.1138    2.7307   0.81308     0.63228     5.6749
+ss_1v98_125_low  ss      1.98  125    low      11.675     12.143     -14.298    0.44606 *  4.6387    4.2534   0.67312     0.45918     9.4379
+ss_1v98_125_high ss      1.98  125    high     12.378     12.731     -12.58     0.087076 * 4.5144    4.1153   0.64708     0.34195     9.6147
+ff_1v62_m40_low  ff      1.62  -40    low      11.714     12.269     -11.73     0.067609 * 3.1727    2.7837   0.60795     0.60508     5.4542
+ff_1v62_m40_high ff      1.62  -40    high     12.516     12.986     -12.442    -0.21398 * 3.0396    2.6472   0.59196     0.54157     5.5728
+ff_1v62_125_low  ff      1.62  125    low      11.618     12.108     -13.123    1.161      4.5609    4.1774   0.43027     0.38001     9.2941
+ff_1v62_125_high ff      1.62  125    high     12.325     12.755     -11.401    0.94959 *  4.4367    4.0394   0.3978      0.26765     9.4699
+ff_1v98_m40_low  ff      1.98  -40    low      11.764     12.285     -10.426    -0.11312 * 3.1769    2.7682   0.95451     0.61955     5.5141
+ff_1v98_m40_high ff      1.98  -40    high     12.564     12.976     -11.032    -0.36419 * 3.0397    2.6283   0.93775     0.55633     5.6301
+ff_1v98_125_low  ff      1.98  125    low      11.894     12.33      -13.625    0.89783 *  4.5053    4.1121   0.77245     0.39982     9.4004
+ff_1v98_125_high ff      1.98  125    high     12.626     12.97      -12.156    0.46251 *  4.3707    3.9633   0.7385      0.28756     9.5798
+================ ======= ===== ====== ======== ========== ========== ========== ========== ========= ======== =========== =========== ========
+
 
 The schematic lacks the core's drawn capacitance, for which the circuit is
-tuned, so its mu is below 1 at most combinations. Its noise figure stays
-below 4.7 dB, 0.6 to 0.7 dB below the extracted core.
+tuned, so its mu is below 1 at all combinations but one (see the open item
+above). Against the extracted core, its S21 at 1.5 GHz reads 0.08 to 0.98 dB
+lower, its lowest S21 across the band lies within 0.4 dB, and its noise
+figure reads from 0.38 dB lower to 0.10 dB higher.
 
 
 Gate resistance
@@ -347,21 +481,22 @@ Gate resistance
 M1's 64 fingers of 6 um at L 0.18 um, with poly at 48 ohm per square, give
 2.1 ohm when contacted at both ends, as the layout does, and 8.3 ohm at one
 end. ``make gate-noise`` puts that resistance in series with M1's gate in a
-copy of the input stage and runs the noise testbench at ff_hot_low
+copy of the input stage and runs the noise testbench at ss_hot_low
 (schematic, nominal devices).
 
 ============ ========= ========= =========
 Contact      Rgate     NF, max   NF, 1 GHz
 ============ ========= ========= =========
-none         0         4.53 dB   4.18 dB
-both ends    2.08 ohm  4.64 dB   4.30 dB
-one end      8.33 ohm  4.96 dB   4.63 dB
+none         0         4.71 dB   4.33 dB
+both ends    2.08 ohm  4.82 dB   4.44 dB
+one end      8.33 ohm  5.11 dB   4.76 dB
 ============ ========= ========= =========
 
-Contacting the gates at both ends costs 0.11 dB, and one end would cost
-0.43 dB. The schematic reads 0.6 dB below the extracted core at this corner,
-so the extracted figure with the gate resistance is near 5.2 dB, which the
-pending noise row already misses.
+Contacting the gates at both ends costs 0.10 dB, and one end would cost
+0.40 dB. Neither the kit's nfet_01v8 cards nor the extraction carry gate
+resistance, so the extracted figures leave it out. Added to the highest
+extracted figure at ss_hot_low (4.95 dB), it would give about 5.05 dB,
+just above the specification's 5 dB.
 
 Stability
 ~~~~~~~~~
@@ -372,9 +507,9 @@ S21 and S22 from 10 MHz to 10 GHz at ff_cold, the locked corner of lowest mu
 
 .. image:: elkloop_mu_ff_cold.png
 
-The lowest mu is 1.15 at 10 MHz below the band, 1.38 at 0.5 GHz in the band
-and 1.37 at 3.3 GHz above it (nominal devices). Over the five corners with
-mismatch the lowest is 1.14 (``signoff run``). Each minimum has its own cause:
+The lowest mu is 1.19 at 10 MHz below the band, 1.41 near 0.3 GHz and 1.62
+near 3 GHz above it (nominal devices). Over the five corners with mismatch
+the lowest is 1.16 (``signoff run``). Each minimum has its own cause:
 
 - Near 10 MHz the load's 100 pF coupling leaves S22 near -1.5 dB while the
   pin network still matches the input.
@@ -383,8 +518,9 @@ mismatch the lowest is 1.14 (``signoff run``). Each minimum has its own cause:
   regenerative at the pin. Cf and C2 keep the V-V loop closed and M2's
   source grounded there, and Rpd with Lpd loads the pin.
 - At the top of the band the loops hold S22 near -4 dB behind Rso.
-- Near 3.3 GHz the Lg branch resonates with the capacitance at d1, and Ccomp
-  raises N2's transconductance and with it S12. Rlg damps that resonance.
+- Near 3 GHz the Lg branch resonates with the capacitance at d1, and Lb with
+  M1's gate lifts the N2 loop. Rlg damps the first and Rg3 rolls off the
+  second.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -399,13 +535,13 @@ Corner     M1 (V) M2 (V) Stack
 ========== ====== ====== ========
 tt         0.645  0.513  7.19 mA
 ss_cold    0.815  0.634  5.64 mA
-ff_cold    0.956  0.616  5.58 mA
+ff_cold    0.940  0.552  5.69 mA
 ff_hot     0.401  0.263  9.53 mA
-ff_hot_low 0.434  0.376  9.36 mA
+ss_hot_low 0.348  0.429  9.31 mA
 ========== ====== ====== ========
 
-The rows ``m1_headroom`` (at least 0.2 V at ss_cold and ff_hot) and
-``m2_headroom`` (at least 0.1 V at ff_hot and ff_hot_low) judge the same
+The rows ``m1_headroom`` (at least 0.2 V at ss_cold, ff_hot and ss_hot_low)
+and ``m2_headroom`` (at least 0.1 V at ff_hot and ss_hot_low) judge the same
 testbench in ``signoff run``. The stack current follows the PTAT reference,
 which is why it is highest hot.
 
@@ -414,6 +550,6 @@ Startup from a DC-short source
 
 The startup testbench with the 50 ohm source replaced by 1 uH to ground
 (``make design-runs``, tt, extracted): the supply current settles within 1 %
-of the .op at full supply in 1.08 us, the output rings 0.08 nV peak to peak
+of the .op at full supply in 1.08 us, the output rings 0.03 nV peak to peak
 over the last 100 ns, g1 ends at 0.874 V, equal to its .op, and the pin ends
 at 0 V.

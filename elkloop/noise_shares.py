@@ -59,6 +59,7 @@ ELEMENTS = (
     ("Rso", "Rso", "res", "sense out"),
     ("Rx", "Rx", "res", "xn2_s3 vss"),
     ("Rd3", "Rd3", "res", "xn2_d3 vdd"),
+    ("Rg3", "N2 other", "res", "xn2_gc3 g3"),
     ("Rg2", "bias", "res", "g2 vdd"),
     ("Rb1", "bias", "res", "xbias_vb g1"),
     ("Rb3", "bias", "res", "xbias_vb g3"),
