@@ -107,7 +107,7 @@ datasheet-plots: venv layout-png
 
 clean:
 	rm -rf build/xschem build/signoff build/typical build/design build/model build/layout \
-	  build/sweep build/sweep-schematic build/gate
+	  build/sweep build/sweep-schematic build/gate build/noise-shares build/noise_shares.toml
 
 # Corner sweep and gate-resistance noise, outside sign-off
 .PHONY: sweep sweep-schematic gate-noise

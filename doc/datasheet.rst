@@ -48,35 +48,60 @@ Source                  50 ohm
 Load                    50 ohm through at least 100 pF
 ======================  ======================================================
 
-The stack current is about 36 times the reference (7.2 mA at tt). If you feed
-a current that does not track temperature, the current and gain will be lower
-when hot.
+The stack current is about 36 times the reference (7.2 mA at tt).
+
+Bias reference
+--------------
+
+The LNA needs a reference current proportional to absolute temperature,
+200 uA at 27 C. Its slope holds the input match at both ends of the
+temperature range, because N1's gain falls as the devices heat up and the
+PTAT current restores it. If you feed a constant 200 uA instead, the match
+and the gain move as the table shows (tt process, 1.8 V, extracted core,
+nominal devices, from trials of the sparam testbench described in the design
+notes).
+
+===========  ================  =============  ======================  ==============
+Temperature  Reference         S11, highest   S21, lowest (1.5 GHz)   Supply current
+===========  ================  =============  ======================  ==============
+-40 C        PTAT, 155 uA      -14.1 dB       12.3 dB (13.5 dB)       6.5 mA
+-40 C        constant, 200 uA  -11.2 dB       12.4 dB (13.9 dB)       8.3 mA
+27 C         either, 200 uA    -13.6 dB       12.2 dB (13.3 dB)       8.3 mA
+125 C        PTAT, 265 uA      -12.8 dB       12.2 dB (13.1 dB)       10.8 mA
+125 C        constant, 200 uA  -10.5 dB       10.8 dB (12.4 dB)       8.2 mA
+===========  ================  =============  ======================  ==============
+
+With a constant reference the LNA still meets S11 and S21 at tt, but with
+little margin when hot, and the corner figures of the next section assume
+the PTAT reference.
 
 Performance
 -----------
 
 The transistor figures are from ``signoff run signoff/elkloop.toml`` of
-2026-12-23 on the extracted core. Typical is tt (1.8 V, 27 C) with nominal
-devices, or the range of the 16 mismatch samples at tt where the row runs
-with mismatch only. The range is over the five locked corners tt, ss_cold,
-ff_cold, ff_hot and ff_hot_low, each with 16 mismatch samples. The model
-figures come from the same run's model testbench.
+2026-12-23 at commit 7ed2ae7 on the extracted core. Typical is tt (1.8 V,
+27 C) with nominal devices, or the range of the 16 mismatch samples at tt
+where the row runs with mismatch only. The range is over the five locked
+corners tt, ss_cold, ff_cold, ff_hot and ss_hot_low, each with 16 mismatch
+samples. The model figures come from the same run's model testbench.
 
 ==============================  ===================  ===================  ==========================  =========
 Parameter                       Typical              Range                Limit                       View
 ==============================  ===================  ===================  ==========================  =========
-S21, 0.5 to 2.5 GHz, lowest     11.9 dB              11.2 dB              at least 10 dB              extracted
-S21 at 1.5 GHz                  12.6 dB              11.6 to 12.9 dB      within 1 dB of typical      extracted
-S11, 0.5 to 2.5 GHz, highest    -13.1 dB             -10.6 dB             at most -10 dB              extracted
-Noise figure, band, highest     4.07 to 4.14 dB      5.24 dB              at most 5 dB (missed)       extracted
+S21, 0.5 to 2.5 GHz, lowest     12.2 dB              11.1 dB              at least 10 dB              extracted
+S21 at 1.5 GHz                  13.3 dB              11.9 to 14.0 dB      within 1 dB of typical      extracted
+                                                                          (missed, 1.4 dB below)
+S11, 0.5 to 2.5 GHz, highest    -13.6 dB             -10.8 dB             at most -10 dB              extracted
+Noise figure, band, highest     3.76 to 3.82 dB      4.95 dB              at most 5 dB                extracted
 Noise figure at 1 GHz           3.3 dB                                    3.5 dB (stretch)            extracted
-IIP3, tones 1.45 and 1.55 GHz   -9.9 to -10.2 dBm    -13.8 to -7.8 dBm    at least -12 dBm (missed)   extracted
-IIP3 across the band, lowest    -16.2 dBm                                 -8 dBm (stretch, missed)    model
-Supply power                    14.9 mW              15.4 mW at tt        at most 16 mW               extracted
+IIP3, tones 1.45 and 1.55 GHz   -10.7 to -10.9 dBm   -13.6 to -9.1 dBm    at least -12 dBm (missed)   extracted
+IIP3 across the band, lowest    -16.5 dBm                                 -8 dBm (stretch, missed)    model
+Supply power                    14.2 to 15.4 mW                           at most 16 mW               extracted
 Start-up settling               1.1 us               1.4 us               at most 10 us               extracted
-Rollett mu, 10 MHz to 10 GHz    1.18                 1.14                 above 1                     extracted
-Loop phase margin               95 deg               86 deg               at least 45 deg             extracted
-Model S21 error at 1.5 GHz      0.15 dB              0.23 dB              at most 0.5 dB              model
+Rollett mu, 10 MHz to 10 GHz    1.18                 1.16                 above 1                     extracted
+Loop phase margin               96 deg               85 deg               at least 45 deg             extracted
+Loop gain margin                9.3 dB               7.4 dB               at least 6 dB               extracted
+Model S21 error at 1.5 GHz      0.31 to 0.34 dB      0.38 dB              at most 0.5 dB              model
 ==============================  ===================  ===================  ==========================  =========
 
 The loop margins are read with a schematic replica of R2, Cf and R1 loading
@@ -114,7 +139,7 @@ a Q of 10 from 0.5 to 2.5 GHz. Their pads and terminals are estimated in
 =====  ======  ===============================  ==============================
 Name   Value   Place                            Realisation
 =====  ======  ===============================  ==============================
-Lb     3 nH    pin to Cin                       on-chip spiral
+Lb     4 nH    pin to Cin                       on-chip spiral
 Lpk    2 nH    VDD to Rload (shunt peaking)     on-chip spiral
 Lg     16 nH   C1 to M2's gate                  large spiral, low self-resonance
 Ld     50 nH   M1's drain to M2's source        off-chip, through two pads
@@ -124,7 +149,7 @@ Lpd    75 nH   Rpd to ground at the pin         off-chip, through one pad
 Layout
 ------
 
-The drawn core measures 594 x 464 um (275,980 um2). It holds every transistor,
+The drawn core measures 622 x 468 um (291,320 um2). It holds every transistor,
 resistor and MIM capacitor, and no inductor. M5 sits at the centre of M1's
 finger row, so the mirror ratio holds. The picture is written by
 ``make layout-png``.
@@ -190,12 +215,15 @@ Rso between sense and out           Both loops pull the output impedance near
                                     4 ohm, and mu fell below 1 in the band.
 Rpd and Lpd at the pin              Below the band N2 made the input conductance
                                     negative.
-Rlg across Lg                       Damps the Lg resonance near 3.5 GHz, where both
+Rlg across Lg                       Damps the Lg resonance above the band, where both
                                     loops oscillated.
+Rg3 at M3's gate                    Rolls off the N2 loop above the band. Without it
+                                    the loop had 4.6 dB of gain margin at ff_cold.
 Cf 60 pF, C2 120 pF                 Keep the V-V loop closed and M2's source grounded
                                     down to 50 MHz, for mu below the band.
-Ccomp 0.4 pF                        Larger values raise S12 and take mu below 1 near
-                                    4 GHz.
+Ccomp 0.25 pF                       Lifts N2 at the top of the band for the match
+                                    when hot. It is a MIM, and 0.4 pF took mu below 1
+                                    at the high capacitor corner.
 Plain shunt peaking                 Lpk in place of the bridged T-coil, as the
                                     specification asks.
 Mirror with a replica of M2         Holds the stack current against the supply.
@@ -204,19 +232,21 @@ Mirror with a replica of M2         Holds the stack current against the supply.
 Limitations
 -----------
 
-The noise figure exceeds 5 dB at the top of the band at the hot fast corners
-(5.24 dB at ff_hot), and IIP3 falls to -13.8 dBm at ss_cold. The model's IIP3
-falls below -8 dBm above about 1.3 GHz. All three are listed in
-``signoff/pending`` with their analysis. The corner sweep on the extracted
-core (``make sweep``) also shows mu of 0.54 and S11 of -8.9 dB at ff,
-1.98 V, -40 C with high passives, and S21 at 1.5 GHz 1.15 dB below typical at
-ss, 1.62 V, 125 C with low passives. Those combinations lie outside the five
-locked corners, and they are listed too. S21 rises by about 3 dB from 0.5 to
-2.5 GHz at typical.
+IIP3 falls to -13.6 dBm at ss_cold and -13.4 dBm at ff_cold, below the
+specification's -12 dBm, and the model's IIP3 falls below -8 dBm above about
+0.8 GHz. S21 at 1.5 GHz spreads from 1.4 dB below to 0.7 dB above its typical
+value over the corners, against 1 dB, and the corner sweep on the extracted
+core (``make sweep``) shows the same miss at three combinations with low
+passives. All of them are listed in ``signoff/pending`` with their analysis.
+S21 rises by about 2 dB from 0.5 to 2.5 GHz at typical.
+
+The noise figure meets 5 dB with 0.05 dB to spare at ss_hot_low. Neither
+the kit's device cards nor the extraction carry M1's gate resistance, which
+would add about 0.1 dB there.
 
 Simulate the extracted core rather than the leaf schematics. The circuit is
 tuned with the core's drawn capacitance, and without it the schematic gives
-mu of -0.2 near 4 GHz at ff_cold.
+mu below 1 near 4 GHz at most corners.
 
 The specification asks for no logic, so you get no logic testbench, reset
 test or OpenROAD flow.

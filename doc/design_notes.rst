@@ -213,30 +213,49 @@ The noise figure at the top of the band
    passives (``make sweep``), against 5 dB. The noise table below gives the
    shares by element.
 
-The tones' beat reaches two mixing nodes (open)
+IIP3 stays near -13.5 dBm at ss_cold (open)
    IIP3 is -13.60 dBm at ss_cold and -13.36 dBm at ff_cold on the revised
-   core (``signoff run``), against -12 dBm. Two paths carry the 100 MHz beat
-   of the tones into a device that mixes it back onto IM3, and trials with
-   ideal elements, for diagnosis only, located both:
+   core (``signoff run``), against -12 dBm. To find where the tones' 100 MHz
+   beat is mixed back onto IM3, a series trap of 1 uH and 2.53 pF (0.1 ohm)
+   was placed from one node at a time to ground at ss_cold, for diagnosis
+   only. It shorts the beat at that node and leaves S21 at 1.5 GHz within
+   0.05 dB (trials):
 
-   - sense to M3's gate through Cg3 (5.4 pF), whose corner with Rb3 is near
-     3 MHz. Holding g3 at ground below the band (50 ohm to a 1 nF node) took
-     IIP3 at ss_cold from -13.53 to -9.73 dBm on the landed core.
-   - the stack node s2, where C2 of 120 pF is about 13 ohm at 100 MHz and
-     M1's and M2's beat currents meet. An ideal 1 nF at s2 took IM3 down to
-     the numerical floor, while damping the Ld-C2 resonance with 20 ohm and
-     300 pF moved nothing (-13.63 dBm).
+   ==========  ==========
+   Trap at     IIP3
+   ==========  ==========
+   none        -13.53 dBm
+   g3          -11.98 dBm
+   g1          -12.95 dBm
+   s2          -13.72 dBm
+   d1          -14.32 dBm
+   s2 and g3   -12.47 dBm
+   ==========  ==========
+
+   The beat at M3's gate, which Cg3 (5.4 pF) brings from sense past Rb3's
+   corner near 3 MHz, is the largest path, and the one at M1's gate the
+   second. No path was found on the s2 side of the revised core: trapping s2
+   changed IIP3 by -0.2 dB. Changing Ld, C2 or a shunt across Ld moved IIP3
+   by -1.7 to +2.6 dB, but each moved the gain as well. Even an ideal trap at
+   g3 leaves -12.0 dBm, so removing that path alone does not meet the row
+   with mismatch. The rest follows the stack current at -40 C (5.6 mA from
+   the PTAT reference) and the gain at 1.5 GHz, which the revision raised by
+   0.8 dB at tt while IIP3 at tt fell from -10.0 to -10.8 dBm.
 
    Attempts on the revised core before its last retune (Ccomp 0.29 pF, Rx
    159 ohm), at ss_cold: Rb3 of 600 ohm from a node held by 50 pF, -11.96 dBm
-   but S11 of -10.03 dB at ff_hot; Rb3 of 400 ohm straight from vb, -12.55 dBm
-   with S11 of -10.44 dB at ff_hot; a reference with half the PTAT slope,
-   -12.93 dBm with S11 of -8.9 dB at ff_cold; Rg2 ten times longer, so that
-   g2 follows s2, -13.70 dBm. A high-pass at g3 only moves the beat path
-   with the tone spacing, and s2 would need several times C2's area, so the
-   row stands in ``signoff/pending``. The revision raised the gain at
-   1.5 GHz at tt by 0.8 dB, and IIP3 at tt fell by about as much (-10.0 to
-   -10.8 dBm).
+   but S11 of -10.03 dB at ff_hot; Rb3 of 400 ohm straight from vb,
+   -12.55 dBm with S11 of -10.44 dB at ff_hot; a reference with half the PTAT
+   slope, -12.93 dBm with S11 of -8.9 dB at ff_cold; Rg2 ten times longer,
+   -13.70 dBm. On the final core (trials): Rb3 of 1 kohm from a node held by
+   50 pF, -12.58 dBm with S11 of -9.74 dB at ff_hot, because Rb3 and Rg3 then
+   divide N2's drive; M2's gate held to its source below the band by 1 kohm
+   and 20 pF, -12.23 dBm with S11 of -10.54 dB at ff_hot and a noise figure of
+   4.97 dB at ss_hot_low, from the resistive load on g2 rather than the
+   bootstrap (5 kohm with Rg2 ten times longer gave -13.59 dBm). A high-pass
+   at g3 that is sharp enough to hold g3 from 100 MHz down also turns N2 in
+   the band, and a trap only moves the miss to another tone spacing, so the
+   row stands in ``signoff/pending``.
 
 The gain at 1.5 GHz spreads by 2.1 dB (open)
    S21 at 1.5 GHz is 13.33 dB at tt, 11.94 dB at ss_hot_low and 14.04 dB at

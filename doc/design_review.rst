@@ -1,15 +1,20 @@
 elkloop design review
 =====================
 
-The plan of the LNA was read against the specification in three rounds. The
-first and third rounds worked cases by reading and arithmetic, with nothing
-simulated. The second round simulated the first transistor cut at one corner
-each, read its netlists and testbenches, and ran mutations of its measurement
-code against its tests. Each case below held for the plan or the first cut.
-The table gives the fix that the design carries, or the reason for none, and
-the test or run that covers it. Rows 1 to 12 are the first round, 13 to 25
-the second and 26 to 30 the third. The runs are described in
-``doc/design_notes.rst``.
+The plan of the LNA was read against the specification in three rounds, and
+the landed design against the plan in a fourth. The first and third rounds
+worked cases by reading and arithmetic, with nothing simulated. The second
+round simulated the first transistor cut at one corner each, read its
+netlists and testbenches, and ran mutations of its measurement code against
+its tests. The fourth round ran the landed core (extracted, with the model
+and the datasheet) in CI on a clean clone, ran the 16-combination sweep and
+trials of one value each, and read per-device noise and node spectra. Each
+case below held for the plan, the first cut or the landed design. The table
+gives the fix that the design carries, or the reason for none, and the test
+or run that covers it. Rows 1 to 12 are the first round, 13 to 25 the
+second, 26 to 30 the third and 31 to 36 the fourth. Finding 37 of the fourth
+round, the figures that a receiver designer reads, is not yet in the table.
+The runs are described in ``doc/design_notes.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +214,8 @@ the second and 26 to 30 the third. The runs are described in
      - A cannot reach 8 at the hot fast corners, and a V-V loop that must
        cross everywhere would fail a locked corner.
      - serious
-     - A loop that stays below 0 dB is stable and prints its gain margin.
-       The V-V loop with N2 open must cross at tt.
+     - A loop that stays below 0 dB is stable and prints its peak's distance
+       below 0 dB. The V-V loop with N2 open must cross at tt.
      - Row ``vv_loop_crossing``; pytest cases of loops that never cross
    * - 27
      - The noise corner is the hot fast one, and gate resistance, Rso and pin
@@ -240,3 +245,59 @@ the second and 26 to 30 the third. The runs are described in
        and extraction, and the models configuration lists lna_core with its
        layout key.
      - ``signoff run signoff/lna_core.toml``
+   * - 31
+     - At ff, 1.98 V, -40 C with high passives, mu was 0.54 near 2.9 GHz
+       (0.40 with mismatch) and S11 -8.9 dB (-7.8 dB) at 2.5 GHz. Ccomp, a
+       MIM, raised N2's boost at the high capacitor corner, and the locked
+       ff_cold had low passives.
+     - serious
+     - ff_cold is locked with high passives. Rg3 (about 100 ohm between Cg3
+       and M3's gate) rolls off the N2 loop above the band, and Ccomp fell to
+       0.25 pF. mu is now at least 1.19 and S11 at most -10.95 dB at ff_cold
+       over 16 samples.
+     - Rows ``mu_stability`` and ``s11_band`` at ff_cold with mismatch;
+       ``make sweep``
+   * - 32
+     - The loop row passed at 82 degrees on crossings near 1.3 GHz while the
+       N2 loop had 4.6 dB of gain margin at 2.9 GHz.
+     - serious
+     - The loop testbench prints gain_margin_db, the lowest of 0 dB less the
+       loop gain where a loop's phase crosses 180 degrees. It is 7.4 dB at
+       ff_cold and 8.7 to 10.7 dB at the other corners.
+     - Row ``loop_gain_margin`` (at least 6 dB, every corner); pytest
+       gain-margin cases
+   * - 33
+     - The lowest gain, the lowest gain at 1.5 GHz and the match at low
+       passives moved to ss, 1.62 V, 125 C, which no locked corner held.
+     - serious
+     - ss_hot_low replaces ff_hot_low. The fall goal misses there (1.40 dB
+       against 1 dB), and stands in ``signoff/pending`` with its attempts.
+     - Rows ``s21_band``, ``s21_1g5_lowest`` and ``nf_band`` and the goals at
+       ss_hot_low
+   * - 34
+     - The noise figure at 2.5 GHz missed 5 dB hot. F - 1 rose 0.62 from 1.5
+       to 2.5 GHz, from Rlg, M2, M3 and Lb.
+     - serious
+     - Lb rose to 4 nH and Rlg fell to 34 ohm, which Rg3's hold on the N2
+       loop allowed. The noise figure is at most 4.95 dB at ss_hot_low over
+       16 samples and 4.97 dB in the sweep. M1's gate resistance, which no
+       simulation carries, would add about 0.10 dB.
+     - Row ``nf_band`` at every corner; ``make noise-shares``;
+       ``make gate-noise``
+   * - 35
+     - IIP3 at ss_cold was -13.4 to -13.8 dBm. The tones' beat reaches M3's
+       gate through Cg3, and the stack current at -40 C is low.
+     - serious
+     - Not fixed. A trap at one node at a time located the beat paths at g3
+       and g1, and none at s2. Removing the g3 path ideally still leaves
+       -12.0 dBm, and the attempts that hold g3 below the band cost the match
+       at ff_hot. The row stands in ``signoff/pending`` with its attempts.
+     - Row ``iip3`` at every corner; trials in the design notes
+   * - 36
+     - The leaf schematics gave mu of -0.2 at ff_cold. The circuit is tuned
+       with the drawn capacitance as part of its compensation.
+     - minor
+     - Not fixed. Rg3 is a drawn element with a stated value, but the
+       schematic still gives mu below 1 at 15 of the 16 combinations, and
+       the item stands in ``signoff/pending``.
+     - ``make sweep-schematic`` table in the design notes

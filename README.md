@@ -19,7 +19,7 @@ for the transistors in system simulations. The datasheet
              │                      s1 ─ R1 ─ vss                     │
              │                      └── Cf ── R2 ────────────── fbv ──┤
              └── Cc3 ── d3 ─ M3 ─ s3 ─ Rx‖Ccomp ─ vss                 │
-                         g3 ── Cg3 ─────────────────────────── fbn ──┘
+                         g3 ── Rg3 ── Cg3 ──────────────────── fbn ──┘
         iref ── M6 (replica of M2) ── M5 ── Rbx ── vss;  follower M7 drives vb;
         Rb1 from vb to g1, Rb3 from vb to g3
 ```
@@ -27,53 +27,55 @@ for the transistors in system simulations. The datasheet
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` of 2026-12-23 on the extracted core
-(capacitance only), with 16 mismatch samples where the row asks for them.
-Rows that are not met are listed in `signoff/pending` with their reasons, so
-the run ends in SIGNOFF OPEN; nothing is signed off yet. The corner sweep
-(`make sweep`) misses three more figures at combinations that no locked
-corner holds, listed there too. The two loop rows and the two model rows are
-marked as schematic by signoff, because their testbenches load sense with a
-schematic replica of R2, Cf and R1 when they open the V-V loop; the LNA
-itself is the extracted core there too.
+`signoff run signoff/elkloop.toml` of 2026-12-23 at commit 7ed2ae7 on the
+extracted core (capacitance only), with 16 mismatch samples where the row
+asks for them. Rows and goals that are not met are listed in
+`signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN;
+nothing is signed off yet. The corner sweep (`make sweep`) misses the gain
+spread at three combinations that no locked corner holds, and the leaf
+schematics alone are not stable; both are listed there too. The loop rows
+and the two model rows are marked as schematic by signoff, because their
+testbenches load sense with a schematic replica of R2, Cf and R1 when they
+open the V-V loop; the LNA itself is the extracted core there too.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_typical | S21 at least 10 dB | 11.87 dB | tt | met, extracted |
-| gain_corners | S21 at least 10 dB | 11.28 dB | ff_hot_low | met, extracted |
-| s21_band | S21 at least 10 dB | 11.19 dB | ff_hot_low sample 9 | met, extracted |
-| s21_1g5_typical | at least 10 dB | 12.55 dB | tt | met, extracted |
-| s21_1g5_lowest | at least 10 dB | 11.56 dB | ff_hot_low sample 13 | met, extracted |
-| s21_1g5_highest | at most 30 dB | 12.94 dB | ss_cold sample 15 | met, extracted |
-| s11_band | at most -10 dB | -10.56 dB | ff_hot_low sample 13 | met, extracted |
-| nf_band | at most 5 dB | 5.24 dB | ff_hot sample 9 | missed, extracted (pending) |
-| mu_stability | at least 1 | 1.14 | ff_cold sample 15 | met, extracted |
-| iip3 | at least -12 dBm | -13.77 dBm | ss_cold sample 14 | missed, extracted (pending) |
-| power | at most 16 mW | 15.44 mW | tt sample 15 | met, extracted |
-| model_agreement | at most 0.5 dB | 0.227 dB | ff_hot_low sample 13 | met, model against extracted transistors (marked schematic, see below) |
-| loop_stability | at least 45 deg | 86.1 deg | ff_cold | met, extracted core with a schematic replica load |
-| no_oscillation | at most 1 mV | 1.4e-7 mV | ff_hot_low | met, extracted |
-| startup | at most 10 us | 1.41 us | ff_hot | met, extracted |
-| nf_1g_stretch (stretch) | at most 3.5 dB | 3.32 dB | tt | met, extracted |
-| iip3_model_stretch (stretch) | at least -8 dBm | -16.2 dBm | tt, at 2.5 GHz | missed, model (pending) |
-| goal s21_1g5_rise_db | at most 1 dB | 0.39 dB | | met, extracted |
-| goal s21_1g5_fall_db | at most 1 dB | 0.99 dB | | met, extracted |
+| gain_typical | S21 at least 10 dB | 12.25 dB | tt | met, extracted |
+| gain_corners | S21 at least 10 dB | 11.17 dB | ss_hot_low | met, extracted |
+| s21_band | S21 at least 10 dB | 11.11 dB | ss_hot_low sample 8 | met, extracted |
+| s21_1g5_typical | at least 10 dB | 13.33 dB | tt | met, extracted |
+| s21_1g5_lowest | at least 10 dB | 11.94 dB | ss_hot_low sample 2 | met, extracted |
+| s21_1g5_highest | at most 30 dB | 14.04 dB | ff_cold sample 13 | met, extracted |
+| s11_band | at most -10 dB | -10.84 dB | ff_hot sample 1 | met, extracted |
+| nf_band | at most 5 dB | 4.95 dB | ss_hot_low sample 11 | met, extracted |
+| mu_stability | at least 1 | 1.16 | ss_hot_low sample 16 | met, extracted |
+| iip3 | at least -12 dBm | -13.60 dBm | ss_cold sample 1 | missed, extracted (pending) |
+| power | at most 16 mW | 15.41 mW | tt sample 15 | met, extracted |
+| model_agreement | at most 0.5 dB | 0.381 dB | ff_hot sample 7 | met, model against extracted transistors (marked schematic, see below) |
+| loop_stability | at least 45 deg | 85.1 deg | ff_cold | met, extracted core with a schematic replica load |
+| no_oscillation | at most 1 mV | 1.3e-7 mV | ff_cold | met, extracted |
+| startup | at most 10 us | 1.42 us | ff_hot | met, extracted |
+| nf_1g_stretch (stretch) | at most 3.5 dB | 3.30 dB | tt | met, extracted |
+| iip3_model_stretch (stretch) | at least -8 dBm | -16.5 dBm | tt, at 2.5 GHz | missed, model (pending) |
+| goal s21_1g5_rise_db | at most 1 dB | 0.70 dB | | met, extracted |
+| goal s21_1g5_fall_db | at most 1 dB | 1.40 dB | | missed, extracted (pending) |
 | m2_headroom (project) | at least 0.1 V | 0.263 V | ff_hot | met, extracted |
-| m1_headroom (project) | at least 0.2 V | 0.401 V | ff_hot | met, extracted |
-| vv_loop_crossing (project) | at least 0 dB | 6.49 dB | tt | met, extracted core with a schematic replica load |
+| m1_headroom (project) | at least 0.2 V | 0.348 V | ss_hot_low | met, extracted |
+| vv_loop_crossing (project) | at least 0 dB | 6.39 dB | tt | met, extracted core with a schematic replica load |
+| loop_gain_margin (project) | at least 6 dB | 7.36 dB | ff_cold | met, extracted core with a schematic replica load |
 
 `signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
 SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
-extraction, the coupling row (sense to fbn, 0.0003 fF against 50 fF) and
-the planted layout fault. The core measures 594 x 464 um (275,980 um2).
+extraction, the coupling row (sense to fbn, against 50 fF) and
+the planted layout fault. The core measures 622 x 468 um (291,320 um2).
 
 The planted faults are all caught: R1 and R2 exchanged in the feedback
 schematic and the drawn core (`gain_typical`), Rx drawn as two legs in
-parallel, which moves the model's Gm from 3.34 to 5.53 mS (`gain_typical`),
-and Rb3 strapped to g1 in the layout script (LVS).
+parallel, which moves the model's Gm from 3.21 to 5.13 mS (`gain_corners`,
+at ss_hot_low), and Rb3 strapped to g1 in the layout script (LVS).
 
 The model testbench also compares noise at tt with nominal devices: the
-model gives 3.03 dB at 1 GHz and the transistors' noise testbench 3.32 dB.
+model gives 3.03 dB at 1 GHz and the transistors' noise testbench 3.30 dB.
 Its parameters at each corner are written to `model_parameters.txt` in the
 run's folder.
 
@@ -110,8 +112,8 @@ Compile the Verilog-A model into `build/model/lna.osdi`:
     make model
 
 Run the tests (netlist check of the five leaves and the pytest cases of the
-measurements, the model fit, the corner sweep, the plots and the inductor
-model):
+measurements, the model fit, the corner sweep, the noise shares, the plots and the
+inductor model):
 
     make test
 
@@ -121,7 +123,9 @@ operating point at five corners, the DC-short startup and the bias loop,
 logged in `build/design`), `make sweep` and `make sweep-schematic` (the 16
 combinations of process, supply, temperature and passives, on the extracted
 core and on the schematic), `make gate-noise` (M1's gate resistance at
-ff_hot_low), `make stability-plot` (mu with the S-parameters at ff_cold),
+ss_hot_low), `make noise-shares` (the shares of the noise figure by element at
+ss_hot_low, for commit 143eff4 and the working tree), `make stability-plot`
+(mu with the S-parameters at ff_cold),
 `make signoff` (`signoff run` on each configuration in `signoff/`) and
 `make datasheet-plots` (the datasheet's plots, from the data of the last
 `make signoff`).
