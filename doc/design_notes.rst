@@ -166,9 +166,15 @@ The schematic alone is not stable (open)
    capacitance (331, 247, 102 and 371 fF) gave mu of 1.18 at tt but 0.41 at
    ff_cold, and with the couplings d1 to s1 (109 fF), d1 to x (90 fF) and
    sense to out (115 fF) added, 1.18 and 1.19, with S21 at 1.5 GHz 2.4 dB
-   below the extraction (trials, schematic, before the last retune). Drawing
-   that compensation as elements means retuning the extracted core around
-   it, which has not been done, so the item stands in ``signoff/pending``.
+   below the extraction (trials, schematic, before the last retune). On the
+   final circuit a drawn 200 fF from g3 to ground, which forms a pole with
+   Rg3, with Rx at 0.85 times gave the schematic mu of 1.16 to 1.19 at four
+   corners but 0.42 at ff_cold, while the extracted core lost S11 (-8.5 dB
+   at ss_cold and ff_hot). With Ccomp at 13 um as well, the extracted S11
+   came back to -9.8 dB at ff_hot, but the schematic fell to mu of -0.06 at
+   ff_cold (trials). Drawing the compensation as elements means retuning the
+   extracted core around it, which has not been done, so the item stands in
+   ``signoff/pending``.
    Simulate the extracted core, which ``make layout`` and
    ``signoff extract`` write, rather than the leaves.
 
@@ -252,7 +258,10 @@ IIP3 stays near -13.5 dBm at ss_cold (open)
    divide N2's drive; M2's gate held to its source below the band by 1 kohm
    and 20 pF, -12.23 dBm with S11 of -10.54 dB at ff_hot and a noise figure of
    4.97 dB at ss_hot_low, from the resistive load on g2 rather than the
-   bootstrap (5 kohm with Rg2 ten times longer gave -13.59 dBm). A high-pass
+   bootstrap (5 kohm with Rg2 ten times longer gave -13.59 dBm); M3 at half
+   its width with Rx at 0.6 times, -14.65 dBm, and at 1.5 times with Rx at
+   1.15 times, -13.56 dBm; a reference 1.3 or 1.6 times steeper than PTAT,
+   -13.68 and -13.70 dBm, or 0.7 times, -13.26 dBm. A high-pass
    at g3 that is sharp enough to hold g3 from 100 MHz down also turns N2 in
    the band, and a trap only moves the miss to another tone spacing, so the
    row stands in ``signoff/pending``.
