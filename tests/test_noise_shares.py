@@ -311,19 +311,20 @@ def test_garbled_extracted_netlist(tmp_path):
         ns.read_extracted(path)
 
 
-def test_failed_simulation(tmp_path):
-    sim = make_sim(tmp_path / "sim")
-    run = sim / "spec" / "noise" / CORNER / "run.sp"
-    run.write_text(run.read_text().replace("xdut in load 0 lna", "xdut in load 0 lna_missing"))
-    with pytest.raises(SimulationError, match="ngspice failed .*unknown subckt"):
-        ns.run_trial(sim, CORNER, tmp_path / "trial")
+# Deck edits that must stop the trial, with the message that names the cause
+BROKEN_DECKS = {
+    "unknown subcircuit": ("xdut in load 0 lna", "xdut in load 0 lna_missing", SimulationError,
+                           "ngspice failed .*unknown subckt"),
+    "no noise line": ("noise v(load)", "ac v(load)", InputError, "0 noise lines"),
+}
 
 
-def test_deck_without_noise_line(tmp_path):
+@pytest.mark.parametrize("old, new, error, message", BROKEN_DECKS.values(), ids=BROKEN_DECKS.keys())
+def test_broken_trial_deck(tmp_path, old, new, error, message):
     sim = make_sim(tmp_path / "sim")
     run = sim / "spec" / "noise" / CORNER / "run.sp"
-    run.write_text(run.read_text().replace("noise v(load)", "ac v(load)"))
-    with pytest.raises(InputError, match="0 noise lines"):
+    run.write_text(run.read_text().replace(old, new))
+    with pytest.raises(error, match=message):
         ns.run_trial(sim, CORNER, tmp_path / "trial")
 
 

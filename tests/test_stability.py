@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from tests.test_measure import SP_NAMES, wide_grid, write_wrdata
 
@@ -23,36 +24,28 @@ def write_unilateral(folder: Path, s22: np.ndarray, f: np.ndarray) -> None:
                  [f, 0.1 * one + 0j, 3 * one + 0j, 0 * one + 0j, s22 + 0j])
 
 
-def test_lowest_mu_in_each_region(tmp_path):
-    # Unilateral, so mu is 1 / |S22|: dips to 1/0.9, 1/0.8 and 1/0.95 below, in and above the band
+# Unilateral, so mu is 1 / |S22| at each dip below, in and above the band
+DIPS = {
+    "lowest below": (0.9, 0.8, 0.95),
+    "lowest in the band": (0.8, 0.9, 0.7),
+}
+
+
+@pytest.mark.parametrize("peaks", DIPS.values(), ids=DIPS.keys())
+def test_lowest_mu_in_each_region(tmp_path, peaks):
+    print(f"mu dips to 1/{peaks[0]}, 1/{peaks[1]} and 1/{peaks[2]}")
     f = wide_grid()
     s22 = 0.5 * np.ones_like(f)
-    for f0, peak in ((50e6, 0.9), (1.5e9, 0.8), (4e9, 0.95)):
+    for f0, peak in zip((50e6, 1.5e9, 4e9), peaks):
         s22[np.argmin(abs(f - f0))] = peak
     write_unilateral(tmp_path, s22, f)
     proc = run(tmp_path, tmp_path / "mu.png")
     assert proc.returncode == 0, proc.stderr
     lines = proc.stdout.splitlines()
-    assert lines[0].startswith(f"lowest mu below the band: {1 / 0.9:.3f}")
-    assert lines[1].startswith(f"lowest mu in the band: {1 / 0.8:.3f}")
-    assert lines[2].startswith(f"lowest mu above the band: {1 / 0.95:.3f}")
+    assert lines[0].startswith(f"lowest mu below the band: {1 / peaks[0]:.3f} at 50 MHz")
+    assert lines[1].startswith(f"lowest mu in the band: {1 / peaks[1]:.3f} at 1514 MHz")
+    assert lines[2].startswith(f"lowest mu above the band: {1 / peaks[2]:.3f} at 3981 MHz")
     assert (tmp_path / "mu.png").stat().st_size > 1000
-
-
-def test_in_band_dip_below_the_others(tmp_path):
-    # Dips to 1/0.8, 1/0.9 and 1/0.7, so the band holds the lowest mu of the sweep
-    print("lowest mu in the band, higher below and above it")
-    f = wide_grid()
-    s22 = 0.5 * np.ones_like(f)
-    for f0, peak in ((50e6, 0.8), (1.5e9, 0.9), (4e9, 0.7)):
-        s22[np.argmin(abs(f - f0))] = peak
-    write_unilateral(tmp_path, s22, f)
-    proc = run(tmp_path, tmp_path / "mu.png")
-    assert proc.returncode == 0, proc.stderr
-    lines = proc.stdout.splitlines()
-    assert lines[0].startswith(f"lowest mu below the band: {1 / 0.8:.3f} at 50 MHz")
-    assert lines[1].startswith(f"lowest mu in the band: {1 / 0.9:.3f} at 1514 MHz")
-    assert lines[2].startswith(f"lowest mu above the band: {1 / 0.7:.3f} at 3981 MHz")
 
 
 def test_missing_or_short_sweep_fails(tmp_path):
