@@ -76,9 +76,14 @@ def sparam(folder: Path) -> tuple[Figures, list[str]]:
 
 # Noise
 
+def excess_noise_factor(inoise: np.ndarray, rs: float) -> np.ndarray:
+    """F - 1 from input-referred noise in V/sqrt(Hz), the rs source itself noiseless"""
+    return inoise ** 2 / (4 * K_BOLTZMANN * T0 * rs)
+
+
 def noise_figure_db(inoise: np.ndarray, rs: float) -> np.ndarray:
     """Noise figure from input-referred noise in V/sqrt(Hz), the rs source itself noiseless"""
-    return 10 * np.log10(1 + inoise ** 2 / (4 * K_BOLTZMANN * T0 * rs))
+    return 10 * np.log10(1 + excess_noise_factor(inoise, rs))
 
 
 def noise_curve(folder: Path, rs: float) -> tuple[np.ndarray, np.ndarray]:

@@ -19,8 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
-from elkloop.measure import K_BOLTZMANN, T0
-from elkloop.wrdata import NUMBER, InputError, read_text, read_wrdata
+from elkloop.measure import excess_noise_factor
+from elkloop.wrdata import InputError, parse_rows, read_text, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/elkloop.toml"
@@ -225,21 +225,7 @@ def read_vectors(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     if len(header) < 2 or header[0] != "frequency":
         raise InputError(f"{path}: header begins '{' '.join(header[:2])}', expected the frequency scale")
 
-    # Parse the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise InputError(f"{path}, line {number}: {len(fields)} columns, expected {len(header)}")
-        for column, field in enumerate(fields):
-            if field.lower().lstrip("+-") in ("nan", "inf", "infinity"):
-                raise InputError(f"{path}, line {number}: {header[column]} is '{field}' (NaN or infinite)")
-            if not NUMBER.fullmatch(field):
-                raise InputError(f"{path}, line {number}: non-numeric field '{field}'")
-        rows.append([float(field) for field in fields])
-    if len(rows) < 2:
-        raise InputError(f"{path}: {len(rows)} data rows, at least 2 needed")
-    data = np.array(rows)
+    data = parse_rows(path, lines[1:], len(header), names=header)
     if not np.all(np.diff(data[:, 0]) > 0):
         raise InputError(f"{path}: the frequency column does not increase")
 
@@ -348,7 +334,7 @@ def analyse(vectors_path: Path, cells_path: Path, frequencies=FREQUENCIES, rs: f
         row = pick(vectors_path, frequency, at)
         label = f"{at / 1e9:g} GHz"
         total = vectors["onoise_spectrum"][row] ** 2
-        f_minus_1 = vectors["inoise_spectrum"][row] ** 2 / (4 * K_BOLTZMANN * T0 * rs)
+        f_minus_1 = float(excess_noise_factor(vectors["inoise_spectrum"][row], rs))
         if not total > 0 or not f_minus_1 > 0:
             raise InputError(f"{vectors_path}: no output noise at {label}")
 
@@ -445,7 +431,7 @@ def require_same_run(points: dict[float, Point], vectors_path: Path, noise_path:
     frequency, vectors = read_wrdata(noise_path, "frequency", {"inoise_spectrum": "real"})
     for at, point in points.items():
         row = pick(noise_path, frequency, at)
-        f_minus_1 = vectors["inoise_spectrum"][row] ** 2 / (4 * K_BOLTZMANN * T0 * RS)
+        f_minus_1 = float(excess_noise_factor(vectors["inoise_spectrum"][row], RS))
         if abs(f_minus_1 - point.f_minus_1) > 1e-6 * f_minus_1:
             raise InputError(f"{vectors_path}: F - 1 at {at / 1e9:g} GHz is {point.f_minus_1:.6g}, "
                              f"the signoff run gives {f_minus_1:.6g} in {noise_path}")

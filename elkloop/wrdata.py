@@ -29,6 +29,28 @@ def read_text(path: Path, unit: str) -> str:
     return text
 
 
+def parse_rows(path: Path, lines: list[str], width: int, min_rows: int = 2,
+               names: list[str] | None = None) -> np.ndarray:
+    """Rows of numbers below a header line, width columns each
+
+    A NaN or infinite value is reported by its column's name where names are given."""
+    rows = []
+    for number, line in enumerate(lines, start=2):
+        fields = line.split()
+        if len(fields) != width:
+            raise InputError(f"{path}, line {number}: {len(fields)} columns, expected {width}")
+        for column, field in enumerate(fields):
+            if field.lower().lstrip("+-") in ("nan", "inf", "infinity"):
+                what = f"{names[column]} is" if names else "value"
+                raise InputError(f"{path}, line {number}: {what} '{field}' (NaN or infinite)")
+            if not NUMBER.fullmatch(field):
+                raise InputError(f"{path}, line {number}: non-numeric field '{field}'")
+        rows.append([float(field) for field in fields])
+    if len(rows) < min_rows:
+        raise InputError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+    return np.array(rows)
+
+
 def read_wrdata(path: Path, scale: str | None, vectors: dict[str, str],
                 min_rows: int = 2, increasing: bool = True) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Scale column and vectors of a wrdata file, each vector named as "real" or "complex"
@@ -46,23 +68,8 @@ def read_wrdata(path: Path, scale: str | None, vectors: dict[str, str],
         want = " ".join(e or "<scale>" for e in expected)
         raise InputError(f"{path}: header is '{' '.join(header)}', expected '{want}'")
 
-    # Parse the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise InputError(f"{path}, line {number}: {len(fields)} columns, expected {len(expected)}")
-        for field in fields:
-            if field.lower().lstrip("+-") in ("nan", "inf", "infinity"):
-                raise InputError(f"{path}, line {number}: value '{field}' (NaN or infinite)")
-            if not NUMBER.fullmatch(field):
-                raise InputError(f"{path}, line {number}: non-numeric field '{field}'")
-        rows.append([float(field) for field in fields])
-    if len(rows) < min_rows:
-        raise InputError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-
     # Check the scale rises (time may repeat a point)
-    data = np.array(rows)
+    data = parse_rows(path, lines[1:], len(expected), min_rows)
     steps = np.diff(data[:, 0])
     if increasing and not np.all(steps > 0 if scale != "time" else steps >= 0):
         raise InputError(f"{path}: the {header[0]} column does not increase")
