@@ -157,4 +157,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-23 | 21 s | 0 s | 23 s | 117 s | 2 min 40 s |
 | 2026-12-23, extracted core | 36 s | 1 s | 69 s | 864 s | 16 min 10 s |
 | 2026-12-23, with the model | 35 s | 0 s | 78 s | 1081 s | 19 min 54 s |
-| 2026-12-23, band-top revision | 26 s | 0 s | 67 s | 570 s | 11 min 3 s |
+| 2026-12-23, band-top revision | 22 s | 0 s | 54 s | 535 s | 10 min 11 s |
