@@ -2,14 +2,20 @@ elkloop loop gain
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
+.include $ROOT/spice/reference.spice
 .option num_threads=1
 
-* supply and PTAT reference for each copy, 200 uA at 27 C
+* supply, and the PTAT reference through an output stage for each copy, 200 uA at 27 C
 vdd vdd 0 dc {vdd}
-brefv vdd irefv i = 200u * (temper + 273.15) / 300.15
-brefn vdd irefn i = 200u * (temper + 273.15) / 300.15
-brefva vdd irefva i = 200u * (temper + 273.15) / 300.15
-brefna vdd irefna i = 200u * (temper + 273.15) / 300.15
+vref vref 0 dc {vdd}
+brefv ptatv 0 i = 200u * (temper + 273.15) / 300.15
+xrefv irefv ptatv vdd vref ref_mirror
+brefn ptatn 0 i = 200u * (temper + 273.15) / 300.15
+xrefn irefn ptatn vdd vref ref_mirror
+brefva ptatva 0 i = 200u * (temper + 273.15) / 300.15
+xrefva irefva ptatva vdd vref ref_mirror
+brefna ptatna 0 i = 200u * (temper + 273.15) / 300.15
+xrefna irefna ptatna vdd vref ref_mirror
 
 * V-V loop broken between sense and fbv, N2 loop closed
 rsrcv inv 0 50

@@ -2,13 +2,16 @@ elkloop power-up
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
+.include $ROOT/spice/reference.spice
 .option num_threads=1
 
 * supply ramps from zero in 100 ns, the reference follows it
 * tstop is a .csparam so that the control block runs and records the same stop time.
 .csparam tstop = 30u
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
-bref vdd iref i = 200u * (temper + 273.15) / 300.15 * min(max(v(vdd) / {vdd}, 0), 1)
+vref vref 0 dc {vdd} pwl(0 0 100n {vdd})
+bref ptat 0 i = 200u * (temper + 273.15) / 300.15 * min(max(v(vref) / {vdd}, 0), 1)
+xref iref ptat vdd vref ref_mirror
 
 * quiet 50 ohm source, load coupled through 100 pF
 rsrc in 0 50

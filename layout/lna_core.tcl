@@ -7,9 +7,8 @@
 # and Magic's P+poly.1a check refuses a body under 0.35 um.
 set devices {
     M1     nfet    6     0.18  64  {d1 g1 s1}
-    M5     nfet    6     0.18  2   {d5 vb s5}
-    M6     nfet    7.5   0.15  1   {iref vdd d5}
-    M7     nfet    6     0.15  1   {vdd iref vb}
+    M5     nfet    6     0.18  2   {iref iref s5}
+    M4     nfet    6     0.15  1   {vb3 vb3 s4}
     MD     nfet    6     0.18  2   {vss vss vss}
     M2     nfet    10    0.15  28  {sense g2 s2}
     M3     nfet    6     0.15  16  {d3 g3 s3}
@@ -17,19 +16,23 @@ set devices {
     R2     res     5.73  2.1   6   {fbv mid}
     Rpd    res     5.73  1.54  4   {pd in}
     Rbx    series  5.73  0.6   2   {s5 vss}
-    Rb1    res     0.69  20    1   {vb g1}
-    Rb3    res     0.69  20    1   {vb g3}
-    R7     res     0.69  15    1   {vb vss}
-    Rx     res     5.73  1.8   1   {s3 vss}
-    Rd3    res     1.41  3.5   1   {vdd d3}
+    Rb1    res     0.69  20    1   {iref g1}
+    Rb3    res     0.69  20    1   {vb3 g3}
+    R4     series  1.41  20    3   {vdd vb3}
+    Rx4    res     1.41  11.3  1   {s4 vss}
+    Rx     res     5.73  8.0   3   {s3 vss}
+    Rd3a   series  5.73  16.4  3   {vdd d3}
+    Rd3b   series  5.73  16.4  3   {vdd d3}
+    Rd3c   series  5.73  16.4  3   {vdd d3}
     Rg2    res     0.69  9.5   1   {vdd g2}
-    Rload  res     5.73  1.0   3   {pk sense}
+    Rload  res     5.73  12.4  18  {pk sense}
     Rlg    res     5.73  1.1   4   {x g2}
     Rso    res     5.73  0.6   10  {sense out}
     Rg3    res     5.73  2.2   2   {gc3 g3}
     Cin    mim     30    30    9   {g1 gx}
     Cf     mim     30    30    33  {mid s1}
     Cvb    mim     20    20    1   {iref vss}
+    Cvb3   mim     20    20    1   {vb3 vss}
     Cg3    mim     30    30    3   {fbn gc3}
     Ccomp  mim     11    11    1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
@@ -40,18 +43,18 @@ set devices {
 # Device row from left to right; M1 is split in two halves around M5
 # N2 sits beside the pin's resistor, M1 between R1 and the second stage, which keeps
 # d1, x, g2 and sense short on their way to the right edge.
-set row {Rpd M3 Rg3 Rx Rd3 Rb3 Rb1 R7 Rbx M7 M6 R1 MD M1 M5 M1 MD R2 M2 Rg2 Rlg Rload Rso}
+set row {Rpd M3 Rg3 Rx Rd3a Rd3b Rd3c Rb3 M4 Rx4 R4 Rb1 Rbx R1 MD M1 M5 M1 MD R2 M2 Rg2 Rlg Rload Rso}
 
 # MIM columns from left to right, at most mim_rows units high
 # Cg3 sits at the right end, so fbn stays short and gc3 runs the length to Rg3 beside M3
-set mims {Cc3 Ccomp Cvb Cf Cin C1 C2 Cg3}
+set mims {Cc3 Ccomp Cvb Cvb3 Cf Cin C1 C2 Cg3}
 set mim_rows 10
 
 # Channel tracks from bottom to top: net and metal3 width (um)
 # Quiet nets (supplies, bias and s2, which C2 grounds) lie between the signal tracks.
 # sense, out, fbv and fbn are adjacent, so that their pins sit side by side.
 set tracks {
-    vss 4  s1 6  vb 2  g1 3  vdd 2  d1 3  s2 3  x 2  d5 2  g2 2  iref 2  pk 2
+    vss 4  s1 6  vb3 2  g1 3  vdd 2  d1 3  s2 3  x 2  s4 2  g2 2  iref 2  pk 2
     sense 2  out 2  fbv 2  fbn 2  s5 2  mid 2  pd 2  in 2  gx 2  d3 2  s3 2  g3 2  gc3 2
 }
 

@@ -21,7 +21,7 @@ N 200 -50 200 -30 {lab=fbn}
 C {lab_pin.sym} 200 -50 1 0 {name=l1 lab=fbn}
 N 200 30 200 50 {lab=gc3}
 C {lab_pin.sym} 200 50 3 0 {name=l2 lab=gc3}
-T {96 um at about 0.75 mA, gm near 11 mS against 5.7 mS for 1/Rx, so Rx sets most of the Gm} 340 220 0 0 0.25 0.25 {}
+T {96 um at about 0.9 mA, in moderate inversion at every corner, gm near 13 mS against 5.7 mS for 1/Rx, so Rx sets most of the Gm} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M3
 L=0.15
 W=96
@@ -43,10 +43,10 @@ C {lab_pin.sym} 160 250 0 0 {name=l4 lab=g3}
 N 220 280 220 300 {lab=s3}
 C {lab_pin.sym} 220 300 3 0 {name=l5 lab=s3}
 C {lab_pin.sym} 220 250 0 1 {name=l6 lab=vss}
-T {about 175 ohm sets the Gm of N2 and with it the input resistance} 340 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rx
+T {about 175 ohm in three legs sets the Gm of N2 and with it the input resistance, 17 um wide for M3's current} 340 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rx[2:0]
 W=5.73
-L=1.8
+L=8.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -67,7 +67,7 @@ N 200 700 200 720 {lab=s3}
 C {lab_pin.sym} 200 700 1 0 {name=l10 lab=s3}
 N 200 780 200 800 {lab=vss}
 C {lab_pin.sym} 200 800 3 0 {name=l11 lab=vss}
-T {two legs, about 100 ohm, roll off the N2 loop above the band against M3's gate capacitance. Without it the loop had 4.6 dB of gain margin near 2.9 GHz at ff_cold} 340 1470 0 0 0.25 0.25 {}
+T {two legs, about 100 ohm, lag N2's transconductance at the top of the band, which holds the input conductance positive there. Without it mu was 0.60 and S11 -7.2 dB at ff_cold} 340 1470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rg3[1:0]
 W=5.73
 L=2.2
@@ -80,19 +80,115 @@ N 200 1530 200 1550 {lab=g3}
 C {lab_pin.sym} 200 1550 3 0 {name=l18 lab=g3}
 N 160 1500 180 1500 {lab=vss}
 C {lab_pin.sym} 160 1500 0 0 {name=l19 lab=vss}
-T {about 1.3 kohm keeps its noise current small, d3 sits near 0.8 V} 340 970 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rd3
-W=1.41
-L=3.5
+T {three chains of three legs, 1 kohm and 17 um wide for M3's current; d3 sits near 0.6 V} 340 970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=Rd3[0]
+W=5.73
+L=16.4
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 200 950 200 970 {lab=vdd}
-C {lab_pin.sym} 200 950 1 0 {name=l12 lab=vdd}
-N 200 1030 200 1050 {lab=d3}
-C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=d3}
-N 160 1000 180 1000 {lab=vss}
-C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
+N 1800 950 1800 970 {lab=vdd}
+C {lab_pin.sym} 1800 950 1 0 {name=lr200 lab=vdd}
+N 1800 1030 1800 1050 {lab=d3a0}
+C {lab_pin.sym} 1800 1050 3 0 {name=lr201 lab=d3a0}
+N 1760 1000 1780 1000 {lab=vss}
+C {lab_pin.sym} 1760 1000 0 0 {name=lr202 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1960 1000 0 0 {name=Rd3[1]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 1960 950 1960 970 {lab=d3a0}
+C {lab_pin.sym} 1960 950 1 0 {name=lr203 lab=d3a0}
+N 1960 1030 1960 1050 {lab=d3b0}
+C {lab_pin.sym} 1960 1050 3 0 {name=lr204 lab=d3b0}
+N 1920 1000 1940 1000 {lab=vss}
+C {lab_pin.sym} 1920 1000 0 0 {name=lr205 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2120 1000 0 0 {name=Rd3[2]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2120 950 2120 970 {lab=d3b0}
+C {lab_pin.sym} 2120 950 1 0 {name=lr206 lab=d3b0}
+N 2120 1030 2120 1050 {lab=d3}
+C {lab_pin.sym} 2120 1050 3 0 {name=lr207 lab=d3}
+N 2080 1000 2100 1000 {lab=vss}
+C {lab_pin.sym} 2080 1000 0 0 {name=lr208 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2280 1000 0 0 {name=Rd3[3]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2280 950 2280 970 {lab=vdd}
+C {lab_pin.sym} 2280 950 1 0 {name=lr209 lab=vdd}
+N 2280 1030 2280 1050 {lab=d3a1}
+C {lab_pin.sym} 2280 1050 3 0 {name=lr210 lab=d3a1}
+N 2240 1000 2260 1000 {lab=vss}
+C {lab_pin.sym} 2240 1000 0 0 {name=lr211 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2440 1000 0 0 {name=Rd3[4]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2440 950 2440 970 {lab=d3a1}
+C {lab_pin.sym} 2440 950 1 0 {name=lr212 lab=d3a1}
+N 2440 1030 2440 1050 {lab=d3b1}
+C {lab_pin.sym} 2440 1050 3 0 {name=lr213 lab=d3b1}
+N 2400 1000 2420 1000 {lab=vss}
+C {lab_pin.sym} 2400 1000 0 0 {name=lr214 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2600 1000 0 0 {name=Rd3[5]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2600 950 2600 970 {lab=d3b1}
+C {lab_pin.sym} 2600 950 1 0 {name=lr215 lab=d3b1}
+N 2600 1030 2600 1050 {lab=d3}
+C {lab_pin.sym} 2600 1050 3 0 {name=lr216 lab=d3}
+N 2560 1000 2580 1000 {lab=vss}
+C {lab_pin.sym} 2560 1000 0 0 {name=lr217 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2760 1000 0 0 {name=Rd3[6]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2760 950 2760 970 {lab=vdd}
+C {lab_pin.sym} 2760 950 1 0 {name=lr218 lab=vdd}
+N 2760 1030 2760 1050 {lab=d3a2}
+C {lab_pin.sym} 2760 1050 3 0 {name=lr219 lab=d3a2}
+N 2720 1000 2740 1000 {lab=vss}
+C {lab_pin.sym} 2720 1000 0 0 {name=lr220 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2920 1000 0 0 {name=Rd3[7]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 2920 950 2920 970 {lab=d3a2}
+C {lab_pin.sym} 2920 950 1 0 {name=lr221 lab=d3a2}
+N 2920 1030 2920 1050 {lab=d3b2}
+C {lab_pin.sym} 2920 1050 3 0 {name=lr222 lab=d3b2}
+N 2880 1000 2900 1000 {lab=vss}
+C {lab_pin.sym} 2880 1000 0 0 {name=lr223 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3080 1000 0 0 {name=Rd3[8]
+W=5.73
+L=16.4
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 3080 950 3080 970 {lab=d3b2}
+C {lab_pin.sym} 3080 950 1 0 {name=lr224 lab=d3b2}
+N 3080 1030 3080 1050 {lab=d3}
+C {lab_pin.sym} 3080 1050 3 0 {name=lr225 lab=d3}
+N 3040 1000 3060 1000 {lab=vss}
+C {lab_pin.sym} 3040 1000 0 0 {name=lr226 lab=vss}
 T {16 pF couples d3 to the pin, 20 ohm at 0.5 GHz so S11 holds at the low edge. The bottom plate faces d3, away from the pin} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1250 0 0 {name=Cc3[8:0]
 model=cap_mim_m3_1

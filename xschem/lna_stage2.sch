@@ -71,10 +71,10 @@ N 200 780 200 800 {lab=g2}
 C {lab_pin.sym} 200 800 3 0 {name=l10 lab=g2}
 N 160 750 180 750 {lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l11 lab=vss}
-T {about 43 ohm in three legs. M2's headroom (Vgs2 - I Rload) at ff_hot sets the IIP3 there, and the output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain} 340 970 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rload[2:0]
+T {about 43 ohm in 18 legs, 103 um wide for the stack's 10 mA at the hot corners. The output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain} 340 970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rload[17:0]
 W=5.73
-L=1.0
+L=12.4
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -1,6 +1,7 @@
 elkloop bias loop gain
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/lna.spice
+.include $ROOT/spice/reference.spice
 .option num_threads=1
 
 * Core and LNA with the follower's gate of the bias network brought out as vf
@@ -17,9 +18,11 @@ xcore in gx d1 s2 x g2 pk pd sense out iref vf vdd vss lna_core_bias
 xpassives in gx d1 s2 x g2 pk pd sense out vdd vss lna_passives
 .ends lna_bias_loop
 
-* supply and PTAT reference
+* supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
-bref vdd iref i = 200u * (temper + 273.15) / 300.15
+vref vref 0 dc {vdd}
+bref ptat 0 i = 200u * (temper + 273.15) / 300.15
+xref iref ptat vdd vref ref_mirror
 
 * 50 ohm ports, loop broken between iref and the follower's gate
 rsrc in 0 50

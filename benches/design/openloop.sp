@@ -2,11 +2,14 @@ elkloop N1 open loop
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/spice/lna_core.spice
 .include $ROOT/spice/lna.spice
+.include $ROOT/spice/reference.spice
 .option num_threads=1
 
-* supply and PTAT reference
+* supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
-bref vdd iref i = 200u * (temper + 273.15) / 300.15
+vref vref 0 dc {vdd}
+bref ptat 0 i = 200u * (temper + 273.15) / 300.15
+xref iref ptat vdd vref ref_mirror
 
 * both loops open, sense loaded by a replica of R2, Cf and R1, out by 50 ohm
 vsrc src 0 dc 0 ac 1

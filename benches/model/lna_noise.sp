@@ -3,11 +3,14 @@ elkloop transistor LNA noise for the model
 .include @NETLIST@
 .include @ROOT@/spice/ind_q10.spice
 .include @ROOT@/spice/lna.spice
+.include @ROOT@/spice/reference.spice
 .option num_threads=1
 
-* supply and PTAT reference, 200 uA at 27 C
+* supply, and the PTAT reference through its output stage, 200 uA at 27 C
 vdd vdd 0 dc {vdd}
-bref vdd iref i = 200u * (temper + 273.15) / 300.15
+vref vref 0 dc {vdd}
+bref ptat 0 i = 200u * (temper + 273.15) / 300.15
+xref iref ptat vdd vref ref_mirror
 
 * noiseless 50 ohm source and load, so that F is referred to 290 K
 vsrc src 0 dc 0 ac 1

@@ -3,12 +3,15 @@ elkloop N1 block two tones
 .include @NETLIST@
 .include @ROOT@/spice/ind_q10.spice
 .include @ROOT@/spice/lna.spice
+.include @ROOT@/spice/reference.spice
 .option num_threads=1
 .option reltol=1e-5 abstol=1e-15 vntol=1e-10 chgtol=1e-18
 
-* supply and PTAT reference, 200 uA at 27 C
+* supply, and the PTAT reference through its output stage, 200 uA at 27 C
 vdd vdd 0 dc {vdd}
-bref vdd iref i = 200u * (temper + 273.15) / 300.15
+vref vref 0 dc {vdd}
+bref ptat 0 i = 200u * (temper + 273.15) / 300.15
+xref iref ptat vdd vref ref_mirror
 
 * loads as in the N1 block; the held input carries two tones of amplitude tone each
 .param tone = 2m
