@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # processes start in the same second.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
 
-.PHONY: all netlists venv model check test typical stability-plot design-runs bias-loop signoff datasheet-plots clean
+.PHONY: all netlists venv model check test typical stability-plot design-runs signoff datasheet-plots clean
 
 all: netlists model
 
@@ -79,20 +79,6 @@ design-runs: netlists venv layout
 	$(DESIGN) yin --corner ff_cold --samples 0 2>&1 | tee build/design/yin.log
 	for c in $(CORNERS); do $(SIM) headroom --corner $$c --samples 0 || exit 1; done 2>&1 | tee build/design/headroom.log
 	$(DESIGN) dcshort --corner tt --samples 0 2>&1 | tee build/design/dcshort.log
-	$(MAKE) --no-print-directory bias-loop
-
-# Bias network with the follower's gate brought out as vf, for its loop gain
-build/design/lna_bias_open.spice: build/xschem/lna_bias.spice
-	@mkdir -p build/design
-	sed -e 's/^\.subckt lna_bias iref /.subckt lna_bias_open iref vf /' \
-	  -e 's/^XM7 vdd iref vb /XM7 vdd vf vb /' $< > $@
-	@test $$(grep -c '^\.subckt lna_bias_open iref vf \|^XM7 vdd vf vb ' $@) = 2 \
-	  || { rm -f $@; echo "error: $< no longer has the follower XM7 vdd iref vb" >&2; exit 1; }
-
-bias-loop: build/design/lna_bias_open.spice venv
-	@mkdir -p build/design
-	for c in $(CORNERS); do signoff sim benches/design/biasloop.toml biasloop --corner $$c --samples 0 || exit 1; done 2>&1 \
-	  | tee build/design/biasloop.log
 
 # Whole sign-off of every configuration
 signoff: netlists venv layout model

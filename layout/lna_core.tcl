@@ -34,7 +34,7 @@ set devices {
     Cvb    mim     20    20    1   {iref vss}
     Cvb3   mim     20    20    1   {vb3 vss}
     Cg3    mim     30    30    3   {fbn gc3}
-    Ccomp  mim     11    11    1   {s3 vss}
+    Ccomp  mim     10    10    1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
     C1     mim     30    30    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}

@@ -5,7 +5,7 @@
 * inductors, outside the core
 * Lb resonates with M1's gate above the band; 4 nH gives the input its voltage gain at 2.5 GHz
 * for the noise figure, which Rg3's hold on the N2 loop allows.
-xlb in gx ind_q10 l=4n
+xlb in gx ind_q10 l=4.5n
 * Lpd with Rpd loads the pin below the band only, where N2 turns regenerative
 xlpd pd board ind_q10 l=75n
 * Ld carries M1's current into M2's source and is about 470 ohm at 1.5 GHz

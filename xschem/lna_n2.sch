@@ -59,8 +59,8 @@ C {lab_pin.sym} 160 500 0 0 {name=l9 lab=vss}
 T {about 0.25 pF lifts Gm at the top of the band for the match at ff_hot. It is a MIM, so its boost grows at the high capacitor corner, and 0.4 pF took mu to 0.54 at ff_cold} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 750 0 0 {name=Ccomp
 model=cap_mim_m3_1
-W=11
-L=11
+W=10
+L=10
 MF=1
 spiceprefix=X}
 N 200 700 200 720 {lab=s3}
