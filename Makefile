@@ -107,7 +107,7 @@ datasheet-plots: venv layout-png
 
 clean:
 	rm -rf build/xschem build/signoff build/typical build/design build/model build/layout \
-	  build/sweep build/sweep-schematic build/gate build/noise-shares build/noise_shares.toml
+	  build/sweep build/sweep-schematic build/gate build/noise-shares
 
 # Corner sweep and gate-resistance noise, outside sign-off
 .PHONY: sweep sweep-schematic gate-noise
@@ -162,7 +162,7 @@ layout-png: layout
 	@$(PYTHON_EXE) -c "$$LAYOUT_PNG" build/layout/lna_core.gds doc/lna_core_layout.png
 	@echo "layout-png: wrote doc/lna_core_layout.png from build/layout/lna_core.gds"
 
-# Shares of F - 1 by element at the noise corner, the landed design beside the working tree
+# Shares of F - 1 by element in the working tree at the noise corner
 .PHONY: noise-shares
 
 noise-shares: netlists venv layout

@@ -369,7 +369,9 @@ Shares of F - 1 by element at ss_hot_low, the locked corner of the highest
 noise figure, on the landed core (commit 143eff4) and the revised one
 (commit 7ed2ae7), extracted, nominal devices (``make noise-shares``). Share is
 the element's part of F - 1 in percent, and the F - 1 column gives that part
-itself. Rg3 is counted under "N2 other".
+itself. Rg3 is counted under "N2 other". ``make noise-shares`` now runs the
+working tree alone, at one corner, so it writes only the right-hand half of
+this table.
 
 ========  ========  ========  ========  ========  ========  ========  ========  ========
 \         Landed (143eff4) at ss_hot_low          Present (working tree) at ss_hot_low
@@ -438,7 +440,11 @@ schematic. Both write the whole table to ``build/``, with a * on every
 figure that misses its limit. S21 at 1.5 GHz must lie within 1 dB of its tt
 value, which is 13.33 dB extracted and 12.46 dB on the schematic. The stack
 current is in mA. A combination is named by process, supply and temperature
-(ss_1v62_m40 is ss, 1.62 V, -40 C).
+(ss_1v62_m40 is ss, 1.62 V, -40 C). The sweep also judges M3's margin and
+the room of the reference's output pfet (``m3_margin_v`` and ``iref_room_v``,
+each at least 0.1 V) and the highest DC current density of the resistors
+(``res_density_ua_um``, at most 100 uA/um). The tables below come from a run
+made before those three columns were added.
 
 Extracted core (``make sweep``):
 

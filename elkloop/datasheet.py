@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elkloop.measure import BAND, WIDE, db20, mu_factor, noise_curve, read_network, twotone
+from elkloop.measure import BAND, db20, mu_factor, noise_curve, read_wide, twotone
 from elkloop.model import IIP3_CENTRES, read_sparameters
 from elkloop.wrdata import NUMBER, InputError, read_text
 
@@ -35,9 +35,13 @@ def worst_noise(spec: Path, corner: str) -> tuple[np.ndarray, np.ndarray]:
     if not folders:
         raise InputError(f"{spec / 'noise'}: no {corner}_sample_* folder")
     curves = [noise_curve(folder, 50.0) for folder in folders]
+
+    # Require one frequency grid, to 1 ppm
     f = curves[0][0]
-    if any(len(c[0]) != len(f) or not np.allclose(c[0], f) for c in curves):
-        raise InputError(f"{spec / 'noise'}: the {corner} samples differ in frequency")
+    for folder, (grid, _) in zip(folders[1:], curves[1:]):
+        if len(grid) != len(f) or np.any(np.abs(grid - f) > 1e-6 * f):
+            raise InputError(f"{spec / 'noise'}: the {corner} samples differ in frequency "
+                             f"({folder.name} against {folders[0].name})")
     return f, np.max([c[1] for c in curves], axis=0)
 
 
@@ -60,7 +64,7 @@ def main(argv: list[str] | None = None) -> int:
 
     # Read every curve first
     try:
-        wide = {c: read_network(args.spec / "sparam" / c / "sparam_wide.txt", *WIDE) for c in CORNERS}
+        wide = {c: read_wide(args.spec / "sparam" / c / "sparam_wide.txt") for c in CORNERS}
         noise = {c: worst_noise(args.spec, c) for c in CORNERS}
         model_dir = args.spec / "model" / "tt"
         f_model, s_model = read_sparameters(model_dir / "model_sp.txt")

@@ -20,6 +20,7 @@ T0 = 290.0
 Z0 = 50.0
 BAND = (0.5e9, 2.5e9)
 WIDE = (10e6, 10e9)
+WIDE_PER_DECADE = 50
 Figures = dict[str, float]
 
 
@@ -51,6 +52,11 @@ def read_network(path: Path, low: float, high: float, **density: float) -> skrf.
     return skrf.Network(frequency=skrf.Frequency.from_f(f[keep], unit="Hz"), s=s, z0=Z0)
 
 
+def read_wide(path: Path) -> skrf.Network:
+    """Two-port of a sparam_wide.txt from 10 MHz to 10 GHz, at least 50 points a decade"""
+    return read_network(path, *WIDE, per_decade=WIDE_PER_DECADE)
+
+
 def mu_factor(s: np.ndarray) -> np.ndarray:
     """Edwards-Sinsky mu (also called Rollett mu) of 2x2 S matrices s[..., 2, 2]"""
     s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
@@ -60,7 +66,7 @@ def mu_factor(s: np.ndarray) -> np.ndarray:
 
 def sparam(folder: Path) -> tuple[Figures, list[str]]:
     band = read_network(folder / "sparam_band.txt", *BAND, max_step=10e6)
-    wide = read_network(folder / "sparam_wide.txt", *WIDE, per_decade=50)
+    wide = read_wide(folder / "sparam_wide.txt")
     with np.errstate(divide="ignore"):
         sdb = band.s_db
     s11, s21, s22 = sdb[:, 0, 0], sdb[:, 1, 0], sdb[:, 1, 1]

@@ -3,16 +3,13 @@ from __future__ import annotations
 
 import argparse
 import csv
-import io
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tarfile
 import textwrap
 import time
-import tomllib
 from dataclasses import dataclass
 from fnmatch import fnmatchcase
 from pathlib import Path
@@ -24,8 +21,6 @@ from elkloop.wrdata import InputError, parse_rows, read_text, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/elkloop.toml"
-LIMITS = "signoff/elkloop.limits.toml"
-LANDED = "143eff4"
 CORNER = "ss_hot_low"
 BENCH = "noise"
 RS = 50.0
@@ -453,9 +448,9 @@ def signoff_sim(config: str, corner: str, out: Path, cwd: Path) -> None:
         raise SimulationError(f"signoff sim {BENCH} at {corner} failed (exit status {done.returncode})")
 
 
-def column(label: str, revision: str, source: str, tree: Path, config: str, corner: str, out: Path) -> Column:
+def column(label: str, revision: str, source: str, corner: str, out: Path) -> Column:
     start = time.monotonic()
-    signoff_sim(config, corner, out / "sim", tree)
+    signoff_sim(CONFIG, corner, out / "sim", ROOT)
     progress(f"{label}: rerunning the noise deck with every device's noise kept")
     vectors_path, cells_path, corner_text = run_trial(out / "sim", corner, out / "trial")
     points = analyse(vectors_path, cells_path)
@@ -476,7 +471,7 @@ def column(label: str, revision: str, source: str, tree: Path, config: str, corn
     return Column(label, revision, source, corner, corner_text, points)
 
 
-# Landed tree
+# Source state
 
 def git(*arguments: str) -> str:
     try:
@@ -484,91 +479,6 @@ def git(*arguments: str) -> str:
     except (OSError, subprocess.CalledProcessError) as err:
         detail = getattr(err, "stderr", "") or str(err)
         raise SimulationError(f"git {' '.join(arguments)} failed: {detail.strip()}") from None
-
-
-def toml_value(value) -> str:
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, (int, float)):
-        return repr(value)
-    if isinstance(value, str):
-        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
-    if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
-    if isinstance(value, list):
-        return "[" + ", ".join(toml_value(item) for item in value) + "]"
-    raise InputError(f"cannot write {value!r} in a corner")
-
-
-def read_corners(path: Path) -> dict[str, dict]:
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except FileNotFoundError:
-        raise InputError(f"{path}: missing") from None
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise InputError(f"{path}: unreadable ({err})") from None
-    return {corner["name"]: corner for corner in data.get("corner", [])}
-
-
-def landed_tree(commit: str, corner: str, out: Path) -> tuple[Path, str]:
-    """Sources of the landed commit with netlists and layout built, and a configuration with the corner"""
-    tree = out / "tree"
-    if tree.exists():
-        shutil.rmtree(tree)
-    tree.mkdir(parents=True)
-
-    # Unpack the commit
-    progress(f"landed: unpacking {commit} into {tree}")
-    try:
-        archive = subprocess.run(["git", "archive", "--format=tar", commit], cwd=ROOT,
-                                 capture_output=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as err:
-        detail = getattr(err, "stderr", b"") or str(err).encode()
-        raise SimulationError(f"git archive {commit} failed: {detail.decode(errors='replace').strip()}") from None
-    with tarfile.open(fileobj=io.BytesIO(archive)) as bundle:
-        bundle.extractall(tree, filter="data")
-    # Share the working tree's venv, which the testbench's post step runs
-    venv = ROOT / "build" / "venv"
-    if not (venv / "bin" / "python").is_file():
-        raise SimulationError(f"{venv}: missing; run make venv first")
-    (tree / "build").mkdir()
-    (tree / "build" / "venv").symlink_to(venv)
-
-    # Build netlists and layout, one job at a time whatever the calling make was given
-    progress("landed: make netlists layout")
-    env = {name: value for name, value in os.environ.items()
-           if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
-    try:
-        done = subprocess.run(["make", "--no-print-directory", "netlists", "layout"], cwd=tree, env=env,
-                              capture_output=True, text=True, timeout=3600)
-    except (OSError, subprocess.TimeoutExpired) as err:
-        raise SimulationError(f"make netlists layout in {tree} did not finish ({err})") from None
-    for line in (done.stdout + done.stderr).splitlines():
-        print(f"  {line}", flush=True)
-    if done.returncode != 0 or not (tree / "build" / "layout" / "lna_core.gds").is_file():
-        raise SimulationError(f"make netlists layout failed in {tree} (exit status {done.returncode})")
-
-    # Add the working tree's corner where the landed limits lack it
-    # The landed configuration names its own corners in its rows, so its limits stay and
-    # the corner is added beside them.
-    config = "build/noise_shares.toml"
-    (tree / config).write_text(corner_config(read_corners(ROOT / LIMITS), read_corners(tree / LIMITS),
-                                             corner, commit))
-    return tree, config
-
-
-def corner_config(wanted: dict[str, dict], have: dict[str, dict], corner: str, commit: str) -> str:
-    """Configuration of the landed tree with the working tree's corner of that name"""
-    if corner not in wanted:
-        raise InputError(f"{LIMITS} of the working tree has no corner {corner}")
-    if corner in have and have[corner] != wanted[corner]:
-        raise InputError(f"corner {corner} of {commit} differs from the working tree's: "
-                         f"{have[corner]} against {wanted[corner]}")
-    lines = [f'include = "{CONFIG}"', 'name = "elkloop"']
-    if corner not in have:
-        lines += ["", "[[corner]]"] + [f"{key} = {toml_value(value)}" for key, value in wanted[corner].items()]
-    return "\n".join(lines) + "\n"
 
 
 # Table and CSV
@@ -651,11 +561,10 @@ def present_source() -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elkloop.noise_shares", description=(
-        "Write the shares of F - 1 by element at 1.5 and 2.5 GHz, for a landed commit and the "
-        "working tree side by side, from the noise testbench on the extracted core. The working "
-        "tree's netlists and layout must be built (make netlists layout)."))
-    parser.add_argument("--corner", default=CORNER, help=f"corner of the working tree's limits ({CORNER})")
-    parser.add_argument("--landed", default=LANDED, help=f"commit to compare with ({LANDED})")
+        "Write the shares of F - 1 by element at 1.5 and 2.5 GHz for the working tree at one "
+        "corner, from the noise testbench on the extracted core. The working tree's netlists "
+        "and layout must be built (make netlists layout)."))
+    parser.add_argument("--corner", default=CORNER, help=f"corner of {CONFIG} ({CORNER})")
     parser.add_argument("--out", type=Path, default=ROOT / "build/noise-shares", help="output folder")
     args = parser.parse_args(argv)
     start = time.monotonic()
@@ -666,26 +575,19 @@ def main(argv: list[str] | None = None) -> int:
         gds = ROOT / "build/layout/lna_core.gds"
         if not gds.is_file():
             raise SimulationError(f"{gds}: missing; run make netlists layout first")
-        revision, subject = git("log", "-1", "--format=%h%n%s", args.landed).strip().split("\n", 1)
-        landed_source = f'commit {revision} ("{subject}")'
         present = present_source()
 
-        # Landed commit, then the working tree
-        progress(f"landed: {landed_source}, corner {args.corner}")
-        tree, config = landed_tree(args.landed, args.corner, out / "landed")
-        landed = column("Landed", revision, landed_source, tree, config, args.corner, out / "landed")
+        # Run the working tree
         progress(f"present: {present}, corner {args.corner}")
-        current = column("Present", "working tree", present, ROOT, CONFIG, args.corner, out / "present")
-        if landed.setting != current.setting:
-            raise InputError(f"the runs are at different corners: {landed.setting} and {current.setting}")
+        current = column("Present", "working tree", present, args.corner, out)
     except (InputError, SimulationError) as err:
         print(f"noise-shares: error: {err}", file=sys.stderr)
         return 1
 
     # Write the table and the devices
-    document = table([landed, current])
+    document = table([current])
     (out / "noise_shares.rst").write_text(document)
-    write_csv(out / "noise_shares.csv", [landed, current])
+    write_csv(out / "noise_shares.csv", [current])
     print()
     print(document)
     progress(f"wrote {out / 'noise_shares.rst'} and {out / 'noise_shares.csv'} "

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elkloop.measure import BAND, WIDE, db20, noise_curve, read_network
+from elkloop.measure import BAND, db20, noise_curve, read_wide
 from elkloop.wrdata import InputError
 
 
@@ -23,7 +23,7 @@ def main(argv: list[str] | None = None) -> int:
 
     # Read both runs
     try:
-        wide = read_network(args.sparam_dir / "sparam_wide.txt", *WIDE)
+        wide = read_wide(args.sparam_dir / "sparam_wide.txt")
         f_noise, nf = noise_curve(args.noise_dir, 50.0)
     except InputError as err:
         print(f"elkloop.report: {err}", file=sys.stderr)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from elkloop.measure import BAND, WIDE, db20, mu_factor, read_network
+from elkloop.measure import BAND, WIDE, db20, mu_factor, read_wide, within
 from elkloop.wrdata import InputError
 
 
@@ -22,16 +22,18 @@ def main(argv: list[str] | None = None) -> int:
 
     # Read the wide sweep
     try:
-        wide = read_network(args.sparam_dir / "sparam_wide.txt", *WIDE, per_decade=50)
+        wide = read_wide(args.sparam_dir / "sparam_wide.txt")
     except InputError as err:
         print(f"elkloop.stability: {err}", file=sys.stderr)
         return 1
     f, mu = wide.f, mu_factor(wide.s)
 
     # Report the lowest mu below, in and above the band
+    # Each region takes its edges with the slack of read_wide, so that a sweep point
+    # written a few digits off 10 MHz or 10 GHz still counts.
     for label, low, high in (("below the band", WIDE[0], BAND[0]), ("in the band", *BAND),
                              ("above the band", BAND[1], WIDE[1])):
-        inside = (f >= low) & (f <= high)
+        inside = within(f, low, high)
         j = np.flatnonzero(inside)[np.argmin(mu[inside])]
         print(f"lowest mu {label}: {mu[j]:.3f} at {f[j] / 1e6:.0f} MHz")
 

@@ -69,6 +69,9 @@ FIGURES = (
     Figure("nf_1g_db", "noise", greatest=5, unit="dB"),
     Figure("m1_margin_v", "headroom", least=0.2, unit="V"),
     Figure("m2_margin_v", "headroom", least=0.1, unit="V"),
+    Figure("m3_margin_v", "headroom", least=0.1, unit="V"),
+    Figure("iref_room_v", "headroom", least=0.1, unit="V"),
+    Figure("res_density_ua_um", "headroom", greatest=100, unit="uA/um"),
     Figure("stack_ma", "headroom", unit="mA"),
 )
 BENCHES = tuple(dict.fromkeys(figure.bench for figure in FIGURES))

@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elkloop import measure
-from elkloop.wrdata import read_printed, read_wrdata
+from elkloop import measure, wrdata
+from elkloop.wrdata import InputError, read_printed, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -744,6 +744,32 @@ def test_cut_startup_record_fails(tmp_path):
     assert figures("startup", tmp_path)["settle_us"] == pytest.approx(0.1 * math.log(50), rel=1e-3)
 
 
+# A record that outlasts the ramp by less than 1 us is refused even when it reaches tstop
+@pytest.mark.parametrize("end", [0.6e-6, 1.0e-6], ids=["ramp+0.5us", "ramp+0.9us"])
+def test_startup_record_shorter_than_the_ramp_and_1_us_fails(tmp_path, end):
+    t = np.arange(0, end + 1e-12, 1e-9)
+    write_startup(tmp_path, t, exponential_start(t, 10e-9))
+    assert read_printed(tmp_path / "startup_tran.run", ("tstop",))["tstop"] == pytest.approx(end, rel=1e-9)
+    message = refused("startup", tmp_path)
+    assert f"startup_tran.txt: the run ends at {end:g} s, before the ramp 1e-07 s + 1 us" in message
+
+
+def test_startup_record_of_the_ramp_and_1_us_passes(tmp_path):
+    t = np.arange(0, 1.25e-6 + 1e-12, 1e-9)
+    write_startup(tmp_path, t, exponential_start(t, 10e-9))
+    assert figures("startup", tmp_path)["settle_us"] == pytest.approx(0.01 * math.log(50), rel=1e-3)
+
+    # The same record is short for a ramp of 300 ns
+    message = refused("startup", tmp_path, "--ramp", "300e-9")
+    assert "the run ends at 1.25e-06 s, before the ramp 3e-07 s + 1 us" in message
+
+
+def test_startup_record_past_the_ramp_but_short_of_tstop_fails(tmp_path):
+    t = np.arange(0, 0.6e-6 + 1e-12, 1e-9)
+    write_startup(tmp_path, t, exponential_start(t, 10e-9), stop=2e-6)
+    assert "startup_tran.txt: ends at 6e-07 s, the run stops at 2e-06 s" in refused("startup", tmp_path)
+
+
 # Loop gain
 
 def two_pole(f: np.ndarray, gain: float, p1: float, p2: float) -> np.ndarray:
@@ -1223,6 +1249,78 @@ def test_non_increasing_frequency_fails(tmp_path):
     lines[4], lines[5] = lines[5], lines[4]
     (tmp_path / "noise.txt").write_text("".join(lines))
     assert "increase" in refused("noise", tmp_path)
+
+
+def repeat_row(path: Path, row: int) -> float:
+    """Write one data row of a wrdata file twice, and give its scale value"""
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[: row + 1] + [lines[row]] + lines[row + 1:]))
+    return float(lines[row].split()[0])
+
+
+REPEATED = {
+    "sparam_band.txt": ("sparam", 100),
+    "sparam_wide.txt": ("sparam", 76),
+    "noise.txt": ("noise", 110),
+}
+
+
+@pytest.mark.parametrize("name", REPEATED)
+def test_repeated_frequency_fails(tmp_path, name):
+    bench, row = REPEATED[name]
+    valid_set(bench, tmp_path)
+    print(f"{name}: row {row} at {repeat_row(tmp_path / name, row):g} Hz written twice")
+    assert f"{name}: the frequency column does not increase" in refused(bench, tmp_path)
+
+
+def test_repeated_time_is_read(tmp_path):
+    path = tmp_path / "startup_tran.txt"
+    t = np.array([0, 1e-9, 1e-9, 2e-9])
+    write_wrdata(path, ["time", "v(out)"], [t, np.array([0.0, 0.5, 0.6, 0.7])])
+    assert list(read_wrdata(path, "time", {"v(out)": "real"})[0]) == list(t)
+    write_wrdata(path, ["frequency", "v(out)"], [t + 1, np.array([0.0, 0.5, 0.6, 0.7])])
+    with pytest.raises(InputError, match="the frequency column does not increase"):
+        read_wrdata(path, "frequency", {"v(out)": "real"})
+
+
+# Each span cut at its low end, by a whole step and by just over the 0.1 % allowed
+LOW_CUTS = {
+    "sparam_band.txt": ("sparam", "runs from 5.1e+08 to 2.5e+09 Hz, must cover 5e+08 to 2.5e+09 Hz"),
+    "sparam_wide.txt": ("sparam", "runs from 1.04713e+07 to 1e+10 Hz, must cover 1e+07 to 1e+10 Hz"),
+    "noise.txt": ("noise", "runs from 5.1e+08 to 2.6e+09 Hz, must cover 5e+08 to 2.5e+09 Hz"),
+}
+
+
+def write_from(folder: Path, name: str, start: float) -> None:
+    """Write the set of the file's bench with the file starting at start"""
+    if name == "sparam_band.txt":
+        write_sparam(folder, False, band=np.linspace(start, 2.5e9, 201))
+    elif name == "sparam_wide.txt":
+        write_sparam(folder, False, wide=np.geomspace(start, 1e10, 151))
+    else:
+        write_noise(folder, False, f=np.linspace(start, 2.6e9, 221))
+
+
+@pytest.mark.parametrize("name", LOW_CUTS)
+def test_span_cut_at_its_low_end_fails(tmp_path, name):
+    bench, message = LOW_CUTS[name]
+    low = 1e7 if name == "sparam_wide.txt" else 5e8
+    step = 10 ** 0.02 if name == "sparam_wide.txt" else 1.02
+    write_from(tmp_path, name, low * step)
+    assert f"{name}: {message}" in refused(bench, tmp_path)
+    write_from(tmp_path, name, low * 1.0015)
+    assert f"{name}: runs from {low * 1.0015:g}" in refused(bench, tmp_path)
+    write_from(tmp_path, name, low * 1.0007)
+    assert figures(bench, tmp_path)
+
+
+def test_require_span_edges():
+    path = Path("sparam_wide.txt")
+    wrdata.require_span(path, np.array([1.0007e7, 1e10]), 1e7, 1e10, "Hz")
+    wrdata.require_span(path, np.array([1e7, 0.9993e10]), 1e7, 1e10, "Hz")
+    for x in ([1.0015e7, 1e10], [2e7, 1e10], [1e7, 0.9985e10]):
+        with pytest.raises(InputError, match="must cover 1e"):
+            wrdata.require_span(path, np.array(x), 1e7, 1e10, "Hz")
 
 
 def test_folder_from_environment_and_dir_precedence(tmp_path):

@@ -119,32 +119,61 @@ def test_trial_deck_keeps_every_device():
     assert "lin 201" not in deck
 
 
-def test_table_columns_in_order(trial):
+def test_table_of_the_working_tree(trial):
     _, vectors, cells, _ = trial
-    landed = Column("Landed", "abc1234", "commit abc1234", "tt", "290 K", ns.analyse(vectors, cells))
-    present = Column("Present", "working tree", "the working tree", "tt", "290 K",
-                     ns.analyse(vectors, cells, rs=100.0))
-    text = ns.table([landed, present])
+    present = Column("Present", "working tree", "the working tree at abc1234, clean", "tt", "290 K",
+                     ns.analyse(vectors, cells))
+    text = ns.table([present])
     print(text)
     rows = {line.split()[0]: line.split()[1:] for line in text.splitlines()
             if line.split() and line.split()[0] in ("R1", "Rso", "Total")}
-    assert rows["R1"] == ["13.8", "0.250", "13.8", "0.250", "13.8", "0.125", "13.8", "0.125"]
-    assert rows["Rso"] == ["51.7", "0.937", "51.7", "0.937", "51.7", "0.469", "51.7", "0.469"]
-    assert rows["Total"] == ["100.0", "1.812", "100.0", "1.812", "100.0", "0.906", "100.0", "0.906"]
-    assert "Landed is commit abc1234, at tt (290 K)." in " ".join(text.split())
+    assert rows["R1"] == ["13.8", "0.250", "13.8", "0.250"]
+    assert rows["Rso"] == ["51.7", "0.937", "51.7", "0.937"]
+    assert rows["Total"] == ["100.0", "1.812", "100.0", "1.812"]
+    assert "Present is the working tree at abc1234, clean, at tt (290 K)." in " ".join(text.split())
     assert not any(line.startswith("- ") for line in text.splitlines())
     assert " ".join(text.split("\n\n")[0].split()).count("F - 1") == 3 and "\u00a0" not in text
-    header = next(line for line in text.splitlines() if "Landed (abc1234) at tt" in line)
-    assert header.index("Landed") < header.index("Present (working tree) at tt")
+    assert "Present (working tree) at tt" in text and "Landed" not in text
 
     # Write the devices
     path = vectors.parent / "shares.csv"
-    ns.write_csv(path, [landed, present])
+    ns.write_csv(path, [present])
     lines = path.read_text().splitlines()
     assert lines[0].split(",") == list(ns.CSV_FIELDS)
-    assert len(lines) == 1 + 2 * 2 * 5
+    assert len(lines) == 1 + 2 * 5
     first = lines[1].split(",")
-    assert first[:3] == ["Landed", "abc1234", "tt"] and first[4] == "X2" and first[7] == "Rso"
+    assert first[:3] == ["Present", "working tree", "tt"] and first[4] == "X2" and first[7] == "Rso"
+
+
+def test_main_runs_the_working_tree_at_one_corner(tmp_path, monkeypatch, capsys):
+    # Stand in for signoff sim with the divider, and for git
+    root = tmp_path / "root"
+    (root / "build" / "layout").mkdir(parents=True)
+    (root / "build" / "layout" / "lna_core.gds").write_bytes(b"gds")
+    runs, commands = [], []
+
+    def fake_sim(config, corner, out, cwd):
+        runs.append((config, corner, out, cwd))
+        make_sim(out)
+
+    monkeypatch.setattr(ns, "ROOT", root)
+    monkeypatch.setattr(ns, "signoff_sim", fake_sim)
+    monkeypatch.setattr(ns, "git", lambda *arguments: commands.append(arguments) or "")
+    monkeypatch.setattr(ns, "present_source", lambda: "the working tree at abc1234, clean")
+    out = tmp_path / "out"
+
+    assert ns.main(["--corner", CORNER, "--out", str(out)]) == 0
+    assert runs == [(ns.CONFIG, CORNER, out / "sim", root)]
+    assert commands == []
+    printed = capsys.readouterr().out
+    assert "landed" not in printed.lower()
+    text = (out / "noise_shares.rst").read_text()
+    assert text.count(" at tt") == 2 and "Present (working tree) at tt" in text
+    assert len((out / "noise_shares.csv").read_text().splitlines()) == 1 + 2 * 5
+
+    # The comparison with an older commit is gone
+    with pytest.raises(SystemExit):
+        ns.main(["--landed", "143eff4", "--out", str(out)])
 
 
 # Grouping by nets
@@ -211,6 +240,36 @@ def test_unnamed_net_of_one_element(tmp_path):
         ns.require_unnamed_nets(ns.read_extracted(path))
 
 
+def test_nets_on_continuation_lines(trial):
+    _, vectors, _, _ = trial
+    continued = CASES / "noise_shares_divider_continued.spice"
+    devices = ns.read_extracted(continued)
+    assert {name: device.nets for name, device in devices.items()} == {
+        "x0": ("s1", "vss", "vss"), "x1": ("vss", "s1", "vss"), "x2": ("sense", "out", "vss"),
+        "x3": ("out", "vss", "vss"), "cw0": ("s1", "vss")}
+    assert devices["x1"].model == "sky130_fd_pr__res_high_po_test"
+    assert devices["x2"].kind == "res" and ns.element_of(devices["x2"]) == ("Rso", "Rso")
+
+    # Same shares as the divider on unbroken lines
+    point = ns.analyse(vectors, continued)[1.5e9]
+    assert point.groups()["R1"] == pytest.approx(R1_PART, rel=1e-5)
+    assert point.groups()["Rso"] == pytest.approx(RSO_PART, rel=1e-5)
+
+
+def test_unmapped_device_alone_on_an_unnamed_net(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt lna_core vss\nX1 xbias_s5 net_5_6 vss sky130_fd_pr__res_high_po_5p73 l=0.6\n"
+                    "X2 net_5_6 vss vss sky130_fd_pr__res_high_po_5p73 l=0.6\n"
+                    "X3 net_9_2 s1 vss sky130_fd_pr__res_high_po_5p73 l=1\n.ends\n")
+    with pytest.raises(InputError, match="unnamed net net_9_2 joins an unmapped device;"):
+        ns.require_unnamed_nets(ns.read_extracted(path))
+
+    # A fet with its drain alone on an unnamed net
+    path.write_text(".subckt lna_core vss\nX1 net_3_1 g1 s1 vss sky130_fd_pr__nfet_01v8 l=0.15\n.ends\n")
+    with pytest.raises(InputError, match="unnamed net net_3_1 joins an unmapped device;"):
+        ns.require_unnamed_nets(ns.read_extracted(path))
+
+
 # Faults that must fail
 
 def test_renamed_net_leaves_a_large_unmapped_device(trial, tmp_path):
@@ -226,6 +285,58 @@ def test_element_row_removed(trial):
     elements = tuple(row for row in ns.ELEMENTS if row[0] != "Lb")
     with pytest.raises(InputError, match=r"xlb\.rdc makes 34\.48% of the output noise"):
         ns.analyse(vectors, cells, elements=elements)
+
+
+def unmapped_share(share: float):
+    """Give X3, the unmapped device, the share of the output noise power, with the total to match"""
+    def change(header, data):
+        columns = [header.index(name) for name in ns.source_vectors(header)]
+        x3 = header.index("onoise_r.xdut.xcore.xcore.x3.rbody")
+        others = sum(data[:, index] ** 2 for index in columns if index != x3)
+        data[:, x3] = np.sqrt(share / (1 - share) * others)
+        data[:, header.index("onoise_spectrum")] = np.sqrt(others / (1 - share))
+        return header, data
+    return change
+
+
+@pytest.mark.parametrize("share, shown", [(0.005, "0.50"), (0.0015, "0.15")])
+def test_unmapped_device_above_a_thousandth_is_refused(trial, tmp_path, share, shown):
+    _, vectors, cells, _ = trial
+    path = tmp_path / "shares.txt"
+    rewrite_column(vectors, path, unmapped_share(share))
+    with pytest.raises(InputError, match=rf"at 1\.5 GHz, X3 \(out vss vss\) makes {shown}% of the output noise "
+                                         "and belongs to no element"):
+        ns.analyse(path, cells)
+
+
+def test_unmapped_device_below_a_thousandth_is_other(trial, tmp_path):
+    _, vectors, cells, _ = trial
+    path = tmp_path / "shares.txt"
+    rewrite_column(vectors, path, unmapped_share(0.0007))
+    point = ns.analyse(path, cells)[2.5e9]
+    x3 = next(share for share in point.shares if share.device.name == "X3")
+    assert x3.fraction == pytest.approx(0.0007, rel=1e-6)
+    assert x3.group == "other" and x3.element is None
+    assert point.groups()["other"] == pytest.approx(0.0007 * point.f_minus_1, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor", [0.5, 1 + 1e-9], ids=["half", "last digits"])
+def test_vector_named_twice_with_different_values(trial, tmp_path, factor):
+    _, vectors, cells, _ = trial
+    name = "onoise_r.xdut.xcore.xcore.x2.rbody"
+
+    def repeat(header, data):
+        copy = data[:, header.index(name)] * factor
+        return header + [name], np.column_stack([data, copy])
+
+    path = tmp_path / "shares.txt"
+    rewrite_column(vectors, path, repeat)
+    with pytest.raises(InputError, match=f"vector {re.escape(name)} is given twice with different values"):
+        ns.analyse(path, cells)
+
+    # An equal copy, as wrdata writes the frequency twice, is read once
+    rewrite_column(vectors, path, lambda header, data: (header + [name], np.column_stack([data, data[:, header.index(name)]])))
+    assert ns.analyse(path, cells)[2.5e9].groups()["Rso"] == pytest.approx(RSO_PART, rel=1e-5)
 
 
 def test_sum_within_one_percent(trial, tmp_path):
@@ -334,23 +445,3 @@ def test_trial_differs_from_the_signoff_run(trial, tmp_path):
     rewrite_column(sim / "spec" / "noise" / CORNER / "noise.txt", noise, scale("inoise_spectrum", 1.01))
     with pytest.raises(InputError, match="the signoff run gives"):
         ns.require_same_run(ns.analyse(vectors, cells), vectors, noise)
-
-
-# Corner of the landed tree
-
-HOT_LOW = {"name": "ss_hot_low", "process": "ss", "vdd": 1.62, "temp": 125, "res": "low", "cap": "low"}
-TYPICAL = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
-
-
-def test_corner_added_where_the_landed_limits_lack_it():
-    text = ns.corner_config({"ss_hot_low": HOT_LOW, "tt": TYPICAL}, {"tt": TYPICAL}, "ss_hot_low", "abc1234")
-    assert text == ('include = "signoff/elkloop.toml"\nname = "elkloop"\n\n[[corner]]\nname = "ss_hot_low"\n'
-                    'process = "ss"\nvdd = 1.62\ntemp = 125\nres = "low"\ncap = "low"\n')
-    assert "[[corner]]" not in ns.corner_config({"tt": TYPICAL}, {"tt": TYPICAL}, "tt", "abc1234")
-
-
-def test_corner_differing_or_unknown():
-    with pytest.raises(InputError, match="corner ss_hot_low of abc1234 differs"):
-        ns.corner_config({"ss_hot_low": HOT_LOW}, {"ss_hot_low": {**HOT_LOW, "vdd": 1.98}}, "ss_hot_low", "abc1234")
-    with pytest.raises(InputError, match="has no corner ff_hot_low"):
-        ns.corner_config({"ss_hot_low": HOT_LOW}, {}, "ff_hot_low", "abc1234")

@@ -112,8 +112,8 @@ Compile the Verilog-A model into `build/model/lna.osdi`:
     make model
 
 Run the tests (netlist check of the five leaves and the pytest cases of the
-measurements, the model fit, the corner sweep, the noise shares, the plots and the
-inductor model):
+measurements, the model fit, the corner sweep, the noise shares, the plots, the
+Touchstone report and the inductor model):
 
     make test
 
@@ -123,8 +123,8 @@ operating point at five corners, the DC-short startup and the bias loop,
 logged in `build/design`), `make sweep` and `make sweep-schematic` (the 16
 combinations of process, supply, temperature and passives, on the extracted
 core and on the schematic), `make gate-noise` (M1's gate resistance at
-ss_hot_low), `make noise-shares` (the shares of the noise figure by element at
-ss_hot_low, for commit 143eff4 and the working tree), `make stability-plot`
+ss_hot_low), `make noise-shares` (the shares of the noise figure by element in
+the working tree at ss_hot_low), `make stability-plot`
 (mu with the S-parameters at ff_cold),
 `make signoff` (`signoff run` on each configuration in `signoff/`) and
 `make datasheet-plots` (the datasheet's plots, from the data of the last
