@@ -12,8 +12,11 @@ trials of one value each, and read per-device noise and node spectra. Each
 case below held for the plan, the first cut or the landed design. The table
 gives the fix that the design carries, or the reason for none, and the test
 or run that covers it. Rows 1 to 12 are the first round, 13 to 25 the
-second, 26 to 30 the third and 31 to 36 the fourth. Finding 37 of the fourth
-round, the figures that a receiver designer reads, is not yet in the table.
+second, 26 to 30 the third and 31 to 36 the fourth. Rows 44 to 62 are a
+fifth round, which ran the revised core on copies of its sign-off decks with
+a real reference, pads, parts and package ground, and read its layout
+script and its resistors' current density. Findings 37 to 43 belong to the
+gain-step mode, which is not built yet, and are not in the table.
 The runs are described in ``doc/design_notes.rst``.
 
 .. list-table::
@@ -301,3 +304,141 @@ The runs are described in ``doc/design_notes.rst``.
        schematic still gives mu below 1 at 15 of the 16 combinations, and
        the item stands in ``signoff/pending``.
      - ``make sweep-schematic`` table in the design notes
+   * - 44
+     - The reference pin sat at Vgs7 + vb, 1.77 V at tt and 1.86 V at
+       ss_hot_low, above a 1.62 V supply. Fed through a pfet mirror from VDD,
+       the stack got 3.2 mA at tt and was off at ss, 1.62 V, -40 C. The
+       testbenches' ideal current source hid it.
+     - critical
+     - Every testbench feeds the pin through a pfet_01v8 mirror (80/1 um,
+       ``spice/reference.spice``). M5 is now a diode that takes the pin's
+       current, so the pin sits at vb, 0.85 to 0.90 V, and M6, M7 and R7 are
+       gone.
+     - Row ``iref_room`` at every corner; the sweep
+   * - 45
+     - Ld and Lpd are off-chip parts whose self-resonance lies in the band.
+     - serious
+     - Each carries the winding capacitance of a 0402 wire-wound part of its
+       value in ``lna_passives`` (133 fF across Ld, 129 fF across Lpd). The
+       retune of Lb and Ccomp did not win S11 back at the hot corners.
+     - Every locked row; ``s11_band`` and ``nf_band`` stand in
+       ``signoff/pending``
+   * - 46
+     - The RF pin carried 30 fF where the other pad nets carry 120 fF, and the
+       noise figure with M1's gate resistance was not held.
+     - serious
+     - The pin and the output carry a pad and ESD (120 fF). The noise figure
+       with the gate resistance stands in ``signoff/pending`` with its
+       figure.
+     - Row ``nf_band``; ``make gate-noise``; the extracted trial in the
+       design notes
+   * - 47
+     - IIP3 at ss_cold is M2's second-order products at sense mixed by M3,
+       which sat in weak inversion at cold, biased from vb.
+     - serious
+     - M3 has a bias branch of its own (replica M4 with Rx4, fed by R4 from
+       VDD), which puts it in moderate inversion at every corner with more
+       current at the cold corners. IIP3 is still short at the cold corners,
+       and the row stands in ``signoff/pending`` with its attempts.
+     - Rows ``iip3`` and ``m3_margin``
+   * - 48
+     - The gc3 track ran the length of the core past s2, mid and s1.
+     - serious
+     - See the layout section of the design notes.
+     - Row ``iip3`` on the extracted core
+   * - 49
+     - M5 was drawn beside M1, each in its own guard ring.
+     - serious
+     - See the layout section of the design notes.
+     - LVS, the layout picture and row ``power``
+   * - 50
+     - The model's cubic term was fitted at tt alone, so every other corner's
+       parameter file was linear.
+     - serious
+     - See the model section of the design notes.
+     - The model testbench at every corner
+   * - 51
+     - Rg3's stated reason (rolling off the N2 loop against M3's gate
+       capacitance) is not what it does.
+     - minor
+     - Its comment now gives its reason as a lag on N2's transconductance at
+       the top of the band, which holds the input conductance positive at
+       ff_cold.
+     - Rows ``mu_stability`` and ``s11_band`` at ff_cold
+   * - 52
+     - Size comments did not match their values (Rbx, M6, Rd3).
+     - minor
+     - The comments were rewritten with the new bias: Rbx is 47 times R1
+       against a width ratio of 32, chosen for M5's lower Vds as a diode, M6
+       is gone, and Rd3 is 1 kohm in three chains.
+     - Reading the leaves
+   * - 53
+     - A mutation run of the measurement code missed 14 slips.
+     - minor
+     - See the cases listed in the design notes.
+     - ``make test``
+   * - 54
+     - M3 at 1.6 to 1.8 times its current would cost up to 1.1 mW, past the
+       power row.
+     - serious
+     - M3 runs at 0.93 mA at tt (1.24 times), the bench reference's diode has
+       its own supply, and M7's branch is gone. Power at tt is 14.98 mW with
+       nominal devices.
+     - Rows ``power`` and ``m3_margin``
+   * - 55
+     - A room of 0.35 V is below a 20/1 um pfet's own saturation.
+     - serious
+     - The bench pfets are 80/1 um, and the row holds the output pfet's
+       Vsd - \|Vdsat\| at 0.1 V.
+     - Row ``iref_room`` at every corner and in the sweep
+   * - 56
+     - The reference pin's room and the stack current's independence of VDD
+       pull against each other.
+     - serious
+     - The diode M5 route was chosen, because it needs no loop and leaves the
+       pin near 0.87 V. Rbx was kept at 214 ohm, which puts the stack near
+       36 times the reference with M5 at its lower Vds. The stack current
+       follows VDD through M1's output conductance, and the gain spread goals
+       carry the result.
+     - Rows ``power``, ``m2_headroom`` and the gain spread goals
+   * - 57
+     - Ld's part capacitance lands on d1, the node that limits A.
+     - serious
+     - Counted in ``lna_passives``. The match at the hot corners and the
+       noise figure at ss_hot_low are not won back, and both stand in
+       ``signoff/pending`` with their attempts.
+     - Rows ``nf_band``, ``s11_band`` and ``s21_band``
+   * - 58
+     - A cubic term at sense cannot carry M2's second-order products mixed
+       by M3.
+     - serious
+     - See the model section of the design notes.
+     - The model testbench at every corner
+   * - 59
+     - In low gain, pulling g3 low against a stiff bias node sinks about
+       2 mA.
+     - minor
+     - For the gain-step mode, which is not built yet. M3's bias branch
+       (R4, M4) is the one to switch off.
+     - Not built
+   * - 60
+     - The chip's ground was the board's in every testbench.
+     - serious
+     - ``lna_passives`` carries 50 pH between the chip's ground and the
+       board's, to which the source, the load and Lpd return. mu stays
+       above 1 up to 200 pH and falls below 1 by 350 pH. S11 at ff_cold
+       reads -7.3 dB at 100 pH.
+     - Every locked row; the ground trials in the design notes
+   * - 61
+     - Rload and Rd3 carried four to six times the kit's preferred 100 uA
+       per um.
+     - serious
+     - Rload is 18 legs (103 um wide), Rd3 three chains of three 5.73 um
+       legs and Rx three legs. Their poly's own capacitance (0.106 fF per
+       um2 in the kit's model) is counted by the models.
+     - Row ``resistor_current_density`` at every corner
+   * - 62
+     - The stack's metal tracks were narrower than its current needs.
+     - serious
+     - See the layout section of the design notes.
+     - The track table in the design notes

@@ -42,9 +42,8 @@ ELEMENTS = (
     ("M1", "M1", "fet", "d1 g1 s1"),
     ("M2", "M2", "fet", "sense g2 s2"),
     ("M3", "M3", "fet", "xn2_d3 g3 xn2_s3"),
-    ("M5", "bias", "fet", "xbias_d5 xbias_vb xbias_s5"),
-    ("M6", "bias", "fet", "iref vdd xbias_d5"),
-    ("M7", "bias", "fet", "vdd iref xbias_vb"),
+    ("M5", "bias", "fet", "iref iref xbias_s5"),
+    ("M4", "N2 other", "fet", "xbias_vb3 xbias_vb3 xbias_s4"),
     ("MD", "other", "fet", "vss vss vss"),
     ("R1", "R1", "res", "s1 vss"),
     ("R2", "R2", "res", "fbv xfb_mid"),
@@ -53,12 +52,17 @@ ELEMENTS = (
     ("Rload", "Rload", "res", "sense pk"),
     ("Rso", "Rso", "res", "sense out"),
     ("Rx", "Rx", "res", "xn2_s3 vss"),
-    ("Rd3", "Rd3", "res", "xn2_d3 vdd"),
+    ("Rd3", "Rd3", "res", "vdd net_* @*5p73"),
+    ("Rd3", "Rd3", "res", "net_* net_* @*5p73"),
+    ("Rd3", "Rd3", "res", "net_* xn2_d3"),
     ("Rg3", "N2 other", "res", "xn2_gc3 g3"),
     ("Rg2", "bias", "res", "g2 vdd"),
-    ("Rb1", "bias", "res", "xbias_vb g1"),
-    ("Rb3", "bias", "res", "xbias_vb g3"),
-    ("R7", "bias", "res", "xbias_vb vss"),
+    ("Rb1", "bias", "res", "iref g1"),
+    ("Rb3", "N2 other", "res", "xbias_vb3 g3"),
+    ("R4", "N2 other", "res", "vdd net_* @*1p41"),
+    ("R4", "N2 other", "res", "net_* net_* @*1p41"),
+    ("R4", "N2 other", "res", "net_* xbias_vb3"),
+    ("Rx4", "N2 other", "res", "xbias_s4 vss"),
     ("Rbx", "bias", "res", "xbias_s5 net_*"),
     ("Rbx", "bias", "res", "net_* vss"),
     ("Lb", "Lb", "inductor", "xlb"),
@@ -192,6 +196,11 @@ def element_of(device: Device, elements=ELEMENTS) -> tuple[str, str] | None:
         pattern = nets.lower().split()
         if kind != device.kind or kind not in ("fet", "res"):
             continue
+
+        # Tell series legs of equal nets apart by their model, given after an @
+        if pattern[-1].startswith("@"):
+            if not fnmatchcase(device.model.lower(), pattern.pop()[1:]):
+                continue
         terminals = device.nets[:3] if kind == "fet" else device.nets[:2]
         orders = (terminals, terminals[::-1])
         if any(len(order) == len(pattern) and all(fnmatchcase(net, glob) for net, glob in zip(order, pattern))

@@ -191,16 +191,30 @@ def test_fet_drain_and_source_swap_but_not_gate():
     assert ns.element_of(fet("s1", "g1", "d1")) == ("M1", "M1")
     assert ns.element_of(fet("g1", "d1", "s1")) is None
     assert ns.element_of(fet("xn2_s3", "g3", "xn2_d3")) == ("M3", "M3")
-    assert ns.element_of(fet("xbias_vb", "xbias_d5", "xbias_s5")) is None
+    assert ns.element_of(fet("xbias_s5", "iref", "iref")) == ("M5", "bias")
+    assert ns.element_of(fet("iref", "xbias_s5", "iref")) is None
 
 
 def test_resistor_either_way_and_groups():
     assert ns.element_of(res("vss", "xn2_s3")) == ("Rx", "Rx")
     assert ns.element_of(res("xn2_s3", "vss")) == ("Rx", "Rx")
     assert ns.element_of(res("vdd", "g2")) == ("Rg2", "bias")
-    assert ns.element_of(res("xbias_vb", "g3")) == ("Rb3", "bias")
+    assert ns.element_of(res("xbias_vb3", "g3")) == ("Rb3", "N2 other")
     assert ns.element_of(res("g3", "vss")) is None
     assert ns.element_of(fet("s1", "vss", "vss")) is None
+
+
+def res_narrow(*nets: str) -> Device:
+    return Device("X9", "sky130_fd_pr__res_high_po_1p41", "res", nets + ("vss",))
+
+
+def test_series_legs_told_apart_by_model():
+    assert ns.element_of(res("vdd", "net_1")) == ("Rd3", "Rd3")
+    assert ns.element_of(res_narrow("net_1", "vdd")) == ("R4", "N2 other")
+    assert ns.element_of(res("net_1", "net_2")) == ("Rd3", "Rd3")
+    assert ns.element_of(res_narrow("net_1", "net_2")) == ("R4", "N2 other")
+    assert ns.element_of(res_narrow("net_1", "xn2_d3")) == ("Rd3", "Rd3")
+    assert ns.element_of(Device("X9", "sky130_fd_pr__res_high_po_0p69", "res", ("vdd", "net_1", "vss"))) is None
 
 
 def test_overlapping_rows_are_refused():
