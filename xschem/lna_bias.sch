@@ -117,10 +117,10 @@ N 200 1530 200 1550 {lab=vss}
 C {lab_pin.sym} 200 1550 3 0 {name=l21 lab=vss}
 N 160 1500 180 1500 {lab=vss}
 C {lab_pin.sym} 160 1500 0 0 {name=l22 lab=vss}
-T {three legs in series, about 15 kohm from VDD, set the N2 current. It rises with the supply, which is high at the cold corners and low at the hot ones} 340 1720 0 0 0.25 0.25 {}
+T {three legs in series, about 15.3 kohm from VDD, set the N2 current. It rises with the supply, which is high at the cold corners and low at the hot ones} 340 1720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1750 0 0 {name=R4[0]
 W=1.41
-L=20
+L=21
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 160 1750 0 0 {name=l25 lab=vss}
 T {second leg} 340 1970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2000 0 0 {name=R4[1]
 W=1.41
-L=20
+L=21
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 160 2000 0 0 {name=l28 lab=vss}
 T {third leg} 340 2220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2250 0 0 {name=R4[2]
 W=1.41
-L=20
+L=21
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -14,11 +14,11 @@ C {opin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=out}
 C {iopin.sym} -150 200 0 0 {name=p7 sim_pinnumber=7 lab=pk}
 C {iopin.sym} -150 240 0 0 {name=p8 sim_pinnumber=8 lab=vdd}
 C {iopin.sym} -150 280 0 0 {name=p9 sim_pinnumber=9 lab=vss}
-T {280 um lowers Vgs2, which gives M1 more Vds and so less gds at the hot corners with low supply, and leaves M2 0.2 V above Vdsat at ff_hot} 340 -30 0 0 0.25 0.25 {}
+T {380 um for gm at the top of the band, where the hot corners run nearly open-loop. The lower Vgs2 gives M1 more Vds} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=0.15
-W=280
-nf=28
+W=380
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -36,11 +36,11 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=g2}
 N 220 30 220 50 {lab=s2}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s2}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {1.8 pF in series with Lg and Cgs2 resonates near 2 GHz} 340 220 0 0 0.25 0.25 {}
+T {1.15 pF in series with Lg and Cgs2 resonates near the top of the band} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1
 model=cap_mim_m3_1
-W=30
-L=30
+W=24
+L=24
 MF=1
 spiceprefix=X}
 N 200 200 200 220 {lab=d1}
@@ -71,10 +71,10 @@ N 200 780 200 800 {lab=g2}
 C {lab_pin.sym} 200 800 3 0 {name=l10 lab=g2}
 N 160 750 180 750 {lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l11 lab=vss}
-T {about 43 ohm in 18 legs, 103 um wide for the stack's 10 mA at the hot corners. The output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain} 340 970 0 0 0.25 0.25 {}
+T {about 34 ohm in 18 legs, 103 um wide for the stack's 10 mA at the hot corners. The output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain and gives M2 headroom} 340 970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rload[17:0]
 W=5.73
-L=12.4
+L=9.4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -84,10 +84,10 @@ N 200 1030 200 1050 {lab=sense}
 C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=sense}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
-T {four legs, about 34 ohm across Lg, damp its resonances above the band, which made both loops oscillate and took mu below 1. Coming down from 96 ohm it also lowered the noise figure at 2.5 GHz, by about 0.15 dB at ss_hot_low} 340 1220 0 0 0.25 0.25 {}
+T {four legs, about 27 ohm across Lg, damp its resonances above the band, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg[3:0]
 W=5.73
-L=1.1
+L=0.6
 model=res_high_po
 spiceprefix=X
 mult=1}
