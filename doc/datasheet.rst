@@ -149,10 +149,11 @@ Lpd    75 nH   Rpd to ground at the pin         off-chip, through one pad
 Layout
 ------
 
-The drawn core measures 622 x 468 um (291,320 um2). It holds every transistor,
-resistor and MIM capacitor, and no inductor. M5 sits at the centre of M1's
-finger row, so the mirror ratio holds. The picture is written by
-``make layout-png``.
+The drawn core measures 777 x 498 um (387,032 um2). It holds every transistor,
+resistor and MIM capacitor, and no inductor. M5's two fingers sit among M1's
+64 in one diffusion row and one guard ring (16, M5, 32, M5 and 16 fingers),
+each on a diffusion of its own, with dummy fingers at both ends, so the mirror
+ratio holds. The picture is written by ``make layout-png``.
 
 .. image:: lna_core_layout.png
 

@@ -315,6 +315,55 @@ The input current noise came out negative
    current source at an open input sees in alone, and in is now the
    open-input density itself.
 
+DC tracks of the core
+---------------------
+
+Every wire of the drawn core that carries DC is sized for its current at
+125 C, the hottest corner. ``layout/lna_core.tcl`` states the rule once:
+1.5 mA per um of metal3 width, a figure pro-rated from the published limits of
+other processes to this kit's metal thickness, and the same figure in
+proportion to thickness for metal2 (0.66 mA/um) and metal4 (1.5 mA/um). A via
+cut is rated at the figure in the tech LEF of the kit's standard cells, which
+holds at Tj = 90 C, scaled by the same ratio as metal3 (1.5 of 6.8 mA/um):
+0.064 mA for via1 and 0.106 mA for via2 and via3. The script sums each net's current from its table
+of DC paths and stops with an error where a track, stub, jumper or via array
+falls short, so if you change a current you change only that table.
+
+A track is drawn at its full width only where DC flows along it, between the
+stubs of the devices that carry the current and the port where it leaves the
+core. Elsewhere, and on every net that carries no DC (x, g2, g1, gx, fbv, fbn,
+mid, out, in, pd, gc3 and g3), a track is 2 um of metal3.
+
+==========  ==========  ==================  ======  ===============================
+Net         DC current  Metal               Width   Wide part
+==========  ==========  ==================  ======  ===============================
+pk          10 mA       metal3              7 um    109 um, over Rload
+sense       10 mA       metal3              7 um    130 um, M2 to Rload
+s2          10 mA       metal3              7 um    11 um, M2 to its port
+d1          10 mA       metal3              7 um    31 um, M1's row to its port
+s1          10 mA       metal3              7 um    302 um, R1 to M1's row
+vss track   11.8 mA     metal3              8 um    the whole core
+vss rail    11.8 mA     metal2 and metal3   8 um    the whole core
+vss risers  11.8 mA     metal2 and metal4   5.5 um  rail to track, at both edges
+vdd         1.5 mA      metal3              2 um
+d3, s3      1.2 mA      metal3              2 um
+iref, s5    0.3 mA      metal3              2 um
+vb3, s4     0.3 mA      metal3              2 um
+==========  ==========  ==================  ======  ===============================
+
+vss carries the stack, N2 and both bias branches, 11.8 mA in all. The
+resistors return it to the rail under the device row, which runs to the vss
+port on the left edge. The channel's vss track joins the rail at both edges
+and so lies in parallel with it, which is why the track and the risers are
+sized for the whole current too.
+
+M1 and M2 bring their 10 mA nets up on metal3 jumpers. M1's source jumpers run
+straight into s1, the lowest band, and d1, sense and s2 continue on metal4
+risers above the guard rings. These three bands lie below every band that a
+MIM column reaches down to, so no riser meets a MIM stub, and the script checks
+every vertical wire against its neighbours of other nets. M2's straps reach
+0.8 um past its diffusion to give its risers the width they need.
+
 Design runs
 -----------
 

@@ -67,7 +67,7 @@ open the V-V loop; the LNA itself is the extracted core there too.
 `signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
 SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
 extraction, the coupling row (sense to fbn, against 50 fF) and
-the planted layout fault. The core measures 622 x 468 um (291,320 um2).
+the planted layout fault. The core measures 777 x 498 um (387,032 um2).
 
 The planted faults are all caught: R1 and R2 exchanged in the feedback
 schematic and the drawn core (`gain_typical`), Rx drawn as two legs in
