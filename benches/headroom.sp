@@ -31,7 +31,7 @@ xr1 rd1 rg1 rs1 0 sky130_fd_pr__nfet_01v8 l=0.18 w=384 nf=64 ad={32*6*jn} as={33
 ed2 rd2 0 sense 0 1
 eg2 rg2 0 g2 0 1
 es2 rs2 0 s2 0 1
-xr2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 l=0.15 w=280 nf=28 ad={14*10*jn} as={15*10*jn} pd={28*(10+jn)} ps={30*(10+jn)}
+xr2 rd2 rg2 rs2 0 sky130_fd_pr__nfet_01v8 l=0.15 w=380 nf=38 ad={19*10*jn} as={20*10*jn} pd={38*(10+jn)} ps={40*(10+jn)}
 ed3 rd3 0 xcore.xn2.d3 0 1
 eg3 rg3 0 xcore.g3 0 1
 es3 rs3 0 xcore.xn2.s3 0 1
@@ -43,7 +43,7 @@ xrp rdp rgp rsp rsp sky130_fd_pr__pfet_01v8 l=1 w=80 nf=8 ad=14.5 as=14.5 pd=93.
 
 * Replica legs of the resistors that carry DC, each driven with its resistor's voltage
 eload aload 0 pk sense 1
-xload aload 0 0 sky130_fd_pr__res_high_po w=5.73 l=12.4
+xload aload 0 0 sky130_fd_pr__res_high_po w=5.73 l=9.4
 er1 ar1 0 xcore.s1 0 1
 xrr1 ar1 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.1
 erd3 ard3 0 vdd xcore.xn2.d3 1
@@ -51,14 +51,14 @@ xrd3a ard3 nrd3a 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrd3b nrd3a nrd3b 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrd3c nrd3b 0 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 erx arx 0 xcore.xn2.s3 0 1
-xrx arx 0 0 sky130_fd_pr__res_high_po w=5.73 l=8.0
+xrx arx 0 0 sky130_fd_pr__res_high_po w=5.73 l=7.25
 erbx arbx 0 xcore.xbias.s5 0 1
 xrbx1 arbx nrbx 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
 xrbx2 nrbx 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
 er4 ar4 0 vdd xcore.xbias.vb3 1
-xr4a ar4 nr4a 0 sky130_fd_pr__res_high_po w=1.41 l=20
-xr4b nr4a nr4b 0 sky130_fd_pr__res_high_po w=1.41 l=20
-xr4c nr4b 0 0 sky130_fd_pr__res_high_po w=1.41 l=20
+xr4a ar4 nr4a 0 sky130_fd_pr__res_high_po w=1.41 l=21
+xr4b nr4a nr4b 0 sky130_fd_pr__res_high_po w=1.41 l=21
+xr4c nr4b 0 0 sky130_fd_pr__res_high_po w=1.41 l=21
 erx4 arx4 0 xcore.xbias.s4 0 1
 xrx4 arx4 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.3
 

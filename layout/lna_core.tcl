@@ -11,33 +11,33 @@ set devices {
     M5     nfet    6     0.18  2   {iref iref s5}
     M4     nfet    6     0.15  1   {vb3 vb3 s4}
     MD     nfet    6     0.18  2   {vss vss vss}
-    M2     nfet    10    0.15  28  {sense g2 s2}
+    M2     nfet    10    0.15  38  {sense g2 s2}
     M3     nfet    6     0.15  16  {d3 g3 s3}
     R1     res     5.73  2.1   42  {s1 vss}
     R2     res     5.73  2.1   6   {fbv mid}
-    Rpd    res     5.73  1.54  4   {pd in}
+    Rpd    res     5.73  1.45  4   {pd in}
     Rbx    series  5.73  0.6   2   {s5 vss}
     Rb1    res     0.69  20    1   {iref g1}
     Rb3    res     0.69  20    1   {vb3 g3}
-    R4     series  1.41  20    3   {vdd vb3}
+    R4     series  1.41  19    4   {vdd vb3}
     Rx4    res     1.41  11.3  1   {s4 vss}
-    Rx     res     5.73  8.0   3   {s3 vss}
+    Rx     res     5.73  6.5   3   {s3 vss}
     Rd3a   series  5.73  16.4  3   {vdd d3}
     Rd3b   series  5.73  16.4  3   {vdd d3}
     Rd3c   series  5.73  16.4  3   {vdd d3}
     Rg2    res     0.69  9.5   1   {vdd g2}
-    Rload  res     5.73  12.4  18  {pk sense}
-    Rlg    res     5.73  1.1   4   {x g2}
+    Rload  res     5.73  9.4   18  {pk sense}
+    Rlg    res     5.73  0.55  4   {x g2}
     Rso    res     5.73  0.6   10  {sense out}
-    Rg3    res     5.73  2.2   2   {gc3 g3}
+    Rg3    res     5.73  1.2   2   {gc3 g3}
     Cin    mim     30    30    9   {g1 gx}
     Cf     mim     30    30    33  {mid s1}
     Cvb    mim     20    20    1   {iref vss}
     Cvb3   mim     20    20    1   {vb3 vss}
     Cg3    mim     30    30    3   {fbn gc3}
-    Ccomp  mim     10    10    1   {s3 vss}
+    Ccomp  mim     9     9     1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
-    C1     mim     30    30    1   {d1 x}
+    C1     mim     24    24    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}
 }
 

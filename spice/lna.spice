@@ -5,9 +5,9 @@
 * inductors, outside the core
 * Lb resonates with M1's gate above the band; 4 nH gives the input its voltage gain at 2.5 GHz
 * for the noise figure, which Rg3's hold on the N2 loop allows.
-xlb in gx ind_q10 l=4.5n
+xlb in gx ind_q10 l=4.25n
 * Lpd with Rpd loads the pin below the band only, where N2 turns regenerative
-xlpd pd board ind_q10 l=75n
+xlpd pd board ind_q10 l=43n
 * Ld carries M1's current into M2's source and is about 470 ohm at 1.5 GHz
 xld d1 s2 ind_q10 l=50n
 * Lg with C1 and Cgs2 resonates near 2 GHz
@@ -16,9 +16,9 @@ xlg x g2 ind_q10 l=16n
 xlpk vdd pk ind_q10 l=2n
 
 * Winding capacitance of the off-chip parts, from the minimum self-resonance of a 0402
-* wire-wound series (0402HR): 1.93 GHz at 51 nH and 1.65 GHz at 72 nH
+* wire-wound series (0402HR), 1.93 GHz at 51 nH
 cself_ld d1 s2 133f
-cself_lpd pd board 129f
+cself_lpd pd board 133f
 
 * Package ground: flip-chip bumps on a laminate, four ground bumps with their vias in
 * parallel, about 50 pH from the chip's ground to the board's. The source, the load and

@@ -117,10 +117,10 @@ N 200 1530 200 1550 {lab=vss}
 C {lab_pin.sym} 200 1550 3 0 {name=l21 lab=vss}
 N 160 1500 180 1500 {lab=vss}
 C {lab_pin.sym} 160 1500 0 0 {name=l22 lab=vss}
-T {three legs in series, about 15.3 kohm from VDD, set the N2 current. It rises with the supply, which is high at the cold corners and low at the hot ones} 340 1720 0 0 0.25 0.25 {}
+T {four legs in series, about 18.7 kohm from VDD, set the N2 current. It rises with the supply, which is high at the cold corners and low at the hot ones} 340 1720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1750 0 0 {name=R4[0]
 W=1.41
-L=21
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 160 1750 0 0 {name=l25 lab=vss}
 T {second leg} 340 1970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2000 0 0 {name=R4[1]
 W=1.41
-L=21
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -146,37 +146,50 @@ C {lab_pin.sym} 160 2000 0 0 {name=l28 lab=vss}
 T {third leg} 340 2220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2250 0 0 {name=R4[2]
 W=1.41
-L=21
+L=19
 model=res_high_po
 spiceprefix=X
 mult=1}
 N 200 2200 200 2220 {lab=r4b}
 C {lab_pin.sym} 200 2200 1 0 {name=l29 lab=r4b}
-N 200 2280 200 2300 {lab=vb3}
-C {lab_pin.sym} 200 2300 3 0 {name=l30 lab=vb3}
+N 200 2280 200 2300 {lab=r4c}
+C {lab_pin.sym} 200 2300 3 0 {name=l30 lab=r4c}
 N 160 2250 180 2250 {lab=vss}
 C {lab_pin.sym} 160 2250 0 0 {name=l31 lab=vss}
-T {holds vb3 against the RF on g3} 340 2470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2500 0 0 {name=Cvb3
+T {fourth leg} 340 2470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2500 0 0 {name=R4[3]
+W=1.41
+L=19
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 2450 200 2470 {lab=r4c}
+C {lab_pin.sym} 200 2450 1 0 {name=l32 lab=r4c}
+N 200 2530 200 2550 {lab=vb3}
+C {lab_pin.sym} 200 2550 3 0 {name=l33 lab=vb3}
+N 160 2500 180 2500 {lab=vss}
+C {lab_pin.sym} 160 2500 0 0 {name=l34 lab=vss}
+T {holds vb3 against the RF on g3} 340 2720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2750 0 0 {name=Cvb3
 model=cap_mim_m3_1
 W=20
 L=20
 MF=1
 spiceprefix=X}
-N 200 2450 200 2470 {lab=vb3}
-C {lab_pin.sym} 200 2450 1 0 {name=l32 lab=vb3}
-N 200 2530 200 2550 {lab=vss}
-C {lab_pin.sym} 200 2550 3 0 {name=l33 lab=vss}
-T {10 kohm feeds g3} 340 2720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 2750 0 0 {name=Rb3
+N 200 2700 200 2720 {lab=vb3}
+C {lab_pin.sym} 200 2700 1 0 {name=l35 lab=vb3}
+N 200 2780 200 2800 {lab=vss}
+C {lab_pin.sym} 200 2800 3 0 {name=l36 lab=vss}
+T {10 kohm feeds g3} 340 2970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 3000 0 0 {name=Rb3
 W=0.69
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 200 2700 200 2720 {lab=vb3}
-C {lab_pin.sym} 200 2700 1 0 {name=l34 lab=vb3}
-N 200 2780 200 2800 {lab=g3}
-C {lab_pin.sym} 200 2800 3 0 {name=l35 lab=g3}
-N 160 2750 180 2750 {lab=vss}
-C {lab_pin.sym} 160 2750 0 0 {name=l36 lab=vss}
+N 200 2950 200 2970 {lab=vb3}
+C {lab_pin.sym} 200 2950 1 0 {name=l37 lab=vb3}
+N 200 3030 200 3050 {lab=g3}
+C {lab_pin.sym} 200 3050 3 0 {name=l38 lab=g3}
+N 160 3000 180 3000 {lab=vss}
+C {lab_pin.sym} 160 3000 0 0 {name=l39 lab=vss}

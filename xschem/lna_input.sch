@@ -48,7 +48,7 @@ C {lab_pin.sym} 200 300 3 0 {name=l6 lab=gx}
 T {about 42 ohm in series with the 50 nH Lpd holds the pin at ground and loads it below the band, where N2 would make Re(Yin) negative} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rpd[3:0]
 W=5.73
-L=1.7
+L=1.45
 model=res_high_po
 spiceprefix=X
 mult=1}

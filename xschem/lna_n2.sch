@@ -10,11 +10,11 @@ C {iopin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=g3}
 C {iopin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=in}
 C {iopin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=vdd}
 C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vss}
-T {6.9 pF, corner near 2.3 MHz with Rb3} 340 -30 0 0 0.25 0.25 {}
+T {5.4 pF, corner near 3 MHz with Rb3} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cg3[2:0]
 model=cap_mim_m3_1
-W=34
-L=34
+W=30
+L=30
 MF=1
 spiceprefix=X}
 N 200 -50 200 -30 {lab=fbn}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 220 250 0 1 {name=l6 lab=vss}
 T {about 160 ohm in three legs sets the Gm of N2 and with it the input resistance, 17 um wide for M3's current} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rx[2:0]
 W=5.73
-L=7.25
+L=6.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -59,8 +59,8 @@ C {lab_pin.sym} 160 500 0 0 {name=l9 lab=vss}
 T {about 0.25 pF lifts Gm at the top of the band for the match at ff_hot. It is a MIM, so its boost grows at the high capacitor corner, and 0.4 pF took mu to 0.54 at ff_cold} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 750 0 0 {name=Ccomp
 model=cap_mim_m3_1
-W=10
-L=10
+W=9
+L=9
 MF=1
 spiceprefix=X}
 N 200 700 200 720 {lab=s3}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 200 800 3 0 {name=l11 lab=vss}
 T {two legs, about 85 ohm, lag N2's transconductance at the top of the band, which holds the input conductance positive at ff_cold. Without it mu fell to 0.60 there} 340 1470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rg3[1:0]
 W=5.73
-L=1.7
+L=1.2
 model=res_high_po
 spiceprefix=X
 mult=1}
