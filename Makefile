@@ -19,7 +19,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # processes start in the same second.
 XSCHEM_TCL := set top_is_subckt 1; set undo_type memory; set bespice_listen_port {}
 
-.PHONY: all netlists venv model check test typical stability-plot design-runs bias-loop signoff datasheet-plots clean
+.PHONY: all netlists venv model model-iip3 check test typical stability-plot design-runs bias-loop signoff datasheet-plots clean
 
 all: netlists model
 
@@ -43,6 +43,23 @@ build/model/lna.osdi: model/lna.va
 	@mkdir -p build/model
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
 	@test -s $@ || { echo "error: openvaf wrote no $@" >&2; exit 1; }
+
+# Model IIP3 at 1.5 GHz against the transistors at each corner, nominal devices
+MODEL_IIP3_RUNS := $(foreach corner,$(CORNERS),model.$(corner) twotone.$(corner))
+MODEL_IIP3_JOBS ?= 3
+
+model-iip3: netlists venv layout model
+	@rm -rf build/model-iip3
+	@$(MAKE) --no-print-directory -j $(MODEL_IIP3_JOBS) $(MODEL_IIP3_RUNS:%=build/model-iip3/%.log)
+	$(VPY) -m elkloop.model_iip3 build/model-iip3 | tee build/model-iip3/table.txt
+
+# Run one bench at one corner, named as BENCH.CORNER
+build/model-iip3/%.log:
+	@mkdir -p build/model-iip3
+	@echo "model-iip3: $(word 1,$(subst ., ,$*)) at $(word 2,$(subst ., ,$*))"
+	@$(SIM) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) --samples 0 --out build/model-iip3/$* \
+	  > $@.part 2>&1 || { tail -20 $@.part >&2; exit 1; }
+	@mv $@.part $@
 
 # Python packages of the measurements
 venv: $(VENV)/.done
@@ -107,7 +124,7 @@ datasheet-plots: venv layout-png
 
 clean:
 	rm -rf build/xschem build/signoff build/typical build/design build/model build/layout \
-	  build/sweep build/sweep-schematic build/gate build/noise-shares build/noise_shares.toml
+	  build/sweep build/sweep-schematic build/gate build/noise-shares build/noise_shares.toml build/model-iip3
 
 # Corner sweep and gate-resistance noise, outside sign-off
 .PHONY: sweep sweep-schematic gate-noise

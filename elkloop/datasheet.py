@@ -8,25 +8,11 @@ from pathlib import Path
 import numpy as np
 
 from elkloop.measure import BAND, WIDE, db20, mu_factor, noise_curve, read_network, twotone
-from elkloop.model import IIP3_CENTRES, read_sparameters
-from elkloop.wrdata import NUMBER, InputError, read_text
+from elkloop.model import read_iip3_band, read_sparameters
+from elkloop.wrdata import InputError
 
 CORNERS = ("tt", "ss_cold", "ff_cold", "ff_hot", "ss_hot_low")
 TARGET = "make datasheet-plots"
-
-
-def read_iip3_band(path: Path) -> tuple[np.ndarray, np.ndarray]:
-    """Centre frequencies and model IIP3 of iip3_band.txt, two numbers a row"""
-    rows = []
-    for number, line in enumerate(read_text(path, "row").splitlines(), 1):
-        fields = line.split()
-        if len(fields) != 2 or not all(NUMBER.fullmatch(x) for x in fields):
-            raise InputError(f"{path}: line {number} is not two numbers")
-        rows.append([float(x) for x in fields])
-    if len(rows) != len(IIP3_CENTRES):
-        raise InputError(f"{path}: {len(rows)} rows, {len(IIP3_CENTRES)} expected")
-    f, iip3 = np.array(rows).T
-    return f, iip3
 
 
 def worst_noise(spec: Path, corner: str) -> tuple[np.ndarray, np.ndarray]:

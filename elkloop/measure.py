@@ -158,8 +158,8 @@ def check_tone_run(path: Path, level: float, t: np.ndarray) -> None:
                              f"the name gives {level:g} dBm")
 
 
-def spectrum_dbm(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path: Path) -> np.ndarray:
-    """Power into 50 ohm (dBm) of each FFT bin over the last window seconds of v(t)"""
+def spectrum_phasors(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path: Path) -> np.ndarray:
+    """Complex amplitude of each FFT bin over the last window seconds of v(t), in phase with t = 0"""
     dt = (t[-1] - t[0]) / (len(t) - 1)
     if np.max(np.abs(np.diff(t) - dt)) > 1e-6 * dt:
         raise InputError(f"{path}: the time step is not uniform (use linearize)")
@@ -176,7 +176,13 @@ def spectrum_dbm(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path
         raise InputError(f"{path}: the window holds {n} samples, {needed} needed to keep order "
                          f"{MAX_ORDER} products below Nyquist")
 
-    amplitude = 2 * np.abs(np.fft.rfft(v[-n:])) / n
+    bins = np.arange(n // 2 + 1)
+    return 2 * np.fft.rfft(v[-n:]) / n * np.exp(-2j * np.pi * bins * t[-n] / window)
+
+
+def spectrum_dbm(t: np.ndarray, v: np.ndarray, window: float, f_max: float, path: Path) -> np.ndarray:
+    """Power into 50 ohm (dBm) of each FFT bin over the last window seconds of v(t)"""
+    amplitude = np.abs(spectrum_phasors(t, v, window, f_max, path))
     with np.errstate(divide="ignore"):
         return 10 * np.log10(amplitude ** 2 / (2 * Z0) / 1e-3)
 

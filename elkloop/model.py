@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
 import os
 import re
@@ -13,23 +14,39 @@ from typing import Callable, NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from elkloop.measure import BAND, Z0, db20, noise_figure_db, spectrum_dbm, tone_powers, twotone, within
-from elkloop.measure import MIN_FLOOR_MARGIN, SLOPE_RANGE, print_figures
-from elkloop.wrdata import InputError, read_printed, read_wrdata, require_density, require_span, require_stop
+from elkloop.measure import BAND, Z0, db20, noise_figure_db, spectrum_dbm, spectrum_phasors, tone_powers, twotone
+from elkloop.measure import FLOOR_BAND, MAX_ORDER, MIN_FLOOR_MARGIN, SLOPE_RANGE, print_figures, within
+from elkloop.wrdata import (NUMBER, InputError, read_printed, read_text, read_wrdata, require_density,
+                            require_span, require_stop)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "lna.osdi"
 
 CENTRE = 1.5e9
-FIT_BAND = (1.0e9, 2.0e9)
+# The forms miss N1's gain by about 6 % at 1.5 GHz when fitted from 1 to 2 GHz, which put S21
+# 0.54 dB high at ff_hot, so they are fitted over the middle half of that.
+FIT_BAND = (1.25e9, 1.75e9)
 FIT_STARTS = 12
 BAND_STEP = 25e6
 NOISE_FREQUENCY = 1e9
 COUPLING = 100e-12
 TONE_OFFSET = 50e6
 TONE_WINDOW = 20e-9
-IIP3_CENTRES = tuple(np.linspace(0.5e9, 2.5e9, 9))
+IIP3_CENTRES = tuple(0.5e9 + 0.25e9 * k for k in range(9))
+
+# Tone testbenches of the nonlinear terms: two tones at 1.45 and 1.55 GHz, and N2's
+# mixing of 1.45 GHz with the beat and with 3.1 GHz
+TONES = (CENTRE - TONE_OFFSET, CENTRE + TONE_OFFSET)
+MIX_TONES = (TONES[0], TONES[1] - TONES[0], 2 * TONES[1])
+N1_SECOND_ORDER = {"f2 - f1": (-1, 1), "f1 + f2": (1, 1), "2f1": (2, 0), "2f2": (0, 2)}
+N2_SECOND_ORDER = {"f1 - beat": (1, -1, 0), "f1 + beat": (1, 1, 0), "2f2 - f1": (-1, 0, 1)}
+N2_THIRD_ORDER = {"2f1 - f2": (2, -1), "2f2 - f1": (-1, 2)}
+LEVELS = ("low", "high")
+TONE_DECKS = {"n1_tones": {"low": "2m", "high": "4m"}, "n2_tones": {"low": "15m", "high": "30m"},
+              "n2_mix": {"low": "15m", "high": "30m"}}
+IM2_SLOPE_RANGE = (1.7, 2.3)
+N2_LINEAR_TOLERANCE = 0.05
 SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                               r"no such command|unable to open|undefined parameter", re.I | re.M)
 Parameters = dict[str, float]
@@ -255,31 +272,169 @@ def tone_amplitudes(path: Path, f1: float, f2: float) -> tuple[float, float, flo
     return (run["tone1"], *volts)
 
 
-def cubic_term(folder: Path, f1: float = CENTRE - TONE_OFFSET, f2: float = CENTRE + TONE_OFFSET) -> float:
-    """c3 of y = x - c3 x^3 at sense, from the N1 block's two tones at two levels"""
-    low = tone_amplitudes(folder / "n1_tones_low.txt", f1, f2)
-    high = tone_amplitudes(folder / "n1_tones_high.txt", f1, f2)
-    for name, (_, _, im3, floor) in (("low", low), ("high", high)):
+def cubic_term(folder: Path, f1: float = CENTRE - TONE_OFFSET, f2: float = CENTRE + TONE_OFFSET,
+               levels: tuple[str, ...] = LEVELS) -> float:
+    """c3 of y = x - c3 x^3 at sense, from the N1 block's two tones, slope checked where both levels ran"""
+    records = {level: tone_amplitudes(folder / f"n1_tones_{level}.txt", f1, f2) for level in levels}
+    for name, (_, _, im3, floor) in records.items():
         if not 20 * math.log10(im3 / floor) >= MIN_FLOOR_MARGIN:
             raise InputError(f"n1_tones_{name}: IM3 stands less than {MIN_FLOOR_MARGIN:g} dB above the floor")
-    slope = math.log(high[2] / low[2]) / math.log(high[0] / low[0])
-    if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
-        raise InputError(f"N1 block IM3 slope {slope:.3f} is outside {SLOPE_RANGE[0]} to {SLOPE_RANGE[1]}")
-    _, fundamental, im3, _ = low
+    if len(records) > 1:
+        low, high = records["low"], records["high"]
+        slope = math.log(high[2] / low[2]) / math.log(high[0] / low[0])
+        if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+            raise InputError(f"N1 block IM3 slope {slope:.3f} is outside {SLOPE_RANGE[0]} to {SLOPE_RANGE[1]}")
+    _, fundamental, im3, _ = records["low"]
     return 4 * im3 / (3 * fundamental ** 3)
+
+
+# Second-order terms and N2's polynomial
+
+class ToneRecord(NamedTuple):
+    tone: float                      # amplitude of the first source, V
+    spectra: dict[str, np.ndarray]   # complex amplitude of each FFT bin, in phase with t = 0
+
+
+def read_tone_record(path: Path, vectors: tuple[str, ...], f_max: float) -> ToneRecord:
+    run_path = path.with_suffix(".run")
+    t, vec = read_wrdata(path, "time", {name: "real" for name in vectors})
+    run = read_printed(run_path, ("tstop", "tone1"))
+    require_stop(path, t, run["tstop"], run_path)
+    if not run["tone1"] > 0:
+        raise InputError(f"{run_path}: tone1 is {run['tone1']:g} V")
+    return ToneRecord(run["tone1"], {name: spectrum_phasors(t, vec[name], TONE_WINDOW, f_max, path)
+                                     for name in vectors})
+
+
+def tone_bin(f: float) -> int:
+    k = round(f * TONE_WINDOW)
+    if k < 1 or abs(f * TONE_WINDOW - k) > 1e-6 * k:
+        raise InputError(f"the window {TONE_WINDOW:g} s holds no whole number of periods of {f:g} Hz")
+    return k
+
+
+def product_frequency(frequencies: tuple[float, ...], orders: tuple[int, ...]) -> float:
+    return sum(m * f for m, f in zip(orders, frequencies))
+
+
+def product_basis(phasors: list[complex], orders: tuple[int, ...]) -> complex:
+    """Phasor at the product given by orders of x^n, where x is the sum of the tones and n = sum |orders|
+
+    A tone is Re(V exp(j w t)), and a negative order takes its conjugate."""
+    n = sum(abs(m) for m in orders)
+    value = complex(2 ** (1 - n) * math.factorial(n))
+    for phasor, m in zip(phasors, orders):
+        value *= (phasor if m > 0 else phasor.conjugate()) ** abs(m) / math.factorial(abs(m))
+    return value
+
+
+def floor_amplitude(spectrum: np.ndarray, frequencies: tuple[float, ...], path: Path) -> float:
+    """Highest bin in FLOOR_BAND clear of every product of the tones up to order MAX_ORDER"""
+    tone_bins = [tone_bin(f) for f in frequencies]
+    bins = np.arange(len(spectrum))
+    clear = within(bins / TONE_WINDOW, *FLOOR_BAND)
+    for orders in itertools.product(range(-MAX_ORDER, MAX_ORDER + 1), repeat=len(tone_bins)):
+        if sum(abs(m) for m in orders) <= MAX_ORDER:
+            clear &= np.abs(bins - abs(sum(m * k for m, k in zip(orders, tone_bins)))) > 1
+    if not clear.any():
+        raise InputError(f"{path}: no bin from {FLOOR_BAND[0]:g} to {FLOOR_BAND[1]:g} Hz is clear of the products")
+    return float(np.abs(spectrum[clear]).max())
+
+
+class Term(NamedTuple):
+    tone: float          # amplitude of the first source, V
+    value: complex       # least-squares coefficient over the products
+    size: float          # rms amplitude of the products
+
+
+def fit_term(path: Path, tone: float, output: np.ndarray, drive: list[complex], frequencies: tuple[float, ...],
+             products: dict[str, tuple[int, ...]]) -> Term:
+    """Coefficient of one order of a polynomial from its products in the output spectrum
+
+    drive holds the input's phasor at each of the frequencies. Every product must stand
+    MIN_FLOOR_MARGIN above the numerical floor of the output."""
+    floor = floor_amplitude(output, frequencies, path)
+    measured, basis = [], []
+    for name, orders in products.items():
+        value = output[tone_bin(product_frequency(frequencies, orders))]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            margin = 20 * np.log10(abs(value) / floor)
+        if not margin >= MIN_FLOOR_MARGIN:
+            raise InputError(f"{path}: the product {name} stands {margin:.1f} dB above the floor, "
+                             f"{MIN_FLOOR_MARGIN:g} dB needed")
+        measured.append(value)
+        basis.append(product_basis(drive, orders))
+    b, m = np.array(basis), np.array(measured)
+    return Term(tone, complex(np.vdot(b, m) / np.vdot(b, b)), float(np.sqrt(np.mean(np.abs(m) ** 2))))
+
+
+def real_coefficient(terms: list[Term], name: str, order: int, slope_range: tuple[float, float]) -> float:
+    """Signed magnitude of the first level's coefficient, the slope checked against the second level"""
+    if len(terms) > 1:
+        low, high = terms[:2]
+        slope = math.log(high.size / low.size) / math.log(high.tone / low.tone)
+        if not slope_range[0] <= slope <= slope_range[1]:
+            raise InputError(f"{name}: slope {slope:.3f} of the order {order} products is outside "
+                             f"{slope_range[0]} to {slope_range[1]}")
+    value = terms[0].value
+    return math.copysign(abs(value), value.real)
+
+
+def second_order_term(folder: Path, levels: tuple[str, ...] = LEVELS) -> float:
+    """c2 of y = x + c2 x^2 at sense, from the N1 block's two tones: the beat and the products near 3 GHz"""
+    terms = []
+    for level in levels:
+        path = folder / f"n1_tones_{level}.txt"
+        record = read_tone_record(path, ("v(sense)",), max(TONES))
+        sense = record.spectra["v(sense)"]
+        drive = [sense[tone_bin(f)] for f in TONES]
+        terms.append(fit_term(path, record.tone, sense, drive, TONES, N1_SECOND_ORDER))
+    return real_coefficient(terms, "N1 block IM2", 2, IM2_SLOPE_RANGE)
+
+
+def n2_record(path: Path, p: Parameters, frequencies: tuple[float, ...]) -> tuple[float, np.ndarray, list[complex]]:
+    """(tone, N2's current over gm0, drive at each tone) of an N2 tone record
+
+    The drive is the sense voltage through the fitted (1 + s / wz) / (1 + s / wp), and
+    the current at each tone inside the fit band must follow gm0 times it."""
+    record = read_tone_record(path, ("v(sense)", "i(vin)"), max(frequencies))
+    output = -record.spectra["i(vin)"] / p["gm0"]
+    drive = []
+    for f in frequencies:
+        u = record.spectra["v(sense)"][tone_bin(f)] * zero_pole(2j * np.pi * f, p["gm_zero"], p["gm_pole"])
+        ratio = output[tone_bin(f)] / u
+        if within(np.array([f]), *FIT_BAND)[0] and not abs(ratio - 1) <= N2_LINEAR_TOLERANCE:
+            raise InputError(f"{path}: N2's current at {f / 1e9:g} GHz is {abs(ratio):.3f} times the fitted gm "
+                             f"at {np.degrees(np.angle(ratio)):.1f} degrees (the tone and AC blocks disagree)")
+        drive.append(u)
+    return record.tone, output, drive
+
+
+def n2_terms(folder: Path, p: Parameters, levels: tuple[str, ...] = LEVELS) -> Parameters:
+    """k2 and k3 of N2's gm0 (u + k2 u^2 + k3 u^3), u its drive, from the mixing and two-tone records"""
+    second, third = [], []
+    for level in levels:
+        path = folder / f"n2_mix_{level}.txt"
+        tone, output, drive = n2_record(path, p, MIX_TONES)
+        second.append(fit_term(path, tone, output, drive, MIX_TONES, N2_SECOND_ORDER))
+        path = folder / f"n2_tones_{level}.txt"
+        tone, output, drive = n2_record(path, p, TONES)
+        third.append(fit_term(path, tone, output, drive, TONES, N2_THIRD_ORDER))
+    return {"k2": real_coefficient(second, "N2 block mixing", 2, IM2_SLOPE_RANGE),
+            "k3": real_coefficient(third, "N2 block IM3", 3, SLOPE_RANGE)}
 
 
 # Simulation
 
-def write_deck(name: str, folder: Path, **fields: str) -> Path:
-    """Copy a deck of benches/model into folder, filling its @FIELD@ marks"""
+def write_deck(name: str, folder: Path, stem: str | None = None, **fields: str) -> Path:
+    """Copy a deck of benches/model into folder as stem.sp, filling its @FIELD@ marks"""
     text = (DECKS / f"{name}.sp").read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key.upper()}@", value)
     left = re.findall(r"@[A-Z0-9]+@", text)
     if left:
         raise InputError(f"{name}.sp: unfilled {', '.join(sorted(set(left)))}")
-    deck = folder / f"{name}.sp"
+    deck = folder / f"{stem or name}.sp"
     deck.write_text(text)
     return deck
 
@@ -338,12 +493,16 @@ def read_noise_figure(path: Path) -> float:
     return float(noise_figure_db(np.array([read_noise_density(path)]), Z0)[0])
 
 
+def iip3_folder(folder: Path, centre: float) -> Path:
+    return folder / f"iip3_{round(centre / 1e6)}mhz"
+
+
 def iip3_sweep(folder: Path, p: Parameters, osdi: Path) -> list[tuple[float, float]]:
     """Model IIP3 at each centre frequency, tones 50 MHz either side"""
     rows = []
     for centre in IIP3_CENTRES:
         f1, f2 = centre - TONE_OFFSET, centre + TONE_OFFSET
-        sub = folder / f"iip3_{round(centre / 1e6)}mhz"
+        sub = iip3_folder(folder, centre)
         sub.mkdir(exist_ok=True)
         simulate(write_deck("model_tones", sub, parameters=model_line(p), osdi=str(osdi),
                             f1=f"{f1:.6g}", f2=f"{f2:.6g}"))
@@ -352,7 +511,24 @@ def iip3_sweep(folder: Path, p: Parameters, osdi: Path) -> list[tuple[float, flo
     return rows
 
 
-def run_model(folder: Path, header: Path, netlist: Path, nominal_typical: bool, osdi: Path) -> dict[str, float]:
+def read_iip3_band(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Centre frequencies and model IIP3 of iip3_band.txt, one row for each of IIP3_CENTRES"""
+    rows = []
+    for number, line in enumerate(read_text(path, "row").splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 2 or not all(NUMBER.fullmatch(x) for x in fields):
+            raise InputError(f"{path}: line {number} is not two numbers")
+        rows.append([float(x) for x in fields])
+    if len(rows) != len(IIP3_CENTRES):
+        raise InputError(f"{path}: {len(rows)} rows, {len(IIP3_CENTRES)} expected")
+    f, iip3 = np.array(rows).T
+    for number, (got, centre) in enumerate(zip(f, IIP3_CENTRES), 1):
+        if abs(got - centre) > 1e-6 * centre:
+            raise InputError(f"{path}: line {number} is at {got:g} Hz, {centre:g} expected")
+    return f, iip3
+
+
+def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: bool, osdi: Path) -> dict[str, float]:
     fields = {"header": str(header), "netlist": str(netlist), "root": str(ROOT)}
 
     # Block testbenches and the transistor LNA
@@ -363,12 +539,18 @@ def run_model(folder: Path, header: Path, netlist: Path, nominal_typical: bool, 
     p = fit_blocks(blocks)
     p.update(noise_sources(folder))
 
-    # The cubic term is characterised where the band IIP3 sweep runs
-    p["c3"] = 0.0
-    if nominal_typical:
-        print("model: n1_tones", file=sys.stderr)
-        simulate(write_deck("n1_tones", folder, **fields))
-        p["c3"] = cubic_term(folder)
+    # Nonlinear terms. A mismatch sample fits its own from the low level of each tone testbench
+    # alone, because CI runs no nominal model at the other corners to reuse. The slopes are
+    # checked with nominal devices, and the high levels would add a minute of CPU to each sample.
+    levels = LEVELS if nominal else LEVELS[:1]
+    for name, tones in TONE_DECKS.items():
+        for level in levels:
+            stem = f"{name}_{level}"
+            print(f"model: {stem}", file=sys.stderr)
+            simulate(write_deck(name, folder, stem, tone=tones[level], record=stem, **fields))
+    p["c2"] = second_order_term(folder, levels)
+    p["c3"] = cubic_term(folder, levels=levels)
+    p.update(n2_terms(folder, p, levels))
     (folder / "model_parameters.txt").write_text(
         "".join(f"{name} {value:.9g}\n" for name, value in p.items()))
     for name, value in p.items():
@@ -378,15 +560,20 @@ def run_model(folder: Path, header: Path, netlist: Path, nominal_typical: bool, 
     simulate(write_deck("model_sp", folder, parameters=model_line(p), osdi=str(osdi)))
     figures = s21_figures(folder)
 
-    # Noise at 1 GHz and the band IIP3 sweep, at tt with nominal devices only
-    if nominal_typical:
+    # Noise at 1 GHz, at tt with nominal devices only
+    if nominal and corner == "tt":
         simulate(write_deck("model_noise", folder, parameters=model_line(p), osdi=str(osdi)))
         simulate(write_deck("lna_noise", folder, **fields))
         figures["nf_1g_model_db"] = read_noise_figure(folder / "model_noise.txt")
         figures["nf_1g_lna_db"] = read_noise_figure(folder / "lna_noise.txt")
+
+    # Band IIP3 sweep with nominal devices, at every corner
+    if nominal:
         rows = iip3_sweep(folder, p, osdi)
         (folder / "iip3_band.txt").write_text("".join(f"{f:.6g} {v:.6g}\n" for f, v in rows))
+        _, iip3 = read_iip3_band(folder / "iip3_band.txt")
         figures["iip3_band_min_dbm"] = lowest_iip3(rows)[1]
+        figures["iip3_1g5_model_dbm"] = float(iip3[IIP3_CENTRES.index(CENTRE)])
     return figures
 
 
@@ -396,7 +583,7 @@ def main(argv: list[str] | None = None) -> int:
         description="Simulate the block testbenches, fit the Verilog-A model, run it against the "
                     "transistor LNA and print its figures as 'name = value' lines. Reads "
                     "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_SEED; "
-                    "the band IIP3 sweep runs at tt with nominal devices only.")
+                    "the band IIP3 sweep runs with nominal devices only, and the noise figures at tt.")
     parser.add_argument("--osdi", type=Path, default=OSDI, help=f"compiled model ({OSDI.relative_to(ROOT)})")
     args = parser.parse_args(argv)
 
@@ -409,10 +596,9 @@ def main(argv: list[str] | None = None) -> int:
     if not args.osdi.is_file():
         print(f"elkloop.model: no compiled model {args.osdi} (make model)", file=sys.stderr)
         return 1
-    nominal_typical = env["CORNER"] == "tt" and not env["SEED"]
-
     return print_figures("elkloop.model", lambda: (run_model(
-        Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), nominal_typical, args.osdi.resolve()), []))
+        Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), env["CORNER"], not env["SEED"],
+        args.osdi.resolve()), []))
 
 
 if __name__ == "__main__":

@@ -39,14 +39,19 @@ module elkloop_lna(in, out, vss);
   // series output resistance Rso
   parameter real rso = 10.7 from (0:inf);
 
-  // cubic term at N1's output, in 1/V^2
+  // second- and third-order terms at N1's output, in 1/V and 1/V^2
+  parameter real c2 = 0;
   parameter real c3 = 0 from [0:inf);
+
+  // second- and third-order terms of N2's transconductance, in 1/V and 1/V^2
+  parameter real k2 = 0;
+  parameter real k3 = 0;
 
   // input-referred noise densities, V/sqrt(Hz) and A/sqrt(Hz)
   parameter real vn = 0 from [0:inf);
   parameter real in_noise = 0 from [0:inf);
 
-  real y;
+  real x, y, n2_drive;
 
   analog begin
     // input-referred noise
@@ -67,8 +72,9 @@ module elkloop_lna(in, out, vss);
     I(core_rate, vss) <+ V(core_rate, vss) - ddt(V(core, vss)) / (`M_TWO_PI * f0);
     I(core, vss) <+ V(core, vss) + V(core_rate, vss) / q + ddt(V(core_rate, vss)) / (`M_TWO_PI * f0) - a0 * V(gate, vss);
 
-    // cubic term on the open-circuit voltage at sense
-    y = V(core, vss) - c3 * V(core, vss) * V(core, vss) * V(core, vss);
+    // second- and third-order terms on the open-circuit voltage at sense
+    x = V(core, vss);
+    y = x + c2 * x * x - c3 * x * x * x;
     I(sense, vss) <+ (V(sense, vss) - y) / rs + cs * ddt(V(sense, vss) - y);
     I(sense, out) <+ V(sense, out) / rso;
 
@@ -76,9 +82,12 @@ module elkloop_lna(in, out, vss);
     I(feedback, vss) <+ V(feedback, vss) + ddt(V(feedback, vss)) / (`M_TWO_PI * beta_pole)
                    - beta0 * (V(sense, vss) + ddt(V(sense, vss)) / (`M_TWO_PI * beta_zero));
 
-    // V-I loop: N2 draws gm0 (1 + s / wz) / (1 + s / wp) times the sense voltage from the input
+    // V-I loop: N2's drive is (1 + s / wz) / (1 + s / wp) times the sense voltage
     I(n2, vss) <+ V(n2, vss) + ddt(V(n2, vss)) / (`M_TWO_PI * gm_pole)
              - (V(sense, vss) + ddt(V(sense, vss)) / (`M_TWO_PI * gm_zero));
-    I(inner, vss) <+ gm0 * V(n2, vss);
+
+    // N2 draws gm0 times a polynomial of its drive from the input
+    n2_drive = V(n2, vss);
+    I(inner, vss) <+ gm0 * (n2_drive + k2 * n2_drive * n2_drive + k3 * n2_drive * n2_drive * n2_drive);
   end
 endmodule

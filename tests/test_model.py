@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from elkloop import model
+from elkloop import model, model_iip3
 from elkloop.wrdata import InputError
 
 # Parameters near the fit at typical
@@ -57,12 +57,12 @@ def test_fit_gives_back_known_parameters():
 
 
 def test_rso_is_the_mean_over_the_fit_band():
-    print("rso of 10.66 ohm about a symmetric ramp from 1 to 2 GHz, 30 ohm outside")
+    print("rso of 10.66 ohm about a symmetric ramp from 1.25 to 1.75 GHz, 30 ohm outside")
     blocks = known_blocks()
     f = blocks.f
-    inside = (f >= 1e9 - 1) & (f <= 2e9 + 1)
-    rso = np.where(inside, 10.66 + 0.5 * (f - 1.5e9) / 0.5e9, 30.0) + 5j
-    assert inside.sum() == 41
+    inside = (f >= 1.25e9 - 1) & (f <= 1.75e9 + 1)
+    rso = np.where(inside, 10.66 + 0.5 * (f - 1.5e9) / 0.25e9, 30.0) + 5j
+    assert model.FIT_BAND == (1.25e9, 1.75e9) and inside.sum() == 21
     assert model.fit_blocks(blocks._replace(rso=rso))["rso"] == pytest.approx(10.66, rel=1e-9)
 
 
@@ -311,3 +311,282 @@ def test_command_with_a_failed_block_run_prints_no_figure(monkeypatch, tmp_path,
     assert model.main(["--osdi", str(osdi)]) == 1
     captured = capsys.readouterr()
     assert "ngspice failed" in captured.err and " = " not in captured.out
+
+
+# Tone records of the nonlinear terms
+
+STOP, STEP = 80e-9, 2e-12
+N2_KNOWN = {"gm0": 3.5e-3, "gm_zero": 0.96e9, "gm_pole": 1.02e9}
+
+
+def write_record(folder, name, tone, columns, stop=STOP, step=STEP):
+    """wrdata time record of real vectors, with its run file of tstop and tone1"""
+    t = np.arange(round(stop / step) + 1) * step
+    values = {vector: shape(t) for vector, shape in columns.items()}
+    header = " time                " + "".join(f"{vector:<20}" for vector in values)
+    rows = "".join(" " + f"{x:.12e}" + "".join(f" {v[i]: .12e}" for v in values.values()) + "\n"
+                   for i, x in enumerate(t))
+    (folder / f"{name}.txt").write_text(header + "\n" + rows)
+    (folder / f"{name}.run").write_text(f"tstop = {stop:.6e}\ntone1 = {tone:.6e}\n")
+
+
+def tones(frequencies, amplitudes, phases):
+    return lambda t: sum(a * np.cos(2 * np.pi * f * t + phase) for f, a, phase in zip(frequencies, amplitudes, phases))
+
+
+def write_n1_records(folder, c2, c3, gain=8.0, levels=(("low", 2e-3), ("high", 4e-3)), spur=0.0):
+    """N1 block records of y = x + c2 x^2 - c3 x^3, x the two tones behind a gain, a spur at 0.5 GHz as the floor"""
+    for level, tone in levels:
+        x = tones(model.TONES, (gain * tone,) * 2, (0.3, -1.1))
+        write_record(folder, f"n1_tones_{level}", tone, {"v(sense)": lambda t: x(t) + c2 * x(t) ** 2 - c3 * x(t) ** 3
+                                                         + spur * np.cos(2 * np.pi * 0.5e9 * t + 0.4)})
+
+
+def n2_current(p, k2, k3, frequencies, amplitudes, phases):
+    """-i(vin) of N2 drawing gm0 (u + k2 u^2 + k3 u^3), u the sense tones through its zero and pole"""
+    shaped = []
+    for f, a, phase in zip(frequencies, amplitudes, phases):
+        h = model.zero_pole(2j * np.pi * f, p["gm_zero"], p["gm_pole"])
+        shaped.append((abs(h) * a, phase + np.angle(h)))
+    u = tones(frequencies, *zip(*shaped))
+    return lambda t: -p["gm0"] * (u(t) + k2 * u(t) ** 2 + k3 * u(t) ** 3)
+
+
+def write_n2_records(folder, k2, k3, p=N2_KNOWN, levels=(("low", 15e-3), ("high", 30e-3))):
+    for level, tone in levels:
+        for name, frequencies, amplitudes in (("n2_tones", model.TONES, (tone, tone)),
+                                              ("n2_mix", model.MIX_TONES, (tone, tone / 5, tone / 5))):
+            phases = (0.2, -0.7, 1.3)[:len(frequencies)]
+            write_record(folder, f"{name}_{level}", tone,
+                         {"v(sense)": tones(frequencies, amplitudes, phases),
+                          "i(vin)": n2_current(p, k2, k3, frequencies, amplitudes, phases)})
+
+
+def test_phasors_are_in_phase_with_time_zero():
+    t = np.arange(10001) * STEP
+    v = 0.3 * np.cos(2 * np.pi * 1.45e9 * t + 0.8) + 0.1 * np.cos(2 * np.pi * 0.1e9 * t - 2.0)
+    spectrum = model.spectrum_phasors(t, v, model.TONE_WINDOW, 1.55e9, Path("record"))
+    assert abs(spectrum[model.tone_bin(1.45e9)] - 0.3 * np.exp(0.8j)) < 1e-9
+    assert abs(spectrum[model.tone_bin(0.1e9)] - 0.1 * np.exp(-2.0j)) < 1e-9
+
+
+@pytest.mark.parametrize("orders, expected", [((-1, 1), "b * a.conjugate()"), ((1, 1), "a * b"),
+                                              ((2, 0), "a * a / 2"), ((2, -1), "0.75 * a * a * b.conjugate()")])
+def test_product_basis_of_a_polynomial(orders, expected):
+    a, b = 0.02 * np.exp(0.4j), 0.03 * np.exp(-1.2j)
+    assert model.product_basis([a, b], orders) == pytest.approx(eval(expected))
+
+
+@pytest.mark.parametrize("c2", [-1.5, 0.8])
+def test_second_order_term_of_a_known_polynomial(tmp_path, c2):
+    print(f"y = x + {c2} x^2 - 3 x^3 behind a gain of 8, tones of 2 and 4 mV")
+    write_n1_records(tmp_path, c2, 3.0)
+    assert close(model.second_order_term(tmp_path), c2, 0.01)
+    assert close(model.cubic_term(tmp_path), 3.0, 0.01)
+
+
+def test_second_order_term_from_the_low_level_alone(tmp_path):
+    write_n1_records(tmp_path, -1.5, 3.0, levels=(("low", 2e-3),))
+    assert close(model.second_order_term(tmp_path, levels=("low",)), -1.5, 0.01)
+    assert close(model.cubic_term(tmp_path, levels=("low",)), 3.0, 0.01)
+
+
+def test_second_order_term_refuses_a_wrong_slope(tmp_path):
+    print("the high level's products four times too large")
+    write_n1_records(tmp_path, -1.5, 3.0, levels=(("low", 2e-3),))
+    write_n1_records(tmp_path, -6.0, 3.0, levels=(("high", 4e-3),))
+    with pytest.raises(InputError, match="N1 block IM2: slope 4.0"):
+        model.second_order_term(tmp_path)
+
+
+def test_second_order_term_refuses_products_in_the_floor(tmp_path):
+    print("spur 15 dB under the beat of the low level")
+    write_n1_records(tmp_path, -1.5, 3.0, spur=1.5 * (8 * 2e-3) ** 2 / 10 ** (15 / 20))
+    with pytest.raises(InputError, match=r"n1_tones_low\.txt: the product f2 - f1 stands"):
+        model.second_order_term(tmp_path)
+
+
+@pytest.mark.parametrize("k2, k3", [(0.53, -0.84), (-0.4, 2.5)])
+def test_n2_terms_of_a_known_polynomial(tmp_path, k2, k3):
+    print(f"N2 draws gm0 (u + {k2} u^2 + {k3} u^3) behind its zero and pole")
+    write_n2_records(tmp_path, k2, k3)
+    fitted = model.n2_terms(tmp_path, N2_KNOWN)
+    assert close(fitted["k2"], k2, 0.01) and close(fitted["k3"], k3, 0.01), fitted
+
+
+def test_n2_terms_from_the_low_level_alone(tmp_path):
+    write_n2_records(tmp_path, 0.53, -0.84, levels=(("low", 15e-3),))
+    fitted = model.n2_terms(tmp_path, N2_KNOWN, levels=("low",))
+    assert close(fitted["k2"], 0.53, 0.01) and close(fitted["k3"], -0.84, 0.01), fitted
+
+
+@pytest.mark.parametrize("name", ["n2_tones_low", "n2_mix_high"])
+def test_missing_n2_tone_file_fails(tmp_path, name):
+    write_n2_records(tmp_path, 0.53, -0.84)
+    (tmp_path / f"{name}.txt").unlink()
+    with pytest.raises(InputError, match=f"{name}\\.txt: missing"):
+        model.n2_terms(tmp_path, N2_KNOWN)
+
+
+def test_missing_n2_run_file_fails(tmp_path):
+    write_n2_records(tmp_path, 0.53, -0.84)
+    (tmp_path / "n2_mix_low.run").unlink()
+    with pytest.raises(InputError, match=r"n2_mix_low\.run: missing"):
+        model.n2_terms(tmp_path, N2_KNOWN)
+
+
+@pytest.mark.parametrize("name", ["n2_tones_high", "n2_mix_low"])
+def test_garbled_n2_tone_file_fails(tmp_path, name):
+    write_n2_records(tmp_path, 0.53, -0.84)
+    path = tmp_path / f"{name}.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(InputError, match=f"{name}\\.txt, line 101: non-numeric field"):
+        model.n2_terms(tmp_path, N2_KNOWN)
+
+
+def test_truncated_n2_tone_file_fails(tmp_path):
+    write_n2_records(tmp_path, 0.53, -0.84)
+    path = tmp_path / "n2_tones_low.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-2000]) + "\n")
+    with pytest.raises(InputError, match=r"n2_tones_low\.txt: ends at"):
+        model.n2_terms(tmp_path, N2_KNOWN)
+
+
+def test_n2_terms_refuse_a_current_off_the_fitted_gm(tmp_path):
+    print("records of gm0 = 3.5 mS against a fit of 3.85 mS")
+    write_n2_records(tmp_path, 0.53, -0.84)
+    with pytest.raises(InputError, match=r"N2's current at 1\.45 GHz is 0\.909 times the fitted gm"):
+        model.n2_terms(tmp_path, N2_KNOWN | {"gm0": 3.85e-3})
+
+
+def test_n2_terms_refuse_a_wrong_im3_slope(tmp_path):
+    write_n2_records(tmp_path, 0.53, -0.84, levels=(("low", 15e-3),))
+    write_n2_records(tmp_path, 0.53, -0.42, levels=(("high", 30e-3),))
+    with pytest.raises(InputError, match="N2 block IM3: slope 2.0"):
+        model.n2_terms(tmp_path, N2_KNOWN)
+
+
+# Slips in the frequency grids
+
+def test_block_files_with_other_interior_frequencies_fail(tmp_path):
+    print("feedback.txt moves one interior point by 5 MHz, same length and ends")
+    grid = np.linspace(0.5e9, 2.5e9, 161)
+    write_block_files(tmp_path, f=grid)
+    moved = grid.copy()
+    moved[80] += 5e6
+    b = known_blocks(KNOWN, moved)
+    write_complex(tmp_path / "feedback.txt", moved,
+                  {"v(sense)": -b.a * b.beta, "i(vin)": -(-b.ye * b.beta - b.gm * b.a * b.beta)})
+    with pytest.raises(InputError, match="do not share one frequency grid"):
+        model.read_blocks(tmp_path)
+
+
+def test_iip3_centres_run_the_band_in_250_mhz_steps():
+    centres = np.array(model.IIP3_CENTRES)
+    assert centres[0] == 0.5e9 and centres[-1] == 2.5e9
+    assert np.allclose(np.diff(centres), 250e6, rtol=0, atol=1.0)
+    assert model.CENTRE in model.IIP3_CENTRES
+
+
+def write_iip3_band(path, frequencies):
+    path.write_text("".join(f"{f:.6g} {-6 - f / 1e9:.6g}\n" for f in frequencies))
+
+
+def test_iip3_band_reads_its_centres(tmp_path):
+    write_iip3_band(tmp_path / "iip3_band.txt", model.IIP3_CENTRES)
+    f, iip3 = model.read_iip3_band(tmp_path / "iip3_band.txt")
+    assert np.allclose(f, model.IIP3_CENTRES) and iip3[4] == pytest.approx(-7.5)
+
+
+@pytest.mark.parametrize("case", ["one centre moved", "rows swapped", "a 200 MHz grid"])
+def test_iip3_band_refuses_other_frequencies(tmp_path, case):
+    print(f"iip3_band.txt with {case}")
+    frequencies = list(model.IIP3_CENTRES)
+    if case == "one centre moved":
+        frequencies[4] = 1.6e9
+    elif case == "rows swapped":
+        frequencies[2], frequencies[3] = frequencies[3], frequencies[2]
+    else:
+        frequencies = [0.5e9 + 0.2e9 * k for k in range(9)]
+    write_iip3_band(tmp_path / "iip3_band.txt", frequencies)
+    with pytest.raises(InputError, match=r"iip3_band\.txt: line \d is at"):
+        model.read_iip3_band(tmp_path / "iip3_band.txt")
+
+
+# Compiled model's nonlinear terms against the fits
+
+NONLINEAR = {"c2": -1.5, "c3": 3.5, "k2": 0.5, "k3": -0.8}
+N1_ALONE = ("* N1 alone: no feedback and no N2, out open, the input held by two tones\n"
+            "va in1 0 dc 0 sin(0 {tone} 1.45g)\nvb in in1 dc 0 sin(0 {tone} 1.55g)\nrout out 0 1g\n")
+N2_ALONE = ("* N2 alone: no N1 gain and no feedback, sense driven through a small rso, the input held\n"
+            "vin in 0 dc 0\n"
+            "va drive1 0 dc 0 sin(0 {tone} 1.45g)\n"
+            "vb out drive1 dc 0 sin(0 {tone} 1.55g)\n")
+N2_MIXING = ("* N2 alone, mixing\n"
+             "vin in 0 dc 0\n"
+             "va drive1 0 dc 0 sin(0 {tone} 1.45g)\n"
+             "vb drive2 drive1 dc 0 sin(0 {tone / 5} 0.1g)\n"
+             "vc out drive2 dc 0 sin(0 {tone / 5} 3.1g)\n")
+
+
+def run_compiled(folder, osdi, p, circuit, tone, record, vectors):
+    deck = folder / f"{record}.sp"
+    deck.write_text(f"compiled model {record}\n.model elkloop_model elkloop_lna {model.model_line(p)}\n"
+                    f".param tone = {tone}\n.csparam tstop = 80n\nndut in out 0 elkloop_model\n{circuit}"
+                    ".control\npre_osdi " + str(osdi) + "\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+                    "tran 2p $&tstop 0 2p\nlet tone1 = @va[sin][1]\n"
+                    f"print tstop tone1 > {record}.run\nlinearize {' '.join(vectors)}\n"
+                    f"wrdata {record}.txt {' '.join(vectors)}\n.endc\n.end\n")
+    model.simulate(deck)
+
+
+def test_compiled_nonlinear_terms_give_back_their_fits(tmp_path):
+    print("compiling model/lna.va and running the N1 and N2 tone records on it")
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    osdi = tmp_path / "lna.osdi"
+    subprocess.run(["openvaf", str(model.ROOT / "model" / "lna.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    n1 = KNOWN | NONLINEAR | {"beta0": 1e-9, "gm0": 0.0}
+    n2 = KNOWN | NONLINEAR | {"a0": 1e-9, "beta0": 1e-9, "rso": 1e-3}
+    for level, tone in (("low", "2m"), ("high", "4m")):
+        run_compiled(tmp_path, osdi, n1, N1_ALONE, tone, f"n1_tones_{level}", ("v(out)",))
+        path = tmp_path / f"n1_tones_{level}.txt"
+        path.write_text(path.read_text().replace("v(out)", "v(sense)", 1))
+    for level, tone in (("low", "15m"), ("high", "30m")):
+        run_compiled(tmp_path, osdi, n2, N2_ALONE, tone, f"n2_tones_{level}", ("v(out)", "i(vin)"))
+        run_compiled(tmp_path, osdi, n2, N2_MIXING, tone, f"n2_mix_{level}", ("v(out)", "i(vin)"))
+        for name in (f"n2_tones_{level}", f"n2_mix_{level}"):
+            path = tmp_path / f"{name}.txt"
+            path.write_text(path.read_text().replace("v(out)", "v(sense)", 1))
+    assert close(model.second_order_term(tmp_path), NONLINEAR["c2"], 0.01)
+
+    # cubic_term takes the larger IM3 product over the mean tone, and the model's gain falls
+    # from 1.45 to 1.55 GHz, so c3 reads about 3 % high here.
+    assert close(model.cubic_term(tmp_path), NONLINEAR["c3"], 0.05)
+    fitted = model.n2_terms(tmp_path, n2)
+    assert close(fitted["k2"], NONLINEAR["k2"], 0.01) and close(fitted["k3"], NONLINEAR["k3"], 0.01), fitted
+
+
+# Comparison with the transistors
+
+def test_iip3_comparison_needs_both_records(tmp_path, capsys):
+    print("run folders of make model-iip3 with no records")
+    assert model_iip3.main([str(tmp_path), "--corners", "tt"]) == 1
+    assert "iip3_1500mhz: missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("model_dbm, status", [(-12.5, 0), (-13.5, 1)])
+def test_iip3_comparison_against_its_tolerance(monkeypatch, tmp_path, capsys, model_dbm, status):
+    print(f"model {model_dbm} dBm against transistors at -11 dBm, tolerance 2 dB")
+    monkeypatch.setattr(model_iip3, "judged_iip3", lambda folder: model_dbm if "model." in str(folder) else -11.0)
+    assert model_iip3.main([str(tmp_path), "--corners", "tt,ss_cold"]) == status
+    captured = capsys.readouterr()
+    lines = [line.split() for line in captured.out.splitlines() if line.startswith(("tt ", "ss_cold "))]
+    assert [line[:4] for line in lines] == [[corner, f"{model_dbm:.2f}", "-11.00", f"{model_dbm + 11:+.2f}"]
+                                           for corner in ("tt", "ss_cold")]
+    assert all(line[4] == ("yes" if status == 0 else "no") for line in lines)
+    assert ("more than 2 dB" in captured.err) == bool(status)

@@ -14,7 +14,7 @@ bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * loads as in the N1 block; the held input carries two tones of amplitude tone each
-.param tone = 2m
+.param tone = @TONE@
 .csparam tstop = 80n
 xdut in out sense fbv sense iref vdd 0 lna_open
 xreplica sense replica 0 lna_feedback
@@ -30,17 +30,8 @@ option numdgt=12
 * Steps of at most 4 ps, as in the LNA's two-tone testbench. The FFT takes the last 20 ns.
 tran 2p $&tstop 0 4p
 let tone1 = @va[sin][1]
-print tstop tone1 > n1_tones_low.run
+print tstop tone1 > @RECORD@.run
 linearize v(sense)
-wrdata n1_tones_low.txt v(sense)
-
-* twice the amplitude, for the slope
-alterparam tone = 4m
-reset
-tran 2p $&tstop 0 4p
-let tone1 = @va[sin][1]
-print tstop tone1 > n1_tones_high.run
-linearize v(sense)
-wrdata n1_tones_high.txt v(sense)
+wrdata @RECORD@.txt v(sense)
 .endc
 .end
