@@ -188,9 +188,12 @@ testbench's folder. For example, at tt:
 
 Then load ``build/model/lna.osdi`` with ``pre_osdi`` in a ``.control`` block
 and write a ``.model NAME elkloop_lna`` line with those values. The model is
-continuous-time, with white noise sources at their 1 GHz density, and its
-cubic term is characterised only at tt. It follows S21 within about 0.7 dB
-from 0.5 to 2.5 GHz, and S11 more loosely at the band edges.
+continuous-time, with white noise sources at their 1 GHz density. Its
+second- and third-order terms are fitted at every corner, but its IIP3 at
+1.5 GHz reads 1.0 to 2.8 dB below the transistors' (``make model-iip3``,
+nominal devices, see the design notes), so treat it as pessimistic. At tt it
+follows S21 within about 0.4 dB from 1 to 2 GHz and 1.1 dB at 2.5 GHz, and
+S11 more loosely at the band edges.
 
 Changes from the published design
 ---------------------------------

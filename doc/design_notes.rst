@@ -26,6 +26,11 @@ The figures name their run:
    ``make noise-shares``, ``make gate-noise``, ``make bias-loop`` and
    ``make stability-plot``, each run on 2026-12-23 at commit 7ed2ae7.
 
+``make model-iip3``
+   ``make model-iip3`` of 2026-12-24 at commit af73720: the model testbench
+   and the two-tone testbench at each of the five corners with nominal
+   devices, on the extracted core; runs in ``build/model-iip3/``.
+
 ``trial``
    A scratch copy of a testbench, run by ngspice with the start-up file that
    signoff writes (``ngbehavior=hsa``), with one or a few values changed,
@@ -315,6 +320,26 @@ The input current noise came out negative
    current source at an open input sees in alone, and in is now the
    open-input density itself.
 
+Fitted from 1 to 2 GHz, the model's S21 at ff_hot missed 0.5 dB
+   After M3 moved to a bias branch of its own, the forms fitted from 1.0 to
+   2.0 GHz put A 6 % high and the feedback factor 3.5 % low at 1.5 GHz, and
+   the model's S21 there read 0.54 dB above the transistors at ff_hot
+   (``signoff sim`` at commit 5ab1d20, and 0.55 dB on two mismatch samples).
+   The block responses themselves, composed in the model's equations without
+   a fit, come within 0.08 to 0.11 dB of the transistors (trial, tt, ff_hot
+   and ss_hot_low). The forms are now fitted from 1.25 to 1.75 GHz, which
+   leaves 0.11 to 0.21 dB at the five corners (``make model-iip3``, model
+   against extracted). The band edges pay for it: at tt the model's S21 at
+   2.5 GHz is 1.05 dB from the transistors, against 0.68 dB before (trial).
+
+Two in-band tones misread N2's second-order term
+   With two tones at 1.45 and 1.55 GHz on sense, N2's second-order current
+   at the pin reads k2 = 1.24 at the beat and about -2.4 near 3 GHz (trial,
+   tt, extracted). Neither is the term that sets IM3: mixing a 1.45 GHz
+   tone with 100 MHz gives 0.42 at 1.35 GHz, and with 3.1 GHz 0.71 at
+   1.65 GHz. N2's second-order current depends on the frequency at which it
+   lands, so k2 is fitted where IM3 lies, from a testbench of its own.
+
 Design runs
 -----------
 
@@ -325,41 +350,122 @@ The model
 voltage v(in) - beta v(sense), a core gain a0 / (1 + s / (q w0) + s^2 / w0^2)
 on the voltage of ce, an impedance rs parallel cs at sense, rso to the pin,
 a pin network rsh parallel csh, N2's gm0 (1 + s / wz) / (1 + s / wp), a
-feedback factor beta0 (1 + s / wz) / (1 + s / wp), a cubic term c3 on the
-open-circuit voltage at sense, and white noise sources vn and in at the
-input. ``elkloop/model.py`` fits each form to its block response from 1.0 to
-2.0 GHz. Its parameters at tt with nominal devices (``signoff run``):
+feedback factor beta0 (1 + s / wz) / (1 + s / wp), second- and third-order
+terms at sense and in N2 (see below), and white noise sources vn and in at
+the input. ``elkloop/model.py`` fits each linear form to its block response
+from 1.25 to 1.75 GHz. Its parameters at tt with nominal devices
+(``make model-iip3``):
 
 ==========  =====================================  =================================
 Parameter   Value                                  From
 ==========  =====================================  =================================
-re, le, ce  66.1 ohm, 2.56 nH, 3.35 pF             N1 and feedback testbenches
-a0, f0, q   15.3, 3.86 GHz, 1.18                   N1 testbench
-beta0       0.119, zero at 20.5 GHz                feedback testbench
-rs, cs      17.4 ohm, 0.18 pF                      N2 testbench (current into sense)
-rsh, csh    679 ohm, 1.13 pF                       all three
-gm0         3.21 mS, no zero, pole 25.7 GHz        N2 testbench
-rso         10.7 ohm                               N1 testbench (current into out)
-c3          2.93 per square volt                   two tones of 2 and 4 mV on N1
-vn, in      0.68 nV and 11.8 pA per root Hz        N1 noise testbench at 1 GHz
+re, le, ce  59.5 ohm, 2.13 nH, 2.70 pF             N1 and feedback testbenches
+a0, f0, q   12.7, 3.59 GHz, 0.60                   N1 testbench
+beta0       0.121, zero at 8.73 GHz                feedback testbench
+rs, cs      16.3 ohm, 0.72 pF                      N2 testbench (current into sense)
+rsh, csh    328 ohm, 1.48 pF                       all three
+gm0         3.55 mS, zero 1.02 GHz, pole 1.07 GHz  N2 testbench
+rso         10.6 ohm                               N1 testbench (current into out)
+vn, in      0.68 nV and 12.9 pA per root Hz        N1 noise testbench at 1 GHz
 ==========  =====================================  =================================
 
-With Ccomp at 0.25 pF and Rg3 ahead of M3, the fit puts N2's zero far above
-the band (the fit's limit), where the landed core had it at 1.90 GHz.
+With M3 on a bias branch of its own, N2's zero and pole fall together near
+1 GHz, so its Gm is nearly flat across the fit band.
 
-S21 at 1.5 GHz of the model and the extracted transistors differ by 0.31 to
-0.34 dB at tt, 0.30 to 0.34 dB at ss_cold, 0.24 to 0.26 dB at ff_cold, 0.35
-to 0.38 dB at ff_hot and 0.32 to 0.36 dB at ss_hot_low over the 16 samples
-(``signoff run``), against 0.5 dB. The model is high everywhere, about twice
-as far as on the landed core (0.11 to 0.23 dB). The model's noise figure at 1 GHz
-at tt is 3.03 dB against 3.30 dB from the transistors' noise testbench. The
-model takes vn and in as uncorrelated, and its densities are those at 1 GHz.
+S21 at 1.5 GHz of the model and the extracted transistors differ by 0.15 dB
+at tt, 0.15 dB at ss_cold, 0.11 dB at ff_cold, 0.21 dB at ff_hot and 0.18 dB
+at ss_hot_low with nominal devices (``make model-iip3``), against 0.5 dB.
+The model's noise figure at 1 GHz at tt is 3.20 dB against 3.48 dB from the
+transistors' noise testbench (same run). The model takes vn and in as
+uncorrelated, and its densities are those at 1 GHz.
 
-The model's IIP3 falls from -6.8 dBm at 0.5 GHz to -16.5 dBm at 2.5 GHz and
-is -11.1 dBm at 1.5 GHz, where the transistors give -10.7 to -10.9 dBm over
-the 16 samples at tt (``signoff run``). Only the output cubic term is
-modelled, and its suppression follows the loop gain, which falls with A
-above the band's middle.
+Nonlinear terms of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two terms carry the model's distortion. At sense, the open-circuit voltage x
+of N1 becomes y = x + c2 x^2 - c3 x^3, so M2's products at the beat and near
+3 GHz reach sense as they do in the LNA. N2 draws
+gm0 (u + k2 u^2 + k3 u^3) from the input, where u is its drive, the sense
+voltage through (1 + s / wz) / (1 + s / wp). The beat and the sums at sense
+therefore reach N2 through the same network as the tones, and N2 mixes them
+back into the band. With every term at zero the model is the linear one.
+
+Each term has its own testbench in ``benches/model/`` at each corner, and
+the fit reads the phasors of the last 20 ns of each record:
+
+=====  ============  ===========================================  ===========================
+Term   Testbench     Drive                                        Products fitted
+=====  ============  ===========================================  ===========================
+c2     n1_tones      1.45 and 1.55 GHz on the held input,         f2 - f1, f1 + f2, 2f1, 2f2
+                     2 and 4 mV each
+c3     n1_tones      as for c2                                    the larger of 2f1 - f2 and
+                                                                  2f2 - f1
+k2     n2_mix        1.45 GHz on sense, with 100 MHz and 3.1 GHz  f1 - beat, f1 + beat,
+                     at a fifth of it, 15 and 30 mV               2f2 - f1
+k3     n2_tones      1.45 and 1.55 GHz on sense, 15 and 30 mV     2f1 - f2, 2f2 - f1
+=====  ============  ===========================================  ===========================
+
+The N2 testbenches hold the input and fbv, and drive sense and N2's input
+through 10 nF, which keeps the operating point. Each coefficient is the
+least-squares fit over its products at the low level, taken as a real
+number with the sign of its real part. A fit is refused if a product stands
+less than 20 dB above the numerical floor, if the slope between the two
+levels lies outside 1.7 to 2.3 for the second order or 2.7 to 3.3 for the
+third, or if N2's current at a tone inside the fit band is more than 5 %
+from the fitted gm. Mismatch samples fit their own terms from the low level
+alone, so the slopes are checked with nominal devices only. A sample then
+takes about 66 s of CPU, against 5 s before the nonlinear terms, and a
+nominal run about 130 s (the model testbench at ss_cold, sample 1 and
+nominal).
+
+The nonlinear parameters at each corner with nominal devices
+(``make model-iip3``):
+
+==========  ========  ========  ========  ========
+Corner      c2 (/V)   c3 (/V2)  k2 (/V)   k3 (/V2)
+==========  ========  ========  ========  ========
+tt          -1.49     3.50      0.527     -0.851
+ss_cold     -1.80     3.86      0.499     -0.769
+ff_cold     -1.46     4.84      0.430     -0.731
+ff_hot      -0.61     2.91      0.648     -1.19
+ss_hot_low  -1.16     3.75      0.658     -1.06
+==========  ========  ========  ========  ========
+
+``make model-iip3`` runs the model testbench and the two-tone testbench at
+every corner with nominal devices, three at a time, and prints the model's
+IIP3 at 1.5 GHz (tones at 1.45 and 1.55 GHz, the larger IM3 product, judged
+as the twotone testbench judges it) beside the transistors'. It exits with
+status 1 when a corner is more than 2 dB apart, and takes about 6 minutes.
+The table of 2026-12-24 at commit af73720 (``make model-iip3``, model
+against extracted):
+
+==========  ============  ==================  ==========
+Corner      Model (dBm)   Transistors (dBm)   Difference
+==========  ============  ==================  ==========
+tt          -13.71        -10.93              -2.78 dB
+ss_cold     -14.90        -12.21              -2.69 dB
+ff_cold     -15.35        -12.94              -2.41 dB
+ff_hot      -12.33        -11.33              -1.00 dB
+ss_hot_low  -11.54        -9.81               -1.73 dB
+==========  ============  ==================  ==========
+
+The model is pessimistic at every corner and outside 2 dB at tt and both
+cold corners, though it puts the cold corners lowest, as the transistors do.
+Its linear forms hold only near the fit band, and the second-order products
+are returned at the beat and near 3 GHz. There the model's loop gain A beta
+is 1.53 at 100 MHz and 0.36 at 3 GHz, against 0.27 and 0.15 from the block
+responses (trial, tt). So the model suppresses the beat at sense (-72.9 dBV
+against -63.7 dBV from the transistors with tones of -40 dBm, trial, tt) and
+feeds it back into N1, where c2 mixes it again. With N2's input grounded in
+both, the transistors give -9.30 dBm at tt and -10.30 dBm at ss_cold, the
+model -11.99 and -13.91 dBm, and the model without c2 -10.50 and -11.97 dBm
+(trials). A model that follows the transistors here needs A and the feedback
+factor right at 100 MHz and near 3 GHz, which the present forms do not give.
+
+The band sweep of the model's IIP3 runs at every corner with nominal devices,
+and its lowest value at tt stays the stretch row. It falls from -8.6 dBm at
+0.5 GHz to -15.5 dBm at 2 GHz and is -14.2 dBm at 2.5 GHz
+(``make model-iip3``, model).
 
 
 Noise by element

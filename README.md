@@ -125,7 +125,9 @@ combinations of process, supply, temperature and passives, on the extracted
 core and on the schematic), `make gate-noise` (M1's gate resistance at
 ss_hot_low), `make noise-shares` (the shares of the noise figure by element at
 ss_hot_low, for commit 143eff4 and the working tree), `make stability-plot`
-(mu with the S-parameters at ff_cold),
+(mu with the S-parameters at ff_cold), `make model-iip3` (the model's IIP3 at
+1.5 GHz beside the transistors' at the five corners, nominal devices, against
+2 dB),
 `make signoff` (`signoff run` on each configuration in `signoff/`) and
 `make datasheet-plots` (the datasheet's plots, from the data of the last
 `make signoff`).
