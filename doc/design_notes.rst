@@ -320,6 +320,26 @@ The input current noise came out negative
    current source at an open input sees in alone, and in is now the
    open-input density itself.
 
+Fitted from 1 to 2 GHz, the model's S21 at ff_hot missed 0.5 dB
+   After M3 moved to a bias branch of its own, the forms fitted from 1.0 to
+   2.0 GHz put A 6 % high and the feedback factor 3.5 % low at 1.5 GHz, and
+   the model's S21 there read 0.54 dB above the transistors at ff_hot
+   (``signoff sim`` at commit 5ab1d20, and 0.55 dB on two mismatch samples).
+   The block responses themselves, composed in the model's equations without
+   a fit, come within 0.08 to 0.11 dB of the transistors (trial, tt, ff_hot
+   and ss_hot_low). The forms are now fitted from 1.25 to 1.75 GHz, which
+   leaves 0.11 to 0.21 dB at the five corners (``make model-iip3``, model
+   against extracted). The band edges pay for it: at tt the model's S21 at
+   2.5 GHz is 1.05 dB from the transistors, against 0.68 dB before (trial).
+
+Two in-band tones misread N2's second-order term
+   With two tones at 1.45 and 1.55 GHz on sense, N2's second-order current
+   at the pin reads k2 = 1.24 at the beat and about -2.4 near 3 GHz (trial,
+   tt, extracted). Neither is the term that sets IM3: mixing a 1.45 GHz
+   tone with 100 MHz gives 0.42 at 1.35 GHz, and with 3.1 GHz 0.71 at
+   1.65 GHz. N2's second-order current depends on the frequency at which it
+   lands, so k2 is fitted where IM3 lies, from a testbench of its own.
+
 DC tracks of the core
 ---------------------
 
@@ -369,25 +389,6 @@ MIM column reaches down to, so no riser meets a MIM stub, and the script checks
 every vertical wire against its neighbours of other nets. M2's straps reach
 0.8 um past its diffusion to give its risers the width they need.
 =======
-Fitted from 1 to 2 GHz, the model's S21 at ff_hot missed 0.5 dB
-   After M3 moved to a bias branch of its own, the forms fitted from 1.0 to
-   2.0 GHz put A 6 % high and the feedback factor 3.5 % low at 1.5 GHz, and
-   the model's S21 there read 0.54 dB above the transistors at ff_hot
-   (``signoff sim`` at commit 5ab1d20, and 0.55 dB on two mismatch samples).
-   The block responses themselves, composed in the model's equations without
-   a fit, come within 0.08 to 0.11 dB of the transistors (trial, tt, ff_hot
-   and ss_hot_low). The forms are now fitted from 1.25 to 1.75 GHz, which
-   leaves 0.11 to 0.21 dB at the five corners (``make model-iip3``, model
-   against extracted). The band edges pay for it: at tt the model's S21 at
-   2.5 GHz is 1.05 dB from the transistors, against 0.68 dB before (trial).
-
-Two in-band tones misread N2's second-order term
-   With two tones at 1.45 and 1.55 GHz on sense, N2's second-order current
-   at the pin reads k2 = 1.24 at the beat and about -2.4 near 3 GHz (trial,
-   tt, extracted). Neither is the term that sets IM3: mixing a 1.45 GHz
-   tone with 100 MHz gives 0.42 at 1.35 GHz, and with 3.1 GHz 0.71 at
-   1.65 GHz. N2's second-order current depends on the frequency at which it
-   lands, so k2 is fitted where IM3 lies, from a testbench of its own.
 
 Design runs
 -----------

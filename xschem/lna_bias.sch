@@ -104,7 +104,7 @@ C {lab_pin.sym} 160 1250 0 0 {name=l17 lab=vb3}
 N 220 1280 220 1300 {lab=s4}
 C {lab_pin.sym} 220 1300 3 0 {name=l18 lab=s4}
 C {lab_pin.sym} 220 1250 0 1 {name=l19 lab=vss}
-T {about 16 times Rx, so the replica sees M3's degeneration} 340 1470 0 0 0.25 0.25 {}
+T {about 20 times Rx, so M3 runs at about 14 times the replica's current} 340 1470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rx4
 W=1.41
 L=11.3

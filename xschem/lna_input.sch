@@ -45,7 +45,7 @@ N 200 200 200 220 {lab=g1}
 C {lab_pin.sym} 200 200 1 0 {name=l5 lab=g1}
 N 200 280 200 300 {lab=gx}
 C {lab_pin.sym} 200 300 3 0 {name=l6 lab=gx}
-T {about 42 ohm in series with the 50 nH Lpd holds the pin at ground and loads it below the band, where N2 would make Re(Yin) negative} 340 470 0 0 0.25 0.25 {}
+T {about 39 ohm in series with the 43 nH Lpd holds the pin at ground and loads it below the band, where N2 would make Re(Yin) negative} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rpd[3:0]
 W=5.73
 L=1.45

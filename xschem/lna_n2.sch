@@ -21,7 +21,7 @@ N 200 -50 200 -30 {lab=fbn}
 C {lab_pin.sym} 200 -50 1 0 {name=l1 lab=fbn}
 N 200 30 200 50 {lab=gc3}
 C {lab_pin.sym} 200 50 3 0 {name=l2 lab=gc3}
-T {96 um at about 0.9 mA, in moderate inversion at every corner, gm near 13 mS against 5.7 mS for 1/Rx, so Rx sets most of the Gm} 340 220 0 0 0.25 0.25 {}
+T {96 um at about 0.8 mA, in moderate inversion at every corner, gm near 12 mS against 6.8 mS for 1/Rx} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M3
 L=0.15
 W=96
@@ -43,7 +43,7 @@ C {lab_pin.sym} 160 250 0 0 {name=l4 lab=g3}
 N 220 280 220 300 {lab=s3}
 C {lab_pin.sym} 220 300 3 0 {name=l5 lab=s3}
 C {lab_pin.sym} 220 250 0 1 {name=l6 lab=vss}
-T {about 160 ohm in three legs sets the Gm of N2 and with it the input resistance, 17 um wide for M3's current} 340 470 0 0 0.25 0.25 {}
+T {about 147 ohm in three legs sets the Gm of N2 and with it the input resistance, 17 um wide for M3's current} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rx[2:0]
 W=5.73
 L=6.5
@@ -56,7 +56,7 @@ N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l8 lab=vss}
 N 160 500 180 500 {lab=vss}
 C {lab_pin.sym} 160 500 0 0 {name=l9 lab=vss}
-T {about 0.25 pF lifts Gm at the top of the band for the match at ff_hot. It is a MIM, so its boost grows at the high capacitor corner, and 0.4 pF took mu to 0.54 at ff_cold} 340 720 0 0 0.25 0.25 {}
+T {about 0.17 pF lifts Gm at the top of the band for the match at ff_hot. It is a MIM, so its boost grows at the high capacitor corner, where it costs mu and S11 at ff_cold} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 750 0 0 {name=Ccomp
 model=cap_mim_m3_1
 W=9
@@ -67,7 +67,7 @@ N 200 700 200 720 {lab=s3}
 C {lab_pin.sym} 200 700 1 0 {name=l10 lab=s3}
 N 200 780 200 800 {lab=vss}
 C {lab_pin.sym} 200 800 3 0 {name=l11 lab=vss}
-T {two legs, about 85 ohm, lag N2's transconductance at the top of the band, which holds the input conductance positive at ff_cold. Without it mu fell to 0.60 there} 340 1470 0 0 0.25 0.25 {}
+T {two legs, about 70 ohm, lag N2's transconductance at the top of the band, which holds the input conductance positive at ff_cold. Without it mu fell to 0.60 there} 340 1470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rg3[1:0]
 W=5.73
 L=1.2

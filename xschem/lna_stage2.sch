@@ -84,7 +84,7 @@ N 200 1030 200 1050 {lab=sense}
 C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=sense}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
-T {four legs, about 27 ohm across Lg, damp its resonances above the band, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
+T {four legs, about 26 ohm across Lg, damp its resonances above the band, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg[3:0]
 W=5.73
 L=0.55
