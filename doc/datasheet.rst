@@ -14,8 +14,10 @@ Ports
 -----
 
 You instantiate ``lna`` from ``spice/lna.spice``. It holds the drawn core
-``lna_core``, the five inductors and the estimated loads of the nets that
-leave the core.
+``lna_core``, the five inductors, the pads and the estimated loads of the
+nets that leave the core, and the package's ground inductance between the
+chip's ground and the board's. Its vss is the board's ground, to which your
+source, your load and the off-chip parts return.
 
 =====  ==========  ==============================================================
 Port   Direction   Use
@@ -25,7 +27,8 @@ in     input       RF input, 50 ohm. It carries no DC and may be driven by a
 out    output      RF output, behind Rso. It sits near VDD - I Rload, so you must
                    couple the load through a capacitor (the testbenches use
                    100 pF).
-iref   input       Bias reference current from VDD.
+iref   input       Bias reference current, sourced into the pin by a current
+                   source on VDD. The pin sits at 0.85 to 0.90 V.
 vdd    supply      1.8 V nominal.
 vss    supply      Ground.
 =====  ==========  ==============================================================
@@ -44,11 +47,24 @@ VDD                     1.62 to 1.98 V
 Temperature             -40 to 125 C
 Reference current       200 uA at 27 C, proportional to absolute temperature,
                         ramping with VDD
+Reference source room   at least 0.1 V of Vsd - |Vdsat| above its saturation
+                        with the pin at 0.85 to 0.90 V
+Package ground          50 pH from the chip's ground to the board's
 Source                  50 ohm
 Load                    50 ohm through at least 100 pF
 ======================  ======================================================
 
-The stack current is about 36 times the reference (7.2 mA at tt).
+The stack current is about 36 times the reference (7.2 mA at tt), and N2
+runs at about 0.8 mA from a bias branch of its own fed from VDD (0.88 mA at
+ff_cold, 0.63 mA at ff_hot). The testbenches feed the reference through the
+output stage of ``spice/reference.spice``, an 80/1 um pfet_01v8 mirror on
+VDD, whose room is at least 0.40 V at every corner.
+
+The match is tuned for a package with 50 pH of ground inductance, for
+example flip-chip bumps on a laminate with four ground bumps in parallel.
+With nominal devices S11 at the worst corner is -9.9 dB at 25 pH, -10.2 dB
+at 50 pH and -7.7 dB at 100 pH, while mu stays above 1 up to 200 pH and
+falls to 0.52 at 350 pH (trials in the design notes).
 
 Bias reference
 --------------
@@ -58,8 +74,9 @@ The LNA needs a reference current proportional to absolute temperature,
 temperature range, because N1's gain falls as the devices heat up and the
 PTAT current restores it. If you feed a constant 200 uA instead, the match
 and the gain move as the table shows (tt process, 1.8 V, extracted core,
-nominal devices, from trials of the sparam testbench described in the design
-notes).
+nominal devices, from trials of the sparam testbench on the band-top revision
+at commit 7ed2ae7, with an ideal reference and without the pads, parts and
+package ground of the present testbenches).
 
 ===========  ================  =============  ======================  ==============
 Temperature  Reference         S11, highest   S21, lowest (1.5 GHz)   Supply current
@@ -79,7 +96,7 @@ Performance
 -----------
 
 The transistor figures are from ``signoff run signoff/elkloop.toml`` of
-2026-12-23 at commit 7ed2ae7 on the extracted core. Typical is tt (1.8 V,
+2026-12-24 at commit b6c73e8 on the extracted core. Typical is tt (1.8 V,
 27 C) with nominal devices, or the range of the 16 mismatch samples at tt
 where the row runs with mismatch only. The range is over the five locked
 corners tt, ss_cold, ff_cold, ff_hot and ss_hot_low, each with 16 mismatch
@@ -88,21 +105,29 @@ samples. The model figures come from the same run's model testbench.
 ==============================  ===================  ===================  ==========================  =========
 Parameter                       Typical              Range                Limit                       View
 ==============================  ===================  ===================  ==========================  =========
-S21, 0.5 to 2.5 GHz, lowest     12.2 dB              11.1 dB              at least 10 dB              extracted
-S21 at 1.5 GHz                  13.3 dB              11.9 to 14.0 dB      within 1 dB of typical      extracted
-                                                                          (missed, 1.4 dB below)
-S11, 0.5 to 2.5 GHz, highest    -13.6 dB             -10.8 dB             at most -10 dB              extracted
-Noise figure, band, highest     3.76 to 3.82 dB      4.95 dB              at most 5 dB                extracted
-Noise figure at 1 GHz           3.3 dB                                    3.5 dB (stretch)            extracted
-IIP3, tones 1.45 and 1.55 GHz   -10.7 to -10.9 dBm   -13.6 to -9.1 dBm    at least -12 dBm (missed)   extracted
-IIP3 across the band, lowest    -16.5 dBm                                 -8 dBm (stretch, missed)    model
-Supply power                    14.2 to 15.4 mW                           at most 16 mW               extracted
-Start-up settling               1.1 us               1.4 us               at most 10 us               extracted
-Rollett mu, 10 MHz to 10 GHz    1.18                 1.16                 above 1                     extracted
-Loop phase margin               96 deg               85 deg               at least 45 deg             extracted
-Loop gain margin                9.3 dB               7.4 dB               at least 6 dB               extracted
-Model S21 error at 1.5 GHz      0.31 to 0.34 dB      0.38 dB              at most 0.5 dB              model
+S21, 0.5 to 2.5 GHz, lowest     11.3 dB              10.5 dB              at least 10 dB              extracted
+S21 at 1.5 GHz                  12.5 dB              11.2 to 13.4 dB      within 1 dB of typical      extracted
+                                                                          (missed, 1.25 dB below)
+S11, 0.5 to 2.5 GHz, highest    -14.1 to -15.1 dB    -9.1 dB              at most -10 dB (missed)     extracted
+Noise figure, band, highest     4.00 to 4.09 dB      5.23 dB              at most 5 dB (missed)       extracted
+Noise figure at 1 GHz           3.47 dB                                   3.5 dB (stretch)            extracted
+IIP3, tones 1.45 and 1.55 GHz   -8.6 to -9.2 dBm     -11.3 to -8.6 dBm    at least -12 dBm            extracted
+IIP3 across the band, lowest    -16.7 dBm                                 -8 dBm (stretch, missed)    model
+Supply power                    14.4 to 15.5 mW                           at most 16 mW               extracted
+Start-up settling               1.2 us               1.5 us               at most 10 us               extracted
+Rollett mu, 10 MHz to 10 GHz    1.15                 1.04                 above 1                     extracted
+Loop phase margin               91 deg               77 deg               at least 45 deg             extracted
+Loop gain margin                9.6 dB               7.5 dB               at least 6 dB               extracted
+M3's Vds - Vdsat                0.69 V               0.57 V               at least 0.1 V              extracted
+Reference room                  0.68 V               0.40 V               at least 0.1 V              extracted
+Resistor DC density, highest    70 uA/um             90 uA/um (Rload)     at most 100 uA/um           extracted
+Model S21 error at 1.5 GHz      0.18 to 0.21 dB      0.25 dB              at most 0.5 dB              model
 ==============================  ===================  ===================  ==========================  =========
+
+S11 misses at ff_cold on four of its 16 samples, and the noise figure at
+ss_hot_low on all of them. M1's gate resistance, which the extraction leaves
+out, adds about 0.17 dB to the noise figure at ss_hot_low (5.35 dB nominal,
+trial). The limitations below give the reasons.
 
 The loop margins are read with a schematic replica of R2, Cf and R1 loading
 sense while the V-V loop is open, and the model's block testbenches load
@@ -136,20 +161,28 @@ The inductors are outside the drawn core and are modelled by ``ind_q10``, with
 a Q of 10 from 0.5 to 2.5 GHz. Their pads and terminals are estimated in
 ``spice/lna.spice``.
 
-=====  ======  ===============================  ==============================
-Name   Value   Place                            Realisation
-=====  ======  ===============================  ==============================
-Lb     4 nH    pin to Cin                       on-chip spiral
-Lpk    2 nH    VDD to Rload (shunt peaking)     on-chip spiral
-Lg     16 nH   C1 to M2's gate                  large spiral, low self-resonance
-Ld     50 nH   M1's drain to M2's source        off-chip, through two pads
-Lpd    75 nH   Rpd to ground at the pin         off-chip, through one pad
-=====  ======  ===============================  ==============================
+=====  =======  ===============================  ==============================
+Name   Value    Place                            Realisation
+=====  =======  ===============================  ==============================
+Lb     4.25 nH  pin to Cin                       on-chip spiral
+Lpk    2 nH     VDD to Rload (shunt peaking)     on-chip spiral
+Lg     16 nH    C1 to M2's gate                  large spiral, low self-resonance
+Ld     50 nH    M1's drain to M2's source        off-chip part, through two pads
+Lpd    43 nH    Rpd to the board's ground        off-chip part, through one pad
+=====  =======  ===============================  ==============================
+
+The two off-chip parts must have a self-resonance of at least 1.93 GHz at
+their value, that is at most 133 fF of winding capacitance. The figures
+assume a 0402 wire-wound series of that class (the 0402HR series gives
+1.93 GHz at 51 nH), and ``lna_passives`` carries 133 fF across each part.
+A part with less capacitance lowers the noise figure at the hot corners but
+costs stability margin at ff_cold. Ld's capacitance lands on d1, so do not
+choose a part with more.
 
 Layout
 ------
 
-The drawn core measures 777 x 498 um (387,032 um2). It holds every transistor,
+The drawn core measures 782 x 498 um (389,870 um2). It holds every transistor,
 resistor and MIM capacitor, and no inductor. M5's two fingers sit among M1's
 64 in one diffusion row and one guard ring (16, M5, 32, M5 and 16 fingers),
 each on a diffusion of its own, with dummy fingers at both ends, so the mirror
@@ -221,36 +254,47 @@ Rpd and Lpd at the pin              Below the band N2 made the input conductance
                                     negative.
 Rlg across Lg                       Damps the Lg resonance above the band, where both
                                     loops oscillated.
-Rg3 at M3's gate                    Rolls off the N2 loop above the band. Without it
-                                    the loop had 4.6 dB of gain margin at ff_cold.
+Rg3 at M3's gate                    Lags N2's transconductance at the top of the
+                                    band, which holds the input conductance positive
+                                    at ff_cold.
 Cf 60 pF, C2 120 pF                 Keep the V-V loop closed and M2's source grounded
                                     down to 50 MHz, for mu below the band.
-Ccomp 0.25 pF                       Lifts N2 at the top of the band for the match
-                                    when hot. It is a MIM, and 0.4 pF took mu below 1
-                                    at the high capacitor corner.
+Ccomp 0.17 pF                       Lifts N2 at the top of the band for the match
+                                    when hot. It is a MIM, and more of it costs mu
+                                    and S11 at the high capacitor corner.
 Plain shunt peaking                 Lpk in place of the bridged T-coil, as the
                                     specification asks.
-Mirror with a replica of M2         Holds the stack current against the supply.
+M5 as a diode                       Takes the reference current at 0.85 to 0.90 V, so
+                                    a current source on VDD has room to drive it.
+N2 bias of its own                  Puts M3 in moderate inversion at every corner,
+                                    with its current following VDD, which is high at
+                                    the cold corners and low at the hot ones.
 ==================================  ==================================================
 
 Limitations
 -----------
 
-IIP3 falls to -13.6 dBm at ss_cold and -13.4 dBm at ff_cold, below the
-specification's -12 dBm, and the model's IIP3 falls below -8 dBm above about
-0.8 GHz. S21 at 1.5 GHz spreads from 1.4 dB below to 0.7 dB above its typical
-value over the corners, against 1 dB, and the corner sweep on the extracted
-core (``make sweep``) shows the same miss at three combinations with low
-passives. All of them are listed in ``signoff/pending`` with their analysis.
-S21 rises by about 2 dB from 0.5 to 2.5 GHz at typical.
+With the real surroundings in place (the pads, the winding capacitance of
+the off-chip parts and the package's ground), the input match and the noise
+figure at the top of the band no longer both hold at every corner. S11
+reaches -9.1 dB at ff_cold on some mismatch samples, where the amplifier
+sits near mu of 1, and -8.9 dB at ss, 1.62 V, 125 C with high passives in
+the corner sweep. The noise figure is 5.1 to 5.2 dB at 125 C with ss
+devices, and about 0.17 dB more with M1's gate resistance, which neither the
+kit's device cards nor the extraction carry. S21 at 1.5 GHz spreads from
+1.25 dB below to 0.95 dB above its typical value over the corners, against
+1 dB. The model's IIP3 falls below -8 dBm above about 0.8 GHz and reads 1 to
+3 dB below the transistors at 1.5 GHz. All of them are listed in
+``signoff/pending`` with their analysis. S21 at typical lies between 11.3 and
+13.1 dB across the band.
 
-The noise figure meets 5 dB with 0.05 dB to spare at ss_hot_low. Neither
-the kit's device cards nor the extraction carry M1's gate resistance, which
-would add about 0.1 dB there.
+The match is tuned for 50 pH of ground inductance. A package with much less
+or much more costs S11 at the hot corners or at ff_cold (see Operating
+conditions).
 
 Simulate the extracted core rather than the leaf schematics. The circuit is
 tuned with the core's drawn capacitance, and without it the schematic gives
-mu below 1 near 4 GHz at most corners.
+mu below 1 at 6 of the 16 corner combinations.
 
 The specification asks for no logic, so you get no logic testbench, reset
 test or OpenROAD flow.

@@ -10,11 +10,13 @@ its extracted netlist (capacitance only). Figures are marked *extracted*,
 The figures name their run:
 
 ``signoff run``
-   ``signoff run signoff/elkloop.toml`` of 2026-12-23 at commit 7ed2ae7 on the
-   extracted core, 16 mismatch samples at every corner; report in
-   ``build/signoff/elkloop/``. Figures of the landed core before the band-top
-   revision come from the same command at commit 143eff4, with the corners of
-   that time (ff_hot_low in place of ss_hot_low).
+   ``signoff run signoff/elkloop.toml`` on the extracted core, 16 mismatch
+   samples at every corner; report in ``build/signoff/elkloop/``. The section
+   on the real part quotes the run of 2026-12-24 at commit b6c73e8, the
+   earlier sections the run of 2026-12-23 at commit 7ed2ae7. Figures of the
+   landed core before the band-top revision come from the same command at
+   commit 143eff4, with the corners of that time (ff_hot_low in place of
+   ss_hot_low).
 
 ``signoff sim``
    ``signoff sim signoff/elkloop.toml BENCH --corner CORNER --samples 0``,
@@ -23,8 +25,12 @@ The figures name their run:
 
 ``make`` targets
    ``make design-runs``, ``make sweep``, ``make sweep-schematic``,
-   ``make noise-shares``, ``make gate-noise``, ``make bias-loop`` and
-   ``make stability-plot``, each run on 2026-12-23 at commit 7ed2ae7.
+   ``make noise-shares``, ``make gate-noise`` and ``make stability-plot``,
+   each run on 2026-12-23 at commit 7ed2ae7, where a section quotes them
+   before the real part. ``make sweep``, ``make sweep-schematic``, ``make
+   noise-shares`` and ``make gate-noise`` were run again on 2026-12-24 at
+   commit 73b5fb3 (the circuit of b6c73e8) for that section and the tables below. ``make bias-loop``
+   is gone with the follower M7.
 
 ``make model-iip3``
    ``make model-iip3`` of 2026-12-24 at commit af73720: the model testbench
@@ -288,6 +294,158 @@ The bias reference
    from -12.8 to -10.5 dB at 125 C, and the lowest S21 across the band falls
    from 12.2 to 10.8 dB at 125 C. The supply current is then 8.29 and
    8.20 mA in place of 6.48 and 10.79 mA.
+
+Design failures of the real part
+--------------------------------
+
+The revised core passed its rows on ideal surroundings. The testbenches now
+feed the reference pin through a pfet_01v8 mirror (the PTAT current into an
+80/1 um diode on a supply of its own, mirrored 1:1 by an 80/1 um pfet on
+VDD, ``spice/reference.spice``), and ``lna_passives`` carries a pad and its
+ESD on the pin and the output (120 fF each), the winding capacitance of the
+off-chip parts and the package's ground (50 pH between the chip's ground and
+the board's, to which the source, the load and Lpd return). The trials of
+this section are copies of the signoff run decks of the extracted core,
+nominal devices.
+
+The reference pin sat above the supply
+   With the mirror in place and nothing else changed, the supply current at
+   tt fell to 5.18 mA and the lowest S21 to 8.57 dB (``signoff sim``, the
+   core of commit dd93480 with the mirror), because the pin sat at
+   Vgs7 + vb with the pfet's drain in triode. With the pad, the parts and the ground added as
+   well (``signoff sim``):
+
+   ==========  =========  =========  =========
+   Corner      S21 min    S11 max    mu min
+   ==========  =========  =========  =========
+   tt          7.35 dB    -6.91 dB   1.18
+   ss_cold     11.54 dB   -7.94 dB   1.19
+   ff_cold     12.63 dB   -13.78 dB  1.19
+   ff_hot      3.67 dB    -5.12 dB   1.19
+   ss_hot_low  -8.97 dB   -2.39 dB   1.16
+   ==========  =========  =========  =========
+
+   M5 is now a diode that takes the pin's current, so the pin sits at vb
+   (0.85 to 0.90 V), and M6, M7 and R7 are gone. This route needs no loop
+   and frees M7's 0.1 mA. Rbx stays at 214 ohm (two legs of 5.73 by 0.6 um),
+   47 times R1 against a width ratio of 32: M5 runs at about 0.87 V of Vds,
+   M1 at about 1.05 V, and the stack runs at 7.12 mA at tt, near 36 times
+   the reference. The stack current follows VDD through M1's output
+   conductance (5.76 mA at ss_cold and 8.74 mA at ss_hot_low, PTAT
+   reference). The output pfet keeps 0.40 V of room at ss_hot_low and 0.68 V
+   at tt (``signoff sim``, headroom).
+
+N2's own bias
+   M3 took its gate bias from vb, so it sat at threshold at tt and in weak
+   inversion at the cold corners. A replica of one M3 finger (M4) with
+   Rx4 (2.88 kohm) is fed by R4 from VDD and drives g3 through Rb3. M3 has
+   16 times M4's width, and with Rx4 about 20 times Rx it runs at about
+   14 times M4's current. The current follows VDD rather than the
+   reference, which puts more of it at the cold corners (1.98 V) and less at
+   the hot ones (1.62 V), where Rd3 and Rx would otherwise take M3's
+   headroom: with a PTAT N2 current at 1.3 times, Rd3 at 1 kohm would leave
+   M3 in triode at 1.62 V and 125 C. With R4 at 18.7 kohm (four 1.41 um
+   legs) M3 runs at 0.82 mA at tt, 0.88 mA at ff_cold and 0.63 mA at
+   ff_hot, and its Vds - Vdsat is at least 0.57 V (``signoff sim``,
+   headroom).
+
+Resistors above the kit's current density
+   Rload carried 419 uA per um of width at tt and Rd3 532. Rload is now 18
+   legs of 5.73 um (103 um wide), Rd3 three chains of three 5.73 by 16.4 um
+   legs (1 kohm) and Rx three 5.73 um legs. The kit's model gives poly
+   resistors 0.106 fF per um2 to the substrate, half at each end, so at
+   43 ohm Rload put about 79 fF on sense, where it had 3 fF. The retune
+   below took it to 34 ohm (9.4 um legs), which also gives M2 more
+   headroom.
+
+
+S11 at the hot corners and the noise figure at ss_hot_low
+   With the new bias and resistors and Lb still at 4 nH, S11 was -11.4,
+   -12.2, -13.6, -8.1 and -8.2 dB at tt, ss_cold, ff_cold, ff_hot and
+   ss_hot_low, with its peak near 1.9 GHz, and the noise figure at
+   ss_hot_low 5.39 dB (``signoff sim``). Removing one element at a time
+   (trials) showed the parts' capacitance costing the most at the hot
+   corners (ff_hot -9.90 dB without it) while holding ff_cold (mu 0.77 there
+   without it). The ground inductance helps the hot corners (ff_hot
+   -7.56 dB without it), the pin's pad costs about 0.5 dB and the output's
+   pad nothing. The input is capacitive across the band at the hot corners,
+   where the loop gain that bootstraps M1's gate is lowest, and inductive
+   near 2.5 GHz at ff_cold, where S21 rises to 16.6 dB.
+
+   One-value trials (worst S11 at ff_cold / ff_hot / ss_hot_low): Lb 5 nH,
+   -3.8 / -10.2 / -11.2 dB with mu 0.53 at ff_cold; Lb 4.5 nH, -7.7 / -9.5 /
+   -9.7 dB with mu 0.90; Lb 4.5 nH and Ccomp 9 um, -11.5 / -8.5 / -9.0 dB;
+   Lb 4.5 nH and Ccomp 10 um, -9.6 / -9.0 / -9.3 dB, with the noise figure
+   at 5.23 dB; with Rg3 at 3.5 um legs, -13.2 / -8.1 / -8.7 dB; 80 fF
+   across Ld in place of 133 fF, -7.9 / -9.4 / -9.8 dB; 100 pH of ground,
+   -7.3 / -9.3 / -9.7 dB; M3's current lowered at ff_cold alone with Lb
+   4.75 nH, mu 0.83; M1 with 8 more fingers, -6.1 / -10.0 / -10.4 dB with
+   mu 0.92. Lb and Ccomp pull ff_cold and the hot corners in opposite
+   directions, so the band top needs more gain at the hot corners, not a
+   different match. M2 at 360 um in place of 280 raised the lowest S21 from
+   10.8 to 11.3 dB and lowered the noise figure by 0.04 dB (trial).
+
+   A pattern search over Lb, Ccomp, Rg3, Rlg, Rx, Rpd, Lpd, R4, C1, Rload,
+   Rso and M2's width (trials on the five corners, nominal devices, scored
+   by the worst of S11, S21, mu and the noise figure at the hot corners)
+   then chose M2 at 380 um, Rload at 34 ohm and C1 at 1.15 pF. Drawing Cg3
+   beside M3 and the DC tracks at their width took 172 fF off sense, which
+   gave the hot corners S11 of -11.1 and -11.6 dB but took ff_cold to
+   -7.2 dB and mu 0.85 (``signoff sim``). A second search on that core
+   chose Lb 4.25 nH, Ccomp 9 um square (0.17 pF), Rg3 about 70 ohm (two
+   1.2 um legs), Rlg about 26 ohm (four 0.55 um legs), Rx about 147 ohm,
+   Rpd about 39 ohm, Lpd 43 nH and R4 18.7 kohm. With nominal devices S11
+   is then -14.6, -14.2, -10.4, -10.2 and -10.8 dB and the noise figure
+   4.04, 3.44, 3.28, 4.91 and 5.18 dB at tt, ss_cold, ff_cold, ff_hot and
+   ss_hot_low (``signoff sim``). No point of either search held S11 at
+   -10.4 dB and the noise figure at 5.05 dB together.
+
+   With 16 mismatch samples (``signoff run`` of commit b6c73e8) S11 is at
+   most -10.08 dB at ff_hot but reaches -9.11 dB at ff_cold, where four
+   samples lie above -10 dB, because ff_cold sits near mu of 1 (1.04 on
+   that sample). The noise figure at ss_hot_low is 5.14 to 5.23 dB. A third
+   search scored on the three worst samples as well reached -9.99 dB worst,
+   but with the noise figure at 5.36 dB and the lowest S21 at 10.05 dB, so
+   the circuit stayed as it was. Both rows stand in ``signoff/pending`` with
+   these attempts. ``make sweep`` adds S11 of -8.91 dB at ss, 1.62 V,
+   125 C with high passives, a combination that no locked corner holds.
+
+   M1's gate resistance, put on every finger of the extracted core (133 ohm
+   a finger with both ends contacted), takes the noise figure at ss_hot_low
+   from 5.18 to 5.35 dB (trial). ``make gate-noise`` on the schematic gives
+   4.82 dB.
+
+IIP3 at the cold corners
+   With M3 on its own bias but before the layout moved Cg3, IIP3 was
+   -11.93, -13.24 and -14.15 dBm at tt, ss_cold and ff_cold (``signoff
+   sim``, twotone). More current in M3 and more degeneration gave -12.45
+   and -13.42 dBm at ss_cold and ff_cold, and Rb3 of about 800 ohm from vb3
+   held by 12.8 pF, a high-pass that keeps the 100 MHz beat off g3, gave
+   -12.62 and -13.66 dBm (trials), both at a cost in S11. The redrawn core
+   keeps gc3 at 29 um and g3 at 30 um between vss bands, where gc3 ran the
+   length of the core, and with M2 at 380 um and Rload at 34 ohm IIP3 is
+   -8.6 to -9.2 dBm at tt, -9.8 to -10.2 dBm at ss_cold and -10.9 to
+   -11.3 dBm at ff_cold over 16 samples (``signoff run``), against -12 dBm.
+   The beat path itself is not removed: the margin comes from N2's bias and
+   the shorter, shielded gate net.
+
+Ground inductance
+   With the landed circuit and nominal devices, S11 and mu against the
+   package's ground inductance (trials):
+
+   ===========  ==================  ==================
+   Ground       Worst S11           Worst mu
+   ===========  ==================  ==================
+   25 pH        -9.92 dB, ff_hot    1.13
+   50 pH        -10.22 dB, ff_hot   1.14
+   100 pH       -7.65 dB, ff_cold   1.13
+   200 pH       -4.41 dB, ff_cold   1.13
+   350 pH       -1.50 dB, ff_cold   0.52
+   ===========  ==================  ==================
+
+   The match is tuned for the chosen package's 50 pH and holds only near
+   it, while mu holds up to 200 pH.
+
 
 Design failures of the model
 ----------------------------
@@ -594,75 +752,69 @@ devices at all 16 combinations of process, supply, temperature and passives,
 on the extracted core, and ``make sweep-schematic`` does the same on the
 schematic. Both write the whole table to ``build/``, with a * on every
 figure that misses its limit. S21 at 1.5 GHz must lie within 1 dB of its tt
-value, which is 13.33 dB extracted and 12.46 dB on the schematic. The stack
-current is in mA. A combination is named by process, supply and temperature
-(ss_1v62_m40 is ss, 1.62 V, -40 C). The sweep also judges M3's margin and
-the room of the reference's output pfet (``m3_margin_v`` and ``iref_room_v``,
-each at least 0.1 V) and the highest DC current density of the resistors
-(``res_density_ua_um``, at most 100 uA/um). The tables below come from a run
-made before those three columns were added.
+value, which is 12.47 dB extracted. M3's margin and the room of the
+reference's output pfet must be at least 0.1 V, and the highest DC current
+density of the resistors at most 100 uA/um. The stack current is in mA. A
+combination is named by process, supply and temperature (ss_1v62_m40 is ss,
+1.62 V, -40 C). Both runs are of 2026-12-24 at commit 73b5fb3, the circuit
+of the real part.
 
 Extracted core (``make sweep``):
 
-================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== ========
-corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min nf_max_db nf_1g_db m1_margin_v m2_margin_v stack_ma
-================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== ========
-ss_1v62_m40_low  ss      1.62  -40    low      11.469     12.302 *   -12.409    1.1557 3.2568    2.8582   0.49721     0.67044     5.4769
-ss_1v62_m40_high ss      1.62  -40    high     12.262     13.503     -11.326    1.1895 3.2426    2.7467   0.48346     0.60505     5.5926
-ss_1v62_125_low  ss      1.62  125    low      11.167     11.989 *   -11.896    1.1618 4.9236    4.322    0.34782     0.42854     9.3084
-ss_1v62_125_high ss      1.62  125    high     11.88      12.953     -10.705    1.1927 4.971     4.1988   0.32232     0.31234     9.485
-ss_1v98_m40_low  ss      1.98  -40    low      11.647     12.558     -13.607    1.1557 3.1855    2.8242   0.82859     0.69922     5.521
-ss_1v98_m40_high ss      1.98  -40    high     12.423     13.722     -12.51     1.1894 3.1692    2.7126   0.81453     0.63369     5.6356
-ss_1v98_125_low  ss      1.98  125    low      11.679     12.572     -13.3      1.162  4.7828    4.2349   0.67594     0.45979     9.3989
-ss_1v98_125_high ss      1.98  125    high     12.39      13.552     -12.023    1.1932 4.817     4.1062   0.64988     0.34275     9.5809
-ff_1v62_m40_low  ff      1.62  -40    low      11.749     12.947     -13.584    1.1551 3.0765    2.7489   0.60986     0.60179     5.5142
-ff_1v62_m40_high ff      1.62  -40    high     12.548     13.951     -13.154    1.1879 3.0033    2.6204   0.59389     0.53774     5.6299
-ff_1v62_125_low  ff      1.62  125    low      11.226     12.187 *   -12.323    1.1605 4.744     4.1596   0.43374     0.37627     9.3583
-ff_1v62_125_high ff      1.62  125    high     12.334     13.162     -10.97     1.189  4.7858    4.0333   0.40127     0.26328     9.5314
-ff_1v98_m40_low  ff      1.98  -40    low      11.815     13.013     -12.807    1.155  3.0808    2.7313   0.95638     0.61621     5.5756
-ff_1v98_m40_high ff      1.98  -40    high     12.604     13.959     -12.173    1.1872 2.9569    2.5994   0.93963     0.55245     5.6885
-ff_1v98_125_low  ff      1.98  125    low      11.816     12.531     -13.038    1.1606 4.6287    4.0878   0.77591     0.39601     9.4662
-ff_1v98_125_high ff      1.98  125    high     12.651     13.503     -11.808    1.1885 4.6507    3.9499   0.74196     0.2831      9.6426
-================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== ========
+================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
+corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
+================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
+ss_1v62_m40_low  ss      1.62  -40    low      10.113     10.739 *   -12.257    1.1309 3.6407    3.1194   0.53273     0.71455     0.76805     0.55668     49.126            5.0669
+ss_1v62_m40_high ss      1.62  -40    high     11.139     12.272     -10.454    1.1662 3.5472    2.9465   0.52038     0.66564     0.75623     0.54641     50.249            5.1827
+ss_1v62_125_low  ss      1.62  125    low      10.481     11.315 *   -10.768    1.1395 5.1777 *  4.4753   0.40191     0.49894     0.65475     0.39623     85.479            8.8163
+ss_1v62_125_high ss      1.62  125    high     11.385     12.696     -8.9142 *  1.1748 5.1238 *  4.3003   0.37984     0.40725     0.64114     0.37821     87.078            8.9812
+ss_1v98_m40_low  ss      1.98  -40    low      10.196     11.286 *   -15.276    1.1306 3.531     3.0886   0.84545     0.73026     0.78317     0.91553     68.414            5.7205
+ss_1v98_m40_high ss      1.98  -40    high     11.193     12.644     -14.202    1.1665 3.4408    2.9128   0.83308     0.67677     0.76952     0.90514     56.237            5.8003
+ss_1v98_125_low  ss      1.98  125    low      10.709     11.831     -14.427    1.1394 5.049 *   4.426    0.70861     0.51351     0.67073     0.75404     92.858            9.5773
+ss_1v98_125_high ss      1.98  125    high     11.603     13.111     -11.977    1.1752 5.004 *   4.2429   0.68598     0.41588     0.65548     0.73572     94.157            9.7114
+ff_1v62_m40_low  ff      1.62  -40    low      10.622     11.874     -15.286    1.1307 3.4145    2.9395   0.63557     0.63848     0.6962      0.59764     53.281            5.3606
+ff_1v62_m40_high ff      1.62  -40    high     11.583     13.229     -14.706    1.1659 3.2726    2.7627   0.62171     0.58871     0.6826      0.58741     52.97             5.4633
+ff_1v62_125_low  ff      1.62  125    low      10.142     11.399 *   -12.571    1.139  4.9565    4.2725   0.48406     0.43646     0.58772     0.42785     88.467            9.1245
+ff_1v62_125_high ff      1.62  125    high     11.123     12.669     -10.218    1.1729 4.9101    4.1027   0.45625     0.3453      0.57196     0.40988     89.939            9.2763
+ff_1v98_m40_low  ff      1.98  -40    low      10.626     12.099     -10.195    1.1304 3.4351    2.9421   0.96697     0.64191     0.71111     0.95652     73.981            5.9597
+ff_1v98_m40_high ff      1.98  -40    high     11.574     13.311     -10.395    1.1658 3.2789    2.7551   0.95243     0.5886      0.69626     0.94617     58.432            6.0267
+ff_1v98_125_low  ff      1.98  125    low      11.064     11.829     -14.4      1.1388 4.8573    4.2382   0.80892     0.44322     0.60541     0.78572     94.732            9.7706
+ff_1v98_125_high ff      1.98  125    high     11.901     13.024     -12.869    1.1729 4.8113    4.0573   0.7795      0.34804     0.58818     0.76747     95.955            9.8968
+================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 
-
-Every figure holds but the gain spread at 1.5 GHz, which misses at three
-combinations with low passives, most at ss, 1.62 V, 125 C (1.34 dB below
-typical). That goal stands in ``signoff/pending``. The noise figure peaks at
-4.97 dB at ss, 1.62 V, 125 C with high passives, the combination that no
-locked corner holds, and S11 at -10.7 dB there. mu is at least 1.15 at every
-combination, where the landed core gave 0.54 at ff, 1.98 V, -40 C with high
-passives.
+S11 misses at ss, 1.62 V, 125 C with high passives (-8.91 dB), the noise
+figure at the four combinations of ss at 125 C (5.00 to 5.18 dB), and the
+gain at 1.5 GHz at four combinations with low passives, most at ss, 1.62 V,
+-40 C (1.73 dB below typical). All three stand in ``signoff/pending``. mu is
+at least 1.13, M3's margin at least 0.57 V, the reference's room at least
+0.38 V, and Rload carries at most 96 uA/um, at ff, 1.98 V, 125 C.
 
 Schematic (``make sweep-schematic``):
 
-================ ======= ===== ====== ======== ========== ========== ========== ========== ========= ======== =========== =========== ========
-corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min     nf_max_db nf_1g_db m1_margin_v m2_margin_v stack_ma
-================ ======= ===== ====== ======== ========== ========== ========== ========== ========= ======== =========== =========== ========
-ss_1v62_m40_low  ss      1.62  -40    low      11.48      11.973     -14.303    0.80197 *  3.2423    2.8778   0.49574     0.66933     5.5203
-ss_1v62_m40_high ss      1.62  -40    high     12.254     12.701     -12.849    0.2555 *   3.1321    2.7615   0.48203     0.60364     5.6317
-ss_1v62_125_low  ss      1.62  125    low      11.187     11.675 *   -13.462    0.71673 *  4.7124    4.3333   0.34502     0.42795     9.3461
-ss_1v62_125_high ss      1.62  125    high     11.882     12.268     -11.672    0.30988 *  4.5935    4.2005   0.31954     0.31159     9.5174
-ss_1v98_m40_low  ss      1.98  -40    low      11.645     12.153     -14.673    0.56482 *  3.2248    2.8472   0.82711     0.69811     5.5647
-ss_1v98_m40_high ss      1.98  -40    high     12.407     12.854     -13.271    0.097355 * 3.1138    2.7307   0.81308     0.63228     5.6749
-ss_1v98_125_low  ss      1.98  125    low      11.675     12.143     -14.298    0.44606 *  4.6387    4.2534   0.67312     0.45918     9.4379
-ss_1v98_125_high ss      1.98  125    high     12.378     12.731     -12.58     0.087076 * 4.5144    4.1153   0.64708     0.34195     9.6147
-ff_1v62_m40_low  ff      1.62  -40    low      11.714     12.269     -11.73     0.067609 * 3.1727    2.7837   0.60795     0.60508     5.4542
-ff_1v62_m40_high ff      1.62  -40    high     12.516     12.986     -12.442    -0.21398 * 3.0396    2.6472   0.59196     0.54157     5.5728
-ff_1v62_125_low  ff      1.62  125    low      11.618     12.108     -13.123    1.161      4.5609    4.1774   0.43027     0.38001     9.2941
-ff_1v62_125_high ff      1.62  125    high     12.325     12.755     -11.401    0.94959 *  4.4367    4.0394   0.3978      0.26765     9.4699
-ff_1v98_m40_low  ff      1.98  -40    low      11.764     12.285     -10.426    -0.11312 * 3.1769    2.7682   0.95451     0.61955     5.5141
-ff_1v98_m40_high ff      1.98  -40    high     12.564     12.976     -11.032    -0.36419 * 3.0397    2.6283   0.93775     0.55633     5.6301
-ff_1v98_125_low  ff      1.98  125    low      11.894     12.33      -13.625    0.89783 *  4.5053    4.1121   0.77245     0.39982     9.4004
-ff_1v98_125_high ff      1.98  125    high     12.626     12.97      -12.156    0.46251 *  4.3707    3.9633   0.7385      0.28756     9.5798
-================ ======= ===== ====== ======== ========== ========== ========== ========== ========= ======== =========== =========== ========
-
+================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
+corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min    nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
+================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
+ss_1v62_m40_low  ss      1.62  -40    low      10.283     10.773 *   -16.361    1.131     3.6851    3.1257   0.53178     0.71354     0.7616      0.55652     49.553            5.1109
+ss_1v62_m40_high ss      1.62  -40    high     11.232     12.018     -16.562    1.1672    3.5526    2.9443   0.51948     0.66437     0.74943     0.54626     50.634            5.2224
+ss_1v62_125_low  ss      1.62  125    low      10.639     11.312     -16.192    1.1397    5.1092 *  4.4744   0.40006     0.49828     0.64851     0.39534     85.833            8.8528
+ss_1v62_125_high ss      1.62  125    high     11.469     12.419     -14.75     1.1761    4.9953    4.2873   0.37803     0.40641     0.63458     0.37732     87.383            9.0127
+ss_1v98_m40_low  ss      1.98  -40    low      10.339     10.958 *   -14.795    0.75517 * 3.6633    3.1069   0.84452     0.72938     0.77656     0.91536     68.826            5.7602
+ss_1v98_m40_high ss      1.98  -40    high     11.273     12.114     -18.468    0.44583 * 3.5232    2.9189   0.83219     0.67566     0.7625      0.90497     56.585            5.8361
+ss_1v98_125_low  ss      1.98  125    low      10.843     11.54      -17.744    1.1395    5.0606 *  4.4373   0.70672     0.51301     0.66423     0.75312     93.171            9.6097
+ss_1v98_125_high ss      1.98  125    high     11.677     12.597     -17.385    0.80101 * 4.9345    4.2386   0.68412     0.41523     0.64861     0.7348      94.43             9.7395
+ff_1v62_m40_low  ff      1.62  -40    low      10.739     11.471     -12.847    1.0643    3.5516    2.9684   0.63407     0.64119     0.70379     0.59564     52.796            5.2973
+ff_1v62_m40_high ff      1.62  -40    high     11.643     12.646     -16.566    0.80866 * 3.4061    2.7793   0.62021     0.59188     0.69021     0.58541     52.387            5.4032
+ff_1v62_125_low  ff      1.62  125    low      11.02      11.599     -15.418    1.1393    4.9152    4.2807   0.48136     0.43953     0.59432     0.42512     87.792            9.0548
+ff_1v62_125_high ff      1.62  125    high     11.788     12.657     -14.586    1.1744    4.8036    4.0972   0.45356     0.34894     0.57866     0.40715     89.293            9.2097
+ff_1v98_m40_low  ff      1.98  -40    low      10.715     11.488     -9.2751 *  0.24391 * 3.5715    2.9787   0.96554     0.6449      0.71938     0.95451     73.444            5.8864
+ff_1v98_m40_high ff      1.98  -40    high     11.62      12.602     -11.672    0.15401 * 3.4109    2.7765   0.95098     0.59208     0.70448     0.94415     57.768            5.9582
+ff_1v98_125_low  ff      1.98  125    low      11.186     11.791     -15.662    1.1391    4.8874    4.2574   0.80623     0.44654     0.61256     0.78296     93.983            9.6934
+ff_1v98_125_high ff      1.98  125    high     11.963     12.813     -16.245    1.1745    4.7609    4.06     0.7768      0.35194     0.59537     0.76471     95.25             9.8241
+================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 
 The schematic lacks the core's drawn capacitance, for which the circuit is
-tuned, so its mu is below 1 at all combinations but one (see the open item
-above). Against the extracted core, its S21 at 1.5 GHz reads 0.08 to 0.98 dB
-lower, its lowest S21 across the band lies within 0.4 dB, and its noise
-figure reads from 0.38 dB lower to 0.10 dB higher.
+tuned, so its mu is below 1 at 6 of the 16 combinations (see the open item
+above).
 
 
 Gate resistance

@@ -319,8 +319,10 @@ The runs are described in ``doc/design_notes.rst``.
      - Ld and Lpd are off-chip parts whose self-resonance lies in the band.
      - serious
      - Each carries the winding capacitance of a 0402 wire-wound part of its
-       value in ``lna_passives`` (133 fF across Ld, 129 fF across Lpd). The
-       retune of Lb and Ccomp did not win S11 back at the hot corners.
+       value in ``lna_passives`` (133 fF across each). The retune holds S11
+       at every corner with nominal devices, but four mismatch samples at
+       ff_cold and one sweep combination miss it, and the noise figure
+       misses at ss_hot_low.
      - Every locked row; ``s11_band`` and ``nf_band`` stand in
        ``signoff/pending``
    * - 46
@@ -328,8 +330,8 @@ The runs are described in ``doc/design_notes.rst``.
        noise figure with M1's gate resistance was not held.
      - serious
      - The pin and the output carry a pad and ESD (120 fF). The noise figure
-       with the gate resistance stands in ``signoff/pending`` with its
-       figure.
+       with the gate resistance (5.35 dB at ss_hot_low, trial) stands in
+       ``signoff/pending``.
      - Row ``nf_band``; ``make gate-noise``; the extracted trial in the
        design notes
    * - 47
@@ -338,25 +340,34 @@ The runs are described in ``doc/design_notes.rst``.
      - serious
      - M3 has a bias branch of its own (replica M4 with Rx4, fed by R4 from
        VDD), which puts it in moderate inversion at every corner with more
-       current at the cold corners. IIP3 is still short at the cold corners,
-       and the row stands in ``signoff/pending`` with its attempts.
+       current at the cold corners, and gc3 and g3 are drawn short. IIP3 is
+       at least -11.3 dBm at every corner with mismatch. The beat path to g3
+       is shortened and shielded, not removed.
      - Rows ``iip3`` and ``m3_margin``
    * - 48
      - The gc3 track ran the length of the core past s2, mid and s1.
      - serious
-     - See the layout section of the design notes.
+     - Cg3 sits above M3, and gc3 (25 um) and g3 (30 um) run between vss
+       bands.
      - Row ``iip3`` on the extracted core
    * - 49
      - M5 was drawn beside M1, each in its own guard ring.
      - serious
-     - See the layout section of the design notes.
+     - M1 and M5 share one diffusion row in one guard ring (16, M5, 32, M5,
+       16 fingers) with two dummy fingers at each end and a diffusion break
+       on each side of each M5 finger. Rbx stays 47 times R1 against a width
+       ratio of 32, set for M5's Vds as a diode.
      - LVS, the layout picture and row ``power``
    * - 50
      - The model's cubic term was fitted at tt alone, so every other corner's
        parameter file was linear.
      - serious
-     - See the model section of the design notes.
-     - The model testbench at every corner
+     - c3 and a new second-order term c2 at sense are fitted at every
+       corner, with a polynomial N2 (k2, k3). The model's IIP3 at 1.5 GHz
+       reads 1.0 to 2.8 dB below the transistors, outside a 2 dB tolerance
+       at three corners, because its linear forms return the beat with too
+       much loop gain.
+     - The model testbench at every corner; ``make model-iip3``
    * - 51
      - Rg3's stated reason (rolling off the N2 loop against M3's gate
        capacitance) is not what it does.
@@ -375,15 +386,15 @@ The runs are described in ``doc/design_notes.rst``.
    * - 53
      - A mutation run of the measurement code missed 14 slips.
      - minor
-     - See the cases listed in the design notes.
+     - A known-answer case for each slip in ``tests/``.
      - ``make test``
    * - 54
      - M3 at 1.6 to 1.8 times its current would cost up to 1.1 mW, past the
        power row.
      - serious
-     - M3 runs at 0.93 mA at tt (1.24 times), the bench reference's diode has
-       its own supply, and M7's branch is gone. Power at tt is 14.98 mW with
-       nominal devices.
+     - M3 runs at 0.82 mA at tt (1.1 times), the bench reference's diode has
+       its own supply, and M7's branch is gone. Power at tt is 14.4 to
+       15.5 mW over 16 samples.
      - Rows ``power`` and ``m3_margin``
    * - 55
      - A room of 0.35 V is below a 20/1 um pfet's own saturation.
@@ -404,16 +415,19 @@ The runs are described in ``doc/design_notes.rst``.
    * - 57
      - Ld's part capacitance lands on d1, the node that limits A.
      - serious
-     - Counted in ``lna_passives``. The match at the hot corners and the
-       noise figure at ss_hot_low are not won back, and both stand in
-       ``signoff/pending`` with their attempts.
+     - Counted in ``lna_passives``. M2 at 380 um, Rload at 34 ohm and the
+       shorter tracks on sense won back the gain at the top of the band,
+       but not S11 at ff_cold with mismatch nor the noise figure at
+       ss_hot_low, and both stand in ``signoff/pending`` with their
+       attempts.
      - Rows ``nf_band``, ``s11_band`` and ``s21_band``
    * - 58
      - A cubic term at sense cannot carry M2's second-order products mixed
        by M3.
      - serious
-     - See the model section of the design notes.
-     - The model testbench at every corner
+     - Done as for finding 50. The model still reads low at the cold
+       corners, and the stretch row stands in ``signoff/pending``.
+     - The model testbench at every corner; ``make model-iip3``
    * - 59
      - In low gain, pulling g3 low against a stiff bias node sinks about
        2 mA.
@@ -425,20 +439,23 @@ The runs are described in ``doc/design_notes.rst``.
      - The chip's ground was the board's in every testbench.
      - serious
      - ``lna_passives`` carries 50 pH between the chip's ground and the
-       board's, to which the source, the load and Lpd return. mu stays
-       above 1 up to 200 pH and falls below 1 by 350 pH. S11 at ff_cold
-       reads -7.3 dB at 100 pH.
+       board's, to which the source, the load and Lpd return. The match is
+       tuned for 50 pH: S11 reads -9.9 dB at 25 pH and -7.7 dB at 100 pH,
+       and mu stays above 1 up to 200 pH.
      - Every locked row; the ground trials in the design notes
    * - 61
      - Rload and Rd3 carried four to six times the kit's preferred 100 uA
        per um.
      - serious
      - Rload is 18 legs (103 um wide), Rd3 three chains of three 5.73 um
-       legs and Rx three legs. Their poly's own capacitance (0.106 fF per
-       um2 in the kit's model) is counted by the models.
+       legs and Rx three legs. The highest density is 90 uA/um, in Rload at
+       ff_hot, and 96 uA/um in the sweep. Their poly's own capacitance
+       (0.106 fF per um2 in the kit's model) is counted by the models.
      - Row ``resistor_current_density`` at every corner
    * - 62
      - The stack's metal tracks were narrower than its current needs.
      - serious
-     - See the layout section of the design notes.
+     - Every DC track, stub and via is sized at 1.5 mA per um of metal3
+       (pro-rated to the metal's thickness for the others), stated in the
+       script, which refuses a wire that falls short.
      - The track table in the design notes

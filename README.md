@@ -20,62 +20,72 @@ for the transistors in system simulations. The datasheet
              │                      └── Cf ── R2 ────────────── fbv ──┤
              └── Cc3 ── d3 ─ M3 ─ s3 ─ Rx‖Ccomp ─ vss                 │
                          g3 ── Rg3 ── Cg3 ──────────────────── fbn ──┘
-        iref ── M6 (replica of M2) ── M5 ── Rbx ── vss;  follower M7 drives vb;
-        Rb1 from vb to g1, Rb3 from vb to g3
+        iref ── M5 (diode, among M1's fingers) ── Rbx ── vss;  Rb1 from iref to g1
+        vdd ── R4 ── vb3 ── M4 (replica of one M3 finger) ── Rx4 ── vss;  Rb3 from vb3 to g3
 ```
 
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` of 2026-12-23 at commit 7ed2ae7 on the
+`signoff run signoff/elkloop.toml` of 2026-12-24 at commit b6c73e8 on the
 extracted core (capacitance only), with 16 mismatch samples where the row
-asks for them. Rows and goals that are not met are listed in
-`signoff/pending` with their reasons, so the run ends in SIGNOFF OPEN;
-nothing is signed off yet. The corner sweep (`make sweep`) misses the gain
-spread at three combinations that no locked corner holds, and the leaf
-schematics alone are not stable; both are listed there too. The loop rows
-and the two model rows are marked as schematic by signoff, because their
-testbenches load sense with a schematic replica of R2, Cf and R1 when they
-open the V-V loop; the LNA itself is the extracted core there too.
+asks for them. The testbenches give the LNA real surroundings: the reference
+enters through an 80/1 um pfet mirror on VDD, the pin and the output carry a
+pad, the off-chip Ld and Lpd carry the winding capacitance of a real part,
+and 50 pH of package inductance lies between the chip's ground and the
+board's. Rows and goals that are not met are listed in `signoff/pending`
+with their reasons and attempts, so the run ends in SIGNOFF OPEN; nothing is
+signed off yet. The corner sweep (`make sweep`) misses S11, the noise figure
+and the gain spread at combinations that no locked corner holds, and the
+leaf schematics alone are not stable at 6 of 16 combinations; these are
+listed there too. The loop rows and the two model rows are marked as
+schematic by signoff, because their testbenches load sense with a schematic
+replica of R2, Cf and R1 when they open the V-V loop; the LNA itself is the
+extracted core there too.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_typical | S21 at least 10 dB | 12.25 dB | tt | met, extracted |
-| gain_corners | S21 at least 10 dB | 11.17 dB | ss_hot_low | met, extracted |
-| s21_band | S21 at least 10 dB | 11.11 dB | ss_hot_low sample 8 | met, extracted |
-| s21_1g5_typical | at least 10 dB | 13.33 dB | tt | met, extracted |
-| s21_1g5_lowest | at least 10 dB | 11.94 dB | ss_hot_low sample 2 | met, extracted |
-| s21_1g5_highest | at most 30 dB | 14.04 dB | ff_cold sample 13 | met, extracted |
-| s11_band | at most -10 dB | -10.84 dB | ff_hot sample 1 | met, extracted |
-| nf_band | at most 5 dB | 4.95 dB | ss_hot_low sample 11 | met, extracted |
-| mu_stability | at least 1 | 1.16 | ss_hot_low sample 16 | met, extracted |
-| iip3 | at least -12 dBm | -13.60 dBm | ss_cold sample 1 | missed, extracted (pending) |
-| power | at most 16 mW | 15.41 mW | tt sample 15 | met, extracted |
-| model_agreement | at most 0.5 dB | 0.381 dB | ff_hot sample 7 | met, model against extracted transistors (marked schematic, see below) |
-| loop_stability | at least 45 deg | 85.1 deg | ff_cold | met, extracted core with a schematic replica load |
-| no_oscillation | at most 1 mV | 1.3e-7 mV | ff_cold | met, extracted |
-| startup | at most 10 us | 1.42 us | ff_hot | met, extracted |
-| nf_1g_stretch (stretch) | at most 3.5 dB | 3.30 dB | tt | met, extracted |
-| iip3_model_stretch (stretch) | at least -8 dBm | -16.5 dBm | tt, at 2.5 GHz | missed, model (pending) |
-| goal s21_1g5_rise_db | at most 1 dB | 0.70 dB | | met, extracted |
-| goal s21_1g5_fall_db | at most 1 dB | 1.40 dB | | missed, extracted (pending) |
-| m2_headroom (project) | at least 0.1 V | 0.263 V | ff_hot | met, extracted |
-| m1_headroom (project) | at least 0.2 V | 0.348 V | ss_hot_low | met, extracted |
-| vv_loop_crossing (project) | at least 0 dB | 6.39 dB | tt | met, extracted core with a schematic replica load |
-| loop_gain_margin (project) | at least 6 dB | 7.36 dB | ff_cold | met, extracted core with a schematic replica load |
+| gain_typical | S21 at least 10 dB | 11.26 dB | tt | met, extracted |
+| gain_corners | S21 at least 10 dB | 10.48 dB | ss_hot_low | met, extracted |
+| s21_band | S21 at least 10 dB | 10.45 dB | ss_hot_low sample 14 | met, extracted |
+| s21_1g5_typical | at least 10 dB | 12.47 dB | tt | met, extracted |
+| s21_1g5_lowest | at least 10 dB | 11.23 dB | ss_hot_low sample 4 | met, extracted |
+| s21_1g5_highest | at most 30 dB | 13.42 dB | ff_cold sample 2 | met, extracted |
+| s11_band | at most -10 dB | -9.11 dB | ff_cold sample 2 | missed, extracted (pending) |
+| nf_band | at most 5 dB | 5.23 dB | ss_hot_low sample 4 | missed, extracted (pending) |
+| mu_stability | at least 1 | 1.04 | ff_cold sample 2 | met, extracted |
+| iip3 | at least -12 dBm | -11.28 dBm | ff_cold sample 5 | met, extracted |
+| power | at most 16 mW | 15.50 mW | tt sample 2 | met, extracted |
+| model_agreement | at most 0.5 dB | 0.247 dB | ff_hot sample 14 | met, model against extracted transistors (marked schematic, see below) |
+| loop_stability | at least 45 deg | 77.1 deg | ff_cold | met, extracted core with a schematic replica load |
+| no_oscillation | at most 1 mV | 5.1e-7 mV | ss_cold | met, extracted |
+| startup | at most 10 us | 1.52 us | ff_hot | met, extracted |
+| nf_1g_stretch (stretch) | at most 3.5 dB | 3.47 dB | tt | met, extracted |
+| iip3_model_stretch (stretch) | at least -8 dBm | -16.7 dBm | tt | missed, model (pending) |
+| goal s21_1g5_rise_db | at most 1 dB | 0.95 dB | | met, extracted |
+| goal s21_1g5_fall_db | at most 1 dB | 1.25 dB | | missed, extracted (pending) |
+| m2_headroom (project) | at least 0.1 V | 0.345 V | ff_hot | met, extracted |
+| m1_headroom (project) | at least 0.2 V | 0.402 V | ss_hot_low | met, extracted |
+| m3_margin (project) | at least 0.1 V | 0.572 V | ff_hot | met, extracted |
+| iref_room (project) | at least 0.1 V | 0.396 V | ss_hot_low | met, extracted |
+| resistor_current_density (project) | at most 100 uA/um | 89.9 uA/um (Rload) | ff_hot | met, extracted |
+| vv_loop_crossing (project) | at least 0 dB | 5.98 dB | tt | met, extracted core with a schematic replica load |
+| loop_gain_margin (project) | at least 6 dB | 7.50 dB | ff_cold | met, extracted core with a schematic replica load |
 
 `signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
 SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
 extraction, the coupling row (sense to fbn, against 50 fF) and
-the planted layout fault. The core measures 777 x 498 um (387,032 um2).
+the planted layout fault. M5's two fingers sit among M1's 64 in one
+diffusion row inside one guard ring, and every DC track is sized for its
+current at 125 C. The core measures 782 x 498 um (389,870 um2).
 
-The planted faults are all caught: R1 and R2 exchanged in the feedback
-schematic and the drawn core (`gain_typical`), Rx drawn as two legs in
-parallel, which moves the model's Gm from 3.21 to 5.13 mS (`gain_corners`,
-at ss_hot_low), and Rb3 strapped to g1 in the layout script (LVS).
+The planted faults are caught: R1 and R2 exchanged in the feedback
+schematic and the drawn core (`gain_typical`), Rx drawn as six legs in
+parallel, which moves the model's Gm from 4.04 to 6.37 mS (`gain_corners`),
+and Rb3 strapped to g1 in the layout script (LVS).
 
 The model testbench also compares noise at tt with nominal devices: the
-model gives 3.03 dB at 1 GHz and the transistors' noise testbench 3.30 dB.
+model gives 3.15 dB at 1 GHz and the transistors' noise testbench 3.47 dB.
 Its parameters at each corner are written to `model_parameters.txt` in the
 run's folder.
 
@@ -119,7 +129,7 @@ Touchstone report and the inductor model):
 
 The other targets are `make netlists` (xschem netlists into `build/xschem`),
 `make design-runs` (open-loop N1 gain, input conductance below the band, the
-operating point at five corners, the DC-short startup and the bias loop,
+operating point at five corners, and the DC-short startup,
 logged in `build/design`), `make sweep` and `make sweep-schematic` (the 16
 combinations of process, supply, temperature and passives, on the extracted
 core and on the schematic), `make gate-noise` (M1's gate resistance at
@@ -139,7 +149,7 @@ the working tree at ss_hot_low), `make stability-plot`
 | Path | Contents |
 |---|---|
 | `xschem/` | the five leaf cells: lna_input, lna_stage2, lna_feedback, lna_n2, lna_bias |
-| `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_passives, the inductors and the loads of the nets that leave the core; lna_open, the core and lna_passives with both loops open; lna with both closed) and `ind_q10.spice` (inductor with Q of 10) |
+| `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_passives, the inductors, the parts' winding capacitance, the pads and route loads, and the package's ground inductance; lna_open, the core and lna_passives with both loops open; lna with both closed) `ind_q10.spice` (inductor with Q of 10) and `reference.spice` (the testbenches' reference output stage, a pfet mirror) |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core |
 | `model/` | `lna.va`, the Verilog-A two-port model |
 | `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs |
