@@ -66,6 +66,28 @@ With nominal devices S11 at the worst corner is -9.9 dB at 25 pH, -10.2 dB
 at 50 pH and -7.7 dB at 100 pH, while mu stays above 1 up to 200 pH and
 falls to 0.52 at 350 pH (trials in the design notes).
 
+Operating points
+----------------
+
+With nominal devices (``signoff run`` of 2026-12-24 at commit b6c73e8,
+headroom and startup testbenches, extracted core). M3's current is read from
+Rx, the margins are Vds - Vdsat, and the reference room is the output pfet's
+Vsd - \|Vdsat\|.
+
+==========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+Corner      Stack       M3          V(iref)   M1        M2        M3          Reference   Supply
+            current     current               margin    margin    margin      room        power
+==========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+tt          7.17 mA     0.82 mA     0.87 V    0.68 V    0.57 V    0.69 V      0.68 V      14.97 mW
+ss_cold     5.80 mA     0.82 mA     0.89 V    0.83 V    0.68 V    0.77 V      0.91 V      13.67 mW
+ff_cold     6.03 mA     0.88 mA     0.85 V    0.95 V    0.59 V    0.70 V      0.95 V      14.26 mW
+ff_hot      9.28 mA     0.63 mA     0.89 V    0.46 V    0.35 V    0.57 V      0.41 V      16.64 mW
+ss_hot_low  8.82 mA     0.76 mA     0.90 V    0.40 V    0.50 V    0.65 V      0.40 V      16.12 mW
+==========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+
+The power row holds at tt only. Hot, the PTAT reference raises the stack
+current and the power with it.
+
 Bias reference
 --------------
 

@@ -413,7 +413,7 @@ S11 at the hot corners and the noise figure at ss_hot_low
    M1's gate resistance, put on every finger of the extracted core (133 ohm
    a finger with both ends contacted), takes the noise figure at ss_hot_low
    from 5.18 to 5.35 dB (trial). ``make gate-noise`` on the schematic gives
-   4.82 dB.
+   5.22 dB, and 5.10 dB at ss, 1.62 V, 125 C with high passives.
 
 IIP3 at the cold corners
    With M3 on its own bias but before the layout moved Cg3, IIP3 was
@@ -823,22 +823,24 @@ Gate resistance
 M1's 64 fingers of 6 um at L 0.18 um, with poly at 48 ohm per square, give
 2.1 ohm when contacted at both ends, as the layout does, and 8.3 ohm at one
 end. ``make gate-noise`` puts that resistance in series with M1's gate in a
-copy of the input stage and runs the noise testbench at ss_hot_low
-(schematic, nominal devices).
+copy of the input stage and runs the noise testbench at ss_hot_low and at
+ss, 1.62 V, 125 C with high passives (schematic, nominal devices, run of
+2026-12-24 on the circuit of commit b6c73e8).
 
-============ ========= ========= =========
-Contact      Rgate     NF, max   NF, 1 GHz
-============ ========= ========= =========
-none         0         4.71 dB   4.33 dB
-both ends    2.08 ohm  4.82 dB   4.44 dB
-one end      8.33 ohm  5.11 dB   4.76 dB
-============ ========= ========= =========
+============ ========= ==================  ==================
+Contact      Rgate     NF, max ss_hot_low  NF, max ss, 1.62 V,
+                                           125 C, high
+============ ========= ==================  ==================
+none         0         5.11 dB             5.00 dB
+both ends    2.08 ohm  5.22 dB             5.10 dB
+one end      8.33 ohm  5.52 dB             5.42 dB
+============ ========= ==================  ==================
 
-Contacting the gates at both ends costs 0.10 dB, and one end would cost
-0.40 dB. Neither the kit's nfet_01v8 cards nor the extraction carry gate
-resistance, so the extracted figures leave it out. Added to the highest
-extracted figure at ss_hot_low (4.95 dB), it would give about 5.05 dB,
-just above the specification's 5 dB.
+Contacting the gates at both ends costs 0.11 dB, and one end would cost
+0.41 dB. Neither the kit's nfet_01v8 cards nor the extraction carry gate
+resistance, so the extracted figures leave it out. On the extracted core,
+133 ohm on every finger (the same resistance, both ends contacted) takes the
+noise figure at ss_hot_low from 5.18 to 5.35 dB (trial).
 
 Stability
 ~~~~~~~~~

@@ -133,7 +133,7 @@ operating point at five corners, and the DC-short startup,
 logged in `build/design`), `make sweep` and `make sweep-schematic` (the 16
 combinations of process, supply, temperature and passives, on the extracted
 core and on the schematic), `make gate-noise` (M1's gate resistance at
-ss_hot_low), `make noise-shares` (the shares of the noise figure by element in
+ss_hot_low and at ss, 1.62 V, 125 C with high passives, schematic), `make noise-shares` (the shares of the noise figure by element in
 the working tree at ss_hot_low), `make stability-plot`
 (mu with the S-parameters at ff_cold), `make model-iip3` (the model's IIP3 at
 1.5 GHz beside the transistors' at the five corners, nominal devices, against
