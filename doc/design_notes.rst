@@ -410,6 +410,18 @@ S11 at the hot corners and the noise figure at ss_hot_low
    these attempts. ``make sweep`` adds S11 of -8.91 dB at ss, 1.62 V,
    125 C with high passives, a combination that no locked corner holds.
 
+   An offset put at one device's gate at a time (trials, ff_cold, nominal
+   devices) shows where the mismatch spread comes from: 10 mV at M5, about
+   three sigma for its 12 by 0.18 um, moves S11 from -10.4 dB to -13.1 and
+   -8.2 dB (mu 0.91), because it moves the stack current, while 15 mV at
+   M4, 4 mV at M3, 2 mV at M2 and 1.2 mV at M1 move it by 0.3 dB at most,
+   and the resistors' mismatch by nothing. M5 at eight fingers with Rbx at
+   607 ohm would shrink that offset, but M5 then runs at a quarter of M1's
+   current density and the stack stops tracking the reference over the
+   corners: 10.6 mA at ff_hot (Rload at 103 uA/um), S11 of -9.3 dB at
+   ff_cold and S21 of 10.2 dB at ss_hot_low (``signoff sim``). M5 stays at
+   two fingers.
+
    M1's gate resistance, put on every finger of the extracted core (133 ohm
    a finger with both ends contacted), takes the noise figure at ss_hot_low
    from 5.18 to 5.35 dB (trial). ``make gate-noise`` on the schematic gives
