@@ -331,7 +331,10 @@ The reference pin sat above the supply
    47 times R1 against a width ratio of 32: M5 runs at about 0.87 V of Vds,
    M1 at about 1.05 V, and the stack runs at 7.12 mA at tt, near 36 times
    the reference. The stack current follows VDD through M1's output
-   conductance (5.76 mA at ss_cold and 8.74 mA at ss_hot_low, PTAT
+   conductance, because M5's drain no longer follows the supply as M1's
+   does: it rises by 7 to 13 % from 1.62 to 1.98 V at the same process and
+   temperature (``make sweep``), which the gain spread goal and M2's margin
+   at ff_hot carry (5.80 mA at ss_cold and 8.82 mA at ss_hot_low, PTAT
    reference). The output pfet keeps 0.40 V of room at ss_hot_low and 0.68 V
    at tt (``signoff sim``, headroom).
 
@@ -690,6 +693,48 @@ and its lowest value at tt stays the stretch row. It falls from -8.6 dBm at
 
 Noise by element
 ~~~~~~~~~~~~~~~~
+
+Shares of F - 1 by element at ss_hot_low on the circuit of the real part
+(``make noise-shares`` of 2026-12-24 on the circuit of commit b6c73e8,
+extracted, nominal devices). Share is the element's part of F - 1 in
+percent, and the F - 1 column gives that part itself. Rg3, M4 and N2's bias
+resistors are counted under "N2 other".
+
+========  ========  ========  ========  ========
+\         Present (working tree) at ss_hot_low
+--------  --------------------------------------
+\         1.5 GHz             2.5 GHz
+--------  ------------------  ------------------
+Group        Share     F - 1     Share     F - 1
+========  ========  ========  ========  ========
+M1            43.2     0.820      29.0     0.666
+M2             5.7     0.108      14.5     0.333
+M3            11.1     0.210      11.9     0.274
+Rx             9.5     0.181       7.3     0.167
+Rd3            3.9     0.074       3.3     0.076
+N2 other       3.2     0.061       3.1     0.071
+Rlg            1.4     0.026       4.1     0.093
+R1             7.5     0.142       6.0     0.137
+R2             2.3     0.043       2.8     0.063
+Rload          0.8     0.016       1.4     0.031
+Rso            2.2     0.043       1.2     0.027
+Rpd            0.1     0.001       1.3     0.030
+Lb             7.3     0.138      12.4     0.285
+Ld             0.1     0.002       0.0     0.001
+Lg             0.0     0.000       0.0     0.001
+Lpk            0.1     0.001       0.2     0.005
+Lpd            0.9     0.017       0.4     0.010
+bias           0.9     0.017       1.1     0.025
+other          0.0     0.000       0.0     0.000
+Total        100.0     1.898     100.0     2.294
+NF (dB)                 4.62                5.18
+========  ========  ========  ========  ========
+
+From 1.5 to 2.5 GHz F - 1 rises by 0.40, most of it from M2 (+0.23), Lb
+(+0.15) and Rlg (+0.07), while M1's part falls. Against the revised core's
+2.11 at 2.5 GHz (below), the real surroundings and the retune added 0.19.
+
+The table below is the earlier run of the band-top revision.
 
 Shares of F - 1 by element at ss_hot_low, the locked corner of the highest
 noise figure, on the landed core (commit 143eff4) and the revised one
