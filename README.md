@@ -79,8 +79,8 @@ the planted layout fault. M5's two fingers sit among M1's 64 in one
 diffusion row inside one guard ring, and every DC track is sized for its
 current at 125 C. The core measures 782 x 498 um (389,870 um2).
 
-The planted faults are caught: R1 and R2 exchanged in the feedback
-schematic and the drawn core (`gain_typical`), Rx drawn as six legs in
+The planted faults are caught: R2 given R1's 42 legs in the feedback
+schematic and the drawn core (`gain_typical`, 3.86 dB at tt), Rx drawn as six legs in
 parallel, which moves the model's Gm from 4.04 to 6.37 mS (`gain_corners`),
 and Rb3 strapped to g1 in the layout script (LVS).
 
