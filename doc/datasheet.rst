@@ -305,8 +305,8 @@ the corner sweep. The noise figure is 5.1 to 5.2 dB at 125 C with ss
 devices, and about 0.17 dB more with M1's gate resistance, which neither the
 kit's device cards nor the extraction carry. S21 at 1.5 GHz spreads from
 1.25 dB below to 0.95 dB above its typical value over the corners, against
-1 dB. The model's IIP3 falls below -8 dBm above about 0.8 GHz and reads 1 to
-3 dB below the transistors at 1.5 GHz. All of them are listed in
+1 dB. The model's IIP3 falls below -8 dBm above about 0.8 GHz and reads 1.4 to
+4.6 dB below the transistors at 1.5 GHz. All of them are listed in
 ``signoff/pending`` with their analysis. S21 at typical lies between 11.3 and
 13.1 dB across the band.
 
