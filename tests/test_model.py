@@ -271,13 +271,17 @@ def test_figure_step_needs_a_point_at_1g5(tmp_path):
 
 # Compiled model against its equations
 
-def test_compiled_model_follows_its_equations(tmp_path):
-    print("compiling model/lna.va and running an S-parameter sweep")
+def compiled_model(folder):
     for tool in ("openvaf", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    osdi = tmp_path / "lna.osdi"
+    osdi = folder / "lna.osdi"
     subprocess.run(["openvaf", str(model.ROOT / "model" / "lna.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
+    return osdi
+
+def test_compiled_model_follows_its_equations(tmp_path):
+    print("compiling model/lna.va and running an S-parameter sweep")
+    osdi = compiled_model(tmp_path)
     model.simulate(model.write_deck("model_sp", tmp_path, parameters=model.model_line(KNOWN | {"c3": 0.0}),
                                     osdi=str(osdi)))
     f, s = model.read_sparameters(tmp_path / "model_sp.txt")
@@ -545,11 +549,7 @@ def run_compiled(folder, osdi, p, circuit, tone, record, vectors):
 
 def test_compiled_nonlinear_terms_give_back_their_fits(tmp_path):
     print("compiling model/lna.va and running the N1 and N2 tone records on it")
-    for tool in ("openvaf", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
-    osdi = tmp_path / "lna.osdi"
-    subprocess.run(["openvaf", str(model.ROOT / "model" / "lna.va"), "-o", str(osdi)], check=True,
-                   capture_output=True)
+    osdi = compiled_model(tmp_path)
     n1 = KNOWN | NONLINEAR | {"beta0": 1e-9, "gm0": 0.0}
     n2 = KNOWN | NONLINEAR | {"a0": 1e-9, "beta0": 1e-9, "rso": 1e-3}
     for level, tone in (("low", "2m"), ("high", "4m")):
