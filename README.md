@@ -170,3 +170,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-23, extracted core | 36 s | 1 s | 69 s | 864 s | 16 min 10 s |
 | 2026-12-23, with the model | 35 s | 0 s | 78 s | 1081 s | 19 min 54 s |
 | 2026-12-23, band-top revision | 22 s | 0 s | 54 s | 535 s | 10 min 11 s |
+| 2026-12-24, real part | 22 s | 0 s | 78 s | 1564 s | 27 min 45 s |
