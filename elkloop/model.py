@@ -571,9 +571,8 @@ def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: b
     if nominal:
         rows = iip3_sweep(folder, p, osdi)
         (folder / "iip3_band.txt").write_text("".join(f"{f:.6g} {v:.6g}\n" for f, v in rows))
-        _, iip3 = read_iip3_band(folder / "iip3_band.txt")
         figures["iip3_band_min_dbm"] = lowest_iip3(rows)[1]
-        figures["iip3_1g5_model_dbm"] = float(iip3[IIP3_CENTRES.index(CENTRE)])
+        figures["iip3_1g5_model_dbm"] = dict(rows)[CENTRE]
     return figures
 
 

@@ -3,14 +3,14 @@
 * Inductors and the loads of the nets that leave the core
 .subckt lna_passives in gx d1 s2 x g2 pk pd sense out vdd vss board
 * inductors, outside the core
-* Lb resonates with M1's gate above the band; 4 nH gives the input its voltage gain at 2.5 GHz
-* for the noise figure, which Rg3's hold on the N2 loop allows.
+* Lb resonates with M1's gate above the band; 4.25 nH gives the input its voltage gain at
+* 2.5 GHz for the noise figure, and more takes S11 and mu at ff_cold.
 xlb in gx ind_q10 l=4.25n
 * Lpd with Rpd loads the pin below the band only, where N2 turns regenerative
 xlpd pd board ind_q10 l=43n
 * Ld carries M1's current into M2's source and is about 470 ohm at 1.5 GHz
 xld d1 s2 ind_q10 l=50n
-* Lg with C1 and Cgs2 resonates near 2 GHz
+* Lg with C1 and Cgs2 resonates near the top of the band
 xlg x g2 ind_q10 l=16n
 * Lpk is plain shunt peaking for the top of the band
 xlpk vdd pk ind_q10 l=2n

@@ -82,7 +82,7 @@ N 200 950 200 970 {lab=iref}
 C {lab_pin.sym} 200 950 1 0 {name=l14 lab=iref}
 N 200 1030 200 1050 {lab=vss}
 C {lab_pin.sym} 200 1050 3 0 {name=l15 lab=vss}
-T {replica of one M3 finger, so M3 runs at 16 times its current} 340 1220 0 0 0.25 0.25 {}
+T {replica of one M3 finger, a 16th of its width} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1250 0 0 {name=M4
 L=0.15
 W=6
