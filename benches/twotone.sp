@@ -12,6 +12,11 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
+* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
+.param gain_low = 0
+vmode mode_drive 0 dc {gain_low * vdd}
+rmode mode_drive mode 1k
+
 * two tones from 50 ohm, amplitude is the open-circuit voltage of one tone
 * tstop is a .csparam so that the control block runs and records the same stop time.
 .param tone = 6.3246e-3
@@ -19,7 +24,7 @@ xref iref ptat vdd vref ref_mirror
 va src1 0 dc 0 sin(0 {tone} 1.45g)
 vb src src1 dc 0 sin(0 {tone} 1.55g)
 rsrc src in 50
-xdut in out iref vdd 0 lna
+xdut in out iref mode vdd 0 lna
 cout out load 100p
 rload load 0 50
 

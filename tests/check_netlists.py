@@ -13,10 +13,12 @@ PORTS = {
     "lna_feedback": ["fbv", "s1", "vss"],
     "lna_n2": ["fbn", "g3", "in", "vdd", "vss"],
     "lna_bias": ["iref", "g1", "g3", "vdd", "vss"],
+    "lna_step": ["stage_out", "out", "gain_low", "vdd", "vss"],
 }
 
 NFET = "sky130_fd_pr__nfet_01v8"
-MODELS = {NFET, "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+PFET = "sky130_fd_pr__pfet_01v8"
+MODELS = {NFET, PFET, "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
 JUNCTION_PARAMS = ("ad", "as", "pd", "ps")
 
 TOKEN = re.compile(r"""([^\s=]+)=('[^']*'|"[^"]*"|\{[^}]*\}|\S+)|(\S+)""")
@@ -78,7 +80,7 @@ def check_cell(cell, ports):
         model = nodes[-1]
         if model not in MODELS:
             problems.append(f"{name} uses model {model}")
-        if model == NFET:
+        if model in (NFET, PFET):
             missing = [key for key in JUNCTION_PARAMS if key not in params]
             if missing:
                 problems.append(f"{name} lacks {', '.join(missing)}")
