@@ -1344,3 +1344,72 @@ def test_settle_crossing_between_samples_around_the_ramp_end():
     assert measure.settle_time(t, i, 1.0, RAMP) == pytest.approx(48.8e-9, rel=1e-9)
     assert measure.settle_time(t, np.ones(4), 1.0, RAMP) == 0.0
     assert measure.settle_time(t, np.array([0, 1, 1, 0.5]), 1.0, RAMP) is None
+
+
+# Mode change
+
+TONE = 1.5e9
+T_LOW, T_HIGH, T_STOP = 150e-9, 1.35e-6, 2.55e-6
+
+
+def settling(t: np.ndarray, start: float, before: float, after: float, tau: float) -> np.ndarray:
+    """Level that jumps at start from before towards after with time constant tau"""
+    since = np.clip(t - start, 0, None)
+    return np.where(t < start, before, after + (before - after) * np.exp(-since / tau))
+
+
+def write_modechange(folder: Path, tau_low: float, tau_high: float, glitch: float = 0.0,
+                     stop: float = T_STOP, t_high: float = T_HIGH) -> None:
+    t = np.arange(0, stop + 1e-15, 20e-12)
+    amplitude = np.where(t < t_high, settling(t, T_LOW, 10e-3, 2.5e-3, tau_low),
+                         settling(t, t_high, 2.5e-3, 10e-3, tau_high))
+    level = glitch * np.where(t >= t_high, np.exp(-np.clip(t - t_high, 0, None) / 30e-9), 0)
+    idd = 8e-3 * (1 + 0.05 * np.where(t >= t_high, np.exp(-np.clip(t - t_high, 0, None) / 100e-9), 0))
+    load = amplitude * np.sin(2 * np.pi * TONE * t) + level
+    write_wrdata(folder / "modechange.txt", ["time", "i(vdd)", "v(load)"], [t, -idd, load])
+    write_printed(folder / "modechange.run", tstop=stop, t_low=T_LOW, t_high=t_high)
+
+
+@pytest.mark.parametrize("order", ["low_slower", "high_slower"])
+def test_modechange_settling_of_a_known_tone(tmp_path, order):
+    tau_low, tau_high = (50e-9, 20e-9) if order == "low_slower" else (20e-9, 50e-9)
+    write_modechange(tmp_path, tau_low, tau_high)
+    got = figures("modechange", tmp_path)
+
+    # 1% of 2.5 mV from a 7.5 mV step, and 1% of 10 mV from a 7.5 mV step, windows of 6.7 ns
+    slow = 50e-9 * math.log(7.5 / 0.025) if order == "low_slower" else 50e-9 * math.log(7.5 / 0.1)
+    assert got["settle_us"] == pytest.approx(1e6 * slow, abs=0.01)
+    slower, faster = ("settle_low_us", "settle_high_us") if order == "low_slower" else ("settle_high_us", "settle_low_us")
+    assert got[slower] > got[faster]
+    assert got["step_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+
+
+def test_modechange_ring_is_the_mean_of_the_load(tmp_path):
+    write_modechange(tmp_path, 20e-9, 20e-9, glitch=3e-3)
+    got = figures("modechange", tmp_path)
+
+    # First window of 10 periods holds the mean of a 30 ns exponential
+    window = 10 / TONE
+    expected = 3.0 * 30e-9 / window * (1 - math.exp(-window / 30e-9))
+    assert got["ring_high_mv"] == pytest.approx(expected, rel=0.02)
+    assert got["ring_mv"] == got["ring_high_mv"]
+    assert got["ring_low_mv"] < 0.05
+
+
+def test_modechange_current_settling(tmp_path):
+    write_modechange(tmp_path, 5e-9, 5e-9)
+    got = figures("modechange", tmp_path)
+
+    # 5% current step with 100 ns, the slowest of the record
+    assert got["settle_high_us"] == pytest.approx(0.1 * math.log(5), abs=0.01)
+
+
+def test_modechange_refuses_a_short_record(tmp_path):
+    write_modechange(tmp_path, 20e-9, 20e-9, stop=2.3e-6)
+    assert "needed" in refused("modechange", tmp_path)
+
+
+def test_modechange_refuses_a_missing_run_file(tmp_path):
+    write_modechange(tmp_path, 20e-9, 20e-9)
+    (tmp_path / "modechange.run").unlink()
+    refused("modechange", tmp_path)

@@ -82,39 +82,52 @@ spiceprefix=X
 }
 N 220 700 220 720 {lab=out}
 C {lab_pin.sym} 220 700 1 0 {name=l11 lab=out}
-N 160 750 180 750 {lab=gain_high}
-C {lab_pin.sym} 160 750 0 0 {name=l12 lab=gain_high}
+N 160 750 180 750 {lab=series_gate}
+C {lab_pin.sym} 160 750 0 0 {name=l12 lab=series_gate}
 N 220 780 220 800 {lab=blocked}
 C {lab_pin.sym} 220 800 3 0 {name=l13 lab=blocked}
 C {lab_pin.sym} 220 750 0 1 {name=l14 lab=vss}
-T {three legs, 52 ohm in series in low gain} 340 970 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rser[2:0]
-W=5.73
-L=0.6
+T {48 kohm into the gates spreads their charge over about 25 ns, so the pin sees no glitch above 1 mV, and lets the gates follow the signal} 340 970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rgse
+W=0.35
+L=50
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 200 950 200 970 {lab=blocked}
-C {lab_pin.sym} 200 950 1 0 {name=l15 lab=blocked}
-N 200 1030 200 1050 {lab=out}
-C {lab_pin.sym} 200 1050 3 0 {name=l16 lab=out}
+N 200 950 200 970 {lab=gain_high}
+C {lab_pin.sym} 200 950 1 0 {name=l15 lab=gain_high}
+N 200 1030 200 1050 {lab=series_gate}
+C {lab_pin.sym} 200 1050 3 0 {name=l16 lab=series_gate}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l17 lab=vss}
-T {twelve legs, 13 ohm, and Msh make the shunt arm of the low-gain pad} 340 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rsh[11:0]
+T {three legs, 52 ohm in series in low gain} 340 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rser[2:0]
 W=5.73
 L=0.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 200 1200 200 1220 {lab=out}
-C {lab_pin.sym} 200 1200 1 0 {name=l18 lab=out}
-N 200 1280 200 1300 {lab=shunt}
-C {lab_pin.sym} 200 1300 3 0 {name=l19 lab=shunt}
+N 200 1200 200 1220 {lab=blocked}
+C {lab_pin.sym} 200 1200 1 0 {name=l18 lab=blocked}
+N 200 1280 200 1300 {lab=out}
+C {lab_pin.sym} 200 1300 3 0 {name=l19 lab=out}
 N 160 1250 180 1250 {lab=vss}
 C {lab_pin.sym} 160 1250 0 0 {name=l20 lab=vss}
-T {shunt switch, about 4 ohm} 340 1470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=Msh
+T {twelve legs, 13 ohm, and Msh make the shunt arm of the low-gain pad} 340 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rsh[11:0]
+W=5.73
+L=0.6
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1450 200 1470 {lab=out}
+C {lab_pin.sym} 200 1450 1 0 {name=l21 lab=out}
+N 200 1530 200 1550 {lab=shunt}
+C {lab_pin.sym} 200 1550 3 0 {name=l22 lab=shunt}
+N 160 1500 180 1500 {lab=vss}
+C {lab_pin.sym} 160 1500 0 0 {name=l23 lab=vss}
+T {shunt switch, about 4 ohm} 340 1720 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1750 0 0 {name=Msh
 L=0.15
 W=100
 nf=10
@@ -128,23 +141,36 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 220 1450 220 1470 {lab=shunt}
-C {lab_pin.sym} 220 1450 1 0 {name=l21 lab=shunt}
-N 160 1500 180 1500 {lab=gain_low}
-C {lab_pin.sym} 160 1500 0 0 {name=l22 lab=gain_low}
-N 220 1530 220 1550 {lab=vss}
-C {lab_pin.sym} 220 1550 3 0 {name=l23 lab=vss}
-C {lab_pin.sym} 220 1500 0 1 {name=l24 lab=vss}
-T {holds the pin and both switches at ground in high gain} 340 1720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1750 0 0 {name=Rdc
+N 220 1700 220 1720 {lab=shunt}
+C {lab_pin.sym} 220 1700 1 0 {name=l24 lab=shunt}
+N 160 1750 180 1750 {lab=shunt_gate}
+C {lab_pin.sym} 160 1750 0 0 {name=l25 lab=shunt_gate}
+N 220 1780 220 1800 {lab=vss}
+C {lab_pin.sym} 220 1800 3 0 {name=l26 lab=vss}
+C {lab_pin.sym} 220 1750 0 1 {name=l27 lab=vss}
+T {gate resistor of the shunt switch} 340 1970 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2000 0 0 {name=Rgsh
+W=0.35
+L=50
+model=res_high_po
+spiceprefix=X
+mult=1}
+N 200 1950 200 1970 {lab=gain_low}
+C {lab_pin.sym} 200 1950 1 0 {name=l28 lab=gain_low}
+N 200 2030 200 2050 {lab=shunt_gate}
+C {lab_pin.sym} 200 2050 3 0 {name=l29 lab=shunt_gate}
+N 160 2000 180 2000 {lab=vss}
+C {lab_pin.sym} 160 2000 0 0 {name=l30 lab=vss}
+T {holds the pin and both switches at ground in high gain} 340 2220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 2250 0 0 {name=Rdc
 W=0.69
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 200 1700 200 1720 {lab=out}
-C {lab_pin.sym} 200 1700 1 0 {name=l25 lab=out}
-N 200 1780 200 1800 {lab=vss}
-C {lab_pin.sym} 200 1800 3 0 {name=l26 lab=vss}
-N 160 1750 180 1750 {lab=vss}
-C {lab_pin.sym} 160 1750 0 0 {name=l27 lab=vss}
+N 200 2200 200 2220 {lab=out}
+C {lab_pin.sym} 200 2200 1 0 {name=l31 lab=out}
+N 200 2280 200 2300 {lab=vss}
+C {lab_pin.sym} 200 2300 3 0 {name=l32 lab=vss}
+N 160 2250 180 2250 {lab=vss}
+C {lab_pin.sym} 160 2250 0 0 {name=l33 lab=vss}
