@@ -12,8 +12,8 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
+* mode input from a CMOS gate of 1 kohm, in the mode of the run; gain_low = 1 selects low gain
+.param gain_low = @GAIN_LOW@
 vmode mode_drive 0 dc {gain_low * vdd}
 rmode mode_drive mode 1k
 
