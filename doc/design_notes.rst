@@ -602,6 +602,58 @@ The model's noise figure at 1 GHz at tt is 3.20 dB against 3.48 dB from the
 transistors' noise testbench (same run). The model takes vn and in as
 uncorrelated, and its densities are those at 1 GHz.
 
+Low gain in the model
+~~~~~~~~~~~~~~~~~~~~~
+
+One model file serves both modes, and its parameter ``gain_low`` selects the
+output network. In high gain (``gain_low = 0``, the default) the network is
+rso alone, which holds Rso and the on-resistance of Mse, so the high-gain
+model is the one above. In low gain (``gain_low = 1``) Rso is followed by
+the elements of ``lna_step``. Their values at tt with nominal devices
+(schematic):
+
+=====================  ==================================================  ==================
+Parameter              Element                                             Value
+=====================  ==================================================  ==================
+rso_alone              Rso ahead of Cblk                                   6.50 ohm
+step_cblk              Cblk                                                58.6 pF
+step_cmid, step_rmid   the node between Cblk and Rser, lossy through       0.18 pF, 75 ohm
+                       Mse's gate and the inverter
+step_rser, step_cser   Rser, with Mse's off capacitance across it          35.7 ohm, 18 fF
+step_rsh, step_csh     the shunt arm (Rsh and Msh) and the capacitance     17.7 ohm, 0.21 pF
+                       at out
+=====================  ==================================================  ==================
+
+The model testbench reads ``SIGNOFF_GAIN_LOW``, which ``--at gain_low=1``
+sets, and runs every block testbench in that mode. In low gain a step
+testbench also drives ``lna_step`` alone from stage_out and from out. The
+elements are fitted to its Y11, Y12 and Y22 from 1.25 to 1.75 GHz, and the
+fit is refused if it misses the step's S21 between 50 ohm ports by more than
+0.02 dB at 1.5 GHz. rso_alone is the N1 testbench's current into out with
+the measured step taken off. Note that the step testbench simulates the
+schematic of ``lna_step`` in every view, because the cell is drawn only
+inside the core.
+
+The blocks run in low gain because the shunt arm's current returns through
+the package's 50 pH of ground inductance, and the bounce reaches both loops.
+With the blocks in high gain and the step taken from its own testbench
+alone, the model read 0.62 dB above the transistors at tt (trial,
+schematic). The low-gain blocks therefore already load sense with the
+network through an open out, and the model returns that current to sense
+through a noiseless replica of the network whose end is left open.
+
+At tt with nominal devices (``signoff sim signoff/elkloop.toml model
+--corner tt --samples 0 --schematic`` at commit f973b26, model against the
+schematic transistors), S21 at 1.5 GHz is 1.25 dB from the model and
+1.00 dB from the transistors in low gain, 0.24 dB apart. In high gain it is
+12.73 and 12.40 dB (0.32 dB), the same figures as before the step entered
+the model. In low gain the noise figure at 1 GHz is 4.09 dB from the model
+and 4.31 dB from the transistors. The row ``model_agreement_low`` judges the
+low-gain S21 at tt against 0.5 dB. A low-gain run takes about 62 s, of
+which the step testbench and its fit take about 1 s. High-gain runs run no
+step testbench, and a mismatch sample took 22 to 25 s before and after the
+change on a shared machine.
+
 Nonlinear terms of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
