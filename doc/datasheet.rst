@@ -251,6 +251,13 @@ nominal devices, see the design notes), so treat it as pessimistic. At tt it
 follows S21 within about 0.4 dB from 1 to 2 GHz and 1.1 dB at 2.5 GHz, and
 S11 more loosely at the band edges.
 
+The same model file serves low gain. The command above also runs the model
+testbench with ``gain_low`` asserted and writes its parameters to
+``spec/model/tt_gain_low_1/model_parameters.txt``. That set holds
+``gain_low=1`` and the step's elements, so copy it whole into the
+``.model`` line. At tt it gives S21 at 1.5 GHz within 0.24 dB of the
+transistors in low gain (schematic, see the design notes).
+
 Changes from the published design
 ---------------------------------
 
