@@ -422,6 +422,9 @@ proc mos {name inst x y} {
     set plan [plan $name]
     set half_width [expr {$width / 2.0}]
     set pad [expr {max(0.165, $length / 2.0)}]
+
+    # Set the gate contacts a pfet's 0.045 um further out, as its generator does, for licon.9 and psdm.5a
+    set edge [expr {$half_width + ($type eq "pfet" ? 0.045 : 0.0)}]
     set ring_left [expr {$x - [dict get $plan half] - 0.51}]
     set ring_right [expr {$x + [dict get $plan half] + 0.51}]
     set ring_bottom [expr {$y - $half_width - 0.87}]
@@ -476,11 +479,11 @@ proc mos {name inst x y} {
 
         # Contact every finger at the top and the bottom
         foreach sign {1 -1} {
-            set y0 [expr {$y + $sign * ($half_width + 0.11)}]
-            set y1 [expr {$y + $sign * ($half_width + 0.44)}]
+            set y0 [expr {$y + $sign * ($edge + 0.11)}]
+            set y1 [expr {$y + $sign * ($edge + 0.44)}]
             rect poly [expr {$first_gate - $pad}] [expr {min($y0, $y1)}] [expr {$last_gate + $pad}] [expr {max($y0, $y1)}]
-            set y0 [expr {$y + $sign * ($half_width + 0.19)}]
-            set y1 [expr {$y + $sign * ($half_width + 0.36)}]
+            set y0 [expr {$y + $sign * ($edge + 0.19)}]
+            set y1 [expr {$y + $sign * ($edge + 0.36)}]
             rect locali $bar_left [expr {min($y0, $y1)}] $bar_right [expr {max($y0, $y1)}]
             for {set k 0} {$k < $fingers} {incr k} {
                 set x_gate [expr {$first_gate + $k * $step}]
@@ -545,11 +548,11 @@ proc mos {name inst x y} {
 
     # Join the gate buses outside the guard ring
     set bar [bar_offset $plan]
-    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y + $half_width + 0.16}] [expr {$x + $bar + 0.6}] [expr {$y + $half_width + 1.0}]
-    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y - $half_width - 0.39}] [expr {$x + $bar + 0.6}] [expr {$y - $half_width - 0.16}]
+    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y + $edge + 0.16}] [expr {$x + $bar + 0.6}] [expr {$y + $edge + 1.0}]
+    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y - $edge - 0.39}] [expr {$x + $bar + 0.6}] [expr {$y - $edge - 0.16}]
     foreach {bar_left bar_right} [list [expr {$x - $bar - 0.6}] [expr {$x - $bar}] [expr {$x + $bar}] [expr {$x + $bar + 0.6}]] {
-        via via1 $bar_left [expr {$y - $half_width - 0.39}] $bar_right [expr {$y + $half_width + 1.0}]
-        stub $bus $bar_left $bar_right [expr {$y - $half_width - 0.39}] metal2
+        via via1 $bar_left [expr {$y - $edge - 0.39}] $bar_right [expr {$y + $edge + 1.0}]
+        stub $bus $bar_left $bar_right [expr {$y - $edge - 0.39}] metal2
     }
 
     # Draw the guard ring, contacted all round and on metal1 along the bottom
