@@ -148,10 +148,13 @@ open(png, "wb").write(image[:33] + chunk + image[33:])
 endef
 export LAYOUT_PNG
 
-.PHONY: layout layout-png
+.PHONY: layout layout-draw lef layout-png
+
+# The drawn core and its LEF, both judged by make signoff
+layout: lef
 
 # Magic stops at the first Tcl error and writes nothing, so an empty build/layout is a failure.
-layout:
+layout-draw:
 	@rm -rf build/layout
 	@mkdir -p build/layout
 	@echo "layout lna_core"
@@ -160,6 +163,15 @@ layout:
 	@test -s build/layout/lna_core.gds && test -s build/layout/lna_core.mag \
 	  || { tail -20 build/layout/magic.log >&2; echo "error: magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
 	@grep "^lna_core: " build/layout/magic.log
+
+# Write the LEF from the drawn core's .mag
+lef: layout-draw
+	@echo "lef lna_core"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core_lef.tcl < /dev/null > build/layout/lef.log 2>&1 \
+	  || { tail -20 build/layout/lef.log >&2; echo "error: magic failed on layout/lna_core_lef.tcl" >&2; exit 1; }
+	@test -s build/layout/lna_core.lef \
+	  || { tail -20 build/layout/lef.log >&2; echo "error: magic wrote no build/layout/lna_core.lef" >&2; exit 1; }
+	@grep "^lna_core: " build/layout/lef.log
 
 layout-png: layout
 	@$(PYTHON_EXE) -c "$$LAYOUT_PNG" build/layout/lna_core.gds doc/lna_core_layout.png
