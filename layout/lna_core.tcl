@@ -116,6 +116,8 @@ set ports_left {in pd iref vdd gain_low}
 set ports_right {fbn fbv sense out}
 set ports_inside {gx d1 s2 x g2 pk}
 
+# A pfet's n-well lies at least 0.67 um inside its extent, so device_gap keeps it more than
+# 2 um from a neighbour's taps and n+ diffusion.
 set device_gap 1.5
 set mim_gap 1.5
 set track_gap 2.0
@@ -912,8 +914,8 @@ for {set i 0} {$i < [llength $wires]} {incr i} {
 }
 puts "lna_core: checked [llength $wires] vertical wires"
 
-# Report the N2 input tracks
-foreach net {g3 gc3} {
+# Report the N2 input tracks and stage_out
+foreach net {g3 gc3 stage_out} {
     set length 0
     foreach s $stubs {
         lassign $s stub_net stub_left
