@@ -938,10 +938,12 @@ foreach net [concat $ports_left $ports_right $ports_inside] {
     }
     label $net c metal3
     port make [incr index]
+    if {$net eq "vdd"} {port use power}
 }
 box [q $left]um [q $rail_bottom]um [q [expr {$left + 1.0}]]um [q $rail_top]um
 label vss c metal2
 port make [incr index]
+port use ground
 
 # Write the cell
 file mkdir [file dirname $output]
