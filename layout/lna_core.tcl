@@ -42,10 +42,12 @@ set devices {
     C2     mim     30    30    66  {s2 vss}
     Mpi    pfet    2     0.15  1   {gain_high gain_low vdd}
     Mni    nfet    1     0.15  1   {gain_high gain_low vss}
-    Mse    nfet    10    0.15  30  {out gain_high blocked}
+    Mse    nfet    10    0.15  30  {out series_gate blocked}
+    Rgse   series  0.69  20    4   {gain_high series_gate}
     Rser   res     5.73  0.6   3   {out blocked}
     Rsh    res     5.73  0.6   12  {out shunt}
-    Msh    nfet    10    0.15  10  {shunt gain_low vss}
+    Msh    nfet    10    0.15  10  {shunt shunt_gate vss}
+    Rgsh   series  0.69  20    4   {gain_low shunt_gate}
     Rdc    res     0.69  20    1   {out vss}
     Cblk   mim     30    30    32  {stage_out blocked}
 }
@@ -66,7 +68,7 @@ set diffusion_break 0.6
 # holds to s1, runs the length instead. The output step sits between Rso and R2, next to
 # the out port, with its inverter beside Mse so that gain_high stays short.
 set row {Rpd M3 Rg3 Rb3 Rx Rd3a Rd3b Rd3c M4 Rx4 R4 Rb1 Rbx R1 M1 Rg2 Rlg M2 Rload Rso
-    Mpi Mni Mse Rser Rsh Msh Rdc R2}
+    Mpi Mni Rgse Mse Rser Rsh Rgsh Msh Rdc R2}
 
 # MIM columns from left to right, at most mim_rows units high; {C2 5} places C2's first five columns
 # Cg3 sits above M3 and Rg3, so gc3 stays short and fbn runs the length to its port.
@@ -103,7 +105,7 @@ set cut_derating [expr {1.5 / 6.8}]
 # The output step's nets lie between iref and fbv, where out used to run, with stage_out
 # below fbv and gain_low beside iref for its port.
 set tracks {
-    s1 d1 sense s2 vss g3 shield gc3 shield d3 s3 g2 vdd iref gain_low gain_high shunt out
+    s1 d1 sense s2 vss g3 shield gc3 shield d3 s3 g2 vdd iref gain_low gain_high shunt_gate series_gate shunt out
     blocked stage_out fbv fbn s5 g1 vb3 x s4 pk mid pd in gx
 }
 set track_width 2.0

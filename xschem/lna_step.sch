@@ -87,10 +87,10 @@ C {lab_pin.sym} 160 750 0 0 {name=l12 lab=series_gate}
 N 220 780 220 800 {lab=blocked}
 C {lab_pin.sym} 220 800 3 0 {name=l13 lab=blocked}
 C {lab_pin.sym} 220 750 0 1 {name=l14 lab=vss}
-T {48 kohm into the gates spreads their charge over about 25 ns, so the pin sees no glitch above 1 mV, and lets the gates follow the signal} 340 970 0 0 0.25 0.25 {}
+T {40 kohm into the gates spreads their charge over about 20 ns, so the pin sees no glitch above 1 mV, and lets the gates follow the signal} 340 970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rgse
-W=0.35
-L=50
+W=0.69
+L=80
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -100,7 +100,7 @@ N 200 1030 200 1050 {lab=series_gate}
 C {lab_pin.sym} 200 1050 3 0 {name=l16 lab=series_gate}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l17 lab=vss}
-T {three legs, 52 ohm in series in low gain} 340 1220 0 0 0.25 0.25 {}
+T {three legs, 36 ohm in series in low gain} 340 1220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rser[2:0]
 W=5.73
 L=0.6
@@ -113,7 +113,7 @@ N 200 1280 200 1300 {lab=out}
 C {lab_pin.sym} 200 1300 3 0 {name=l19 lab=out}
 N 160 1250 180 1250 {lab=vss}
 C {lab_pin.sym} 160 1250 0 0 {name=l20 lab=vss}
-T {twelve legs, 13 ohm, and Msh make the shunt arm of the low-gain pad} 340 1470 0 0 0.25 0.25 {}
+T {twelve legs, 9 ohm, and Msh make the shunt arm of the low-gain pad} 340 1470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rsh[11:0]
 W=5.73
 L=0.6
@@ -150,8 +150,8 @@ C {lab_pin.sym} 220 1800 3 0 {name=l26 lab=vss}
 C {lab_pin.sym} 220 1750 0 1 {name=l27 lab=vss}
 T {gate resistor of the shunt switch} 340 1970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2000 0 0 {name=Rgsh
-W=0.35
-L=50
+W=0.69
+L=80
 model=res_high_po
 spiceprefix=X
 mult=1}
