@@ -202,7 +202,7 @@ receiver-compression: netlists venv layout
 	  --plot doc/receiver_compression.png | tee build/receiver/compression.txt
 
 receiver-ports: netlists venv layout
-	$(call receiver_sim,ports,sparam --at $(BOTH_MODES))
+	$(call receiver_sim,ports,ports --at $(BOTH_MODES))
 	$(RECEIVER) ports build/receiver/ports --target "make $@" \
 	  --plot doc/receiver_ports.png | tee build/receiver/ports.txt
 

@@ -222,16 +222,16 @@ def mode_of_folder(folder: Path) -> int:
 def ports(outs: list[Path]) -> tuple[dict, list[str], dict]:
     figures, curves = {}, {}
     for out in outs:
-        for folder in bench_runs(out, "sparam"):
+        for folder in bench_runs(out, "ports"):
             mode = mode_of_folder(folder)
             if mode in curves:
-                raise InputError(f"{folder}: a second sparam run in {MODES[mode]}")
+                raise InputError(f"{folder}: a second ports run in {MODES[mode]}")
             path = folder / "sparam_band.txt"
             net = read_network(path, *BAND, max_step=10e6)
             tag = "high" if mode == 0 else "low"
             figures.update({f"{tag}_{name}": value for name, value in port_figures(net.f, net.s, path).items()})
             curves[mode] = (net.f, net.s, group_delay(net.f, net.s[:, 1, 0], path))
-    require_modes(set(curves), (0, 1), "sparam")
+    require_modes(set(curves), (0, 1), "ports")
     return figures, [], curves
 
 
@@ -726,7 +726,7 @@ def plot_reference(curves: dict, path: Path, name: str) -> None:
 
 FIGURES = {
     "compression": ("input and output 1 dB compression at 1.5 GHz from the compression runs", plot_compression),
-    "ports": ("S22, S12, gain flatness and group-delay variation from the sparam runs", plot_ports),
+    "ports": ("S22, S12, gain flatness and group-delay variation from the ports runs (benches/sparam.sp)", plot_ports),
     "supply": ("supply to output at 10 MHz and 1.5 GHz from the supply runs", plot_supply),
     "noise": ("noise parameters from the noiseparams runs, checked with 35 and 75 ohm", plot_noise),
     "reference": ("reference current window and the constant reference against temperature", plot_reference),

@@ -263,8 +263,8 @@ def write_sparam(run: Path, s22_db: float, s21_db: float) -> None:
 
 def test_ports_from_files(tmp_path):
     out = signoff_folder(tmp_path / "run", "extracted")
-    write_sparam(out / "spec" / "sparam" / "tt_gain_low_0.0", -5, 12)
-    write_sparam(out / "spec" / "sparam" / "tt_gain_low_1.0", -6, 1)
+    write_sparam(out / "spec" / "ports" / "tt_gain_low_0.0", -5, 12)
+    write_sparam(out / "spec" / "ports" / "tt_gain_low_1.0", -6, 1)
     got, stdout = passes("ports", out, "--plot", tmp_path / "ports.png")
     assert "extracted core" in stdout
     assert got["high_s22_max_db"] == pytest.approx(-5) and got["low_s22_max_db"] == pytest.approx(-6)
@@ -274,12 +274,12 @@ def test_ports_from_files(tmp_path):
 
 @pytest.mark.parametrize("name, message", [
     ("tt", "the folder's name gives no gain_low"),
-    ("tt_gain_low_1.0", "a second sparam run in low gain"),
+    ("tt_gain_low_1.0", "a second ports run in low gain"),
 ])
 def test_ports_need_each_mode_once(tmp_path, name, message):
     out = signoff_folder(tmp_path / "run")
-    write_sparam(out / "spec" / "sparam" / "tt_gain_low_1.0_x", -5, 1)
-    write_sparam(out / "spec" / "sparam" / name, -5, 12)
+    write_sparam(out / "spec" / "ports" / "tt_gain_low_1.0_x", -5, 1)
+    write_sparam(out / "spec" / "ports" / name, -5, 12)
     fails("ports", out, message=message)
 
 
