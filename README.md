@@ -112,8 +112,9 @@ Draw the core and write `build/layout/lna_core.gds`, or a PNG of it in
     make layout
     make layout-png
 
-Run the LNA at typical, S-parameters and noise, with a Touchstone file and a
-plot in `build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
+Run the LNA at typical, S-parameters, noise and noise parameters, with a
+Touchstone file that carries the noise parameters and a plot in
+`build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
 
     make typical
 
@@ -138,9 +139,12 @@ the working tree at ss_hot_low), `make stability-plot`
 (mu with the S-parameters at ff_cold), `make model-iip3` (the model's IIP3 at
 1.5 GHz beside the transistors' at the five corners, nominal devices, against
 2 dB),
-`make signoff` (`signoff run` on each configuration in `signoff/`) and
+`make signoff` (`signoff run` on each configuration in `signoff/`),
 `make datasheet-plots` (the datasheet's plots, from the data of the last
-`make signoff`).
+`make signoff`) and `make receiver` (compression, output match and isolation,
+flatness and group delay, supply to output, noise parameters and the reference
+current at tt in both modes, with their plots in `doc/`; one target each, see
+the datasheet's Receiver figures).
 `.ci/run` runs the tests and the sign-off as CI does and prints
 `signoff/pending`.
 
@@ -152,8 +156,8 @@ the working tree at ss_hot_low), `make stability-plot`
 | `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_passives, the inductors, the parts' winding capacitance, the pads and route loads, and the package's ground inductance; lna_open, the core and lna_passives with both loops open; lna with both closed) `ind_q10.spice` (inductor with Q of 10) and `reference.spice` (the testbenches' reference output stage, a pfet mirror) |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core |
 | `model/` | `lna.va`, the Verilog-A two-port model |
-| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs |
-| `elkloop/` | measurements (`measure.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
+| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs, `benches/receiver/` the receiver figures' decks |
+| `elkloop/` | measurements (`measure.py`), receiver figures (`receiver.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
 | `signoff/` | locked limits, the LNA and core configurations, the pending list |
 | `tests/` | pytest cases, test decks in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, design review, plots |
