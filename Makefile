@@ -79,8 +79,9 @@ test: check model
 typical: netlists venv layout
 	$(SIM) sparam --corner tt --samples 0
 	$(SIM) noise --corner tt --samples 0
+	@mkdir -p build/typical
 	$(RECEIVER_SIM) noiseparams --at gain_low=0 --at source=$(NOISE_SOURCES) --out build/typical/noiseparams \
-	  > build/typical-noiseparams.log 2>&1 || { tail -20 build/typical-noiseparams.log >&2; exit 1; }
+	  > build/typical/noiseparams.log 2>&1 || { tail -20 build/typical/noiseparams.log >&2; exit 1; }
 	$(VPY) -m elkloop.report build/signoff/elkloop.sim.sparam/spec/sparam/tt \
 	  build/signoff/elkloop.sim.noise/spec/noise/tt build/typical/elkloop_tt \
 	  --noise-params build/typical/noiseparams --title "elkloop at tt, extracted core, make typical"
