@@ -23,7 +23,7 @@ rmode mode_drive mode 1k
 * tstop is a .csparam so that the control block runs and records the same stop time.
 .param tone = {gain_low > 0.5 ? 6.3246e-2 : 6.3246e-3}
 .csparam low_gain = {gain_low > 0.5 ? 1 : 0}
-.csparam tstop = 80n
+.csparam tstop = 60n
 va src1 0 dc 0 sin(0 {tone} 1.45g)
 vb src src1 dc 0 sin(0 {tone} 1.55g)
 rsrc src in 50
@@ -36,9 +36,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* Steps of at most 4 ps over 80 ns keep IM3 more than 30 dB above the numerical floor
-* on the extracted core, where 1 ps steps over 100 ns took five minutes a run and moved
-* IIP3 by 0.01 dB. The FFT takes the last 20 ns.
+* Steps of at most 4 ps over 60 ns keep IM3 more than 30 dB above the numerical floor
+* on the extracted core. 1 ps steps over 100 ns took five minutes a run and moved IIP3
+* by 0.01 dB, and so did 80 ns against 60 ns. The FFT takes the last 20 ns.
 if $&low_gain
 * -20 dBm per tone
 tran 2p $&tstop 0 4p

@@ -29,27 +29,27 @@ set devices {
     Rg2    res     0.69  9.5   1   {vdd g2}
     Rload  res     5.73  9.4   18  {pk sense}
     Rlg    res     5.73  0.55  4   {x g2}
-    Rso    res     5.73  0.6   16  {sense stage_out}
+    Rso    res     5.73  0.6   40  {sense stage_out}
     Rg3    res     5.73  1.2   2   {gc3 g3}
     Cin    mim     30    30    9   {g1 gx}
     Cf     mim     30    30    33  {mid s1}
     Cvb    mim     20    20    1   {iref vss}
     Cvb3   mim     20    20    1   {vb3 vss}
     Cg3    mim     30    30    3   {fbn gc3}
-    Ccomp  mim     9     9     1   {s3 vss}
+    Ccomp  mim     7.3   7.3   1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
     C1     mim     24    24    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}
     Mpi    pfet    2     0.15  1   {gain_high gain_low vdd}
     Mni    nfet    1     0.15  1   {gain_high gain_low vss}
-    Mse    nfet    10    0.15  30  {out series_gate blocked}
+    Mse    nfet    10    0.15  11  {out series_gate blocked}
     Rgse   series  0.69  20    4   {gain_high series_gate}
-    Rser   res     5.73  0.6   3   {out blocked}
+    Rser   res     5.73  0.6   2   {out blocked}
     Rsh    res     5.73  0.6   12  {out shunt}
     Msh    nfet    10    0.15  10  {shunt shunt_gate vss}
     Rgsh   series  0.69  20    4   {gain_low shunt_gate}
     Rdc    res     0.69  20    1   {out vss}
-    Cblk   mim     30    30    32  {stage_out blocked}
+    Cblk   mim     30    30    26  {stage_out blocked}
 }
 
 # Rbx is 47 times R1, although M1 has only 32 times M5's fingers. The difference is

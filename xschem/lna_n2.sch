@@ -56,11 +56,11 @@ N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l8 lab=vss}
 N 160 500 180 500 {lab=vss}
 C {lab_pin.sym} 160 500 0 0 {name=l9 lab=vss}
-T {about 0.17 pF lifts Gm at the top of the band for the match at ff_hot. It is a MIM, so its boost grows at the high capacitor corner, where it costs mu and S11 at ff_cold} 340 720 0 0 0.25 0.25 {}
+T {about 0.1 pF lifts Gm at the top of the band for the match at ff_hot. It is a MIM, so its boost grows at the high capacitor corner, where it costs mu and S11 at ff_cold} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 750 0 0 {name=Ccomp
 model=cap_mim_m3_1
-W=9
-L=9
+W=7.3
+L=7.3
 MF=1
 spiceprefix=X}
 N 200 700 200 720 {lab=s3}

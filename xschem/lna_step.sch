@@ -54,8 +54,8 @@ C {lab_pin.sym} 160 250 0 0 {name=l6 lab=gain_low}
 N 220 280 220 300 {lab=vss}
 C {lab_pin.sym} 220 300 3 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 250 0 1 {name=l8 lab=vss}
-T {58 pF, 1.8 ohm at 1.5 GHz, puts the switches at ground so that nfets serve} 340 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=Cblk[31:0]
+T {47 pF puts the switches at ground so that nfets serve; its bottom plate on blocked costs gain at 2.5 GHz, so it is no larger} 340 470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 500 0 0 {name=Cblk[25:0]
 model=cap_mim_m3_1
 W=30
 L=30
@@ -65,11 +65,11 @@ N 200 450 200 470 {lab=stage_out}
 C {lab_pin.sym} 200 450 1 0 {name=l9 lab=stage_out}
 N 200 530 200 550 {lab=blocked}
 C {lab_pin.sym} 200 550 3 0 {name=l10 lab=blocked}
-T {series switch shorts Rser in high gain, about 2.5 ohm at ss and 125 C; Rso is smaller by as much} 340 720 0 0 0.25 0.25 {}
+T {series switch shorts Rser in high gain, about 7 ohm at ss and 125 C; Rso is smaller by as much. A wider one costs gain at 2.5 GHz} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 750 0 0 {name=Mse
 L=0.15
-W=300
-nf=30
+W=110
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -100,8 +100,8 @@ N 200 1030 200 1050 {lab=series_gate}
 C {lab_pin.sym} 200 1050 3 0 {name=l16 lab=series_gate}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l17 lab=vss}
-T {three legs, 36 ohm in series in low gain} 340 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rser[2:0]
+T {two legs, 53 ohm in series in low gain} 340 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rser[1:0]
 W=5.73
 L=0.6
 model=res_high_po
