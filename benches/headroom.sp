@@ -20,8 +20,8 @@ rmode mode_drive mode 1k
 * The deck instantiates lna_core itself, so that signoff maps the nets inside its leaves
 * onto the extracted netlist.
 rsrc in 0 50
-xcore in gx d1 s2 x g2 pk pd sense pin sense sense iref mode vdd chip lna_core
-xpassives in gx d1 s2 x g2 pk pd sense pin out mode vdd chip 0 lna_passives
+xcore in gx d1 s2 x g2 pk pd sense out sense sense iref mode vdd chip lna_core
+xpassives in gx d1 s2 x g2 pk pd sense out mode vdd chip 0 lna_passives
 cout out load 100p
 rload load 0 50
 

@@ -14,9 +14,9 @@ Ports
 -----
 
 You instantiate ``lna`` from ``spice/lna.spice``. It holds the drawn core
-``lna_core``, the five inductors, the pads and the estimated loads of the
-nets that leave the core, and the package's ground inductance between the
-chip's ground and the board's. Its vss is the board's ground, to which your
+``lna_core``, the five inductors of the amplifier, the output part Lout, the
+pads and the estimated loads of the nets that leave the core, and the
+package's ground inductance between the chip's ground and the board's. Its vss is the board's ground, to which your
 source, your load and the off-chip parts return.
 
 =====  ==========  ==============================================================
@@ -24,9 +24,13 @@ Port   Direction   Use
 =====  ==========  ==============================================================
 in     input       RF input, 50 ohm. It carries no DC and may be driven by a
                    source that is a DC short.
-out    output      RF output, behind Rso. It sits near VDD - I Rload, so you must
-                   couple the load through a capacitor (the testbenches use
-                   100 pF).
+out    output      RF output, behind Rso, the output step and Lout. The core
+                   blocks its DC with 47 pF and holds the pin at 0 V through
+                   10 kohm, so you can load it directly or through a
+                   capacitor (the testbenches use 100 pF).
+gain_low input     Mode, a static 1.8 V CMOS input: low selects high gain,
+                   high selects low gain. Drive it from a CMOS gate on VDD;
+                   it has no pull-down, so do not leave it open.
 iref   input       Bias reference current, sourced into the pin by a current
                    source on VDD. The pin sits at 0.85 to 0.90 V.
 vdd    supply      1.8 V nominal.
@@ -52,6 +56,8 @@ Reference source room   at least 0.1 V of Vsd - |Vdsat| above its saturation
 Package ground          50 pH from the chip's ground to the board's
 Source                  50 ohm
 Load                    50 ohm through at least 100 pF
+gain_low                below 0.3 V or above VDD - 0.3 V, with its edges no
+                        faster than 100 ps
 ======================  ======================================================
 
 The stack current is about 36 times the reference (7.2 mA at tt), and N2

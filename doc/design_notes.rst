@@ -462,6 +462,77 @@ Ground inductance
    it, while mu holds up to 200 pH.
 
 
+Design failures of the gain-step mode
+-------------------------------------
+
+The low-gain mode was first tried as planned, with the switches added to the
+extracted core of commit b6c73e8 in copies of its sign-off decks (nominal
+devices, schematic switches and ideal resistors where a value was being
+searched). The core now carries an output step instead, and the plan's
+scheme is kept here for its figures.
+
+The plan's switches lost the input match
+   R2 and Cf were swapped so that R2 sits next to s1, R2 was bypassed by a
+   600 um nfet, N2's bias was switched off and about 45 ohm of res_high_po
+   with a 160 um nfet shunted the pin. The step at 1.5 GHz was 16.8 dB at tt,
+   but S11 in low gain read -3.0 dB at tt and -2.1 to -3.3 dB at the other
+   corners. With N2 off and no shunt the pin measured 8 - j41 ohm at 1.5 GHz
+   and 13 ohm at 2.5 GHz: Lb, M1's gate and the pin's own capacitance (the
+   pad, Cc3's plate and the route) form a series resonance near 2.4 GHz,
+   and no resistor from the pin to ground lifts it. In high gain N2's
+   current, which grows with the closed-loop gain, is what turns that
+   branch into 50 ohm. Any scheme that lowers the gain from the pin to sense
+   by 10 dB weakens N2 by as much.
+
+Scaling both loops made the LNA unstable
+   Following the dual-loop relation, R2 was shunted down to about 5 ohm
+   (the V-V loop's feedback factor up by five) and Rx and Rx4 were bypassed
+   together (N2's Gm up by three, its bias ratio kept). At tt S11 read
+   -13.1 dB with a step of 9.4 dB, but mu fell to 0.64 at 33 MHz at tt and
+   to -0.46 at 2.6 GHz at ff_cold. Milder factors (R2 shunted to 8 to
+   12 ohm, Rx to 40 to 80 ohm) and a capacitor of 2 to 10 pF across Rx,
+   which raises Gm in the band only, held no point with S11 at -10 dB and a
+   step of 10 dB at ff_cold; the best matched point there gave a step of
+   6 dB, and the capacitor took ff_cold above 0 dB of S11.
+
+The output step keeps the loops and costs the core's linearity nothing
+   The step (``lna_step``) sits after the loops, between Rso and the pin,
+   so sense sees nearly the same load in both modes and the match, the
+   noise and the stability of low gain follow those of high gain. Its
+   switches need their channels near ground, so a 47 pF block (Cblk) holds
+   the pin at 0 V through Rdc. In high gain Mse shorts Rser, and in low gain
+   Rser (53 ohm) and the shunt arm (Rsh, 9 ohm, with Msh) form a pad whose
+   input is close to the high-gain load. Because the core's own swing does
+   not change, low gain has the high-gain core's IIP3 and compression: the
+   two-tone testbench at -20 and -15 dBm per tone is past the core's input
+   P1dB, so its IM3 slope fails there and ``iip3_low`` stays open in
+   ``signoff/pending``. The step serves the stages behind the LNA, which see
+   about 12 dB less signal.
+
+The step's capacitance took S21 at 2.5 GHz below 10 dB
+   Cblk's bottom plate (0.56 pF to ground on blocked in the extraction),
+   Mse's diffusions and the pad at out cost 0.7 dB at 2.5 GHz at the hot
+   corners and 0.1 of mu at ff_cold. With 32 units of Cblk, a 300 um Mse
+   and the old Lpk, the extracted core gave 9.25 dB at ss_hot_low and
+   9.27 dB at ff_hot. A pattern search on copies of the decks (Lpk, Lb,
+   Ccomp, Rload, Rso's legs, Mse's fingers, Cblk's units and a series part
+   at the output) found no point with S21 at 10.3 dB at ff_hot, S11 at
+   -10.2 dB at the hot corners and mu at ff_cold at 2.75 GHz above 1.2 at
+   once. The landed point is Lpk 3.5 nH, a 1.15 nH part (Lout) in series with
+   the pin, Ccomp 7.3 um, Rso 40 legs, Mse 11 fingers, Cblk 26 units and
+   Rser two legs, which gives 10.25 dB at ff_hot and 10.08 dB at ss_hot_low
+   with nominal devices (trial) and mu at ff_cold of 1.16 at 2.63 GHz, where
+   the band-top revision had 1.20.
+
+Switching the mode put a 2.5 mV glitch on the load
+   With the switch gates driven straight from the pin and the inverter,
+   their gate charge reached the load as a 2.5 mV excursion of its mean over
+   the first 6.7 ns after the switch to high gain (mode-change testbench,
+   schematic, tt). A 40 kohm resistor in front of each gate (four legs of
+   res_high_po, 0.69 by 20 um) spreads the charge over about 20 ns, and the
+   excursion fell to 0.44 mV with the tone settled within 1% in 33 ns.
+
+
 Design failures of the model
 ----------------------------
 

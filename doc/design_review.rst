@@ -15,8 +15,9 @@ or run that covers it. Rows 1 to 12 are the first round, 13 to 25 the
 second, 26 to 30 the third and 31 to 36 the fourth. Rows 44 to 62 are a
 fifth round, which ran the revised core on copies of its sign-off decks with
 a real reference, pads, parts and package ground, and read its layout
-script and its resistors' current density. Findings 37 to 43 belong to the
-gain-step mode, which is not built yet, and are not in the table.
+script and its resistors' current density. Rows 37 to 43 are the fifth
+round's review of the plan for the gain-step mode, answered when the mode
+was built.
 The runs are described in ``doc/design_notes.rst``.
 
 .. list-table::
@@ -304,6 +305,63 @@ The runs are described in ``doc/design_notes.rst``.
        schematic still gives mu below 1 at 15 of the 16 combinations, and
        the item stands in ``signoff/pending``.
      - ``make sweep-schematic`` table in the design notes
+   * - 37
+     - A receiver designer reads figures that no row holds: input P1dB,
+       S22, the gain slope across the band, the supply-to-output transfer
+       and S11 with a constant reference at -40 C.
+     - minor
+     - The datasheet gives them in both modes, each from a make target that
+       names its run. None was mended: S22 and the slope follow the band-top
+       gain that S11 and mu at the corners hold in place, and P1dB is the
+       core's own.
+     - ``make receiver`` and its five targets; the datasheet's receiver
+       figures
+   * - 38
+     - Bypassing R2 loads sense with R1, so the low-gain loop gain is only
+       about 2.2 times the high-gain one, and a -2 dBm low-gain IIP3 fails.
+     - serious
+     - The row is -7 dBm, but the R2 bypass was not built: with N2 weakened
+       by the lower closed-loop gain the pin read -3 dB of S11 (design
+       notes). The step sits after the loops, so low gain keeps the core's
+       IIP3, and ``iip3_low`` is open. The loop testbench runs in both
+       modes.
+     - Rows ``iip3_low`` (open), ``loop_phase_low`` and
+       ``loop_gain_margin_low``
+   * - 39
+     - The R2 switch's on-resistance adds to R1, and the pin's shunt switch
+       loads the pin in high gain.
+     - serious
+     - No switch sits at R2 or at the pin. The step's switches, its block
+       and the mode pin's pad are drawn in the core, and the high-gain match
+       and gain were retuned with them in place (Lpk, Lout, Ccomp, Rso).
+     - Every locked row on the drawn core
+   * - 40
+     - In the landed order R2 sits at sense's DC level, where an nfet switch
+       cannot turn on.
+     - serious
+     - R2 is not switched, so the order stays. The step's switches sit at
+       0 V behind Cblk.
+     - Rows ``gain_step`` and ``s11_low``
+   * - 41
+     - A low-gain two-tone run at -40 and -35 dBm would put IM3 near the
+       numerical floor.
+     - serious
+     - The low-gain tones are -20 and -15 dBm, with the slope and floor
+       checks. These levels lie past the core's input P1dB, so the slope
+       check fails and the row stays open.
+     - Row ``iip3_low`` (open)
+   * - 42
+     - The noise figure and M1's headroom are worst at ss, 1.62 V, 125 C with
+       high passives, a combination no locked corner holds.
+     - serious
+     - No sixth corner. The corner sweep reads every combination, and its
+       misses stand in ``signoff/pending``.
+     - ``make sweep`` table in the design notes
+   * - 43
+     - Low-gain stability on nominal devices alone.
+     - minor
+     - Low-gain mu is held with 16 samples at ff_cold.
+     - Row ``mu_low_mismatch``
    * - 44
      - The reference pin sat at Vgs7 + vb, 1.77 V at tt and 1.86 V at
        ss_hot_low, above a 1.62 V supply. Fed through a pfet mirror from VDD,
@@ -432,9 +490,10 @@ The runs are described in ``doc/design_notes.rst``.
      - In low gain, pulling g3 low against a stiff bias node sinks about
        2 mA.
      - minor
-     - For the gain-step mode, which is not built yet. M3's bias branch
-       (R4, M4) is the one to switch off.
-     - Not built
+     - N2 stays on in low gain, because the step sits after the loops, so
+       neither g3 nor the bias branch is pulled. Low gain draws the
+       high-gain supply current.
+     - Row ``power_low``
    * - 60
      - The chip's ground was the board's in every testbench.
      - serious

@@ -29,27 +29,27 @@ set devices {
     Rg2    res     0.69  9.5   1   {vdd g2}
     Rload  res     5.73  9.4   18  {pk sense}
     Rlg    res     5.73  0.55  4   {x g2}
-    Rso    res     5.73  0.6   40  {sense stage_out}
+    Rso    res     5.73  0.6   10  {sense out}
     Rg3    res     5.73  1.2   2   {gc3 g3}
     Cin    mim     30    30    9   {g1 gx}
     Cf     mim     30    30    33  {mid s1}
     Cvb    mim     20    20    1   {iref vss}
     Cvb3   mim     20    20    1   {vb3 vss}
     Cg3    mim     30    30    3   {fbn gc3}
-    Ccomp  mim     7.3   7.3   1   {s3 vss}
+    Ccomp  mim     9     9     1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
     C1     mim     24    24    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}
-    Mpi    pfet    2     0.15  1   {gain_high gain_low vdd}
-    Mni    nfet    1     0.15  1   {gain_high gain_low vss}
-    Mse    nfet    10    0.15  11  {out series_gate blocked}
-    Rgse   series  0.69  20    4   {gain_high series_gate}
-    Rser   res     5.73  0.6   2   {out blocked}
-    Rsh    res     5.73  0.6   12  {out shunt}
-    Msh    nfet    10    0.15  10  {shunt shunt_gate vss}
+    Csh    mim     30    30    22  {out arm}
+    Rdc    res     0.69  20    1   {arm vss}
+    Rsh    res     5.73  0.6   24  {arm shunt}
+    Msh    nfet    10    0.15  30  {shunt shunt_gate vss}
     Rgsh   series  0.69  20    4   {gain_low shunt_gate}
-    Rdc    res     0.69  20    1   {out vss}
-    Cblk   mim     30    30    26  {stage_out blocked}
+    Rxb    res     5.73  0.6   1   {s3 boost}
+    Mxb    nfet    10    0.15  4   {boost boost_gate vss}
+    Rgxb   series  0.69  20    4   {gain_low boost_gate}
+    Rx4b   res     1.41  6.5   1   {s4 boost4}
+    Mx4b   nfet    2     0.15  1   {boost4 gain_low vss}
 }
 
 # Rbx is 47 times R1, although M1 has only 32 times M5's fingers. The difference is
@@ -65,18 +65,18 @@ set diffusion_break 0.6
 # N2 sits beside the pin's resistor, with Rg3 and Rb3 next to M3, which keeps g3 short.
 # M1's row lies between R1 and the second stage, which keeps d1, x, g2 and sense short on
 # their way to the right edge. R2 sits at the right end beside fbv's port, and mid, which Cf
-# holds to s1, runs the length instead. The output step sits between Rso and R2, next to
-# the out port, with its inverter beside Mse so that gain_high stays short.
-set row {Rpd M3 Rg3 Rb3 Rx Rd3a Rd3b Rd3c M4 Rx4 R4 Rb1 Rbx R1 M1 Rg2 Rlg M2 Rload Rso
-    Mpi Mni Rgse Mse Rser Rsh Rgsh Msh Rdc R2}
+# holds to s1, runs the length instead. The low-gain boost of N2 sits beside Rx and its
+# replica beside Rx4; the output pad's arm sits between Rso and R2, next to the out port.
+set row {Rpd M3 Rg3 Rb3 Rx Rxb Mxb Rgxb Rd3a Rd3b Rd3c M4 Rx4 Rx4b Mx4b R4 Rb1 Rbx R1 M1 Rg2
+    Rlg M2 Rload Rso Rdc Rsh Msh Rgsh R2}
 
 # MIM columns from left to right, at most mim_rows units high; {C2 5} places C2's first five columns
 # Cg3 sits above M3 and Rg3, so gc3 stays short and fbn runs the length to its port.
 # C1 sits between C2's columns above M1's row, which keeps d1 and x short.
-# Cblk starts no further left than Rso, so stage_out stays short; mim_over holds such pairs.
-set mims {Cc3 Cg3 Ccomp Cvb Cvb3 Cf Cin {C2 5} C1 C2 Cblk}
+# Csh starts no further left than Rso, so out stays short; mim_over holds such pairs.
+set mims {Cc3 Cg3 Ccomp Cvb Cvb3 Cf Cin {C2 5} C1 C2 Csh}
 set mim_rows 10
-set mim_over {Cblk Rso}
+set mim_over {Csh Rso}
 
 # DC current at the hottest corner (mA), device by device along each path
 # The stack leaves the core at s2 and comes back at d1 through Ld, marked "|".
@@ -102,11 +102,10 @@ set cut_derating [expr {1.5 / 6.8}]
 # metal4 (d1, sense, s2) lie below every band that a MIM column reaches down to.
 # g3 and gc3 lie between vss bands. fbn runs the length of the core, so N2's nets and g2 lie
 # below it, where Cg3's stub and their own cross nothing of it, and g1 lies a band above.
-# The output step's nets lie between iref and fbv, where out used to run, with stage_out
-# below fbv and gain_low beside iref for its port.
+# The mode's nets lie between iref and fbv, with gain_low beside iref for its port.
 set tracks {
-    s1 d1 sense s2 vss g3 shield gc3 shield d3 s3 g2 vdd iref gain_low gain_high shunt_gate series_gate shunt out
-    blocked stage_out fbv fbn s5 g1 vb3 x s4 pk mid pd in gx
+    s1 d1 sense s2 vss g3 shield gc3 shield d3 s3 g2 vdd iref gain_low shunt_gate boost_gate
+    boost boost4 arm shunt out fbv fbn s5 g1 vb3 x s4 pk mid pd in gx
 }
 set track_width 2.0
 
@@ -916,8 +915,8 @@ for {set i 0} {$i < [llength $wires]} {incr i} {
 }
 puts "lna_core: checked [llength $wires] vertical wires"
 
-# Report the N2 input tracks and stage_out
-foreach net {g3 gc3 stage_out} {
+# Report the N2 input tracks and out
+foreach net {g3 gc3 out} {
     set length 0
     foreach s $stubs {
         lassign $s stub_net stub_left

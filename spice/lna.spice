@@ -1,30 +1,24 @@
 * elkloop LNA
 
 * Inductors and the loads of the nets that leave the core
-.subckt lna_passives in gx d1 s2 x g2 pk pd sense out board_out gain_low vdd vss board
+.subckt lna_passives in gx d1 s2 x g2 pk pd sense out gain_low vdd vss board
 * inductors, outside the core
-* Lb resonates with M1's gate above the band; 4.5 nH gives the input its voltage gain at
+* Lb resonates with M1's gate above the band; 4.25 nH gives the input its voltage gain at
 * 2.5 GHz for the noise figure, and more takes S11 and mu at ff_cold.
-xlb in gx ind_q10 l=4.5n
+xlb in gx ind_q10 l=4.25n
 * Lpd with Rpd loads the pin below the band only, where N2 turns regenerative
 xlpd pd board ind_q10 l=43n
 * Ld carries M1's current into M2's source and is about 470 ohm at 1.5 GHz
 xld d1 s2 ind_q10 l=50n
 * Lg with C1 and Cgs2 resonates near the top of the band
 xlg x g2 ind_q10 l=16n
-* Lpk is plain shunt peaking for the top of the band; 3.5 nH wins back the output step's
-* capacitance at 2.5 GHz, and more takes mu at ff_cold
-xlpk vdd pk ind_q10 l=3.5n
-* Lout, a part in series with the output pin, tunes out the pin's and the step's
-* capacitance with the 50 ohm load at the top of the band
-xlout out board_out ind_q10 l=1.15n
+* Lpk is plain shunt peaking for the top of the band
+xlpk vdd pk ind_q10 l=2n
 
 * Winding capacitance of the off-chip parts, from the minimum self-resonance of a 0402
 * wire-wound series (0402HR), 1.93 GHz at 51 nH
 cself_ld d1 s2 133f
 cself_lpd pd board 133f
-* 0402 part of 1.2 nH, self-resonant near 12 GHz
-cself_lout out board_out 150f
 
 * Package ground: flip-chip bumps on a laminate, four ground bumps with their vias in
 * parallel, about 50 pH from the chip's ground to the board's. The source, the load and
@@ -56,8 +50,8 @@ cw_gain_low gain_low vss 120f
 * Both loops open at fbv and fbn for the loop and block testbenches
 * vss is the board's ground; the core sits on the chip's, behind the package
 .subckt lna_open in out sense fbv fbn iref gain_low vdd vss
-xcore in gx d1 s2 x g2 pk pd sense pin fbv fbn iref gain_low vdd chip lna_core
-xpassives in gx d1 s2 x g2 pk pd sense pin out gain_low vdd chip vss lna_passives
+xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref gain_low vdd chip lna_core
+xpassives in gx d1 s2 x g2 pk pd sense out gain_low vdd chip vss lna_passives
 .ends lna_open
 
 * Both loops closed at sense

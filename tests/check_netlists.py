@@ -11,9 +11,9 @@ PORTS = {
     "lna_input": ["in", "gx", "g1", "d1", "s1", "pd", "vss"],
     "lna_stage2": ["d1", "x", "g2", "s2", "sense", "out", "pk", "vdd", "vss"],
     "lna_feedback": ["fbv", "s1", "vss"],
-    "lna_n2": ["fbn", "g3", "in", "vdd", "vss"],
-    "lna_bias": ["iref", "g1", "g3", "vdd", "vss"],
-    "lna_step": ["stage_out", "out", "gain_low", "vdd", "vss"],
+    "lna_n2": ["fbn", "g3", "in", "gain_low", "vdd", "vss"],
+    "lna_bias": ["iref", "g1", "g3", "gain_low", "vdd", "vss"],
+    "lna_step": ["out", "gain_low", "vss"],
 }
 
 NFET = "sky130_fd_pr__nfet_01v8"

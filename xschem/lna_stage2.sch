@@ -97,8 +97,8 @@ N 200 1280 200 1300 {lab=g2}
 C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=g2}
 N 160 1250 180 1250 {lab=vss}
 C {lab_pin.sym} 160 1250 0 0 {name=l17 lab=vss}
-T {40 legs, about 2.7 ohm, with the step's series switch about 10 ohm between the loops' sense node and the pin, lifts the output impedance so that mu holds in the band. Legs shorter than 0.51 um fail Magic's poly width rule} 340 1470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rso[39:0]
+T {10 legs, about 11 ohm between the loops' sense node and the pin, lifts the output impedance so that mu holds in the band. Legs shorter than 0.51 um fail Magic's poly width rule} 340 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rso[9:0]
 W=5.73
 L=0.6
 model=res_high_po
