@@ -11,17 +11,12 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * LNA from its core and passives, loops tied, 50 ohm source, load through 100 pF
 * The deck instantiates lna_core itself, so that signoff maps the nets inside its leaves
 * onto the extracted netlist.
 rsrc in 0 50
-xcore in gx d1 s2 x g2 pk pd sense out sense sense iref mode vdd chip lna_core
-xpassives in gx d1 s2 x g2 pk pd sense out mode vdd chip 0 lna_passives
+xcore in gx d1 s2 x g2 pk pd sense out sense sense iref vdd chip lna_core
+xpassives in gx d1 s2 x g2 pk pd sense out vdd chip 0 lna_passives
 cout out load 100p
 rload load 0 50
 

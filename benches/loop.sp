@@ -7,11 +7,6 @@ elkloop loop gain
 
 * supply, and the PTAT reference through an output stage for each copy, 200 uA at 27 C
 vdd vdd 0 dc {vdd}
-
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
 vref vref 0 dc {vdd}
 brefv ptatv 0 i = 200u * (temper + 273.15) / 300.15
 xrefv irefv ptatv vdd vref ref_mirror
@@ -24,7 +19,7 @@ xrefna irefna ptatna vdd vref ref_mirror
 
 * V-V loop broken between sense and fbv, N2 loop closed
 rsrcv inv 0 50
-xvv inv outv sensev fbv sensev irefv mode vdd 0 lna_open
+xvv inv outv sensev fbv sensev irefv vdd 0 lna_open
 coutv outv loadv 100p
 rloadv loadv 0 50
 vprobev sensev fbv dc 0 ac 1
@@ -32,7 +27,7 @@ iprobev 0 sensev dc 0 ac 0
 
 * N2 loop broken between sense and fbn, V-V loop closed
 rsrcn inn 0 50
-xn2 inn outn sensen sensen fbn irefn mode vdd 0 lna_open
+xn2 inn outn sensen sensen fbn irefn vdd 0 lna_open
 coutn outn loadn 100p
 rloadn loadn 0 50
 vproben sensen fbn dc 0 ac 0
@@ -41,7 +36,7 @@ iproben 0 sensen dc 0 ac 0
 * V-V loop broken, N2 loop open at fbn
 * M3's gate then leaves sense, about 0.1 pF against the 20 ohm node.
 rsrcva inva 0 50
-xvva inva outva senseva fbva fbnva irefva mode vdd 0 lna_open
+xvva inva outva senseva fbva fbnva irefva vdd 0 lna_open
 coutva outva loadva 100p
 rloadva loadva 0 50
 vopenva fbnva 0 dc 0
@@ -50,7 +45,7 @@ iprobeva 0 senseva dc 0 ac 0
 
 * N2 loop broken, V-V loop open at fbv with a replica network loading sense
 rsrcna inna 0 50
-xn2a inna outna sensena fbvna fbna irefna mode vdd 0 lna_open
+xn2a inna outna sensena fbvna fbna irefna vdd 0 lna_open
 xrepna sensena repna 0 lna_feedback
 coutna outna loadna 100p
 rloadna loadna 0 50

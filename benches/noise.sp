@@ -11,15 +11,10 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * noiseless 50 ohm source and load, so that F is referred to 290 K
 vsrc src 0 dc 0 ac 1
 rsrc src in 50 noisy=0
-xdut in out iref mode vdd 0 lna
+xdut in out iref vdd 0 lna
 cout out load 100p
 rload load 0 50 noisy=0
 

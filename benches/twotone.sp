@@ -12,22 +12,14 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * two tones from 50 ohm, amplitude is the open-circuit voltage of one tone
-* Low gain takes tones 20 dB stronger, because its IM3 at -40 dBm would lie near the
-* numerical floor.
 * tstop is a .csparam so that the control block runs and records the same stop time.
-.param tone = {gain_low > 0.5 ? 6.3246e-2 : 6.3246e-3}
-.csparam low_gain = {gain_low > 0.5 ? 1 : 0}
+.param tone = 6.3246e-3
 .csparam tstop = 60n
 va src1 0 dc 0 sin(0 {tone} 1.45g)
 vb src src1 dc 0 sin(0 {tone} 1.55g)
 rsrc src in 50
-xdut in out iref mode vdd 0 lna
+xdut in out iref vdd 0 lna
 cout out load 100p
 rload load 0 50
 
@@ -36,29 +28,10 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* -40 dBm per tone
 * Steps of at most 4 ps over 60 ns keep IM3 more than 30 dB above the numerical floor
 * on the extracted core. 1 ps steps over 100 ns took five minutes a run and moved IIP3
 * by 0.01 dB, and so did 80 ns against 60 ns. The FFT takes the last 20 ns.
-if $&low_gain
-* -20 dBm per tone
-tran 2p $&tstop 0 4p
-let tone1 = @va[sin][1]
-let tone2 = @vb[sin][1]
-print tstop tone1 tone2 > twotone_m20.run
-linearize v(load)
-wrdata twotone_m20.txt v(load)
-
-* -15 dBm per tone
-alterparam tone = 1.1247e-1
-reset
-tran 2p $&tstop 0 4p
-let tone1 = @va[sin][1]
-let tone2 = @vb[sin][1]
-print tstop tone1 tone2 > twotone_m15.run
-linearize v(load)
-wrdata twotone_m15.txt v(load)
-else
-* -40 dBm per tone
 tran 2p $&tstop 0 4p
 let tone1 = @va[sin][1]
 let tone2 = @vb[sin][1]
@@ -75,6 +48,5 @@ let tone2 = @vb[sin][1]
 print tstop tone1 tone2 > twotone_m35.run
 linearize v(load)
 wrdata twotone_m35.txt v(load)
-end
 .endc
 .end

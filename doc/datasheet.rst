@@ -14,9 +14,9 @@ Ports
 -----
 
 You instantiate ``lna`` from ``spice/lna.spice``. It holds the drawn core
-``lna_core``, the five inductors of the amplifier, the output part Lout, the
-pads and the estimated loads of the nets that leave the core, and the
-package's ground inductance between the chip's ground and the board's. Its vss is the board's ground, to which your
+``lna_core``, the five inductors, the pads and the estimated loads of the
+nets that leave the core, and the package's ground inductance between the
+chip's ground and the board's. Its vss is the board's ground, to which your
 source, your load and the off-chip parts return.
 
 =====  ==========  ==============================================================
@@ -24,13 +24,9 @@ Port   Direction   Use
 =====  ==========  ==============================================================
 in     input       RF input, 50 ohm. It carries no DC and may be driven by a
                    source that is a DC short.
-out    output      RF output, behind Rso, the output step and Lout. The core
-                   blocks its DC with 47 pF and holds the pin at 0 V through
-                   10 kohm, so you can load it directly or through a
-                   capacitor (the testbenches use 100 pF).
-gain_low input     Mode, a static 1.8 V CMOS input: low selects high gain,
-                   high selects low gain. Drive it from a CMOS gate on VDD;
-                   it has no pull-down, so do not leave it open.
+out    output      RF output, behind Rso. It sits near VDD - I Rload, so you must
+                   couple the load through a capacitor (the testbenches use
+                   100 pF).
 iref   input       Bias reference current, sourced into the pin by a current
                    source on VDD. The pin sits at 0.85 to 0.90 V.
 vdd    supply      1.8 V nominal.
@@ -56,8 +52,6 @@ Reference source room   at least 0.1 V of Vsd - |Vdsat| above its saturation
 Package ground          50 pH from the chip's ground to the board's
 Source                  50 ohm
 Load                    50 ohm through at least 100 pF
-gain_low                below 0.3 V or above VDD - 0.3 V, with its edges no
-                        faster than 100 ps
 ======================  ======================================================
 
 The stack current is about 36 times the reference (7.2 mA at tt), and N2
@@ -118,9 +112,7 @@ Temperature  Reference         S11, highest   S21, lowest (1.5 GHz)   Supply cur
 
 With a constant reference the LNA still meets S11 and S21 at tt, but with
 little margin when hot, and the corner figures of the next section assume
-the PTAT reference. Receiver figures gives the same comparison in both
-modes with the present testbenches, and the window of reference current the
-LNA accepts.
+the PTAT reference.
 
 Performance
 -----------
@@ -183,197 +175,6 @@ across the band:
 The plots are written by ``make datasheet-plots`` from the data of the last
 ``make signoff``. ``make typical`` writes the Touchstone file
 ``build/typical/elkloop_tt.s2p`` from a run at tt.
-
-Receiver figures
-----------------
-
-These figures describe the LNA inside your receiver at tt (1.8 V, 27 C) with
-nominal devices, in both modes (``gain_low`` low for high gain, high for low
-gain). Each comes from a make target that runs its own testbenches through
-``signoff sim benches/receiver/receiver.toml`` on three cores, prints the
-figures, names its run (commit, whether the tree was clean, and the view of
-the core) and writes the plot shown. The targets are not part of sign-off.
-The figures below were measured on the schematic of the core at commit
-a3c4417 with a clean tree, because the core's layout is being redrawn for the
-output gain step. They were run as ``make receiver`` with ``--schematic``
-added to ``RECEIVER_SIM`` on the command line. As listed, the targets
-simulate the extracted core, and their output names the view they used.
-
-==============================  ================================================
-Target                          Figures
-==============================  ================================================
-``make receiver``               every target below
-``make receiver-compression``   input and output 1 dB compression at 1.5 GHz
-``make receiver-ports``         S22, S12, gain flatness and group delay
-``make receiver-supply``        supply to output at 10 MHz and 1.5 GHz
-``make receiver-noise``         noise parameters across the band
-``make receiver-reference``     reference current window, and a constant
-                                reference against temperature
-==============================  ================================================
-
-Compression
-~~~~~~~~~~~
-
-A single tone at 1.5 GHz from 50 ohm is stepped from -36 to -15 dBm of
-available power, each level in a transient of 100 ns with steps of at most
-8 ps. The fundamental at the load is taken by FFT over the last 20 ns (30
-periods), and the run is refused if it moved by more than 0.02 dB from the
-20 ns before. The gain at -36 dBm is the small-signal gain, and the 1 dB
-point is interpolated between the levels on either side of it.
-
-=========  =================  ==========  ===========  ===========  =========================================
-Mode       Small-signal gain  Input P1dB  Output P1dB  View         Run
-=========  =================  ==========  ===========  ===========  =========================================
-high gain  12.39 dB           -19.1 dBm   -7.7 dBm     schematic    ``make receiver-compression``, a3c4417
-low gain   0.99 dB            -19.2 dBm   -19.2 dBm    schematic    ``make receiver-compression``, a3c4417
-=========  =================  ==========  ===========  ===========  =========================================
-
-The gain step follows the loops, so the input compresses at the same level
-in both modes, and low gain lowers the output P1dB by the step.
-
-.. image:: receiver_compression.png
-
-Output match, isolation, flatness and group delay
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-From the sparam testbench over 0.5 to 2.5 GHz (201 points). Flatness is the
-highest less the lowest S21 in the band, and the group delay is taken from
-the phase of S21, including the testbench's 100 pF output coupling.
-
-=========  ============  ============  ===============  ========  ==========  ===============  =========  ============================
-Mode       S22, highest  S12, highest  S21              Flatness  Mean delay  Delay variation  View       Run
-=========  ============  ============  ===============  ========  ==========  ===============  =========  ============================
-high gain  -3.8 dB       -31.2 dB      11.29 to 13.98   2.69 dB   172 ps      188 ps           schematic  ``make receiver-ports``,
-                                       dB                                                                 a3c4417
-low gain   -4.5 dB       -41.1 dB      0.35 to 1.97 dB  1.63 dB   170 ps      200 ps           schematic  ``make receiver-ports``,
-                                                                                                          a3c4417
-=========  ============  ============  ===============  ========  ==========  ===============  =========  ============================
-
-The output is not matched. If a filter or mixer after the LNA needs a 50 ohm
-source, you must allow for S22 near -4 dB.
-
-.. image:: receiver_ports.png
-
-Supply to output
-~~~~~~~~~~~~~~~~
-
-An AC source of 1 V rides on VDD, on the reference mirror's supply and, in
-low gain, on the mode input, as on one shared rail. The input is terminated
-in 50 ohm and the output drives 50 ohm through 100 pF. The transfer is
-v(load) over the ripple. Relative to S21 it is the ripple referred to the
-input as an incident wave, so a figure of -27 dB means that a 1 mV ripple
-looks like 45 uV arriving at the input.
-
-=========  =========  ================  ========  ================  =========  ============================
-Mode       Frequency  Supply to output  S21       Relative to S21   View       Run
-=========  =========  ================  ========  ================  =========  ============================
-high gain  10 MHz     -19.5 dB          -13.8 dB  -5.6 dB           schematic  ``make receiver-supply``,
-                                                                               a3c4417
-high gain  1.5 GHz    -14.6 dB          12.4 dB   -27.0 dB          schematic  ``make receiver-supply``,
-                                                                               a3c4417
-low gain   10 MHz     -35.6 dB          -29.9 dB  -5.7 dB           schematic  ``make receiver-supply``,
-                                                                               a3c4417
-low gain   1.5 GHz    -25.5 dB          1.0 dB    -26.5 dB          schematic  ``make receiver-supply``,
-                                                                               a3c4417
-=========  =========  ================  ========  ================  =========  ============================
-
-At 10 MHz the LNA has no gain for the signal, so supply ripple there reaches
-the output almost as strongly as a signal at the input would. Decouple VDD
-below the band accordingly.
-
-.. image:: receiver_supply.png
-
-Noise parameters
-~~~~~~~~~~~~~~~~
-
-The noise testbench is run with nine noiseless sources, each a resistor in
-series with an inductor or a capacitor: 50, 25 and 100 ohm, 50 ohm with
-4 nH or 4 pF, 25 ohm with 2.5 nH and 100 ohm with 3 pF for the fit, and 35
-and 75 ohm to check it. NFmin, Gamma_opt (referred to 50 ohm) and Rn are
-fitted by least squares at each of 41 frequencies. The target fails if the
-fit misses the 35 or 75 ohm run at 1.5 GHz by more than 0.1 dB.
-
-=========  =========  =====  ================  =======  ================  =========
-Mode       Frequency  NFmin  Gamma_opt         Rn       NF from 50 ohm    View
-=========  =========  =====  ================  =======  ================  =========
-high gain  0.5 GHz    4.02   0.131 at -45 deg  38.5     4.09 dB           schematic
-high gain  1.0 GHz    3.40   0.128 at 39 deg   32.3     3.47 dB           schematic
-high gain  1.5 GHz    3.23   0.185 at 82 deg   27.2     3.37 dB           schematic
-high gain  2.0 GHz    3.15   0.241 at 108 deg  22.0     3.38 dB           schematic
-high gain  2.5 GHz    3.17   0.279 at 130 deg  17.4     3.47 dB           schematic
-low gain   0.5 GHz    4.86   0.100 at -34 deg  45.7     4.90 dB           schematic
-low gain   1.0 GHz    4.27   0.101 at 41 deg   37.9     4.31 dB           schematic
-low gain   1.5 GHz    4.13   0.141 at 80 deg   33.3     4.22 dB           schematic
-low gain   2.0 GHz    4.05   0.183 at 108 deg  27.8     4.19 dB           schematic
-low gain   2.5 GHz    4.00   0.213 at 132 deg  22.4     4.18 dB           schematic
-=========  =========  =====  ================  =======  ================  =========
-
-NFmin is in dB and Rn in ohm. All rows come from ``make receiver-noise`` at
-a3c4417. The check at 1.5 GHz:
-
-=========  ======  ==========  ===============  =========
-Mode       Source  Direct      From the fit     View
-=========  ======  ==========  ===============  =========
-high gain  35 ohm  3.534 dB    3.535 dB         schematic
-high gain  75 ohm  3.492 dB    3.492 dB         schematic
-low gain   35 ohm  4.383 dB    4.383 dB         schematic
-low gain   75 ohm  4.348 dB    4.348 dB         schematic
-=========  ======  ==========  ===============  =========
-
-The optimum source lies close to 50 ohm, so a 50 ohm source costs at most
-0.3 dB against NFmin in the band. ``make typical`` fits the same noise
-parameters in high gain and writes them after the S-parameters of
-``build/typical/elkloop_tt.s2p`` as a Touchstone 1.0 noise block
-(frequency, NFmin in dB, the magnitude and angle of Gamma_opt, and Rn
-normalised to 50 ohm), so that RF tools read them. It fails on the same
-0.1 dB check. ``make typical`` has not yet been run with the noise block on
-the extracted core.
-
-.. image:: receiver_noise.png
-
-Reference current
-~~~~~~~~~~~~~~~~~
-
-The LNA needs 200 uA at 27 C. A constant reference is swept from 100 to
-320 uA at 27 C, and the window is where S21 at 1.5 GHz stays within 0.5 dB
-of its value at 200 uA and S11 stays at most -10 dB across the band.
-
-=========  ===================  ============================  =================  =========
-Mode       Window               S21 at 1.5 GHz per 10 %       Limited by         View
-                                of reference
-=========  ===================  ============================  =================  =========
-high gain  161 to over 320 uA   0.18 dB                       S21 below, none    schematic
-                                                              above
-low gain   162 to 315 uA        0.19 dB                       S21 on both sides  schematic
-=========  ===================  ============================  =================  =========
-
-A reference of 200 uA within 19 % therefore holds both modes (``make
-receiver-reference`` at a3c4417). The supply current is 36 times the
-reference plus about 1.1 mA, including the reference's own branch.
-
-A constant reference instead of the PTAT one moves the LNA as follows
-(same run). The reference column gives the current at that temperature.
-
-=========  ===========  ========  =========  ===========  ===========  ==============  ==============
-Mode       Temperature  Kind      Reference  S11,         S21,         S21 at 1.5 GHz  Supply current
-                                             highest      lowest
-=========  ===========  ========  =========  ===========  ===========  ==============  ==============
-high gain  -40 C        PTAT      155 uA     -14.8 dB     11.16 dB     12.28 dB        6.66 mA
-high gain  -40 C        constant  200 uA     -10.7 dB     11.38 dB     12.66 dB        8.29 mA
-high gain  27 C         either    200 uA     -16.8 dB     11.29 dB     12.40 dB        8.30 mA
-high gain  125 C        PTAT      265 uA     -17.2 dB     11.43 dB     12.57 dB        10.62 mA
-high gain  125 C        constant  200 uA     -14.6 dB     11.20 dB     12.02 dB        8.28 mA
-low gain   -40 C        PTAT      155 uA     -16.7 dB     -0.31 dB     0.33 dB         6.66 mA
-low gain   -40 C        constant  200 uA     -12.3 dB     -0.09 dB     0.76 dB         8.29 mA
-low gain   27 C         either    200 uA     -17.9 dB     0.35 dB      1.00 dB         8.30 mA
-low gain   125 C        PTAT      265 uA     -17.2 dB     1.02 dB      1.73 dB         10.62 mA
-low gain   125 C        constant  200 uA     -14.6 dB     0.80 dB      1.15 dB         8.28 mA
-=========  ===========  ========  =========  ===========  ===========  ==============  ==============
-
-Cold, a constant reference leaves S11 with less than 1 dB of margin in high
-gain, which is why the LNA asks for a PTAT reference.
-
-.. image:: receiver_reference.png
 
 Inductors
 ---------
@@ -449,13 +250,6 @@ second- and third-order terms are fitted at every corner, but its IIP3 at
 nominal devices, see the design notes), so treat it as pessimistic. At tt it
 follows S21 within about 0.4 dB from 1 to 2 GHz and 1.1 dB at 2.5 GHz, and
 S11 more loosely at the band edges.
-
-The same model file serves low gain. The command above also runs the model
-testbench with ``gain_low`` asserted and writes its parameters to
-``spec/model/tt_gain_low_1/model_parameters.txt``. That set holds
-``gain_low=1`` and the step's elements, so copy it whole into the
-``.model`` line. At tt it gives S21 at 1.5 GHz within 0.24 dB of the
-transistors in low gain (schematic, see the design notes).
 
 Changes from the published design
 ---------------------------------

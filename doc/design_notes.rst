@@ -465,11 +465,13 @@ Ground inductance
 Design failures of the gain-step mode
 -------------------------------------
 
-The low-gain mode was first tried as planned, with the switches added to the
-extracted core of commit b6c73e8 in copies of its sign-off decks (nominal
-devices, schematic switches and ideal resistors where a value was being
-searched). The core now carries an output step instead, and the plan's
-scheme is kept here for its figures.
+A low-gain mode (gain_low) was designed in four schemes on the extracted
+core of commit b6c73e8, first with switches added to copies of its sign-off
+decks (nominal devices, schematic switches, and ideal resistors where a value
+was being searched), then drawn in the core. None kept every locked row of
+high gain, so the mode is not in the core. The drawn schemes and their
+testbenches are kept on the branch ``gain-step-work``, and the mode stands
+in ``signoff/pending``.
 
 The plan's switches lost the input match
    R2 and Cf were swapped so that R2 sits next to s1, R2 was bypassed by a
@@ -481,56 +483,64 @@ The plan's switches lost the input match
    pad, Cc3's plate and the route) form a series resonance near 2.4 GHz,
    and no resistor from the pin to ground lifts it. In high gain N2's
    current, which grows with the closed-loop gain, is what turns that
-   branch into 50 ohm. Any scheme that lowers the gain from the pin to sense
-   by 10 dB weakens N2 by as much.
+   branch into 50 ohm, so any scheme that lowers the gain from the pin to
+   sense by 10 dB weakens N2 by as much.
 
 Scaling both loops made the LNA unstable
    Following the dual-loop relation, R2 was shunted down to about 5 ohm
-   (the V-V loop's feedback factor up by five) and Rx and Rx4 were bypassed
-   together (N2's Gm up by three, its bias ratio kept). At tt S11 read
-   -13.1 dB with a step of 9.4 dB, but mu fell to 0.64 at 33 MHz at tt and
-   to -0.46 at 2.6 GHz at ff_cold. Milder factors (R2 shunted to 8 to
-   12 ohm, Rx to 40 to 80 ohm) and a capacitor of 2 to 10 pF across Rx,
-   which raises Gm in the band only, held no point with S11 at -10 dB and a
-   step of 10 dB at ff_cold; the best matched point there gave a step of
-   6 dB, and the capacitor took ff_cold above 0 dB of S11.
+   and Rx and Rx4 were bypassed together (N2's Gm up by three, its bias
+   ratio kept). At tt S11 read -13.1 dB with a step of 9.4 dB, but mu fell
+   to 0.64 at 33 MHz at tt and to -0.46 at 2.6 GHz at ff_cold. Milder
+   factors (R2 shunted to 8 to 12 ohm, Rx to 40 to 80 ohm) and a switched
+   capacitor of 2 to 10 pF across Rx held no point with S11 at -10 dB and a
+   step of 10 dB at ff_cold.
 
-The output step keeps the loops and costs the core's linearity nothing
-   The step (``lna_step``) sits after the loops, between Rso and the pin,
-   so sense sees nearly the same load in both modes and the match, the
-   noise and the stability of low gain follow those of high gain. Its
-   switches need their channels near ground, so a 47 pF block (Cblk) holds
-   the pin at 0 V through Rdc. In high gain Mse shorts Rser, and in low gain
-   Rser (53 ohm) and the shunt arm (Rsh, 9 ohm, with Msh) form a pad whose
-   input is close to the high-gain load. Because the core's own swing does
-   not change, low gain has the high-gain core's IIP3 and compression: the
-   two-tone testbench at -20 and -15 dBm per tone is past the core's input
-   P1dB, so its IM3 slope fails there and ``iip3_low`` stays open in
-   ``signoff/pending``. The step serves the stages behind the LNA, which see
-   about 12 dB less signal.
+A series step after the loops cost the band top and IIP3
+   An output pad between Rso and the pin (a 47 to 58 pF block, a series
+   nfet across Rser and a shunt arm to ground, with the switches at 0 V)
+   keeps the match and the loops in low gain, with a step of 10.4 to
+   15.8 dB. In high gain the block's bottom plate (0.55 pF to ground),
+   the series switch's diffusions and its on-resistance sit next to sense:
+   the drawn core lost 0.7 dB at 2.5 GHz at the hot corners (9.25 dB at
+   ss_hot_low and 9.27 dB at ff_hot with the old tuning). Pattern searches
+   on copies of the decks over Lpk, Lb, Ccomp, Rload, Lg, R2, Rx, Rso's
+   legs, the switch's width, the block's size and a series part at the
+   output found no point with S21 at 10.3 dB at ff_hot, mu at ff_cold
+   above 1.15 at 2.75 GHz and S21 at 1.5 GHz near its old 12.5 dB at tt.
+   The sign-off run of the best drawn point (commit 838dbab) missed
+   gain_corners (9.93 dB at ff_hot), s21_band (9.64 dB), iip3 (-14.4 dBm at
+   ff_cold, with S21 at 1.5 GHz 1.9 dB higher than before) and
+   model_agreement (0.92 dB, the model has no output part). In low gain
+   the core's own swing does not change, so the two-tone testbench at -20
+   and -15 dBm per tone ran past the core's input P1dB and ``iip3_low``
+   could not be measured.
 
-The step's capacitance took S21 at 2.5 GHz below 10 dB
-   Cblk's bottom plate (0.56 pF to ground on blocked in the extraction),
-   Mse's diffusions and the pad at out cost 0.7 dB at 2.5 GHz at the hot
-   corners and 0.1 of mu at ff_cold. With 32 units of Cblk, a 300 um Mse
-   and the old Lpk, the extracted core gave 9.25 dB at ss_hot_low and
-   9.27 dB at ff_hot. A pattern search on copies of the decks (Lpk, Lb,
-   Ccomp, Rload, Rso's legs, Mse's fingers, Cblk's units and a series part
-   at the output) found no point with S21 at 10.3 dB at ff_hot, S11 at
-   -10.2 dB at the hot corners and mu at ff_cold at 2.75 GHz above 1.2 at
-   once. The landed point is Lpk 3.5 nH, a 1.15 nH part (Lout) in series with
-   the pin, Ccomp 7.3 um, Rso 40 legs, Mse 11 fingers, Cblk 26 units and
-   Rser two legs, which gives 10.25 dB at ff_hot and 10.08 dB at ss_hot_low
-   with nominal devices (trial) and mu at ff_cold of 1.16 at 2.63 GHz, where
-   the band-top revision had 1.20.
+A shunt arm behind Rso missed the step and cost high gain too
+   A 40 pF block, 4.4 ohm of res_high_po and a 300 um nfet from the pin to
+   ground, with N2's Gm raised in low gain by about 118 ohm across Rx (and
+   its replica across Rx4), left sense almost unloaded in high gain. With
+   ideal elements on copies of the decks a 4 ohm arm gave a step of 11.3 to
+   12.3 dB and S11 of -9.0 to -11.8 dB in low gain. Drawn (commit a20f539),
+   the step was 8.4 to 9.3 dB, S11 in low gain -9.0 dB at ff_hot, and high
+   gain lost S21 at 2.5 GHz at the hot corners (9.77 dB at ff_hot) and mu at
+   ff_cold (0.95 at 2.88 GHz). Removing the arm in a copy of the decks did
+   not bring them back, because the boost devices at s3 act as more Ccomp
+   and the longer device row adds to the N2 and output nets.
 
-Switching the mode put a 2.5 mV glitch on the load
-   With the switch gates driven straight from the pin and the inverter,
-   their gate charge reached the load as a 2.5 mV excursion of its mean over
-   the first 6.7 ns after the switch to high gain (mode-change testbench,
-   schematic, tt). A 40 kohm resistor in front of each gate (four legs of
-   res_high_po, 0.69 by 20 um) spreads the charge over about 20 ns, and the
-   excursion fell to 0.44 mV with the tone settled within 1% in 33 ns.
+The switches also put a glitch on the load
+   With the switch gates driven straight from the pin, their gate charge
+   reached the load as a 2.5 mV excursion of its mean over the first 6.7 ns
+   after the switch to high gain (mode-change testbench, schematic, tt).
+   A 40 kohm resistor in front of each gate (four legs of res_high_po,
+   0.69 by 20 um) spreads the charge over about 20 ns, and the excursion
+   fell to 0.44 mV with the tone settled within 1% in 33 ns.
+
+The mode needs margin that the band top does not have: the high-gain core
+holds its lowest S21 only 0.45 dB above 10 dB at ss_hot_low and its IIP3 0.7 dB
+above -12 dBm at ff_cold (16 samples each), and S11 and the noise figure are already open. A
+next attempt needs that margin first, for example a stacked MIM block of
+half the area or a gain stage with more bandwidth, and must hold the
+high-gain rows on the drawn core before any low-gain row is judged.
 
 
 Design failures of the model
@@ -672,58 +682,6 @@ at ss_hot_low with nominal devices (``make model-iip3``), against 0.5 dB.
 The model's noise figure at 1 GHz at tt is 3.20 dB against 3.48 dB from the
 transistors' noise testbench (same run). The model takes vn and in as
 uncorrelated, and its densities are those at 1 GHz.
-
-Low gain in the model
-~~~~~~~~~~~~~~~~~~~~~
-
-One model file serves both modes, and its parameter ``gain_low`` selects the
-output network. In high gain (``gain_low = 0``, the default) the network is
-rso alone, which holds Rso and the on-resistance of Mse, so the high-gain
-model is the one above. In low gain (``gain_low = 1``) Rso is followed by
-the elements of ``lna_step``. Their values at tt with nominal devices
-(schematic):
-
-=====================  ==================================================  ==================
-Parameter              Element                                             Value
-=====================  ==================================================  ==================
-rso_alone              Rso ahead of Cblk                                   6.50 ohm
-step_cblk              Cblk                                                58.6 pF
-step_cmid, step_rmid   the node between Cblk and Rser, lossy through       0.18 pF, 75 ohm
-                       Mse's gate and the inverter
-step_rser, step_cser   Rser, with Mse's off capacitance across it          35.7 ohm, 18 fF
-step_rsh, step_csh     the shunt arm (Rsh and Msh) and the capacitance     17.7 ohm, 0.21 pF
-                       at out
-=====================  ==================================================  ==================
-
-The model testbench reads ``SIGNOFF_GAIN_LOW``, which ``--at gain_low=1``
-sets, and runs every block testbench in that mode. In low gain a step
-testbench also drives ``lna_step`` alone from stage_out and from out. The
-elements are fitted to its Y11, Y12 and Y22 from 1.25 to 1.75 GHz, and the
-fit is refused if it misses the step's S21 between 50 ohm ports by more than
-0.02 dB at 1.5 GHz. rso_alone is the N1 testbench's current into out with
-the measured step taken off. Note that the step testbench simulates the
-schematic of ``lna_step`` in every view, because the cell is drawn only
-inside the core.
-
-The blocks run in low gain because the shunt arm's current returns through
-the package's 50 pH of ground inductance, and the bounce reaches both loops.
-With the blocks in high gain and the step taken from its own testbench
-alone, the model read 0.62 dB above the transistors at tt (trial,
-schematic). The low-gain blocks therefore already load sense with the
-network through an open out, and the model returns that current to sense
-through a noiseless replica of the network whose end is left open.
-
-At tt with nominal devices (``signoff sim signoff/elkloop.toml model
---corner tt --samples 0 --schematic`` at commit f973b26, model against the
-schematic transistors), S21 at 1.5 GHz is 1.25 dB from the model and
-1.00 dB from the transistors in low gain, 0.24 dB apart. In high gain it is
-12.73 and 12.40 dB (0.32 dB), the same figures as before the step entered
-the model. In low gain the noise figure at 1 GHz is 4.09 dB from the model
-and 4.31 dB from the transistors. The row ``model_agreement_low`` judges the
-low-gain S21 at tt against 0.5 dB. A low-gain run takes about 62 s, of
-which the step testbench and its fit take about 1 s. High-gain runs run no
-step testbench, and a mismatch sample took 22 to 25 s before and after the
-change on a shared machine.
 
 Nonlinear terms of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

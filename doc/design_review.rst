@@ -16,8 +16,9 @@ second, 26 to 30 the third and 31 to 36 the fourth. Rows 44 to 62 are a
 fifth round, which ran the revised core on copies of its sign-off decks with
 a real reference, pads, parts and package ground, and read its layout
 script and its resistors' current density. Rows 37 to 43 are the fifth
-round's review of the plan for the gain-step mode, answered when the mode
-was built.
+round's review of the plan for the gain-step mode. The mode was designed in
+four schemes and none kept the high-gain rows, so it is not in the core
+(design notes, and ``signoff/pending``).
 The runs are described in ``doc/design_notes.rst``.
 
 .. list-table::
@@ -310,46 +311,39 @@ The runs are described in ``doc/design_notes.rst``.
        S22, the gain slope across the band, the supply-to-output transfer
        and S11 with a constant reference at -40 C.
      - minor
-     - The datasheet gives them in both modes, each from a make target that
-       names its run. None was mended: S22 and the slope follow the band-top
-       gain that S11 and mu at the corners hold in place, and P1dB is the
-       core's own.
-     - ``make receiver`` and its five targets; the datasheet's receiver
-       figures
+     - Not done. Make targets for these figures were written for the
+       two-mode LNA and are kept with it on its branch.
+     - Not covered
    * - 38
      - Bypassing R2 loads sense with R1, so the low-gain loop gain is only
        about 2.2 times the high-gain one, and a -2 dBm low-gain IIP3 fails.
      - serious
-     - The row is -7 dBm, but the R2 bypass was not built: with N2 weakened
-       by the lower closed-loop gain the pin read -3 dB of S11 (design
-       notes). The step sits after the loops, so low gain keeps the core's
-       IIP3, and ``iip3_low`` is open. The loop testbench runs in both
-       modes.
-     - Rows ``iip3_low`` (open), ``loop_phase_low`` and
-       ``loop_gain_margin_low``
+     - The R2 bypass was tried and lost the input match (S11 -3.0 dB at
+       tt in low gain), because N2 weakens with the closed-loop gain. The
+       mode is not built.
+     - The gain-step trials in the design notes
    * - 39
      - The R2 switch's on-resistance adds to R1, and the pin's shunt switch
        loads the pin in high gain.
      - serious
-     - No switch sits at R2 or at the pin. The step's switches, its block
-       and the mode pin's pad are drawn in the core, and the high-gain match
-       and gain were retuned with them in place (Lpk, Lout, Ccomp, Rso).
-     - Every locked row on the drawn core
+     - Every drawn scheme cost high-gain rows through its switches'
+       capacitance (design notes). The mode is not built.
+     - The gain-step trials in the design notes
    * - 40
      - In the landed order R2 sits at sense's DC level, where an nfet switch
        cannot turn on.
      - serious
-     - R2 is not switched, so the order stays. The step's switches sit at
-       0 V behind Cblk.
-     - Rows ``gain_step`` and ``s11_low``
+     - R2 and Cf were swapped in the trial of the plan's scheme. The mode
+       is not built, so the order stays.
+     - The gain-step trials in the design notes
    * - 41
      - A low-gain two-tone run at -40 and -35 dBm would put IM3 near the
        numerical floor.
      - serious
-     - The low-gain tones are -20 and -15 dBm, with the slope and floor
-       checks. These levels lie past the core's input P1dB, so the slope
-       check fails and the row stays open.
-     - Row ``iip3_low`` (open)
+     - The low-gain testbench used -20 and -15 dBm per tone. With the step
+       after the loops these levels ran past the core's input P1dB. The mode
+       is not built.
+     - The gain-step trials in the design notes
    * - 42
      - The noise figure and M1's headroom are worst at ss, 1.62 V, 125 C with
        high passives, a combination no locked corner holds.
@@ -360,8 +354,9 @@ The runs are described in ``doc/design_notes.rst``.
    * - 43
      - Low-gain stability on nominal devices alone.
      - minor
-     - Low-gain mu is held with 16 samples at ff_cold.
-     - Row ``mu_low_mismatch``
+     - A low-gain mu row with 16 samples at ff_cold was written with the
+       mode. The mode is not built.
+     - Not covered
    * - 44
      - The reference pin sat at Vgs7 + vb, 1.77 V at tt and 1.86 V at
        ss_hot_low, above a 1.62 V supply. Fed through a pfet mirror from VDD,
@@ -490,10 +485,9 @@ The runs are described in ``doc/design_notes.rst``.
      - In low gain, pulling g3 low against a stiff bias node sinks about
        2 mA.
      - minor
-     - N2 stays on in low gain, because the step sits after the loops, so
-       neither g3 nor the bias branch is pulled. Low gain draws the
-       high-gain supply current.
-     - Row ``power_low``
+     - For the gain-step mode, which is not built. M3's bias branch
+       (R4, M4) is the one to switch off.
+     - Not built
    * - 60
      - The chip's ground was the board's in every testbench.
      - serious

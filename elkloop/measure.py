@@ -326,66 +326,6 @@ def startup(folder: Path, ramp: float) -> tuple[Figures, list[str]]:
     }, []
 
 
-# Mode change
-
-MODE_SETTLE_BAND = 0.01
-MODE_FINAL = 100e-9
-MODE_AFTER = 1.1e-6
-
-
-def windows(t: np.ndarray, y: np.ndarray, start: float, stop: float, width: float,
-            tone: float) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """End time, mean and tone amplitude of y over whole windows from start to stop"""
-    points = 64
-    count = int((stop - start) / width + 1e-9)
-    ends, means, amplitudes = [], [], []
-    for k in range(count):
-        grid = start + k * width + (np.arange(points * 8) + 0.5) * width / (points * 8)
-        values = np.interp(grid, t, y)
-        ends.append(start + (k + 1) * width)
-        means.append(values.mean())
-        amplitudes.append(2 * abs(np.mean(values * np.exp(-2j * np.pi * tone * grid))))
-    return np.array(ends), np.array(means), np.array(amplitudes)
-
-
-def last_outside(ends: np.ndarray, y: np.ndarray, final: float, t0: float) -> float:
-    """Time after t0 at the end of the last window outside MODE_SETTLE_BAND of final"""
-    outside = np.abs(y - final) > MODE_SETTLE_BAND * abs(final)
-    if not outside.any():
-        return 0.0
-    return float(ends[np.nonzero(outside)[0][-1]] - t0)
-
-
-def modechange(folder: Path, tone: float, periods: int) -> tuple[Figures, list[str]]:
-    path = folder / "modechange.txt"
-    run_path = path.with_suffix(".run")
-    t, vec = read_wrdata(path, "time", {"i(vdd)": "real", "v(load)": "real"})
-    times = read_printed(run_path, ("tstop", "t_low", "t_high"))
-    require_stop(path, t, times["tstop"], run_path)
-    events = [("low", times["t_low"], times["t_high"]), ("high", times["t_high"], times["tstop"])]
-
-    # Judge each switching event up to the next one
-    figures: Figures = {}
-    width = periods / tone
-    finals = {}
-    for tag, start, stop in events:
-        if stop - start < MODE_AFTER + MODE_FINAL:
-            raise InputError(f"{run_path}: {stop - start:g} s after the switch to {tag} gain, "
-                             f"{MODE_AFTER + MODE_FINAL:g} s needed")
-        ends, current, _ = windows(t, -vec["i(vdd)"], start, stop, width, tone)
-        _, level, amplitude = windows(t, vec["v(load)"], start, stop, width, tone)
-        last = ends > stop - MODE_FINAL
-        finals[tag] = amplitude[last].mean()
-        figures[f"settle_{tag}_us"] = 1e6 * max(last_outside(ends, current, current[last].mean(), start),
-                                                last_outside(ends, amplitude, finals[tag], start))
-        figures[f"ring_{tag}_mv"] = 1e3 * float(np.abs(level - level[last].mean()).max())
-
-    figures["settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])
-    figures["ring_mv"] = max(figures["ring_low_mv"], figures["ring_high_mv"])
-    figures["step_db"] = 20 * math.log10(finals["high"] / finals["low"])
-    return figures, []
-
-
 # Loop gain
 
 def tian_loop_gain(v1: np.ndarray, i1: np.ndarray, v2: np.ndarray, i2: np.ndarray) -> np.ndarray:
@@ -565,14 +505,6 @@ BENCH_FILES = {
             "less |T| where a loop's phase crosses 180 degrees. If no phase does, it is 0 dB less "
             "the highest |T| where a loop's phase comes nearest 180 degrees, and a note says so. "
             "Each phase is placed in (-180, 180] where its |T| peaks.",
-    "modechange": "Reads modechange.txt ('wrdata modechange.txt i(vdd) v(load)' after tran) and "
-                  "modechange.run ('print tstop t_low t_high > FILE': the stop time and the times "
-                  "at which gain_low rises and falls). Each switch must be followed by 1.2 us of "
-                  "record. Over windows of whole periods of the tone, the supply current and the "
-                  "tone's amplitude at the load must come within 1% of their values in the last "
-                  "100 ns before the next switch; settle_us is the latest such time after either "
-                  "switch, and ring_mv the largest excursion of the load's mean voltage from its "
-                  "final value.",
 }
 
 
@@ -596,9 +528,6 @@ def parser() -> argparse.ArgumentParser:
     bench("startup", "power-up transient").add_argument(
         "--ramp", type=positive, default=100e-9, help="supply ramp time, s (100e-9)")
     bench("loop", "loop gain by Tian's method")
-    change = bench("modechange", "gain_low switched with a tone present")
-    change.add_argument("--tone", type=positive, default=1.5e9, help="tone, Hz (1.5e9)")
-    change.add_argument("--periods", type=int, default=10, help="tone periods a window (10)")
     return main_parser
 
 
@@ -611,8 +540,6 @@ def run(args: argparse.Namespace, folder: Path) -> tuple[Figures, list[str]]:
         return twotone(folder, args.f1, args.f2, args.window)
     if args.bench == "startup":
         return startup(folder, args.ramp)
-    if args.bench == "modechange":
-        return modechange(folder, args.tone, args.periods)
     return loop(folder)
 
 

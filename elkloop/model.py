@@ -46,7 +46,6 @@ LEVELS = ("low", "high")
 TONE_DECKS = {"n1_tones": {"low": "2m", "high": "4m"}, "n2_tones": {"low": "15m", "high": "30m"},
               "n2_mix": {"low": "15m", "high": "30m"}}
 IM2_SLOPE_RANGE = (1.7, 2.3)
-STEP_TOLERANCE_DB = 0.02
 N2_LINEAR_TOLERANCE = 0.05
 SIMULATION_ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
                               r"no such command|unable to open|undefined parameter", re.I | re.M)
@@ -93,77 +92,21 @@ def n1_gain(p: Parameters, s: np.ndarray) -> np.ndarray:
     return n1_core(p, s) * gate_transfer(p, s)
 
 
-# Two-ports as ABCD matrices [..., 2, 2]
-
-def series(z: np.ndarray) -> np.ndarray:
-    z = np.asarray(z, dtype=complex)
-    m = np.zeros(z.shape + (2, 2), dtype=complex)
-    m[..., 0, 0] = m[..., 1, 1] = 1
-    m[..., 0, 1] = z
-    return m
-
-
-def shunt(y: np.ndarray) -> np.ndarray:
-    y = np.asarray(y, dtype=complex)
-    m = np.zeros(y.shape + (2, 2), dtype=complex)
-    m[..., 0, 0] = m[..., 1, 1] = 1
-    m[..., 1, 0] = y
-    return m
-
-
-def chain_to_admittance(m: np.ndarray) -> np.ndarray:
-    a, b, c, d = m[..., 0, 0], m[..., 0, 1], m[..., 1, 0], m[..., 1, 1]
-    y = np.empty(m.shape, dtype=complex)
-    y[..., 0, 0] = d / b
-    y[..., 0, 1] = -(a * d - b * c) / b
-    y[..., 1, 0] = -1 / b
-    y[..., 1, 1] = a / b
-    return y
-
-
-def step_chain(p: Parameters, s: np.ndarray) -> np.ndarray:
-    """ABCD matrix of the low-gain step from stage_out to out: Cblk, the mid node's lossy
-    capacitance to ground, Rser parallel the off capacitance, and the shunt arm at out"""
-    m = series(1 / (s * p["step_cblk"])) @ shunt(1 / (p["step_rmid"] + 1 / (s * p["step_cmid"])))
-    m = m @ series(1 / (1 / p["step_rser"] + s * p["step_cser"]))
-    return m @ shunt(1 / p["step_rsh"] + s * p["step_csh"])
-
-
-def step_admittance(p: Parameters, s: np.ndarray) -> np.ndarray:
-    """Y11, Y12 and Y22 [..., 3] of the low-gain step, the form fitted to the step testbench"""
-    y = chain_to_admittance(step_chain(p, s))
-    return np.stack([y[..., 0, 0], y[..., 0, 1], y[..., 1, 1]], axis=-1)
-
-
-def output_network(p: Parameters, s: np.ndarray) -> np.ndarray:
-    """Y matrix [..., 2, 2] from sense to out: rso in high gain, Rso alone and the step in low gain
-
-    In low gain the block testbenches already load sense with the network's admittance
-    with out open, so that admittance is taken out of Y11."""
-    if not p.get("gain_low", 0):
-        return chain_to_admittance(series(np.full(s.shape, p["rso"])))
-    y = chain_to_admittance(series(np.full(s.shape, p["rso_alone"])) @ step_chain(p, s))
-    y[..., 0, 0] = y[..., 0, 1] * y[..., 1, 0] / y[..., 1, 1]
-    return y
-
-
 # Two-port of the model
 
 def admittance(p: Parameters, f: np.ndarray) -> np.ndarray:
     """Y matrix [..., 2, 2] of the model from in to out, both loops closed"""
     s = 2j * np.pi * np.asarray(f, dtype=float)
     a, beta, zs = n1_gain(p, s), feedback_factor(p, s), sense_impedance(p, s)
-    ye, ysh, gm = input_branch(p, s), pin_admittance(p, s), n2_transconductance(p, s)
-    n = output_network(p, s)
-    n11, n12, n21, n22 = n[..., 0, 0], n[..., 0, 1], n[..., 1, 0], n[..., 1, 1]
+    ye, ysh, gm, rso = input_branch(p, s), pin_admittance(p, s), n2_transconductance(p, s), p["rso"]
 
-    # Sense node: (v_s - a (v_in - beta v_s)) / zs + n11 v_s + n12 v_out = 0
-    d = (1 + a * beta) / zs + n11
+    # Sense node: (v_s - a (v_in - beta v_s)) / zs + (v_s - v_out) / rso = 0
+    d = (1 + a * beta) / zs + 1 / rso
     y = np.empty(s.shape + (2, 2), dtype=complex)
     y[..., 0, 0] = ysh + ye + (gm - ye * beta) * a / (zs * d)
-    y[..., 0, 1] = -(gm - ye * beta) * n12 / d
-    y[..., 1, 0] = n21 * a / (zs * d)
-    y[..., 1, 1] = n22 - n21 * n12 / d
+    y[..., 0, 1] = (gm - ye * beta) / (rso * d)
+    y[..., 1, 0] = -a / (zs * rso * d)
+    y[..., 1, 1] = 1 / rso - 1 / (rso * rso * d)
     return y
 
 
@@ -252,9 +195,6 @@ FORMS = {
     "sense": Form(("rs", "cs"), (17, 0.2e-12), (0.1, 1e-18), (1e4, 1e-9)),
     "pin": Form(("rsh", "csh"), (700, 1e-12), (1, 1e-18), (1e7, 1e-9)),
     "n2": Form(("gm0", "gm_zero", "gm_pole"), (3e-3, 2e9, 3e9), (1e-6, 1e7, 1e7), (1, 1e13, 1e13)),
-    "step": Form(("step_cblk", "step_cmid", "step_rmid", "step_rser", "step_cser", "step_rsh", "step_csh"),
-                 (58e-12, 0.2e-12, 100, 36, 20e-15, 18, 0.2e-12), (1e-12, 1e-18, 0.1, 0.1, 1e-18, 0.1, 1e-18),
-                 (1e-9, 1e-10, 1e6, 1e4, 1e-10, 1e4, 1e-10)),
 }
 
 
@@ -262,7 +202,6 @@ def fit_form(form: Form, model: Callable[[Parameters, np.ndarray], np.ndarray], 
              data: np.ndarray, band: tuple[float, float] = FIT_BAND) -> Parameters:
     """Parameters of one form, least squares on the relative complex error over the band
 
-    data may hold several responses in its last axis, each weighed by its own magnitude.
     The search runs in the logarithm of each parameter, from the start and from
     FIT_STARTS - 1 starts scattered by fixed seeds, and keeps the best."""
     keep = within(f, *band)
@@ -273,7 +212,7 @@ def fit_form(form: Form, model: Callable[[Parameters, np.ndarray], np.ndarray], 
 
     def residual(x: np.ndarray) -> np.ndarray:
         error = (model(dict(zip(form.names, np.exp(x))), s) - target) / np.abs(target)
-        return np.concatenate([error.real.ravel(), error.imag.ravel()])
+        return np.concatenate([error.real, error.imag])
 
     best = None
     for seed in range(FIT_STARTS):
@@ -300,64 +239,6 @@ def fit_blocks(blocks: Blocks, band: tuple[float, float] = FIT_BAND) -> Paramete
     p.update(fit_form(FORMS["pin"], pin_admittance, f, blocks.ysh, band))
     p.update(fit_form(FORMS["n2"], n2_transconductance, f, blocks.gm, band))
     p["rso"] = float(np.mean(blocks.rso[within(f, *band)].real))
-    return p
-
-
-# Output step
-
-class Step(NamedTuple):
-    f: np.ndarray
-    y: np.ndarray       # Y matrix [..., 2, 2] from stage_out to out
-
-
-def read_step(folder: Path) -> Step:
-    """Y matrix of the step from the step testbench's drives of stage_out and of out"""
-    vectors = ("i(vstage)", "i(vout)")
-    f, first = read_block(folder / "step_in.txt", vectors)
-    f_out, second = read_block(folder / "step_out.txt", vectors)
-    if len(f_out) != len(f) or not np.allclose(f_out, f, rtol=1e-9):
-        raise InputError(f"{folder}: the step files do not share one frequency grid")
-
-    # Each port's source carries the port's current out of the step, so the step takes -i(v)
-    y = np.empty(f.shape + (2, 2), dtype=complex)
-    y[..., 0, 0], y[..., 1, 0] = -first["i(vstage)"], -first["i(vout)"]
-    y[..., 0, 1], y[..., 1, 1] = -second["i(vstage)"], -second["i(vout)"]
-    if not np.all(np.isfinite(y)) or not np.all(np.abs(y[..., 1, 0]) > 0):
-        raise InputError(f"{folder}: the step's Y21 is zero or not finite")
-    return Step(f, y)
-
-
-def rso_alone(folder: Path, step: Step, band: tuple[float, float] = FIT_BAND) -> float:
-    """Rso ahead of the step, from the N1 testbench's current into out less the step
-
-    The route capacitance at the pin is left out, as it is from rso."""
-    f, out = read_block(folder / "n1_out.txt", ("v(sense)", "v(out)"))
-    if len(f) != len(step.f) or not np.allclose(f, step.f, rtol=1e-9):
-        raise InputError(f"{folder}: n1_out.txt and the step files do not share one frequency grid")
-    y, v_out = step.y, out["v(out)"]
-    v_stage = (1 - y[..., 1, 1] * v_out) / y[..., 1, 0]
-    current = -(y[..., 0, 0] * v_stage + y[..., 0, 1] * v_out)
-    return float(np.mean(((v_stage - out["v(sense)"]) / current)[within(f, *band)].real))
-
-
-def step_s21_db(y: np.ndarray) -> np.ndarray:
-    """S21 in dB of a two-port between 50 ohm ports from its Y matrix"""
-    y11, y12, y21, y22 = y[..., 0, 0] * Z0, y[..., 0, 1] * Z0, y[..., 1, 0] * Z0, y[..., 1, 1] * Z0
-    return db20(-2 * y21 / ((1 + y11) * (1 + y22) - y12 * y21))
-
-
-def fit_step(step: Step, band: tuple[float, float] = FIT_BAND) -> Parameters:
-    """Elements of the low-gain step, fitted to its Y11, Y12 and Y22
-
-    The fit must give the step's S21 at the centre within STEP_TOLERANCE_DB."""
-    y = step.y
-    p = fit_form(FORMS["step"], step_admittance, step.f, np.stack([y[..., 0, 0], y[..., 0, 1], y[..., 1, 1]], -1),
-                 band)
-    measured = at(step.f, step_s21_db(step.y), CENTRE, Path("step_in.txt"))
-    fitted = float(step_s21_db(chain_to_admittance(step_chain(p, np.array(2j * np.pi * CENTRE)))))
-    if not abs(fitted - measured.real) <= STEP_TOLERANCE_DB:
-        raise InputError(f"the fitted step gives S21 {fitted:.3f} dB at {CENTRE / 1e9:g} GHz, the step "
-                         f"testbench {measured.real:.3f} dB (tolerance {STEP_TOLERANCE_DB} dB)")
     return p
 
 
@@ -647,30 +528,16 @@ def read_iip3_band(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return f, iip3
 
 
-def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: bool, osdi: Path,
-              gain_low: bool = False) -> dict[str, float]:
+def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: bool, osdi: Path) -> dict[str, float]:
     fields = {"header": str(header), "netlist": str(netlist), "root": str(ROOT)}
-    mode = fields | {"gain_low": "1" if gain_low else "0"}
 
-    # Block testbenches and the transistor LNA, all in the mode of the run. In low gain the
-    # blocks carry the step's load on sense through an open out, and with it the bounce that
-    # the shunt arm's current makes on the package's ground inductance, which the step
-    # testbench alone misses.
+    # Block testbenches and the transistor LNA
     for name in ("n1", "feedback", "n2", "n1_noise", "lna_sp"):
         print(f"model: {name}", file=sys.stderr)
-        simulate(write_deck(name, folder, **mode))
+        simulate(write_deck(name, folder, **fields))
     blocks = read_blocks(folder)
     p = fit_blocks(blocks)
     p.update(noise_sources(folder))
-
-    # Step testbench, low gain only
-    if gain_low:
-        print("model: step", file=sys.stderr)
-        simulate(write_deck("step", folder, **mode))
-        step = read_step(folder)
-        p["gain_low"] = 1
-        p["rso_alone"] = rso_alone(folder, step)
-        p.update(fit_step(step))
 
     # Nonlinear terms. A mismatch sample fits its own from the low level of each tone testbench
     # alone, because CI runs no nominal model at the other corners to reuse. The slopes are
@@ -680,7 +547,7 @@ def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: b
         for level in levels:
             stem = f"{name}_{level}"
             print(f"model: {stem}", file=sys.stderr)
-            simulate(write_deck(name, folder, stem, tone=tones[level], record=stem, **mode))
+            simulate(write_deck(name, folder, stem, tone=tones[level], record=stem, **fields))
     p["c2"] = second_order_term(folder, levels)
     p["c3"] = cubic_term(folder, levels=levels)
     p.update(n2_terms(folder, p, levels))
@@ -696,7 +563,7 @@ def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: b
     # Noise at 1 GHz, at tt with nominal devices only
     if nominal and corner == "tt":
         simulate(write_deck("model_noise", folder, parameters=model_line(p), osdi=str(osdi)))
-        simulate(write_deck("lna_noise", folder, **mode))
+        simulate(write_deck("lna_noise", folder, **fields))
         figures["nf_1g_model_db"] = read_noise_figure(folder / "model_noise.txt")
         figures["nf_1g_lna_db"] = read_noise_figure(folder / "lna_noise.txt")
 
@@ -709,25 +576,13 @@ def run_model(folder: Path, header: Path, netlist: Path, corner: str, nominal: b
     return figures
 
 
-def read_gain_low(value: str | None) -> bool | None:
-    """Mode from SIGNOFF_GAIN_LOW, which signoff writes as a number; unset is high gain"""
-    if value is None:
-        return False
-    try:
-        number = float(value)
-    except ValueError:
-        return None
-    return {0.0: False, 1.0: True}.get(number)
-
-
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python -m elkloop.model",
         description="Simulate the block testbenches, fit the Verilog-A model, run it against the "
                     "transistor LNA and print its figures as 'name = value' lines. Reads "
-                    "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER, SIGNOFF_SEED and "
-                    "SIGNOFF_GAIN_LOW (1 runs low gain, default 0); the band IIP3 sweep runs with "
-                    "nominal devices only, and the noise figures at tt.")
+                    "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER and SIGNOFF_SEED; "
+                    "the band IIP3 sweep runs with nominal devices only, and the noise figures at tt.")
     parser.add_argument("--osdi", type=Path, default=OSDI, help=f"compiled model ({OSDI.relative_to(ROOT)})")
     args = parser.parse_args(argv)
 
@@ -737,18 +592,12 @@ def main(argv: list[str] | None = None) -> int:
     if missing:
         print(f"elkloop.model: {', '.join(missing)} not set", file=sys.stderr)
         return 1
-    gain_low = read_gain_low(os.environ.get("SIGNOFF_GAIN_LOW"))
-    if gain_low is None:
-        print(f"elkloop.model: SIGNOFF_GAIN_LOW is {os.environ['SIGNOFF_GAIN_LOW']!r}, 0 or 1 expected",
-              file=sys.stderr)
-        return 1
     if not args.osdi.is_file():
         print(f"elkloop.model: no compiled model {args.osdi} (make model)", file=sys.stderr)
         return 1
-    print(f"elkloop.model: {'low' if gain_low else 'high'} gain", file=sys.stderr)
     return print_figures("elkloop.model", lambda: (run_model(
         Path(env["DIR"]), Path(env["HEADER"]), Path(env["NETLIST"]), env["CORNER"], not env["SEED"],
-        args.osdi.resolve(), gain_low), []))
+        args.osdi.resolve()), []))
 
 
 if __name__ == "__main__":

@@ -51,12 +51,6 @@ ELEMENTS = (
     ("Rlg", "Rlg", "res", "x g2"),
     ("Rload", "Rload", "res", "sense pk"),
     ("Rso", "Rso", "res", "sense out"),
-    ("Rso", "Rso", "res", "sense stage_out"),
-    ("Mse", "step", "fet", "out xstep_series_gate xstep_blocked"),
-    ("Msh", "step", "fet", "xstep_shunt xstep_shunt_gate vss"),
-    ("Rser", "step", "res", "out xstep_blocked"),
-    ("Rsh", "step", "res", "out xstep_shunt"),
-    ("Rdc", "step", "res", "out vss @*0p69"),
     ("Rx", "Rx", "res", "xn2_s3 vss"),
     ("Rd3", "Rd3", "res", "vdd net_* @*5p73"),
     ("Rd3", "Rd3", "res", "net_* net_* @*5p73"),
@@ -76,10 +70,9 @@ ELEMENTS = (
     ("Lg", "Lg", "inductor", "xlg"),
     ("Lpk", "Lpk", "inductor", "xlpk"),
     ("Lpd", "Lpd", "inductor", "xlpd"),
-    ("Lout", "step", "inductor", "xlout"),
 )
 GROUPS = ("M1", "M2", "M3", "Rx", "Rd3", "N2 other", "Rlg", "R1", "R2", "Rload", "Rso", "Rpd",
-          "Lb", "Ld", "Lg", "Lpk", "Lpd", "step", "bias", "other")
+          "Lb", "Ld", "Lg", "Lpk", "Lpd", "bias", "other")
 
 
 class SimulationError(Exception):

@@ -1,8 +1,7 @@
 # elkloop core layout
 
 # Device table: name, kind, width (um, per finger or leg), length (um), count, nets
-# nfet and pfet nets are drain gate source; res nets are top bottom; mim nets are top plate, bottom plate.
-# A pfet's n-well is tied to its source, which must be vdd.
+# nfet nets are drain gate source; res nets are top bottom; mim nets are top plate, bottom plate.
 # A res count is its legs in parallel, or in series where the kind is "series".
 # MD's count is its dummy fingers at each end of M1's row.
 # Legs must be at least 0.51 um, because the kit's generator draws the body 0.16 um shorter
@@ -40,16 +39,6 @@ set devices {
     Cc3    mim     30    30    9   {in d3}
     C1     mim     24    24    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}
-    Csh    mim     30    30    22  {out arm}
-    Rdc    res     0.69  20    1   {arm vss}
-    Rsh    res     5.73  0.6   24  {arm shunt}
-    Msh    nfet    10    0.15  30  {shunt shunt_gate vss}
-    Rgsh   series  0.69  20    4   {gain_low shunt_gate}
-    Rxb    res     5.73  0.6   1   {s3 boost}
-    Mxb    nfet    10    0.15  4   {boost boost_gate vss}
-    Rgxb   series  0.69  20    4   {gain_low boost_gate}
-    Rx4b   res     1.41  6.5   1   {s4 boost4}
-    Mx4b   nfet    2     0.15  1   {boost4 gain_low vss}
 }
 
 # Rbx is 47 times R1, although M1 has only 32 times M5's fingers. The difference is
@@ -65,18 +54,14 @@ set diffusion_break 0.6
 # N2 sits beside the pin's resistor, with Rg3 and Rb3 next to M3, which keeps g3 short.
 # M1's row lies between R1 and the second stage, which keeps d1, x, g2 and sense short on
 # their way to the right edge. R2 sits at the right end beside fbv's port, and mid, which Cf
-# holds to s1, runs the length instead. The low-gain boost of N2 sits beside Rx and its
-# replica beside Rx4; the output pad's arm sits between Rso and R2, next to the out port.
-set row {Rpd M3 Rg3 Rb3 Rx Rxb Mxb Rgxb Rd3a Rd3b Rd3c M4 Rx4 Rx4b Mx4b R4 Rb1 Rbx R1 M1 Rg2
-    Rlg M2 Rload Rso Rdc Rsh Msh Rgsh R2}
+# holds to s1, runs the length instead.
+set row {Rpd M3 Rg3 Rb3 Rx Rd3a Rd3b Rd3c M4 Rx4 R4 Rb1 Rbx R1 M1 Rg2 Rlg M2 Rload Rso R2}
 
 # MIM columns from left to right, at most mim_rows units high; {C2 5} places C2's first five columns
 # Cg3 sits above M3 and Rg3, so gc3 stays short and fbn runs the length to its port.
 # C1 sits between C2's columns above M1's row, which keeps d1 and x short.
-# Csh starts no further left than Rso, so out stays short; mim_over holds such pairs.
-set mims {Cc3 Cg3 Ccomp Cvb Cvb3 Cf Cin {C2 5} C1 C2 Csh}
+set mims {Cc3 Cg3 Ccomp Cvb Cvb3 Cf Cin {C2 5} C1 C2}
 set mim_rows 10
-set mim_over {Csh Rso}
 
 # DC current at the hottest corner (mA), device by device along each path
 # The stack leaves the core at s2 and comes back at d1 through Ld, marked "|".
@@ -102,10 +87,9 @@ set cut_derating [expr {1.5 / 6.8}]
 # metal4 (d1, sense, s2) lie below every band that a MIM column reaches down to.
 # g3 and gc3 lie between vss bands. fbn runs the length of the core, so N2's nets and g2 lie
 # below it, where Cg3's stub and their own cross nothing of it, and g1 lies a band above.
-# The mode's nets lie between iref and fbv, with gain_low beside iref for its port.
 set tracks {
-    s1 d1 sense s2 vss g3 shield gc3 shield d3 s3 g2 vdd iref gain_low shunt_gate boost_gate
-    boost boost4 arm shunt out fbv fbn s5 g1 vb3 x s4 pk mid pd in gx
+    s1 d1 sense s2 vss g3 shield gc3 shield d3 s3 g2 vdd iref out fbv fbn
+    s5 g1 vb3 x s4 pk mid pd in gx
 }
 set track_width 2.0
 
@@ -113,12 +97,10 @@ set track_width 2.0
 # The inductor nets of the second stage stop at their last device, because a track run
 # out to the edge adds its capacitance to the nodes that set N1's gain. A port that carries
 # DC is labelled where its current leaves the wide part of the track.
-set ports_left {in pd iref vdd gain_low}
+set ports_left {in pd iref vdd}
 set ports_right {fbn fbv sense out}
 set ports_inside {gx d1 s2 x g2 pk}
 
-# A pfet's n-well lies at least 0.67 um inside its extent, so device_gap keeps it more than
-# 2 um from a neighbour's taps and n+ diffusion.
 set device_gap 1.5
 set mim_gap 1.5
 set track_gap 2.0
@@ -145,7 +127,7 @@ foreach {amps path} $paths {
             foreach device $element {
                 lassign $dev($device) kind width length count nets
                 set ends $nets
-                if {$kind in {nfet pfet}} {set ends [list [lindex $nets 0] [lindex $nets 2]]}
+                if {$kind eq "nfet"} {set ends [list [lindex $nets 0] [lindex $nets 2]]}
                 if {[lsort $ends] ne [lsort [list $before $after]]} {
                     error "path: $device does not join $before and $after"
                 }
@@ -407,27 +389,22 @@ proc bar_offset {plan} {
 proc extent {name} {
     global dev
     lassign $dev($name) kind width length count
-    if {$kind in {nfet pfet}} {
+    if {$kind eq "nfet"} {
         return [list [expr {[bar_offset [plan $name]] + 0.6}] [expr {$width / 2.0 + 1.05}]]
     }
     set span [expr {($count * ($width + 0.48) - 0.48) / 2.0}]
     return [list [expr {$span + 0.9}] [expr {$length / 2.0 + 2.95}]]
 }
 
-# Draw a transistor row with straps: poly bars and gate buses at both ends of the fingers,
-# drain and source straps on metal2, and one guard ring, a p-tap tied to the rail or an
-# n-tap in the pfet's n-well tied to its source
-proc mos {name inst x y} {
+# Draw an nfet row with straps: poly bars and gate buses at both ends of the fingers,
+# drain and source straps on metal2, and one guard ring tied to the rail
+proc nfet {name inst x y} {
     global dev rail_top
-    lassign $dev($name) type width length count nets
-    if {$type eq "pfet" && [lindex $nets 2] ne "vdd"} {error "$name: a pfet's source must be vdd"}
+    lassign $dev($name) kind width length count nets
     set bus [lindex $nets 1]
     set plan [plan $name]
     set half_width [expr {$width / 2.0}]
     set pad [expr {max(0.165, $length / 2.0)}]
-
-    # Set the gate contacts a pfet's 0.045 um further out, as its generator does, for licon.9 and psdm.5a
-    set edge [expr {$half_width + ($type eq "pfet" ? 0.045 : 0.0)}]
     set ring_left [expr {$x - [dict get $plan half] - 0.51}]
     set ring_right [expr {$x + [dict get $plan half] + 0.51}]
     set ring_bottom [expr {$y - $half_width - 0.87}]
@@ -447,13 +424,13 @@ proc mos {name inst x y} {
         } else {
             error "$device's gate $gate is neither $name's gate nor its drain"
         }
-        set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
+        set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
         dict set params w $width
         dict set params l $length
         dict set params nf $fingers
         dict set params guard 0
         dict set params viagate [expr {$role eq "bus" ? 100 : 0}]
-        place sky130_fd_pr__${type}_01v8 ${inst}_[incr copies] $params [expr {$x + ($left + $right) / 2.0}] $y
+        place sky130_fd_pr__nfet_01v8 ${inst}_[incr copies] $params [expr {$x + ($left + $right) / 2.0}] $y
 
         set step [expr {($right - $left - 0.29) / $fingers}]
         set first_strip [expr {$x + $left + 0.145}]
@@ -482,11 +459,11 @@ proc mos {name inst x y} {
 
         # Contact every finger at the top and the bottom
         foreach sign {1 -1} {
-            set y0 [expr {$y + $sign * ($edge + 0.11)}]
-            set y1 [expr {$y + $sign * ($edge + 0.44)}]
+            set y0 [expr {$y + $sign * ($half_width + 0.11)}]
+            set y1 [expr {$y + $sign * ($half_width + 0.44)}]
             rect poly [expr {$first_gate - $pad}] [expr {min($y0, $y1)}] [expr {$last_gate + $pad}] [expr {max($y0, $y1)}]
-            set y0 [expr {$y + $sign * ($edge + 0.19)}]
-            set y1 [expr {$y + $sign * ($edge + 0.36)}]
+            set y0 [expr {$y + $sign * ($half_width + 0.19)}]
+            set y1 [expr {$y + $sign * ($half_width + 0.36)}]
             rect locali $bar_left [expr {min($y0, $y1)}] $bar_right [expr {max($y0, $y1)}]
             for {set k 0} {$k < $fingers} {incr k} {
                 set x_gate [expr {$first_gate + $k * $step}]
@@ -503,34 +480,26 @@ proc mos {name inst x y} {
         if {$role eq "dummy"} continue
 
         # Strap drains and sources on metal2
-        # A device under 2 um wide has its strips contacted nearer its middle, and its lower
-        # strap runs out below the diffusion, because a via2 does not fit inside half of it.
-        # A single finger's strips lie 0.44 um apart, so their metal1 is narrowed for met1.2.
-        set narrow [expr {$width < 2}]
-        set inner [expr {$narrow ? 0.12 : 0.3}]
-        set outer [expr {$narrow ? 0.1 : 0.15}]
-        set strip_half [expr {min(0.16, ($step - 0.14) / 2.0)}]
         set amps [expr {[device_current $device] * $fingers / $count}]
         for {set j 0} {$j <= $fingers} {incr j} {
             set x_strip [expr {$first_strip + $j * $step}]
             if {($j % 2 == 1) != $flip} {
-                set y0 [expr {$y + $inner}]
-                set y1 [expr {$y + $half_width - $outer}]
+                set y0 [expr {$y + 0.3}]
+                set y1 [expr {$y + $half_width - 0.15}]
                 set share [expr {$amps / $uppers}]
             } else {
-                set y0 [expr {$y - $half_width + $outer}]
-                set y1 [expr {$y - $inner}]
+                set y0 [expr {$y - $half_width + 0.15}]
+                set y1 [expr {$y - 0.3}]
                 set share [expr {$amps / ($fingers + 1 - $uppers)}]
             }
-            rect metal1 [expr {$x_strip - $strip_half}] [expr {$y0 - 0.03}] [expr {$x_strip + $strip_half}] [expr {$y1 + 0.03}]
+            rect metal1 [expr {$x_strip - 0.16}] [expr {$y0 - 0.03}] [expr {$x_strip + 0.16}] [expr {$y1 + 0.03}]
             rect via1 [expr {$x_strip - 0.13}] $y0 [expr {$x_strip + 0.13}] $y1
             if {$share > [cuts via1 0.26 [expr {$y1 - $y0}]] * [rating via1] + 1e-9} {
                 error "$device: a strip's via1 carries less than [format %.2f $share] mA"
             }
         }
-        set upper_strap [list [expr {$y + $inner - 0.05}] [expr {$y + $half_width - $outer + 0.05}]]
-        set lower_strap [list [expr {$narrow ? $y - $half_width - 0.4 : $y - $half_width + $outer - 0.05}] \
-            [expr {$y - $inner + 0.05}]]
+        set upper_strap [list [expr {$y + 0.25}] [expr {$y + $half_width - 0.1}]]
+        set lower_strap [list [expr {$y - $half_width + 0.1}] [expr {$y - 0.25}]]
         rect metal2 [expr {$x + $strap_left}] [lindex $upper_strap 0] [expr {$x + $strap_right}] [lindex $upper_strap 1]
         rect metal2 [expr {$x + $strap_left}] [lindex $lower_strap 0] [expr {$x + $strap_right}] [lindex $lower_strap 1]
 
@@ -551,42 +520,37 @@ proc mos {name inst x y} {
 
     # Join the gate buses outside the guard ring
     set bar [bar_offset $plan]
-    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y + $edge + 0.16}] [expr {$x + $bar + 0.6}] [expr {$y + $edge + 1.0}]
-    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y - $edge - 0.39}] [expr {$x + $bar + 0.6}] [expr {$y - $edge - 0.16}]
+    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y + $half_width + 0.16}] [expr {$x + $bar + 0.6}] [expr {$y + $half_width + 1.0}]
+    rect metal1 [expr {$x - $bar - 0.6}] [expr {$y - $half_width - 0.39}] [expr {$x + $bar + 0.6}] [expr {$y - $half_width - 0.16}]
     foreach {bar_left bar_right} [list [expr {$x - $bar - 0.6}] [expr {$x - $bar}] [expr {$x + $bar}] [expr {$x + $bar + 0.6}]] {
-        via via1 $bar_left [expr {$y - $edge - 0.39}] $bar_right [expr {$y + $edge + 1.0}]
-        stub $bus $bar_left $bar_right [expr {$y - $edge - 0.39}] metal2
+        via via1 $bar_left [expr {$y - $half_width - 0.39}] $bar_right [expr {$y + $half_width + 1.0}]
+        stub $bus $bar_left $bar_right [expr {$y - $half_width - 0.39}] metal2
     }
 
     # Draw the guard ring, contacted all round and on metal1 along the bottom
-    lassign [dict get {nfet {pwell psubdiff psubdiffcont} pfet {nwell nsubdiff nsubdiffcont}} $type] well tap tap_contact
-    rect $well [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] [expr {$ring_top + 0.18}]
+    rect pwell [expr {$ring_left - 0.18}] [expr {$ring_bottom - 0.18}] [expr {$ring_right + 0.18}] [expr {$ring_top + 0.18}]
     set sides [list \
         $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.17}] \
         $ring_left [expr {$ring_top - 0.17}] $ring_right $ring_top \
         $ring_left $ring_bottom [expr {$ring_left + 0.17}] $ring_top \
         [expr {$ring_right - 0.17}] $ring_bottom $ring_right $ring_top]
     foreach {x0 y0 x1 y1} $sides {
-        rect $tap $x0 $y0 $x1 $y1
+        rect psubdiff $x0 $y0 $x1 $y1
         rect locali $x0 $y0 $x1 $y1
     }
     foreach {x0 y0 x1 y1} $sides {
         if {$x1 - $x0 > $y1 - $y0} {
-            rect $tap_contact [expr {$x0 + 0.48}] $y0 [expr {$x1 - 0.48}] $y1
+            rect psubdiffcont [expr {$x0 + 0.48}] $y0 [expr {$x1 - 0.48}] $y1
         } else {
-            rect $tap_contact $x0 [expr {$y0 + 0.48}] $x1 [expr {$y1 - 0.48}]
+            rect psubdiffcont $x0 [expr {$y0 + 0.48}] $x1 [expr {$y1 - 0.48}]
         }
     }
     rect viali [expr {$ring_left + 0.17}] $ring_bottom [expr {$ring_right - 0.17}] [expr {$ring_bottom + 0.17}]
     rect metal1 [expr {$ring_left + 0.11}] [expr {$ring_bottom - 0.03}] [expr {$ring_right - 0.11}] [expr {$ring_bottom + 0.2}]
 
-    # Tie the guard ring to the rail, or a pfet's to its source strap
+    # Tie the guard ring to the rail
     via via1 [expr {$ring_left + 0.17}] [expr {$y - $half_width - 1.0}] [expr {$ring_right - 0.17}] [expr {$y - $half_width - 0.6}]
-    if {$type eq "pfet"} {
-        rect metal2 [expr {$ring_left + 0.17}] [expr {$y - $half_width - 1.0}] [expr {$ring_right - 0.17}] [lindex $lower_strap 0]
-    } else {
-        rect metal2 [expr {$ring_left + 0.17}] $rail_top [expr {$ring_right - 0.17}] [expr {$y - $half_width - 0.6}]
-    }
+    rect metal2 [expr {$ring_left + 0.17}] $rail_top [expr {$ring_right - 0.17}] [expr {$y - $half_width - 0.6}]
 }
 
 # Draw a res_high_po array with its legs joined on metal2 straps
@@ -760,10 +724,9 @@ foreach name $row {
     lassign [extent $name] half_x half_y
     dict incr copies $name
     set inst x${name}_[dict get $copies $name]
-    set row_left($name) $x
     set x [expr {$x + $half_x}]
-    if {[lindex $dev($name) 0] in {nfet pfet}} {
-        mos $name $inst $x 0
+    if {[lindex $dev($name) 0] eq "nfet"} {
+        nfet $name $inst $x 0
     } else {
         res $name $inst $x 0
     }
@@ -781,7 +744,6 @@ foreach entry $mims {
     set count [lindex $dev($name) 3]
     set columns [expr {($count + $mim_rows - 1) / $mim_rows}]
     set first [expr {[dict exists $placed $name] ? [dict get $placed $name] : 0}]
-    if {[dict exists $mim_over $name]} {set x [expr {max($x, $row_left([dict get $mim_over $name]))}]}
     set last [expr {$limit eq "" ? $columns : min($columns, $first + $limit)}]
     for {set c $first} {$c < $last} {incr c} {
         set units [expr {$count / $columns + ($c < $count % $columns ? 1 : 0)}]
@@ -915,8 +877,8 @@ for {set i 0} {$i < [llength $wires]} {incr i} {
 }
 puts "lna_core: checked [llength $wires] vertical wires"
 
-# Report the N2 input tracks and out
-foreach net {g3 gc3 out} {
+# Report the N2 input tracks
+foreach net {g3 gc3} {
     set length 0
     foreach s $stubs {
         lassign $s stub_net stub_left

@@ -6,9 +6,7 @@
 module elkloop_lna(in, out, vss);
   inout in, out, vss;
   electrical in, out, vss;
-  electrical inner, drive, series, gate, core, core_rate, sense, feedback, n2, stage, blocked, mid;
-  electrical replica, replica_stage, replica_blocked, replica_mid, replica_out;
-  branch (replica, vss) replica_drive;
+  electrical inner, drive, series, gate, core, core_rate, sense, feedback, n2;
 
   // N1 input branch, driven by the error voltage
   parameter real re = 70 from (0:inf);
@@ -38,22 +36,8 @@ module elkloop_lna(in, out, vss);
   parameter real gm_zero = 1.9e9 from (0:inf);
   parameter real gm_pole = 3.0e9 from (0:inf);
 
-  // series output resistance in high gain, Rso with the step's series switch
+  // series output resistance Rso
   parameter real rso = 10.7 from (0:inf);
-
-  // mode of the output step: 0 high gain, 1 low gain
-  parameter integer gain_low = 0 from [0:1];
-
-  // low gain: Rso alone, then Cblk, the lossy capacitance of the mid node, Rser with
-  // the off capacitance across it, and the shunt arm at the pin
-  parameter real rso_alone = 6.6 from (0:inf);
-  parameter real step_cblk = 58p from (0:inf);
-  parameter real step_cmid = 0.18p from [0:inf);
-  parameter real step_rmid = 75 from (0:inf);
-  parameter real step_rser = 36 from (0:inf);
-  parameter real step_cser = 25f from [0:inf);
-  parameter real step_rsh = 18 from (0:inf);
-  parameter real step_csh = 0.22p from [0:inf);
 
   // second- and third-order terms at N1's output, in 1/V and 1/V^2
   parameter real c2 = 0;
@@ -92,41 +76,7 @@ module elkloop_lna(in, out, vss);
     x = V(core, vss);
     y = x + c2 * x * x - c3 * x * x * x;
     I(sense, vss) <+ (V(sense, vss) - y) / rs + cs * ddt(V(sense, vss) - y);
-
-    // Output network. High gain collapses the step's nodes onto the pin and keeps rso alone.
-    if (gain_low) begin
-      I(sense, stage) <+ V(sense, stage) / rso_alone;
-      I(stage, blocked) <+ step_cblk * ddt(V(stage, blocked));
-      I(blocked, mid) <+ V(blocked, mid) / step_rmid;
-      I(blocked, mid) <+ white_noise(4 * `P_K * $temperature / step_rmid, "rmid");
-      I(mid, vss) <+ step_cmid * ddt(V(mid, vss));
-      I(blocked, out) <+ V(blocked, out) / step_rser + step_cser * ddt(V(blocked, out));
-      I(blocked, out) <+ white_noise(4 * `P_K * $temperature / step_rser, "rser");
-      I(out, vss) <+ V(out, vss) / step_rsh + step_csh * ddt(V(out, vss));
-      I(out, vss) <+ white_noise(4 * `P_K * $temperature / step_rsh, "rsh");
-
-      // The low-gain blocks already load sense with the network through an open out, so a
-      // noiseless replica with its end open returns that current to sense.
-      V(replica_drive) <+ V(sense, vss);
-      I(replica, replica_stage) <+ V(replica, replica_stage) / rso_alone;
-      I(replica_stage, replica_blocked) <+ step_cblk * ddt(V(replica_stage, replica_blocked));
-      I(replica_blocked, replica_mid) <+ V(replica_blocked, replica_mid) / step_rmid;
-      I(replica_mid, vss) <+ step_cmid * ddt(V(replica_mid, vss));
-      I(replica_blocked, replica_out) <+ V(replica_blocked, replica_out) / step_rser
-                                       + step_cser * ddt(V(replica_blocked, replica_out));
-      I(replica_out, vss) <+ V(replica_out, vss) / step_rsh + step_csh * ddt(V(replica_out, vss));
-      I(sense, vss) <+ I(replica_drive);
-    end else begin
-      I(sense, stage) <+ V(sense, stage) / rso;
-      V(stage, out) <+ 0;
-      V(blocked, out) <+ 0;
-      V(mid, out) <+ 0;
-      V(replica_drive) <+ 0;
-      V(replica_stage, vss) <+ 0;
-      V(replica_blocked, vss) <+ 0;
-      V(replica_mid, vss) <+ 0;
-      V(replica_out, vss) <+ 0;
-    end
+    I(sense, out) <+ V(sense, out) / rso;
 
     // V-V loop: beta0 (1 + s / wz) / (1 + s / wp)
     I(feedback, vss) <+ V(feedback, vss) + ddt(V(feedback, vss)) / (`M_TWO_PI * beta_pole)

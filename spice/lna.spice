@@ -1,7 +1,7 @@
 * elkloop LNA
 
 * Inductors and the loads of the nets that leave the core
-.subckt lna_passives in gx d1 s2 x g2 pk pd sense out gain_low vdd vss board
+.subckt lna_passives in gx d1 s2 x g2 pk pd sense out vdd vss board
 * inductors, outside the core
 * Lb resonates with M1's gate above the band; 4.25 nH gives the input its voltage gain at
 * 2.5 GHz for the noise figure, and more takes S11 and mu at ff_cold.
@@ -42,19 +42,16 @@ cw_pk pk vss 30f
 * route from the core's edge to the output pad and the feedback taps
 cw_out out vss 120f
 cw_sense sense vss 10f
-
-* pad of the mode input
-cw_gain_low gain_low vss 120f
 .ends lna_passives
 
 * Both loops open at fbv and fbn for the loop and block testbenches
 * vss is the board's ground; the core sits on the chip's, behind the package
-.subckt lna_open in out sense fbv fbn iref gain_low vdd vss
-xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref gain_low vdd chip lna_core
-xpassives in gx d1 s2 x g2 pk pd sense out gain_low vdd chip vss lna_passives
+.subckt lna_open in out sense fbv fbn iref vdd vss
+xcore in gx d1 s2 x g2 pk pd sense out fbv fbn iref vdd chip lna_core
+xpassives in gx d1 s2 x g2 pk pd sense out vdd chip vss lna_passives
 .ends lna_open
 
 * Both loops closed at sense
-.subckt lna in out iref gain_low vdd vss
-xcore in out sense sense sense iref gain_low vdd vss lna_open
+.subckt lna in out iref vdd vss
+xcore in out sense sense sense iref vdd vss lna_open
 .ends lna

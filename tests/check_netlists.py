@@ -11,14 +11,12 @@ PORTS = {
     "lna_input": ["in", "gx", "g1", "d1", "s1", "pd", "vss"],
     "lna_stage2": ["d1", "x", "g2", "s2", "sense", "out", "pk", "vdd", "vss"],
     "lna_feedback": ["fbv", "s1", "vss"],
-    "lna_n2": ["fbn", "g3", "in", "gain_low", "vdd", "vss"],
-    "lna_bias": ["iref", "g1", "g3", "gain_low", "vdd", "vss"],
-    "lna_step": ["out", "gain_low", "vss"],
+    "lna_n2": ["fbn", "g3", "in", "vdd", "vss"],
+    "lna_bias": ["iref", "g1", "g3", "vdd", "vss"],
 }
 
 NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
-MODELS = {NFET, PFET, "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+MODELS = {NFET, "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
 JUNCTION_PARAMS = ("ad", "as", "pd", "ps")
 
 TOKEN = re.compile(r"""([^\s=]+)=('[^']*'|"[^"]*"|\{[^}]*\}|\S+)|(\S+)""")
@@ -80,7 +78,7 @@ def check_cell(cell, ports):
         model = nodes[-1]
         if model not in MODELS:
             problems.append(f"{name} uses model {model}")
-        if model in (NFET, PFET):
+        if model == NFET:
             missing = [key for key in JUNCTION_PARAMS if key not in params]
             if missing:
                 problems.append(f"{name} lacks {', '.join(missing)}")

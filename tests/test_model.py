@@ -1,6 +1,5 @@
 """Model fit and figures against known answers"""
 import math
-import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -17,11 +16,6 @@ KNOWN = {"re": 71.3, "le": 1.17e-9, "ce": 2.99e-12, "a0": 16.5, "f0": 3.40e9, "q
          "rsh": 697.0, "csh": 1.07e-12, "gm0": 3.34e-3, "gm_zero": 1.90e9, "gm_pole": 3.09e9,
          "rso": 10.66}
 GRID = np.linspace(0.5e9, 2.5e9, 81)
-
-# Low-gain output network near the fit at typical
-STEP_KNOWN = {"rso_alone": 6.5, "step_cblk": 58.6e-12, "step_cmid": 0.18e-12, "step_rmid": 75.0, "step_rser": 35.7,
-              "step_cser": 18e-15, "step_rsh": 17.7, "step_csh": 0.21e-12}
-LOW = KNOWN | STEP_KNOWN | {"gain_low": 1}
 
 
 def known_blocks(p=KNOWN, f=GRID):
@@ -151,68 +145,6 @@ def test_ideal_dual_loop_gives_matched_input_and_gain():
     assert abs(20 * math.log10(abs(s[1, 0])) - 20 * math.log10(abs(expected))) < 0.01
 
 
-def parallel(*z):
-    return 1 / sum(1 / x for x in z)
-
-
-def step_transfer(p, f, source, load):
-    """v(out) over the source's open-circuit voltage through the low-gain step, by hand"""
-    s = 2j * np.pi * f
-    blocking, mid = 1 / (s * p["step_cblk"]), p["step_rmid"] + 1 / (s * p["step_cmid"])
-    across = parallel(p["step_rser"], 1 / (s * p["step_cser"]))
-    end = parallel(p["step_rsh"], 1 / (s * p["step_csh"]), load)
-    node = parallel(mid, across + end)
-    return node / (source + blocking + node) * end / (across + end)
-
-
-@pytest.mark.parametrize("frequency", [0.5e9, 1.5e9, 2.5e9])
-def test_step_s21_against_its_closed_form(frequency):
-    print(f"S21 of the low-gain step between 50 ohm ports at {frequency / 1e9:g} GHz")
-    f = np.array([frequency])
-    y = model.chain_to_admittance(model.step_chain(STEP_KNOWN, 2j * np.pi * f))
-    expected = 2 * step_transfer(STEP_KNOWN, f, 50.0, 50.0)
-    assert model.step_s21_db(y)[0] == pytest.approx(20 * math.log10(abs(expected[0])), abs=1e-9)
-
-
-def test_step_of_plain_resistors_is_a_divider():
-    print("Rser 36 ohm and Rsh 18 ohm with Cblk and every capacitance out of the way")
-    p = STEP_KNOWN | {"step_cblk": 1.0, "step_cmid": 1e-30, "step_rser": 36.0, "step_cser": 1e-30,
-                      "step_rsh": 18.0, "step_csh": 1e-30}
-    y = model.chain_to_admittance(model.step_chain(p, np.array([2j * np.pi * 1e9])))
-    shunt = 18 * 50 / (18 + 50)
-    assert model.step_s21_db(y)[0] == pytest.approx(20 * math.log10(2 * shunt / (50 + 36 + shunt)), abs=1e-9)
-
-
-def test_low_gain_network_draws_nothing_with_out_open():
-    print("sense to out in low gain, less the load that the blocks already carry")
-    s = 2j * np.pi * GRID
-    y = model.output_network(LOW, s)
-    physical = model.chain_to_admittance(model.series(np.full(s.shape, 6.5)) @ model.step_chain(LOW, s))
-    assert np.allclose(y[..., 0, 0] - y[..., 0, 1] * y[..., 1, 0] / y[..., 1, 1], 0, atol=1e-12)
-    for i, j in ((0, 1), (1, 0), (1, 1)):
-        assert np.allclose(y[..., i, j], physical[..., i, j], rtol=1e-12), (i, j)
-
-
-def test_high_gain_network_is_rso():
-    y = model.output_network(KNOWN | {"gain_low": 0} | STEP_KNOWN, 2j * np.pi * GRID)
-    assert np.allclose(y, np.array([[1, -1], [-1, 1]]) / KNOWN["rso"], rtol=1e-12)
-
-
-def test_ideal_dual_loop_in_low_gain_follows_the_step():
-    print("ideal nullors in low gain: Acl times the step from sense to the load")
-    a0, beta = 100.0, 0.125
-    closed = a0 / (1 + a0 * beta)
-    p = {"re": 1.0, "le": 1e-15, "ce": 1e-18, "a0": a0, "f0": 1e15, "q": 0.5, "beta0": beta,
-         "beta_zero": 1e15, "beta_pole": 1e15, "rs": 1e-3, "cs": 0.0, "rsh": 1e12, "csh": 0.0,
-         "gm0": 1 / (50 * closed), "gm_zero": 1e15, "gm_pole": 1e15, "rso": 10.0} | STEP_KNOWN | {"gain_low": 1}
-    f = np.array([1e9])
-    coupling = 1 / (2j * np.pi * f * model.COUPLING)
-    out = step_transfer(p, f, p["rso_alone"], 50 + coupling)
-    s = model.sparameters(p, f)[0]
-    assert abs(s[0, 0]) < 1e-3
-    assert model.db20(s[1, 0]) == pytest.approx(model.db20(closed * out[0] * 50 / (50 + coupling[0])), abs=0.01)
-
-
 def test_s21_error_is_a_magnitude_in_both_orders():
     assert model.s21_error(12.0, 12.3) == pytest.approx(0.3)
     assert model.s21_error(12.3, 12.0) == pytest.approx(0.3)
@@ -223,88 +155,6 @@ def test_lowest_iip3_in_both_orders():
     assert model.lowest_iip3([(0.5e9, -9.0), (2.5e9, -6.0)]) == (0.5e9, -9.0)
     with pytest.raises(InputError, match="gave no point"):
         model.lowest_iip3([])
-
-
-# Step testbench
-
-def write_step_files(folder, p=STEP_KNOWN, f=GRID):
-    """The two files of the step testbench, each source's current leaving the step"""
-    y = model.chain_to_admittance(model.step_chain(p, 2j * np.pi * f))
-    write_complex(folder / "step_in.txt", f, {"i(vstage)": -y[:, 0, 0], "i(vout)": -y[:, 1, 0]})
-    write_complex(folder / "step_out.txt", f, {"i(vstage)": -y[:, 0, 1], "i(vout)": -y[:, 1, 1]})
-    return y
-
-
-def write_out_drive(folder, rso, zs=14.0, p=STEP_KNOWN, f=GRID):
-    """n1_out.txt of a unit current into out, through the step and Rso into zs at sense"""
-    network = model.chain_to_admittance(model.series(np.full(f.shape, rso)) @ model.step_chain(p, 2j * np.pi * f))
-    n11, n12, n21, n22 = (network[:, i, j] for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)))
-    v_out = 1 / (n22 - n21 * n12 / (n11 + 1 / zs))
-    v_sense = -n12 * v_out / (n11 + 1 / zs)
-    write_complex(folder / "n1_out.txt", f, {"v(sense)": v_sense, "v(out)": v_out})
-
-
-def test_step_files_give_back_the_two_port(tmp_path):
-    expected = write_step_files(tmp_path)
-    step = model.read_step(tmp_path)
-    assert np.allclose(step.y, expected, rtol=1e-9)
-
-
-def test_step_fit_gives_back_known_elements(tmp_path):
-    print("step testbench files from known elements, fitted from 1.25 to 1.75 GHz")
-    write_step_files(tmp_path)
-    fitted = model.fit_step(model.read_step(tmp_path))
-    for name in model.FORMS["step"].names:
-        assert close(fitted[name], STEP_KNOWN[name], 0.01), (name, fitted[name], STEP_KNOWN[name])
-
-
-def test_step_fit_refuses_a_network_of_another_shape(tmp_path):
-    print("a shunt arm that resonates at 1.5 GHz, which the form cannot follow")
-    f = GRID
-    s = 2j * np.pi * f
-    y = model.chain_to_admittance(model.step_chain(STEP_KNOWN, s))
-    arm = 1 / (5.0 + s * 2e-9 + 1 / (s * 5.63e-12))
-    y[:, 1, 1] += arm
-    write_complex(tmp_path / "step_in.txt", f, {"i(vstage)": -y[:, 0, 0], "i(vout)": -y[:, 1, 0]})
-    write_complex(tmp_path / "step_out.txt", f, {"i(vstage)": -y[:, 0, 1], "i(vout)": -y[:, 1, 1]})
-    with pytest.raises(InputError, match="the fitted step gives S21"):
-        model.fit_step(model.read_step(tmp_path))
-
-
-@pytest.mark.parametrize("name", ["step_in.txt", "step_out.txt"])
-def test_missing_step_file_fails(tmp_path, name):
-    write_step_files(tmp_path)
-    (tmp_path / name).unlink()
-    with pytest.raises(InputError, match=re.escape(f"{name}: missing")):
-        model.read_step(tmp_path)
-
-
-def test_rso_alone_of_a_known_network(tmp_path):
-    print("Rso of 6.5 ohm behind the step, driven from out into 14 ohm at sense")
-    write_step_files(tmp_path)
-    write_out_drive(tmp_path, 6.5)
-    assert model.rso_alone(tmp_path, model.read_step(tmp_path)) == pytest.approx(6.5, rel=1e-9)
-
-
-def test_rso_alone_needs_the_step_grid(tmp_path):
-    write_step_files(tmp_path)
-    write_out_drive(tmp_path, 6.5, f=np.linspace(0.5e9, 2.5e9, 161))
-    with pytest.raises(InputError, match="do not share one frequency grid"):
-        model.rso_alone(tmp_path, model.read_step(tmp_path))
-
-
-@pytest.mark.parametrize("value, expected", [(None, False), ("0", False), ("0.0", False), ("1", True),
-                                             ("1.0", True), ("2", None), ("low", None)])
-def test_mode_from_the_environment(value, expected):
-    assert model.read_gain_low(value) is expected
-
-
-def test_command_with_an_unknown_mode_fails(monkeypatch, tmp_path, capsys):
-    for name in ("DIR", "HEADER", "NETLIST", "CORNER"):
-        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_GAIN_LOW", "0.5")
-    assert model.main([]) == 1
-    assert "SIGNOFF_GAIN_LOW is '0.5'" in capsys.readouterr().err
 
 
 # Cubic term
@@ -429,15 +279,13 @@ def compiled_model(folder):
                    capture_output=True)
     return osdi
 
-@pytest.mark.parametrize("mode", ["high", "low"])
-def test_compiled_model_follows_its_equations(tmp_path, mode):
-    print(f"compiling model/lna.va and running an S-parameter sweep in {mode} gain")
+def test_compiled_model_follows_its_equations(tmp_path):
+    print("compiling model/lna.va and running an S-parameter sweep")
     osdi = compiled_model(tmp_path)
-    p = KNOWN if mode == "high" else LOW
-    model.simulate(model.write_deck("model_sp", tmp_path, parameters=model.model_line(p | {"c3": 0.0}),
+    model.simulate(model.write_deck("model_sp", tmp_path, parameters=model.model_line(KNOWN | {"c3": 0.0}),
                                     osdi=str(osdi)))
     f, s = model.read_sparameters(tmp_path / "model_sp.txt")
-    expected = model.sparameters(p, f)
+    expected = model.sparameters(KNOWN, f)
     for i, j in ((0, 0), (1, 0), (1, 1)):
         assert np.allclose(s[:, i, j], expected[:, i, j], atol=1e-4), (i, j)
 

@@ -8,9 +8,8 @@ T {elkloop bias} -200 -170 0 0 0.5 0.5 {}
 C {ipin.sym} -150 -40 0 0 {name=p1 sim_pinnumber=1 lab=iref}
 C {opin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=g1}
 C {opin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=g3}
-C {ipin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=gain_low}
-C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vdd}
-C {iopin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=vss}
+C {iopin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=vdd}
+C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vss}
 T {diode for the reference current, two 6 um fingers among M1's 64 at the same L} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M5
 L=0.18
@@ -194,38 +193,3 @@ N 200 3030 200 3050 {lab=g3}
 C {lab_pin.sym} 200 3050 3 0 {name=l38 lab=g3}
 N 160 3000 180 3000 {lab=vss}
 C {lab_pin.sym} 160 3000 0 0 {name=l39 lab=vss}
-T {low gain: Rx4 falls with Rx in nearly the same ratio, so M3 keeps its current} 5140 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 5000 0 0 0 {name=Rx4b
-W=1.41
-L=6.5
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 5000 -50 5000 -30 {lab=s4}
-C {lab_pin.sym} 5000 -50 1 0 {name=lb1 lab=s4}
-N 5000 30 5000 50 {lab=boost4}
-C {lab_pin.sym} 5000 50 3 0 {name=lb2 lab=boost4}
-N 4960 0 4980 0 {lab=vss}
-C {lab_pin.sym} 4960 0 0 0 {name=lb3 lab=vss}
-T {replica of the boost switch, about 250 ohm} 5140 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 250 0 0 {name=Mx4b
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 5020 200 5020 220 {lab=boost4}
-C {lab_pin.sym} 5020 200 1 0 {name=lb4 lab=boost4}
-N 4960 250 4980 250 {lab=gain_low}
-C {lab_pin.sym} 4960 250 0 0 {name=lb5 lab=gain_low}
-N 5020 280 5020 300 {lab=vss}
-C {lab_pin.sym} 5020 300 3 0 {name=lb6 lab=vss}
-C {lab_pin.sym} 5020 250 0 1 {name=lb7 lab=vss}

@@ -8,9 +8,8 @@ T {elkloop N2 transconductor} -200 -170 0 0 0.5 0.5 {}
 C {ipin.sym} -150 -40 0 0 {name=p1 sim_pinnumber=1 lab=fbn}
 C {iopin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=g3}
 C {iopin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=in}
-C {ipin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=gain_low}
-C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vdd}
-C {iopin.sym} -150 160 0 0 {name=p6 sim_pinnumber=6 lab=vss}
+C {iopin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=vdd}
+C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vss}
 T {5.4 pF, corner near 3 MHz with Rb3} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=Cg3[2:0]
 model=cap_mim_m3_1
@@ -201,51 +200,3 @@ N 200 1200 200 1220 {lab=in}
 C {lab_pin.sym} 200 1200 1 0 {name=l15 lab=in}
 N 200 1280 200 1300 {lab=d3}
 C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=d3}
-T {low gain: about 118 ohm across Rx raises N2 Gm, so the match holds while the output pad loads sense} 5140 -30 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 5000 0 0 0 {name=Rxb
-W=5.73
-L=0.6
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 5000 -50 5000 -30 {lab=s3}
-C {lab_pin.sym} 5000 -50 1 0 {name=lb1 lab=s3}
-N 5000 30 5000 50 {lab=boost}
-C {lab_pin.sym} 5000 50 3 0 {name=lb2 lab=boost}
-N 4960 0 4980 0 {lab=vss}
-C {lab_pin.sym} 4960 0 0 0 {name=lb3 lab=vss}
-T {boost switch, about 12 ohm, at s3 near ground} 5140 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5000 250 0 0 {name=Mxb
-L=0.15
-W=40
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 5020 200 5020 220 {lab=boost}
-C {lab_pin.sym} 5020 200 1 0 {name=lb4 lab=boost}
-N 4960 250 4980 250 {lab=boost_gate}
-C {lab_pin.sym} 4960 250 0 0 {name=lb5 lab=boost_gate}
-N 5020 280 5020 300 {lab=vss}
-C {lab_pin.sym} 5020 300 3 0 {name=lb6 lab=vss}
-C {lab_pin.sym} 5020 250 0 1 {name=lb7 lab=vss}
-T {spreads the gate charge over about 20 ns against a glitch at s3} 5140 470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 5000 500 0 0 {name=Rgxb
-W=0.69
-L=80
-model=res_high_po
-spiceprefix=X
-mult=1}
-N 5000 450 5000 470 {lab=gain_low}
-C {lab_pin.sym} 5000 450 1 0 {name=lb8 lab=gain_low}
-N 5000 530 5000 550 {lab=boost_gate}
-C {lab_pin.sym} 5000 550 3 0 {name=lb9 lab=boost_gate}
-N 4960 500 4980 500 {lab=vss}
-C {lab_pin.sym} 4960 500 0 0 {name=lb10 lab=vss}

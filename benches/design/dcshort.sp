@@ -13,14 +13,9 @@ vref vref 0 dc {vdd} pwl(0 0 100n {vdd})
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15 * min(max(v(vref) / {vdd}, 0), 1)
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * source that is a DC short (1 uH to ground), load coupled through 100 pF
 lsrc in 0 1u
-xdut in out iref mode vdd 0 lna
+xdut in out iref vdd 0 lna
 cout out load 100p
 rload load 0 50
 

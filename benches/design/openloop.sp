@@ -11,15 +11,10 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm; gain_low = 1 selects low gain
-.param gain_low = 0
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * both loops open, sense loaded by a replica of R2, Cf and R1, out by 50 ohm
 vsrc src 0 dc 0 ac 1
 rsrc src in 50
-xol in out sense fbv fbn iref mode vdd 0 lna_open
+xol in out sense fbv fbn iref vdd 0 lna_open
 vopenv fbv 0 dc 0
 vopenn fbn 0 dc 0
 xrep sense rep 0 lna_feedback

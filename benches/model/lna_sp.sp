@@ -12,13 +12,8 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm, in the mode of the run; gain_low = 1 selects low gain
-.param gain_low = @GAIN_LOW@
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * LNA, 50 ohm ports, load coupled through 100 pF
-xdut in out iref mode vdd 0 lna
+xdut in out iref vdd 0 lna
 cout out load 100p
 v1 in 0 dc 0 ac 1 portnum 1 z0 50
 v2 load 0 dc 0 ac 0 portnum 2 z0 50

@@ -12,17 +12,12 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm, in the mode of the run; gain_low = 1 selects low gain
-.param gain_low = @GAIN_LOW@
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * input held by a voltage source for vn, fed by a current source for in
-xshort ins outs senses fbvs senses iref mode vdd 0 lna_open
+xshort ins outs senses fbvs senses iref vdd 0 lna_open
 xreps senses reps 0 lna_feedback
 vin ins 0 dc 0 ac 1
 vfbvs fbvs 0 dc 0
-xopen ino outo senseo fbvo senseo irefo mode vdd 0 lna_open
+xopen ino outo senseo fbvo senseo irefo vdd 0 lna_open
 xrepo senseo repo 0 lna_feedback
 brefo ptato 0 i = 200u * (temper + 273.15) / 300.15
 xrefo irefo ptato vdd vref ref_mirror

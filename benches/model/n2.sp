@@ -12,13 +12,8 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm, in the mode of the run; gain_low = 1 selects low gain
-.param gain_low = @GAIN_LOW@
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * current into sense, which drives N2 through fbn; N2's current lands in the held input
-xdut in out sense fbv sense iref mode vdd 0 lna_open
+xdut in out sense fbv sense iref vdd 0 lna_open
 xreplica sense replica 0 lna_feedback
 vin in 0 dc 0
 vfbv fbv 0 dc 0

@@ -13,17 +13,12 @@ vref vref 0 dc {vdd}
 bref ptat 0 i = 200u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
-* mode input from a CMOS gate of 1 kohm, in the mode of the run; gain_low = 1 selects low gain
-.param gain_low = @GAIN_LOW@
-vmode mode_drive 0 dc {gain_low * vdd}
-rmode mode_drive mode 1k
-
 * A tone at 1.45 GHz with the beat (100 MHz) and the second harmonic of 1.55 GHz (3.1 GHz)
 * at a fifth of its amplitude, on sense and N2's input, as in the N2 tone block. N2 mixes
 * them into 1.35 and 1.65 GHz, where the LNA's IM3 products lie.
 .param tone = @TONE@
 .csparam tstop = 80n
-xdut in out sense fbv sense iref mode vdd 0 lna_open
+xdut in out sense fbv sense iref vdd 0 lna_open
 xreplica sense replica 0 lna_feedback
 vin in 0 dc 0
 vfbv fbv 0 dc 0

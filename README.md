@@ -74,8 +74,9 @@ extracted core there too.
 
 `signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
 SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
-extraction, the coupling row (sense to fbn, against 50 fF) and
-the planted layout fault. M5's two fingers sit among M1's 64 in one
+extraction, the LEF that `make lef` writes with Magic (every pin on its own
+net's metal, vdd and vss as power and ground), the coupling row (sense to
+fbn, against 50 fF) and the planted layout fault. M5's two fingers sit among M1's 64 in one
 diffusion row inside one guard ring, and every DC track is sized for its
 current at 125 C. The core measures 782 x 498 um (389,870 um2).
 
@@ -92,6 +93,10 @@ run's folder.
 The specification asks for no logic, so there is no logic testbench, reset
 test or OpenROAD flow.
 
+The gain-step switch, which the specification names as later work, is not
+built. Four schemes were designed for it, and each cost locked rows of high
+gain (`doc/design_notes.rst`); the item stands in `signoff/pending`.
+
 ## Tools
 
 The project needs these on the machine:
@@ -106,15 +111,17 @@ The project needs these on the machine:
 
 ## Use
 
-Draw the core and write `build/layout/lna_core.gds`, or a PNG of it in
-`doc/`:
+Draw the core and write `build/layout/lna_core.gds` and its LEF
+`build/layout/lna_core.lef`, or a PNG of it in `doc/`:
 
     make layout
     make layout-png
 
-Run the LNA at typical, S-parameters, noise and noise parameters, with a
-Touchstone file that carries the noise parameters and a plot in
-`build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
+`make layout-draw` draws the core alone, and `make lef` writes the LEF from
+it.
+
+Run the LNA at typical, S-parameters and noise, with a Touchstone file and a
+plot in `build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
 
     make typical
 
@@ -139,12 +146,9 @@ the working tree at ss_hot_low), `make stability-plot`
 (mu with the S-parameters at ff_cold), `make model-iip3` (the model's IIP3 at
 1.5 GHz beside the transistors' at the five corners, nominal devices, against
 2 dB),
-`make signoff` (`signoff run` on each configuration in `signoff/`),
+`make signoff` (`signoff run` on each configuration in `signoff/`) and
 `make datasheet-plots` (the datasheet's plots, from the data of the last
-`make signoff`) and `make receiver` (compression, output match and isolation,
-flatness and group delay, supply to output, noise parameters and the reference
-current at tt in both modes, with their plots in `doc/`; one target each, see
-the datasheet's Receiver figures).
+`make signoff`).
 `.ci/run` runs the tests and the sign-off as CI does and prints
 `signoff/pending`.
 
@@ -154,10 +158,10 @@ the datasheet's Receiver figures).
 |---|---|
 | `xschem/` | the five leaf cells: lna_input, lna_stage2, lna_feedback, lna_n2, lna_bias |
 | `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_passives, the inductors, the parts' winding capacitance, the pads and route loads, and the package's ground inductance; lna_open, the core and lna_passives with both loops open; lna with both closed) `ind_q10.spice` (inductor with Q of 10) and `reference.spice` (the testbenches' reference output stage, a pfet mirror) |
-| `layout/` | `lna_core.tcl`, the Magic script that draws the core |
+| `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `lna_core_lef.tcl`, which writes its LEF |
 | `model/` | `lna.va`, the Verilog-A two-port model |
-| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs, `benches/receiver/` the receiver figures' decks |
-| `elkloop/` | measurements (`measure.py`), receiver figures (`receiver.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
+| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs |
+| `elkloop/` | measurements (`measure.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
 | `signoff/` | locked limits, the LNA and core configurations, the pending list |
 | `tests/` | pytest cases, test decks in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, design review, plots |
