@@ -523,9 +523,11 @@ A shunt arm behind Rso missed the step and cost high gain too
    12.3 dB and S11 of -9.0 to -11.8 dB in low gain. Drawn (commit a20f539),
    the step was 8.4 to 9.3 dB, S11 in low gain -9.0 dB at ff_hot, and high
    gain lost S21 at 2.5 GHz at the hot corners (9.77 dB at ff_hot) and mu at
-   ff_cold (0.95 at 2.88 GHz). Removing the arm in a copy of the decks did
-   not bring them back, because the boost devices at s3 act as more Ccomp
-   and the longer device row adds to the N2 and output nets.
+   ff_cold (0.95 at 2.88 GHz), partly because the boost devices at s3 act
+   as more Ccomp. Drawn without the boost, the arm alone still took S21 to
+   9.66 dB at ff_hot and 9.84 dB at ss_hot_low, with mu at ff_cold 1.09
+   (``signoff sim``, nominal devices): its block, legs and switch put about
+   1 pF on the arm node, which hangs on the pin through the block.
 
 The switches also put a glitch on the load
    With the switch gates driven straight from the pin, their gate charge
