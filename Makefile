@@ -75,13 +75,16 @@ check: netlists venv
 test: check model
 	$(VPY) -m pytest -v tests
 
-# S-parameters and noise at typical, with a Touchstone file and a plot
+# S-parameters, noise and noise parameters at typical, with a Touchstone file and a plot
 typical: netlists venv layout
 	$(SIM) sparam --corner tt --samples 0
 	$(SIM) noise --corner tt --samples 0
+	@mkdir -p build/typical
+	$(RECEIVER_SIM) noiseparams --at source=$(NOISE_SOURCES) --out build/typical/noiseparams \
+	  > build/typical/noiseparams.log 2>&1 || { tail -20 build/typical/noiseparams.log >&2; exit 1; }
 	$(VPY) -m elkloop.report build/signoff/elkloop.sim.sparam/spec/sparam/tt \
 	  build/signoff/elkloop.sim.noise/spec/noise/tt build/typical/elkloop_tt \
-	  --title "elkloop at tt, extracted core, make typical"
+	  --noise-params build/typical/noiseparams --title "elkloop at tt, extracted core, make typical"
 
 # mu with S11, S21 and S22 at ff_cold, the corner of lowest mu
 stability-plot: netlists venv layout
@@ -110,7 +113,7 @@ datasheet-plots: venv layout-png
 
 clean:
 	rm -rf build/xschem build/signoff build/typical build/design build/model build/layout \
-	  build/sweep build/sweep-schematic build/gate build/noise-shares build/model-iip3
+	  build/sweep build/sweep-schematic build/gate build/noise-shares build/model-iip3 build/receiver
 
 # Corner sweep and gate-resistance noise, outside sign-off
 .PHONY: sweep sweep-schematic gate-noise
@@ -182,3 +185,52 @@ layout-png: layout
 
 noise-shares: netlists venv layout
 	$(VPY) -m elkloop.noise_shares
+
+# Receiver figures at tt, outside sign-off, each with its plot in doc/
+RECEIVER_JOBS ?= 2
+RECEIVER_SIM := signoff sim benches/receiver/receiver.toml --corner tt --samples 0 -j $(RECEIVER_JOBS)
+RECEIVER := $(VPY) -m elkloop.receiver
+COMPRESSION_LEVELS := -36,-26,-23,-21,-20,-19,-18,-17,-15
+NOISE_SOURCES := 0,1,2,3,4,5,6,7,8
+BOTH_REFERENCES := ptat=0,1
+THREE_TEMPERATURES := temp=-40,27,125
+REFERENCE_SWEEP := 1.0e-4,1.2e-4,1.4e-4,1.6e-4,1.8e-4,2.0e-4,2.2e-4,2.4e-4,2.6e-4,2.8e-4,3.0e-4,3.2e-4
+
+# Run signoff sim with the arguments $(2) into build/receiver/$(1). call splits at commas,
+# so lists with commas come from variables.
+define receiver_sim
+	@mkdir -p build/receiver
+	@echo "$(1): signoff sim $(2)"
+	@$(RECEIVER_SIM) $(2) --out build/receiver/$(1) > build/receiver/$(1).log 2>&1 \
+	  || { tail -20 build/receiver/$(1).log >&2; exit 1; }
+endef
+
+.PHONY: receiver receiver-compression receiver-ports receiver-supply receiver-noise receiver-reference
+
+receiver: receiver-compression receiver-ports receiver-supply receiver-noise receiver-reference
+
+receiver-compression: netlists venv layout
+	$(call receiver_sim,compression,compression --at level=$(COMPRESSION_LEVELS))
+	$(RECEIVER) compression build/receiver/compression --target "make $@" \
+	  --plot doc/receiver_compression.png | tee build/receiver/compression.txt
+
+receiver-ports: netlists venv layout
+	$(call receiver_sim,ports,ports)
+	$(RECEIVER) ports build/receiver/ports --target "make $@" \
+	  --plot doc/receiver_ports.png | tee build/receiver/ports.txt
+
+receiver-supply: netlists venv layout
+	$(call receiver_sim,supply,supply)
+	$(RECEIVER) supply build/receiver/supply --target "make $@" \
+	  --plot doc/receiver_supply.png | tee build/receiver/supply.txt
+
+receiver-noise: netlists venv layout
+	$(call receiver_sim,noise,noiseparams --at source=$(NOISE_SOURCES))
+	$(RECEIVER) noise build/receiver/noise --target "make $@" \
+	  --plot doc/receiver_noise.png | tee build/receiver/noise.txt
+
+receiver-reference: netlists venv layout
+	$(call receiver_sim,reference-sweep,reference --at ptat=0 --at iref=$(REFERENCE_SWEEP))
+	$(call receiver_sim,reference-temperature,reference --at $(BOTH_REFERENCES) --at $(THREE_TEMPERATURES))
+	$(RECEIVER) reference build/receiver/reference-sweep --temperature build/receiver/reference-temperature \
+	  --target "make $@" --plot doc/receiver_reference.png | tee build/receiver/reference.txt

@@ -8,16 +8,20 @@ from pathlib import Path
 import numpy as np
 
 from elkloop.measure import BAND, db20, noise_curve, read_wide
+from elkloop.receiver import check_noise_fit, read_noise_fit, touchstone_noise
 from elkloop.wrdata import InputError
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m elkloop.report", description=(
         "Write NAME.s2p from sparam_wide.txt and NAME.png with S21, S11, S22 and the noise figure, "
-        "from the folders of one sparam run and one noise run."))
+        "from the folders of one sparam run and one noise run. With --noise-params, the noise "
+        "parameters fitted from the noiseparams runs follow the S-parameters as a Touchstone 1.0 "
+        "noise block, once the fit agrees with its 35 and 75 ohm runs within 0.1 dB."))
     parser.add_argument("sparam_dir", type=Path)
     parser.add_argument("noise_dir", type=Path)
     parser.add_argument("out", type=Path, help="output path without suffix")
+    parser.add_argument("--noise-params", type=Path, help="signoff sim --out folder of the noiseparams runs")
     parser.add_argument("--title", default="elkloop LNA")
     args = parser.parse_args(argv)
 
@@ -25,6 +29,11 @@ def main(argv: list[str] | None = None) -> int:
     try:
         wide = read_wide(args.sparam_dir / "sparam_wide.txt")
         f_noise, nf = noise_curve(args.noise_dir, 50.0)
+        if args.noise_params:
+            fit = read_noise_fit([args.noise_params])
+            for line in check_noise_fit(fit, "noise parameters"):
+                print(line)
+            wide = touchstone_noise(wide, fit.params)
     except InputError as err:
         print(f"elkloop.report: {err}", file=sys.stderr)
         return 1
@@ -32,6 +41,8 @@ def main(argv: list[str] | None = None) -> int:
     # Write the Touchstone file
     args.out.parent.mkdir(parents=True, exist_ok=True)
     wide.comments = f"{args.title}, from {args.sparam_dir}"
+    if args.noise_params:
+        wide.comments += f", noise parameters fitted from {args.noise_params}"
     wide.write_touchstone(str(args.out.with_suffix("")), skrf_comment=False)
     print(f"wrote {args.out.with_suffix('.s2p')}")
 

@@ -120,18 +120,33 @@ Draw the core and write `build/layout/lna_core.gds` and its LEF
 `make layout-draw` draws the core alone, and `make lef` writes the LEF from
 it.
 
-Run the LNA at typical, S-parameters and noise, with a Touchstone file and a
-plot in `build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
+Run the LNA at typical, S-parameters, noise and noise parameters, with a
+Touchstone file that carries the noise parameters and a plot in
+`build/typical/` (`elkloop_tt.s2p`, `elkloop_tt.png`):
 
     make typical
+
+Measure the figures that a receiver designer needs at tt on the extracted
+core (compression, output match and isolation, flatness and group delay,
+supply to output, noise parameters and the reference current), each with its
+plot in `doc/`:
+
+    make receiver
+
+`make receiver` runs `make receiver-compression`, `receiver-ports`,
+`receiver-supply`, `receiver-noise` and `receiver-reference`. Each prints a
+`run:` line (target, commit, clean or modified tree, extracted core or
+schematic) and its figures as `name = value`, and keeps its log in
+`build/receiver/`. They use two cores (`RECEIVER_JOBS`), so do not run them
+with `make -j`. The datasheet's Receiver figures section gives the results.
 
 Compile the Verilog-A model into `build/model/lna.osdi`:
 
     make model
 
 Run the tests (netlist check of the five leaves and the pytest cases of the
-measurements, the model fit, the corner sweep, the noise shares, the plots, the
-Touchstone report and the inductor model):
+measurements, the receiver figures, the model fit, the corner sweep, the noise
+shares, the plots, the Touchstone report and the inductor model):
 
     make test
 
@@ -160,8 +175,8 @@ the working tree at ss_hot_low), `make stability-plot`
 | `spice/` | `lna_core.spice` (the five leaves), `lna.spice` (lna_passives, the inductors, the parts' winding capacitance, the pads and route loads, and the package's ground inductance; lna_open, the core and lna_passives with both loops open; lna with both closed) `ind_q10.spice` (inductor with Q of 10) and `reference.spice` (the testbenches' reference output stage, a pfet mirror) |
 | `layout/` | `lna_core.tcl`, the Magic script that draws the core, and `lna_core_lef.tcl`, which writes its LEF |
 | `model/` | `lna.va`, the Verilog-A two-port model |
-| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs |
-| `elkloop/` | measurements (`measure.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
+| `benches/` | ngspice decks of sparam, noise, twotone, startup, loop and headroom; `benches/model/` holds the model's block and comparison decks, `benches/design/` the design runs, `benches/receiver/` the receiver figures' decks |
+| `elkloop/` | measurements (`measure.py`), receiver figures (`receiver.py`), the model's fit and testbench (`model.py`), ngspice data reader, corner sweep, Touchstone, datasheet, noise and stability plots |
 | `signoff/` | locked limits, the LNA and core configurations, the pending list |
 | `tests/` | pytest cases, test decks in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, design review, plots |
