@@ -94,25 +94,10 @@ Bias reference
 The LNA needs a reference current proportional to absolute temperature,
 200 uA at 27 C. Its slope holds the input match at both ends of the
 temperature range, because N1's gain falls as the devices heat up and the
-PTAT current restores it. If you feed a constant 200 uA instead, the match
-and the gain move as the table shows (tt process, 1.8 V, extracted core,
-nominal devices, from trials of the sparam testbench on the band-top revision
-at commit 7ed2ae7, with an ideal reference and without the pads, parts and
-package ground of the present testbenches).
-
-===========  ================  =============  ======================  ==============
-Temperature  Reference         S11, highest   S21, lowest (1.5 GHz)   Supply current
-===========  ================  =============  ======================  ==============
--40 C        PTAT, 155 uA      -14.1 dB       12.3 dB (13.5 dB)       6.5 mA
--40 C        constant, 200 uA  -11.2 dB       12.4 dB (13.9 dB)       8.3 mA
-27 C         either, 200 uA    -13.6 dB       12.2 dB (13.3 dB)       8.3 mA
-125 C        PTAT, 265 uA      -12.8 dB       12.2 dB (13.1 dB)       10.8 mA
-125 C        constant, 200 uA  -10.5 dB       10.8 dB (12.4 dB)       8.2 mA
-===========  ================  =============  ======================  ==============
-
-With a constant reference the LNA still meets S11 and S21 at tt, but with
-little margin when hot, and the corner figures of the next section assume
-the PTAT reference.
+PTAT current restores it. With a constant 200 uA the LNA misses the gain
+when hot and keeps little S11 margin when cold. The measured comparison is
+in Reference current under Receiver figures, and the corner figures of the
+next section assume the PTAT reference.
 
 Performance
 -----------
@@ -174,7 +159,191 @@ across the band:
 
 The plots are written by ``make datasheet-plots`` from the data of the last
 ``make signoff``. ``make typical`` writes the Touchstone file
-``build/typical/elkloop_tt.s2p`` from a run at tt.
+``build/typical/elkloop_tt.s2p`` from a run at tt, with the noise parameters
+described under Receiver figures.
+
+Receiver figures
+----------------
+
+These figures describe the LNA inside your receiver at tt (1.8 V, 27 C) with
+nominal devices and the PTAT reference of the testbenches. Each comes from a
+make target that runs its own testbenches through ``signoff sim
+benches/receiver/receiver.toml`` on the extracted core, as ``make typical``
+does. The target prints a ``run:`` line (target, commit, clean or modified
+tree, and the view of the core) and its figures as ``name = value``, and
+writes the plot shown into ``doc/`` with the run in its title. The targets
+are not part of sign-off, and no row judges them. Every figure below comes
+from ``make receiver`` at commit 8a78b01 with a clean tree on the extracted
+core (capacitance only).
+
+==============================  ================================================
+Target                          Figures
+==============================  ================================================
+``make receiver``               every target below
+``make receiver-compression``   input and output 1 dB compression at 1.5 GHz
+``make receiver-ports``         S22, S12, gain flatness and group delay
+``make receiver-supply``        supply to output at 10 MHz and 1.5 GHz
+``make receiver-noise``         noise parameters across the band
+``make receiver-reference``     reference current window, and a constant
+                                reference against the PTAT one at three
+                                temperatures
+==============================  ================================================
+
+Compression
+~~~~~~~~~~~
+
+A single tone at 1.5 GHz from 50 ohm is stepped from -36 to -15 dBm of
+available power, each level in a transient of 100 ns with steps of at most
+8 ps. The fundamental at the load is taken by FFT over the last 20 ns (30
+periods), and the target fails if it moved by more than 0.02 dB from the
+20 ns before. The gain at -36 dBm is the small-signal gain, and the 1 dB
+point is interpolated between the levels on either side of it.
+
+=================  ==========  ===========  =========  ==============================
+Small-signal gain  Input P1dB  Output P1dB  View       Run
+=================  ==========  ===========  =========  ==============================
+12.45 dB           -20.6 dBm   -9.2 dBm     extracted  ``make receiver-compression``,
+                                                       8a78b01
+=================  ==========  ===========  =========  ==============================
+
+The gain begins to fall well below the 1 dB point, by 0.2 dB at -26 dBm and
+0.5 dB at -23 dBm.
+
+.. image:: receiver_compression.png
+
+Output match, isolation, flatness and group delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These come from the sparam testbench over 0.5 to 2.5 GHz (201 points).
+Flatness is the highest less the lowest S21 in the band, and the group delay
+is taken from the phase of S21, including the testbench's 100 pF output
+coupling.
+
+======================  ===================  =========  ==========================
+Parameter               Value                View       Run
+======================  ===================  =========  ==========================
+S22, highest            -4.7 dB              extracted  ``make receiver-ports``,
+                                                        8a78b01
+S12, highest            -29.2 dB             extracted  same
+S21                     11.26 to 13.10 dB    extracted  same
+Flatness                1.84 dB              extracted  same
+Mean group delay        250 ps               extracted  same
+Group-delay variation   155 ps               extracted  same
+======================  ===================  =========  ==========================
+
+The output is not matched. S22 is highest at the bottom of the band and
+falls towards the top. If a filter or mixer after the LNA needs a 50 ohm
+source, you must allow for S22 near -5 dB.
+
+.. image:: receiver_ports.png
+
+Supply to output
+~~~~~~~~~~~~~~~~
+
+An AC source of 1 V rides on VDD and on the reference mirror's supply, as on
+one shared rail. The input is terminated in 50 ohm and the output drives
+50 ohm through 100 pF. The transfer is v(load) over the ripple. Relative to
+S21 it is the ripple referred to the input as an incident wave, so a figure
+of -24.6 dB means that a 1 mV ripple looks like 59 uV arriving at the input.
+
+=========  ================  ========  ================  =========  ============================
+Frequency  Supply to output  S21       Relative to S21   View       Run
+=========  ================  ========  ================  =========  ============================
+10 MHz     -12.1 dB          -6.2 dB   -5.9 dB           extracted  ``make receiver-supply``,
+                                                                    8a78b01
+1.5 GHz    -12.1 dB          12.5 dB   -24.6 dB          extracted  same
+=========  ================  ========  ================  =========  ============================
+
+At 10 MHz the LNA has no gain for the signal, so supply ripple there reaches
+the output almost as strongly as a signal at the input would. Decouple VDD
+below the band accordingly.
+
+.. image:: receiver_supply.png
+
+Noise parameters
+~~~~~~~~~~~~~~~~
+
+The noise testbench is run with nine noiseless sources, each a resistor in
+series with an inductor or a capacitor. Seven of them fit the noise
+parameters (50, 25 and 100 ohm, 50 ohm with 4 nH or 4 pF, 25 ohm with
+2.5 nH and 100 ohm with 3 pF), and 35 and 75 ohm check the fit. NFmin,
+Gamma_opt (referred to 50 ohm) and Rn are fitted by least squares at each of
+41 frequencies. The target fails if the fit misses the direct ``.noise`` run
+with the 35 or 75 ohm source at 1.5 GHz by more than 0.1 dB.
+
+=========  =======  ================  ========  ==============  =========
+Frequency  NFmin    Gamma_opt         Rn        NF from 50 ohm  View
+=========  =======  ================  ========  ==============  =========
+0.5 GHz    3.92 dB  0.098 at -10 deg  36.9 ohm  3.96 dB         extracted
+1.0 GHz    3.27 dB  0.221 at 83 deg   28.6 ohm  3.47 dB         extracted
+1.5 GHz    3.08 dB  0.347 at 114 deg  21.1 ohm  3.57 dB         extracted
+2.0 GHz    3.05 dB  0.424 at 138 deg  13.9 ohm  3.77 dB         extracted
+2.5 GHz    3.39 dB  0.407 at 159 deg  10.9 ohm  4.04 dB         extracted
+=========  =======  ================  ========  ==============  =========
+
+All rows come from ``make receiver-noise`` at 8a78b01. The fit meets its own
+seven sources within 0.001 dB, and the check at 1.5 GHz gives:
+
+======  ==========  ============  =========
+Source  Direct      From the fit  View
+======  ==========  ============  =========
+35 ohm  3.508 dB    3.508 dB      extracted
+75 ohm  3.959 dB    3.959 dB      extracted
+======  ==========  ============  =========
+
+Gamma_opt moves away from 50 ohm towards the top of the band, where a 50 ohm
+source costs up to 0.74 dB against NFmin. The noise figure from 50 ohm
+agrees with the noise testbench of sign-off (3.47 dB at 1 GHz and 4.04 dB at
+2.5 GHz in the run of ``make typical`` at the same commit).
+
+``make typical`` fits the same noise parameters and writes them after the
+S-parameters of ``build/typical/elkloop_tt.s2p`` as a Touchstone 1.0 noise
+block (frequency, NFmin in dB, the magnitude and angle of Gamma_opt, and Rn
+normalised to 50 ohm), so that RF tools read them. It fails on the same
+0.1 dB check. Run at 8a78b01 on the extracted core, it gave the same
+35 and 75 ohm figures as the table above.
+
+.. image:: receiver_noise.png
+
+Reference current
+~~~~~~~~~~~~~~~~~
+
+The LNA needs 200 uA at 27 C. A constant reference is swept from 100 to
+320 uA at 27 C, and the window is where S21 at 1.5 GHz stays within 0.5 dB
+of its value at 200 uA and S11 stays at most -10 dB across the band.
+
+===============  =====================  ==================  =========  ===============================
+Window           S21 at 1.5 GHz per     Limited by          View       Run
+                 10 % of reference
+===============  =====================  ==================  =========  ===============================
+177 to 238 uA    0.36 dB                S21 on both sides   extracted  ``make receiver-reference``,
+                                                                       8a78b01
+===============  =====================  ==================  =========  ===============================
+
+A reference of 200 uA within 11 % therefore holds S21 within 0.5 dB. S11
+alone stays at most -10 dB from about 140 to 300 uA. The supply current is
+36 times the reference plus about 1.1 mA, including the reference's own
+branch.
+
+A constant reference in place of the PTAT one moves the LNA as follows (same
+run). The reference column gives the current at that temperature.
+
+===========  ========  =========  ===========  ===========  ==============  ==============
+Temperature  Kind      Reference  S11,         S21,         S21 at 1.5 GHz  Supply current
+                                  highest      lowest
+===========  ========  =========  ===========  ===========  ==============  ==============
+-40 C        PTAT      155 uA     -15.9 dB     11.08 dB     12.38 dB        6.67 mA
+-40 C        constant  200 uA     -10.4 dB     11.31 dB     13.11 dB        8.31 mA
+27 C         either    200 uA     -14.6 dB     11.26 dB     12.47 dB        8.32 mA
+125 C        PTAT      265 uA     -12.6 dB     11.46 dB     12.59 dB        10.64 mA
+125 C        constant  200 uA     -10.0 dB     9.77 dB      11.50 dB        8.29 mA
+===========  ========  =========  ===========  ===========  ==============  ==============
+
+Hot, a constant reference drops the lowest S21 below the 10 dB that the
+specification asks for and leaves S11 at the -10 dB limit. Cold, it leaves
+S11 with 0.4 dB of margin. This is why the LNA asks for a PTAT reference.
+
+.. image:: receiver_reference.png
 
 Inductors
 ---------
@@ -229,7 +398,8 @@ Extracted netlist                  ``signoff extract signoff/lna_core.toml
 Verilog-A model                    ``model/lna.va``, compiled by ``make model``
                                    into ``build/model/lna.osdi``
 Touchstone file                    ``make typical`` writes
-                                   ``build/typical/elkloop_tt.s2p``
+                                   ``build/typical/elkloop_tt.s2p``, with the
+                                   noise parameters
 =================================  ===============================================
 
 The model is a two-port with ports in, out and vss. Its parameters come from
