@@ -138,7 +138,9 @@ plot in `doc/`:
 `run:` line (target, commit, clean or modified tree, extracted core or
 schematic) and its figures as `name = value`, and keeps its log in
 `build/receiver/`. They use two cores (`RECEIVER_JOBS`), so do not run them
-with `make -j`. The datasheet's Receiver figures section gives the results.
+with `make -j`. On two cores, beside other jobs, `make receiver` took
+3 min 27 s at commit 8a78b01, of which the nine compression transients took
+2 min 25 s. The datasheet's Receiver figures section gives the results.
 
 Compile the Verilog-A model into `build/model/lna.osdi`:
 
