@@ -311,9 +311,15 @@ The runs are described in ``doc/design_notes.rst``.
        S22, the gain slope across the band, the supply-to-output transfer
        and S11 with a constant reference at -40 C.
      - minor
-     - Not done. Make targets for these figures were written for the
-       two-mode LNA and are kept with it on its branch.
-     - Not covered
+     - The datasheet gives them (input P1dB -20.6 dBm, S22 up to -4.7 dB,
+       1.84 dB of flatness, -12.1 dB from supply to output at 1.5 GHz, the
+       noise parameters in the Touchstone file, and the reference window),
+       each from a make target that names its run. None was mended, because
+       S22 and the gain slope follow the band-top gain that S11 and mu hold
+       in place, and P1dB is the core's own. A constant reference takes S21
+       below 10 dB at 125 C, so the LNA needs the PTAT reference.
+     - ``make receiver`` and its five targets; the datasheet's receiver
+       figures
    * - 38
      - Bypassing R2 loads sense with R1, so the low-gain loop gain is only
        about 2.2 times the high-gain one, and a -2 dBm low-gain IIP3 fails.

@@ -27,7 +27,7 @@ for the transistors in system simulations. The datasheet
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` of 2026-12-24 at commit b6c73e8 on the
+`signoff run signoff/elkloop.toml` in CI on a clean clone of commit db40966 (2026-12-24), on the
 extracted core (capacitance only), with 16 mismatch samples where the row
 asks for them. The testbenches give the LNA real surroundings: the reference
 enters through an 80/1 um pfet mirror on VDD, the pin and the output carry a
@@ -54,7 +54,7 @@ extracted core there too.
 | s11_band | at most -10 dB | -9.11 dB | ff_cold sample 2 | missed, extracted (pending) |
 | nf_band | at most 5 dB | 5.23 dB | ss_hot_low sample 4 | missed, extracted (pending) |
 | mu_stability | at least 1 | 1.04 | ff_cold sample 2 | met, extracted |
-| iip3 | at least -12 dBm | -11.28 dBm | ff_cold sample 5 | met, extracted |
+| iip3 | at least -12 dBm | -11.30 dBm | ff_cold sample 5 | met, extracted |
 | power | at most 16 mW | 15.50 mW | tt sample 2 | met, extracted |
 | model_agreement | at most 0.5 dB | 0.247 dB | ff_hot sample 14 | met, model against extracted transistors (marked schematic, see below) |
 | loop_stability | at least 45 deg | 77.1 deg | ff_cold | met, extracted core with a schematic replica load |
@@ -196,3 +196,4 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-23, with the model | 35 s | 0 s | 78 s | 1081 s | 19 min 54 s |
 | 2026-12-23, band-top revision | 22 s | 0 s | 54 s | 535 s | 10 min 11 s |
 | 2026-12-24, real part | 22 s | 0 s | 78 s | 1564 s | 27 min 45 s |
+| 2026-12-24, LEF and 60 ns two-tone run | 27 s | 0 s | 89 s | 1500 s | 26 min 56 s |
