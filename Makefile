@@ -194,7 +194,7 @@ COMPRESSION_LEVELS := -36,-26,-23,-21,-20,-19,-18,-17,-15
 NOISE_SOURCES := 0,1,2,3,4,5,6,7,8
 BOTH_REFERENCES := ptat=0,1
 THREE_TEMPERATURES := temp=-40,27,125
-REFERENCE_SWEEP := 1.0e-4,1.2e-4,1.4e-4,1.6e-4,1.8e-4,2.0e-4,2.2e-4,2.4e-4,2.6e-4,2.8e-4,3.0e-4,3.2e-4
+REFERENCE_SWEEP := 2.0e-4,2.4e-4,2.8e-4,3.2e-4,3.6e-4,4.0e-4,4.4e-4,4.8e-4,5.2e-4,5.6e-4,6.0e-4,6.4e-4
 
 # Run signoff sim with the arguments $(2) into build/receiver/$(1). call splits at commas,
 # so lists with commas come from variables.

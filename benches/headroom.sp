@@ -8,7 +8,7 @@ elkloop headroom of every transistor
 * supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 200u * (temper + 273.15) / 300.15
+bref ptat 0 i = 400u * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * LNA from its core and passives, loops tied, 50 ohm source, load through 100 pF
@@ -39,7 +39,7 @@ xr3 rd3 rg3 rs3 0 sky130_fd_pr__nfet_01v8 l=0.15 w=96 nf=16 ad={8*6*jn} as={9*6*
 edp rdp 0 iref 0 1
 egp rgp 0 ptat 0 1
 esp rsp 0 vdd 0 1
-xrp rdp rgp rsp rsp sky130_fd_pr__pfet_01v8 l=1 w=80 nf=8 ad=14.5 as=14.5 pd=93.6 ps=93.6
+xrp rdp rgp rsp rsp sky130_fd_pr__pfet_01v8 l=1 w=160 nf=16 ad=29 as=29 pd=187.2 ps=187.2
 
 * Replica legs of the resistors that carry DC, each driven with its resistor's voltage
 eload aload 0 pk sense 1
@@ -53,8 +53,7 @@ xrd3c nrd3b 0 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 erx arx 0 xcore.xn2.s3 0 1
 xrx arx 0 0 sky130_fd_pr__res_high_po w=5.73 l=7.25
 erbx arbx 0 xcore.xbias.s5 0 1
-xrbx1 arbx nrbx 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
-xrbx2 nrbx 0 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
+xrbx arbx 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.5
 er4 ar4 0 vdd xcore.xbias.vb3 1
 xr4a ar4 nr4a 0 sky130_fd_pr__res_high_po w=1.41 l=21
 xr4b nr4a nr4b 0 sky130_fd_pr__res_high_po w=1.41 l=21

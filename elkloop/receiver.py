@@ -419,7 +419,7 @@ def touchstone_noise(net, params: NoiseParameters):
 
 # Reference current
 
-NOMINAL_IREF = 200e-6
+NOMINAL_IREF = 400e-6
 S21_WINDOW_DB = 0.5
 S11_LIMIT_DB = -10.0
 TEMPERATURES = (-40.0, 27.0, 125.0)

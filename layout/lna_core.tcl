@@ -8,7 +8,7 @@
 # and Magic's P+poly.1a check refuses a body under 0.35 um.
 set devices {
     M1     nfet    6     0.18  64  {d1 g1 s1}
-    M5     nfet    6     0.18  2   {iref iref s5}
+    M5     nfet    6     0.18  4   {iref iref s5}
     M4     nfet    6     0.15  1   {vb3 vb3 s4}
     MD     nfet    6     0.18  2   {vss vss vss}
     M2     nfet    10    0.15  38  {sense g2 s2}
@@ -16,7 +16,7 @@ set devices {
     R1     res     5.73  2.1   42  {s1 vss}
     R2     res     5.73  2.1   6   {fbv mid}
     Rpd    res     5.73  1.45  4   {pd in}
-    Rbx    series  5.73  0.6   2   {s5 vss}
+    Rbx    res     5.73  2.5   2   {s5 vss}
     Rb1    res     0.69  20    1   {iref g1}
     Rb3    res     0.69  20    1   {vb3 g3}
     R4     series  1.41  19    4   {vdd vb3}
@@ -41,13 +41,15 @@ set devices {
     C2     mim     30    30    66  {s2 vss}
 }
 
-# Rbx is 47 times R1, although M1 has only 32 times M5's fingers. The difference is
-# deliberate: M5 runs as a diode at a lower Vds than M1, and Rbx at 47 times R1 puts
-# the stack near 36 times the reference.
+# Rbx is 23 times R1, although M1 has only 16 times M5's fingers. The difference is
+# deliberate: M5 runs as a diode at a lower Vds than M1, and Rbx at 23 times R1 puts
+# the stack near 18 times the reference.
 
 # M1's row: M5's fingers spread among M1's and MD's at both ends, in one guard ring
-# Each M5 finger has a diffusion of its own, so that LVS sees M5 apart from M1.
+# M5 sits in two groups of two fingers, each on a diffusion of its own, so that LVS sees
+# M5 apart from M1. Two groups keep d1's run as short as with two single fingers.
 set mirror {M1 M5 MD}
+set mirror_groups 2
 set diffusion_break 0.6
 
 # Device row from left to right
@@ -68,7 +70,7 @@ set mim_rows 10
 set paths {
     10.0 {pk Rload sense M2 s2 | d1 M1 s1 R1 vss}
     1.2  {vdd {Rd3a Rd3b Rd3c} d3 M3 s3 Rx vss}
-    0.3  {iref M5 s5 Rbx vss}
+    0.6  {iref M5 s5 Rbx vss}
     0.3  {vdd R4 vb3 M4 s4 Rx4 vss}
 }
 
@@ -283,18 +285,20 @@ proc diffusion {length fingers} {
 }
 
 # Diffusions of an nfet row from left to right: device, fingers, and whether the drain is on the left
-# M5's fingers alternate in direction, so that a gradient along the row cancels between them.
+# M5's groups alternate in direction, so that a gradient along the row cancels between them.
 proc segments {name} {
-    global dev mirror
+    global dev mirror mirror_groups
     lassign $mirror main inner dummy
     if {$name ne $main} {return [list [list $name [lindex $dev($name) 3] 0]]}
     set fingers [lindex $dev($main) 3]
-    set inners [lindex $dev($inner) 3]
+    set inners $mirror_groups
+    set group [expr {[lindex $dev($inner) 3] / $inners}]
+    if {$group * $inners != [lindex $dev($inner) 3]} {error "$inner's fingers do not split into $inners groups"}
     if {$fingers % (2 * $inners)} {error "$main's $fingers fingers do not split evenly around $inners of $inner"}
     set outer [expr {$fingers / (2 * $inners)}]
     set list [list [list $dummy [lindex $dev($dummy) 3] 0] [list $main $outer 0]]
     for {set k 1} {$k <= $inners} {incr k} {
-        lappend list [list $inner 1 [expr {$k % 2 == 0}]]
+        lappend list [list $inner $group [expr {$k % 2 == 0}]]
         lappend list [list $main [expr {$k < $inners ? 2 * $outer : $outer}] 0]
     }
     lappend list [list $dummy [lindex $dev($dummy) 3] 0]

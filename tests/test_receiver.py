@@ -500,41 +500,41 @@ def test_touchstone_refuses_a_failed_check(tmp_path):
 
 # Reference current
 
-IREF = np.arange(100e-6, 321e-6, 20e-6)
+IREF = np.arange(200e-6, 641e-6, 40e-6)
 
 
 def test_reference_window_by_s21():
-    # S21 rises by 1 dB per 40 uA; the window is 180 to 220 uA
-    s21 = 12 + (IREF - 200e-6) / 40e-6
+    # S21 rises by 1 dB per 80 uA; the window is 360 to 440 uA
+    s21 = 12 + (IREF - 400e-6) / 80e-6
     low, high, low_found, high_found = receiver.reference_window(IREF, s21, np.full(len(IREF), -15.0))
-    assert (low, high) == pytest.approx((180e-6, 220e-6))
+    assert (low, high) == pytest.approx((360e-6, 440e-6))
     assert low_found and high_found
 
 
 @pytest.mark.parametrize("low_side", [True, False], ids=["s11-low", "s11-high"])
 def test_reference_window_by_s11_either_side(low_side):
-    # S11 crosses -10 dB at 150 uA on one side only, the other side stays inside to the sweep's end
-    distance = (200e-6 - IREF) if low_side else (IREF - 200e-6)
-    s11 = -15 + 5 * distance / 50e-6
+    # S11 crosses -10 dB at 300 uA on one side only, the other side stays inside to the sweep's end
+    distance = (400e-6 - IREF) if low_side else (IREF - 400e-6)
+    s11 = -15 + 5 * distance / 100e-6
     low, high, low_found, high_found = receiver.reference_window(IREF, np.full(len(IREF), 12.0), s11)
     if low_side:
-        assert low == pytest.approx(150e-6) and low_found
-        assert high == pytest.approx(320e-6) and not high_found
+        assert low == pytest.approx(300e-6) and low_found
+        assert high == pytest.approx(640e-6) and not high_found
     else:
-        assert high == pytest.approx(250e-6) and high_found
-        assert low == pytest.approx(100e-6) and not low_found
+        assert high == pytest.approx(500e-6) and high_found
+        assert low == pytest.approx(200e-6) and not low_found
 
 
 def test_reference_window_needs_the_nominal_run():
-    iref = IREF[~np.isclose(IREF, 200e-6)]
-    with pytest.raises(InputError, match="no run at 200 uA"):
+    iref = IREF[~np.isclose(IREF, 400e-6)]
+    with pytest.raises(InputError, match="no run at 400 uA"):
         receiver.reference_window(iref, np.full(len(iref), 12.0), np.full(len(iref), -15.0))
 
 
 def write_reference(run: Path, ptat: bool, temperature: float, iref: float, s21_db: float, s11_db: float) -> None:
     run.mkdir(parents=True)
     write_printed(run / "reference.run", reference_ptat=int(ptat), temperature_c=temperature,
-                  reference_a=iref, pin_a=0.99 * iref, idd_a=36 * iref + 0.8e-3)
+                  reference_a=iref, pin_a=0.99 * iref, idd_a=18 * iref + 0.8e-3)
     f = band()
     one = np.ones_like(f)
     write_wrdata(run / "sparam_band.txt", ["frequency", *SP_NAMES],
@@ -543,17 +543,17 @@ def write_reference(run: Path, ptat: bool, temperature: float, iref: float, s21_
 
 
 def write_reference_runs(sweep: Path, table: Path, skip: tuple = (), extra: tuple = ()) -> None:
-    """A sweep whose S21 rises by 1 dB per 40 uA, and a table whose constant reference
+    """A sweep whose S21 rises by 1 dB per 80 uA, and a table whose constant reference
     loses 1 dB of S11 per 20 C away from 27 C"""
     signoff_folder(sweep)
     signoff_folder(table)
     for iref in IREF:
         write_reference(sweep / "spec" / "reference" / f"tt_iref_{iref:.6f}", False, 27, iref,
-                        12 + (iref - 200e-6) / 40e-6, -15)
+                        12 + (iref - 400e-6) / 80e-6, -15)
     for ptat, temperature in [(p, t) for t in receiver.TEMPERATURES for p in (False, True)] + list(extra):
         if (ptat, temperature) in skip:
             continue
-        iref = 200e-6 * ((temperature + 273.15) / 300.15 if ptat else 1)
+        iref = 400e-6 * ((temperature + 273.15) / 300.15 if ptat else 1)
         s11 = -15 + (0 if ptat else abs(temperature - 27) / 20)
         write_reference(table / "spec" / "reference" / f"tt_{ptat}_{temperature}", ptat, temperature, iref, 12, s11)
 
@@ -562,14 +562,14 @@ def test_reference_from_files(tmp_path):
     write_reference_runs(tmp_path / "sweep", tmp_path / "table")
     got, stdout = passes("reference", tmp_path / "sweep", "--temperature", tmp_path / "table",
                          "--plot", tmp_path / "reference.png")
-    assert got["iref_low_ua"] == pytest.approx(180) and got["iref_high_ua"] == pytest.approx(220)
+    assert got["iref_low_ua"] == pytest.approx(360) and got["iref_high_ua"] == pytest.approx(440)
     assert got["iref_tolerance_pct"] == pytest.approx(10)
     assert got["s21_per_10pct_db"] == pytest.approx(0.5)
     assert got["constant_cold_s11_max_db"] == pytest.approx(-15 + 67 / 20)
     assert got["constant_hot_s11_max_db"] == pytest.approx(-15 + 98 / 20)
-    assert got["ptat_cold_iref_ua"] == pytest.approx(200 * 233.15 / 300.15, rel=1e-5)
-    assert got["constant_hot_idd_ma"] == pytest.approx(36 * 0.2 + 0.8)
-    assert got["ptat_hot_idd_ma"] == pytest.approx(36 * 0.2 * 398.15 / 300.15 + 0.8, rel=1e-5)
+    assert got["ptat_cold_iref_ua"] == pytest.approx(400 * 233.15 / 300.15, rel=1e-5)
+    assert got["constant_hot_idd_ma"] == pytest.approx(18 * 0.4 + 0.8)
+    assert got["ptat_hot_idd_ma"] == pytest.approx(18 * 0.4 * 398.15 / 300.15 + 0.8, rel=1e-5)
     assert "PTAT" in stdout and "constant" in stdout
     assert (tmp_path / "reference.png").stat().st_size > 1000
 

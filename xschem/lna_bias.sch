@@ -10,11 +10,11 @@ C {opin.sym} -150 0 0 0 {name=p2 sim_pinnumber=2 lab=g1}
 C {opin.sym} -150 40 0 0 {name=p3 sim_pinnumber=3 lab=g3}
 C {iopin.sym} -150 80 0 0 {name=p4 sim_pinnumber=4 lab=vdd}
 C {iopin.sym} -150 120 0 0 {name=p5 sim_pinnumber=5 lab=vss}
-T {diode for the reference current, two 6 um fingers among M1's 64 at the same L} 340 -30 0 0 0.25 0.25 {}
+T {diode for the reference current, four 6 um fingers among M1's 64 at the same L and current density} 340 -30 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M5
 L=0.18
-W=12
-nf=2
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,28 +32,28 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=iref}
 N 220 30 220 50 {lab=s5}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s5}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {two legs in series, 214 ohm, 47 times R1 against 32 times in width. M5 runs as a diode at about 0.87 V, where M1 has about 1.05 V, so the stack runs near 36 times the reference} 340 220 0 0 0.25 0.25 {}
+T {two legs in parallel, 107 ohm, 23 times R1 against 16 times in width. M5 runs as a diode at about 0.87 V, where M1 has about 1.05 V, so the stack runs near 18 times the reference} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=Rbx[0]
 W=5.73
-L=0.6
+L=2.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 N 200 200 200 220 {lab=s5}
 C {lab_pin.sym} 200 200 1 0 {name=l5 lab=s5}
-N 200 280 200 300 {lab=s5a}
-C {lab_pin.sym} 200 300 3 0 {name=l6 lab=s5a}
+N 200 280 200 300 {lab=vss}
+C {lab_pin.sym} 200 300 3 0 {name=l6 lab=vss}
 N 160 250 180 250 {lab=vss}
 C {lab_pin.sym} 160 250 0 0 {name=l7 lab=vss}
 T {second leg} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rbx[1]
 W=5.73
-L=0.6
+L=2.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-N 200 450 200 470 {lab=s5a}
-C {lab_pin.sym} 200 450 1 0 {name=l8 lab=s5a}
+N 200 450 200 470 {lab=s5}
+C {lab_pin.sym} 200 450 1 0 {name=l8 lab=s5}
 N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l9 lab=vss}
 N 160 500 180 500 {lab=vss}

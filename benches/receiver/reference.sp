@@ -7,7 +7,7 @@ elkloop S-parameters against the reference current
 
 * supply, and a reference of iref at 27 C through its output stage, PTAT when ptat = 1
 * and constant when ptat = 0
-.param iref = 200u
+.param iref = 400u
 .param ptat = 1
 .csparam reference_ptat = {ptat}
 vdd vdd 0 dc {vdd}
