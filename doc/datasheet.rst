@@ -45,19 +45,21 @@ Condition               Range
 ======================  ======================================================
 VDD                     1.62 to 1.98 V
 Temperature             -40 to 125 C
-Reference current       200 uA at 27 C, proportional to absolute temperature,
-                        ramping with VDD
+Reference current       400 uA at 27 C within 0.4 %, proportional to absolute
+                        temperature, ramping with VDD
 Reference source room   at least 0.1 V of Vsd - |Vdsat| above its saturation
                         with the pin at 0.85 to 0.90 V
 Package ground          50 pH from the chip's ground to the board's
+Supply connection       VDD on bumps, as the ground. The figures have VDD at
+                        the pin, and a bond wire on VDD is not covered.
 Source                  50 ohm
 Load                    50 ohm through at least 100 pF
 ======================  ======================================================
 
-The stack current is about 36 times the reference (7.2 mA at tt), and N2
+The stack current is about 18 times the reference (7.2 mA at tt), and N2
 runs at about 0.8 mA from a bias branch of its own fed from VDD (0.88 mA at
 ff_cold, 0.63 mA at ff_hot). The testbenches feed the reference through the
-output stage of ``spice/reference.spice``, an 80/1 um pfet_01v8 mirror on
+output stage of ``spice/reference.spice``, a 160/1 um pfet_01v8 mirror on
 VDD, whose room is at least 0.40 V at every corner.
 
 The match is tuned for a package with 50 pH of ground inductance, for
@@ -69,21 +71,25 @@ falls to 0.52 at 350 pH (trials in the design notes).
 Operating points
 ----------------
 
-With nominal devices (``signoff run`` of 2026-12-24 at commit b6c73e8,
+With nominal devices (``signoff run`` of 2026-12-24 at commit fa24607,
 headroom and startup testbenches, extracted core). M3's current is read from
 Rx, the margins are Vds - Vdsat, and the reference room is the output pfet's
-Vsd - \|Vdsat\|.
+Vsd - \|Vdsat\|. ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low (ff,
+1.62 V, 125 C) have low resistors and MIM capacitors, and hold the least
+gain.
 
-==========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
-Corner      Stack       M3          V(iref)   M1        M2        M3          Reference   Supply
-            current     current               margin    margin    margin      room        power
-==========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
-tt          7.17 mA     0.82 mA     0.87 V    0.68 V    0.57 V    0.69 V      0.68 V      14.97 mW
-ss_cold     5.80 mA     0.82 mA     0.89 V    0.83 V    0.68 V    0.77 V      0.91 V      13.67 mW
-ff_cold     6.03 mA     0.88 mA     0.85 V    0.95 V    0.59 V    0.70 V      0.95 V      14.26 mW
-ff_hot      9.28 mA     0.63 mA     0.89 V    0.46 V    0.35 V    0.57 V      0.41 V      16.64 mW
-ss_hot_low  8.82 mA     0.76 mA     0.90 V    0.40 V    0.50 V    0.65 V      0.40 V      16.12 mW
-==========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+Corner       Stack       M3          V(iref)   M1        M2        M3          Reference   Supply
+             current     current               margin    margin    margin      room        power
+===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+tt           7.18 mA     0.82 mA     0.87 V    0.68 V    0.57 V    0.69 V      0.68 V      15.34 mW
+ss_cold      5.80 mA     0.82 mA     0.89 V    0.83 V    0.68 V    0.77 V      0.91 V      13.97 mW
+ff_cold      6.03 mA     0.88 mA     0.85 V    0.95 V    0.59 V    0.70 V      0.95 V      14.56 mW
+ff_hot       9.37 mA     0.63 mA     0.89 V    0.45 V    0.34 V    0.57 V      0.41 V      17.21 mW
+ss_hot_low   8.86 mA     0.76 mA     0.90 V    0.40 V    0.50 V    0.65 V      0.40 V      16.61 mW
+ss_cold_low  5.05 mA     0.75 mA     0.87 V    0.53 V    0.71 V    0.77 V      0.56 V      10.08 mW
+ff_hot_low   9.17 mA     0.82 mA     0.87 V    0.48 V    0.44 V    0.59 V      0.43 V      17.24 mW
+===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
 
 The power row holds at tt only. Hot, the PTAT reference raises the stack
 current and the power with it.
@@ -92,10 +98,19 @@ Bias reference
 --------------
 
 The LNA needs a reference current proportional to absolute temperature,
-200 uA at 27 C. Its slope holds the input match at both ends of the
+400 uA at 27 C. Its slope holds the input match at both ends of the
 temperature range, because N1's gain falls as the devices heat up and the
-PTAT current restores it. With a constant 200 uA the LNA misses the gain
-when hot and keeps little S11 margin when cold. The measured comparison is
+PTAT current restores it. With a constant 400 uA the LNA misses the gain
+when hot and keeps little S11 margin when cold.
+
+Every row that the LNA meets holds at every corner, with the sign-off's
+mismatch samples, for a reference within 0.4 % of 400 uA (trials on the
+sparam, startup and headroom testbenches of ``signoff run`` at commit
+fa24607; the others were not run with the reference scaled). The lowest S21 at
+ff_hot_low sets the low side, and mu at ff_cold and the power at tt the high
+side, which reaches 1.5 %. The stack current follows the reference one for
+one, and nothing in the LNA trims it, so the tolerance of your reference
+adds directly to the spread of the gain and of mu. The measured comparison is
 in Reference current under Receiver figures, and the corner figures of the
 next section assume the PTAT reference.
 
@@ -103,38 +118,45 @@ Performance
 -----------
 
 The transistor figures are from ``signoff run signoff/elkloop.toml`` of
-2026-12-24 at commit b6c73e8 on the extracted core. Typical is tt (1.8 V,
+2026-12-24 at commit fa24607 on the extracted core. Typical is tt (1.8 V,
 27 C) with nominal devices, or the range of the 16 mismatch samples at tt
 where the row runs with mismatch only. The range is over the five locked
 corners tt, ss_cold, ff_cold, ff_hot and ss_hot_low, each with 16 mismatch
-samples. The model figures come from the same run's model testbench.
+samples, and over ss_cold_low and ff_hot_low for the rows that run there
+without a corner list. Two more rows hold the lowest S21 at ss_cold_low and
+ff_hot_low over 16 samples each, and mu at ff_cold over 200 samples. The
+model figures come from the same run's model testbench.
 
 ==============================  ===================  ===================  ==========================  =========
 Parameter                       Typical              Range                Limit                       View
 ==============================  ===================  ===================  ==========================  =========
-S21, 0.5 to 2.5 GHz, lowest     11.3 dB              10.5 dB              at least 10 dB              extracted
-S21 at 1.5 GHz                  12.5 dB              11.2 to 13.4 dB      within 1 dB of typical      extracted
-                                                                          (missed, 1.25 dB below)
-S11, 0.5 to 2.5 GHz, highest    -14.1 to -15.1 dB    -9.1 dB              at most -10 dB (missed)     extracted
-Noise figure, band, highest     4.00 to 4.09 dB      5.23 dB              at most 5 dB (missed)       extracted
+S21, 0.5 to 2.5 GHz, lowest     11.3 dB              10.4 dB, and 10.0    at least 10 dB              extracted
+                                                     dB at ff_hot_low
+S21 at 1.5 GHz                  12.5 dB              11.3 to 13.4 dB      within 1 dB of typical      extracted
+                                                                          (missed, 1.21 dB below)
+S11, 0.5 to 2.5 GHz, highest    -14.3 to -15.0 dB    -9.5 dB              at most -10 dB (missed)     extracted
+Noise figure, band, highest     4.02 to 4.07 dB      5.20 dB              at most 5 dB (missed)       extracted
 Noise figure at 1 GHz           3.47 dB                                   3.5 dB (stretch)            extracted
-IIP3, tones 1.45 and 1.55 GHz   -8.6 to -9.2 dBm     -11.3 to -8.6 dBm    at least -12 dBm            extracted
-IIP3 across the band, lowest    -16.7 dBm                                 -8 dBm (stretch, missed)    model
-Supply power                    14.4 to 15.5 mW                           at most 16 mW               extracted
-Start-up settling               1.2 us               1.5 us               at most 10 us               extracted
-Rollett mu, 10 MHz to 10 GHz    1.15                 1.04                 above 1                     extracted
+IIP3, tones 1.45 and 1.55 GHz   -8.8 to -9.2 dBm     -11.3 to -8.8 dBm    at least -12 dBm            extracted
+IIP3 across the band, lowest    -16.6 dBm                                 -8 dBm (stretch, missed)    model
+Supply power                    15.1 to 15.8 mW                           at most 16 mW               extracted
+Start-up settling               1.1 us               1.5 us               at most 10 us               extracted
+Rollett mu, 10 MHz to 10 GHz    1.15                 1.10, and 1.05 over  above 1                     extracted
+                                                     200 samples at
+                                                     ff_cold
 Loop phase margin               91 deg               77 deg               at least 45 deg             extracted
 Loop gain margin                9.6 dB               7.5 dB               at least 6 dB               extracted
 M3's Vds - Vdsat                0.69 V               0.57 V               at least 0.1 V              extracted
 Reference room                  0.68 V               0.40 V               at least 0.1 V              extracted
-Resistor DC density, highest    70 uA/um             90 uA/um (Rload)     at most 100 uA/um           extracted
-Model S21 error at 1.5 GHz      0.18 to 0.21 dB      0.25 dB              at most 0.5 dB              model
+Resistor DC density, highest    70 uA/um             91 uA/um (Rload)     at most 100 uA/um           extracted
+Model S21 error at 1.5 GHz      0.19 to 0.22 dB      0.26 dB              at most 0.5 dB              model
 ==============================  ===================  ===================  ==========================  =========
 
-S11 misses at ff_cold on four of its 16 samples, and the noise figure at
-ss_hot_low on all of them. M1's gate resistance, which the extraction leaves
-out, adds about 0.17 dB to the noise figure at ss_hot_low (5.35 dB nominal,
-trial). The limitations below give the reasons.
+S11 misses at ff_cold on seven of its 16 samples (-11.1 to -9.5 dB), and the
+noise figure at ss_hot_low on all of them. M1's gate resistance, which the
+extraction leaves out, adds about 0.17 dB to the noise figure at ss_hot_low
+(5.35 dB nominal, trial on the core of commit b6c73e8). The limitations
+below give the reasons.
 
 The loop margins are read with a schematic replica of R2, Cf and R1 loading
 sense while the V-V loop is open, and the model's block testbenches load
@@ -173,7 +195,7 @@ does. The target prints a ``run:`` line (target, commit, clean or modified
 tree, and the view of the core) and its figures as ``name = value``, and
 writes the plot shown into ``doc/`` with the run in its title. The targets
 are not part of sign-off, and no row judges them. Every figure below comes
-from ``make receiver`` at commit 8a78b01 with a clean tree on the extracted
+from ``make receiver`` at commit fa24607 with a clean tree on the extracted
 core (capacitance only).
 
 ==============================  ================================================
@@ -202,8 +224,8 @@ point is interpolated between the levels on either side of it.
 =================  ==========  ===========  =========  ==============================
 Small-signal gain  Input P1dB  Output P1dB  View       Run
 =================  ==========  ===========  =========  ==============================
-12.45 dB           -20.6 dBm   -9.2 dBm     extracted  ``make receiver-compression``,
-                                                       8a78b01
+12.44 dB           -20.6 dBm   -9.2 dBm     extracted  ``make receiver-compression``,
+                                                       fa24607
 =================  ==========  ===========  =========  ==============================
 
 The gain begins to fall well below the 1 dB point, by 0.2 dB at -26 dBm and
@@ -223,10 +245,10 @@ coupling.
 Parameter               Value                View       Run
 ======================  ===================  =========  ==========================
 S22, highest            -4.7 dB              extracted  ``make receiver-ports``,
-                                                        8a78b01
+                                                        fa24607
 S12, highest            -29.2 dB             extracted  same
 S21                     11.26 to 13.10 dB    extracted  same
-Flatness                1.84 dB              extracted  same
+Flatness                1.83 dB              extracted  same
 Mean group delay        250 ps               extracted  same
 Group-delay variation   155 ps               extracted  same
 ======================  ===================  =========  ==========================
@@ -244,14 +266,14 @@ An AC source of 1 V rides on VDD and on the reference mirror's supply, as on
 one shared rail. The input is terminated in 50 ohm and the output drives
 50 ohm through 100 pF. The transfer is v(load) over the ripple. Relative to
 S21 it is the ripple referred to the input as an incident wave, so a figure
-of -24.6 dB means that a 1 mV ripple looks like 59 uV arriving at the input.
+of -24.5 dB means that a 1 mV ripple looks like 60 uV arriving at the input.
 
 =========  ================  ========  ================  =========  ============================
 Frequency  Supply to output  S21       Relative to S21   View       Run
 =========  ================  ========  ================  =========  ============================
 10 MHz     -12.1 dB          -6.2 dB   -5.9 dB           extracted  ``make receiver-supply``,
-                                                                    8a78b01
-1.5 GHz    -12.1 dB          12.5 dB   -24.6 dB          extracted  same
+                                                                    fa24607
+1.5 GHz    -12.1 dB          12.5 dB   -24.5 dB          extracted  same
 =========  ================  ========  ================  =========  ============================
 
 At 10 MHz the LNA has no gain for the signal, so supply ripple there reaches
@@ -274,25 +296,25 @@ with the 35 or 75 ohm source at 1.5 GHz by more than 0.1 dB.
 =========  =======  ================  ========  ==============  =========
 Frequency  NFmin    Gamma_opt         Rn        NF from 50 ohm  View
 =========  =======  ================  ========  ==============  =========
-0.5 GHz    3.92 dB  0.098 at -10 deg  36.9 ohm  3.96 dB         extracted
+0.5 GHz    3.91 dB  0.098 at -10 deg  36.9 ohm  3.96 dB         extracted
 1.0 GHz    3.27 dB  0.221 at 83 deg   28.6 ohm  3.47 dB         extracted
-1.5 GHz    3.08 dB  0.347 at 114 deg  21.1 ohm  3.57 dB         extracted
-2.0 GHz    3.05 dB  0.424 at 138 deg  13.9 ohm  3.77 dB         extracted
+1.5 GHz    3.08 dB  0.348 at 114 deg  21.1 ohm  3.57 dB         extracted
+2.0 GHz    3.05 dB  0.425 at 138 deg  13.9 ohm  3.77 dB         extracted
 2.5 GHz    3.39 dB  0.407 at 159 deg  10.9 ohm  4.04 dB         extracted
 =========  =======  ================  ========  ==============  =========
 
-All rows come from ``make receiver-noise`` at 8a78b01. The fit meets its own
+All rows come from ``make receiver-noise`` at fa24607. The fit meets its own
 seven sources within 0.001 dB, and the check at 1.5 GHz gives:
 
 ======  ==========  ============  =========
 Source  Direct      From the fit  View
 ======  ==========  ============  =========
-35 ohm  3.508 dB    3.508 dB      extracted
-75 ohm  3.959 dB    3.959 dB      extracted
+35 ohm  3.509 dB    3.509 dB      extracted
+75 ohm  3.962 dB    3.963 dB      extracted
 ======  ==========  ============  =========
 
 Gamma_opt moves away from 50 ohm towards the top of the band, where a 50 ohm
-source costs up to 0.74 dB against NFmin. The noise figure from 50 ohm
+source costs up to 0.75 dB against NFmin. The noise figure from 50 ohm
 agrees with the noise testbench of sign-off (3.47 dB at 1 GHz and 4.04 dB at
 2.5 GHz in the run of ``make typical`` at the same commit).
 
@@ -300,7 +322,7 @@ agrees with the noise testbench of sign-off (3.47 dB at 1 GHz and 4.04 dB at
 S-parameters of ``build/typical/elkloop_tt.s2p`` as a Touchstone 1.0 noise
 block (frequency, NFmin in dB, the magnitude and angle of Gamma_opt, and Rn
 normalised to 50 ohm), so that RF tools read them. It fails on the same
-0.1 dB check. Run at 8a78b01 on the extracted core, it gave the same
+0.1 dB check. Run at fa24607 on the extracted core, it gave the same
 35 and 75 ohm figures as the table above.
 
 .. image:: receiver_noise.png
@@ -308,22 +330,23 @@ normalised to 50 ohm), so that RF tools read them. It fails on the same
 Reference current
 ~~~~~~~~~~~~~~~~~
 
-The LNA needs 200 uA at 27 C. A constant reference is swept from 100 to
-320 uA at 27 C, and the window is where S21 at 1.5 GHz stays within 0.5 dB
-of its value at 200 uA and S11 stays at most -10 dB across the band.
+The LNA needs 400 uA at 27 C. A constant reference is swept from 200 to
+640 uA at 27 C, and the window is where S21 at 1.5 GHz stays within 0.5 dB
+of its value at 400 uA and S11 stays at most -10 dB across the band.
 
 ===============  =====================  ==================  =========  ===============================
 Window           S21 at 1.5 GHz per     Limited by          View       Run
                  10 % of reference
 ===============  =====================  ==================  =========  ===============================
-177 to 238 uA    0.36 dB                S21 on both sides   extracted  ``make receiver-reference``,
-                                                                       8a78b01
+354 to 476 uA    0.36 dB                S21 on both sides   extracted  ``make receiver-reference``,
+                                                                       fa24607
 ===============  =====================  ==================  =========  ===============================
 
-A reference of 200 uA within 11 % therefore holds S21 within 0.5 dB. S11
-alone stays at most -10 dB from about 140 to 300 uA. The supply current is
-36 times the reference plus about 1.1 mA, including the reference's own
-branch.
+At tt, a reference of 400 uA within 11 % holds S21 within 0.5 dB. S11
+alone stays at most -10 dB from about 280 to 600 uA. The supply current is
+18.6 times the reference plus about 1.1 mA, including the reference's own
+branch. The rows at the other corners need a much closer reference (see
+Bias reference).
 
 A constant reference in place of the PTAT one moves the LNA as follows (same
 run). The reference column gives the current at that temperature.
@@ -332,16 +355,16 @@ run). The reference column gives the current at that temperature.
 Temperature  Kind      Reference  S11,         S21,         S21 at 1.5 GHz  Supply current
                                   highest      lowest
 ===========  ========  =========  ===========  ===========  ==============  ==============
--40 C        PTAT      155 uA     -15.9 dB     11.08 dB     12.38 dB        6.67 mA
--40 C        constant  200 uA     -10.4 dB     11.31 dB     13.11 dB        8.31 mA
-27 C         either    200 uA     -14.6 dB     11.26 dB     12.47 dB        8.32 mA
-125 C        PTAT      265 uA     -12.6 dB     11.46 dB     12.59 dB        10.64 mA
-125 C        constant  200 uA     -10.0 dB     9.77 dB      11.50 dB        8.29 mA
+-40 C        PTAT      311 uA     -15.9 dB     11.07 dB     12.36 dB        6.82 mA
+-40 C        constant  400 uA     -10.5 dB     11.31 dB     13.10 dB        8.49 mA
+27 C         either    400 uA     -14.6 dB     11.26 dB     12.47 dB        8.52 mA
+125 C        PTAT      531 uA     -12.6 dB     11.47 dB     12.61 dB        10.97 mA
+125 C        constant  400 uA     -10.0 dB     9.80 dB      11.52 dB        8.54 mA
 ===========  ========  =========  ===========  ===========  ==============  ==============
 
 Hot, a constant reference drops the lowest S21 below the 10 dB that the
 specification asks for and leaves S11 at the -10 dB limit. Cold, it leaves
-S11 with 0.4 dB of margin. This is why the LNA asks for a PTAT reference.
+S11 with 0.5 dB of margin. This is why the LNA asks for a PTAT reference.
 
 .. image:: receiver_reference.png
 
@@ -373,11 +396,11 @@ choose a part with more.
 Layout
 ------
 
-The drawn core measures 782 x 498 um (389,870 um2). It holds every transistor,
-resistor and MIM capacitor, and no inductor. M5's two fingers sit among M1's
-64 in one diffusion row and one guard ring (16, M5, 32, M5 and 16 fingers),
-each on a diffusion of its own, with dummy fingers at both ends, so the mirror
-ratio holds. The picture is written by ``make layout-png``.
+The drawn core measures 783 x 499 um (390,740 um2). It holds every transistor,
+resistor and MIM capacitor, and no inductor. M5's four fingers sit among M1's
+64 in one diffusion row and one guard ring (16, two of M5, 32, two of M5 and
+16 fingers), each pair on a diffusion of its own, with dummy fingers at both
+ends, so the mirror ratio holds. The picture is written by ``make layout-png``.
 
 .. image:: lna_core_layout.png
 
@@ -458,6 +481,9 @@ Plain shunt peaking                 Lpk in place of the bridged T-coil, as the
                                     specification asks.
 M5 as a diode                       Takes the reference current at 0.85 to 0.90 V, so
                                     a current source on VDD has room to drive it.
+                                    Four fingers at M1's current density keep its
+                                    offset against M1 small enough for mu at ff_cold,
+                                    which is why the reference is 400 uA.
 N2 bias of its own                  Puts M3 in moderate inversion at every corner,
                                     with its current following VDD, which is high at
                                     the cold corners and low at the hot ones.
@@ -469,16 +495,20 @@ Limitations
 With the real surroundings in place (the pads, the winding capacitance of
 the off-chip parts and the package's ground), the input match and the noise
 figure at the top of the band no longer both hold at every corner. S11
-reaches -9.1 dB at ff_cold on some mismatch samples, where the amplifier
+reaches -9.5 dB at ff_cold on some mismatch samples, where the amplifier
 sits near mu of 1, and -8.9 dB at ss, 1.62 V, 125 C with high passives in
-the corner sweep. The noise figure is 5.1 to 5.2 dB at 125 C with ss
+the corner sweep. The noise figure is 5.2 dB at 125 C with ss
 devices, and about 0.17 dB more with M1's gate resistance, which neither the
 kit's device cards nor the extraction carry. S21 at 1.5 GHz spreads from
-1.25 dB below to 0.95 dB above its typical value over the corners, against
+1.21 dB below to 0.91 dB above its typical value over the corners, against
 1 dB. The model's IIP3 falls below -8 dBm above about 0.8 GHz and reads 1.4 to
 4.6 dB below the transistors at 1.5 GHz. All of them are listed in
 ``signoff/pending`` with their analysis. S21 at typical lies between 11.3 and
 13.1 dB across the band.
+
+The lowest S21 at ff_hot_low keeps only 0.03 dB above 10 dB on its worst
+mismatch sample, and mu at ff_cold 0.05 above 1 over 200 samples, so the
+reference must hold 400 uA within 0.4 % (see Bias reference).
 
 The match is tuned for 50 pH of ground inductance. A package with much less
 or much more costs S11 at the hot corners or at ff_cold (see Operating

@@ -422,8 +422,9 @@ S11 at the hot corners and the noise figure at ss_hot_low
    607 ohm would shrink that offset, but M5 then runs at a quarter of M1's
    current density and the stack stops tracking the reference over the
    corners: 10.6 mA at ff_hot (Rload at 103 uA/um), S11 of -9.3 dB at
-   ff_cold and S21 of 10.2 dB at ss_hot_low (``signoff sim``). M5 stays at
-   two fingers.
+   ff_cold and S21 of 10.2 dB at ss_hot_low (``signoff sim``). M5 stayed at
+   two fingers then. The later change to four fingers is described under the
+   stack current's mismatch tail.
 
    M1's gate resistance, put on every finger of the extracted core (133 ohm
    a finger with both ends contacted), takes the noise figure at ss_hot_low
@@ -460,6 +461,95 @@ Ground inductance
 
    The match is tuned for the chosen package's 50 pH and holds only near
    it, while mu holds up to 200 pH.
+
+Design failures of the mismatch tail
+------------------------------------
+
+The 16 samples of each locked corner did not reach the tail of the stack
+current's spread, and the crossings of low passives with slow and cold and
+with fast and hot at 1.62 V were swept with nominal devices only. The
+figures of this section come from trials on copies of the sign-off decks of
+the extracted core, from ``signoff sim`` (nominal devices unless samples are
+named) and from ``signoff run`` of 2026-12-24 at commit fa24607.
+
+mu fell below 1 at ff_cold on 2 of 200 samples
+   On the core of commit b6c73e8, samples 104 and 166 at ff_cold gave mu of
+   0.999 and 0.920 near 2.9 GHz, with S11 of -8.8 and -8.3 dB, because they
+   carried 5.5 and 7.3 % more supply current than nominal. With nominal
+   devices a reference raised by 4, 6 and 8.5 % gave mu of 1.083, 1.015 and
+   0.934 (trials). Samples 1 to 200 spread the supply current by 0.174 mA
+   (one sigma). With M5 given 16 times its fingers and the reference 16
+   times its current, the spread fell to 0.051 mA and the lowest mu of 100
+   samples was 1.165, so M5's offset against M1 is the spread. M5 is a diode
+   fed a fixed current, so its offset reaches M1's gate whole, and Rbx does
+   not reduce it.
+
+S21 at the low-passive crossings missed 10 dB with mismatch
+   With nominal devices the lowest S21 was 10.11 dB at ss, 1.62 V, -40 C and
+   10.14 dB at ff, 1.62 V, 125 C, both with low passives, and samples 1 to
+   16 reached 9.80 and 9.89 dB (``signoff sim``, 2 and 3 samples below
+   10 dB). The misses lie at 2.5 GHz, where S21 moves by 0.08 to 0.14 dB per
+   percent of stack current. At 0.5 GHz, where the nominal minimum at
+   ss, 1.62 V, -40 C lies, the gain barely follows the current.
+
+Four fingers at M1's current density
+   More area for M5 at its own current density is the only lever that kept
+   the mirror tracking M1 over the corners (trials, tuned at tt for the same
+   supply current, nominal devices):
+
+   ===============================  ============  ============  ============
+   M5 and reference                 ff_cold       ss, 1.62 V,   ff, 1.62 V,
+                                                  -40 C, low    125 C, low
+   ===============================  ============  ============  ============
+   4 fingers, 200 uA, Rbx larger    +2.9 %        -7.0 %        -3.0 %
+   8 fingers, 200 uA, Rbx larger    +4.7 %        -12.7 %       -5.4 %
+   2 fingers at L 0.36 um, 200 uA   +4.2 %        -8.0 %        -2.1 %
+   4 fingers, 400 uA, Rbx halved    -0.2 %        -0.3 %        -0.7 %
+   ===============================  ============  ============  ============
+
+   The table gives the change of the stack current against the landed
+   mirror. A mirror at a lower current density than M1 puts more
+   degeneration on M5 than R1 gives M1, so the stack current falls with the
+   resistor corner, which is the wrong way for both rows. M5 therefore has four fingers at
+   M1's current density, Rbx is two 5.73 by 2.5 um legs in parallel
+   (107 ohm) and the reference is 400 uA at 27 C, fed through a 160/1 um
+   pfet mirror in the testbenches. The reference costs 0.36 mW more at tt.
+   Drawn as four single fingers among M1's, M5 added 9 fF to d1 and cost
+   0.08 dB of S21 at ff, 1.62 V, 125 C, low passives, and 0.17 dB at 2.5 GHz
+   at ss, 1.62 V, -40 C, so M5 sits in two groups of two fingers.
+
+   Attempts that were left out (trials on the core with four single M5
+   fingers, samples 1 to 200 at ff_cold and 1 to 16 at the crossings):
+
+   - Rbx's legs 2.7 um long in place of 2.5 um, for 2 % more stack current
+     at tt: the crossings reached 9.97 and 10.01 dB, but mu at ff_cold fell
+     to 0.978 on three of 200 samples and S11 at ff_cold to -8.67 dB.
+   - A reference 20 % larger with Rbx smaller, which puts M5 at a higher
+     current density than M1 and gives the low-passive corners 1.0 to 2.7 %
+     more current: 0.04 to 0.07 dB at the crossings, with S21 at ff_hot
+     0.17 dB lower and 0.14 mW more power.
+   - Less N2 current (R4 20 % longer) kept mu at ff_cold above 1 up to
+     8.5 % more stack current, against 6 %, but it moves N2, whose current
+     sets the match at the hot corners.
+
+   ``signoff run`` of commit fa24607 gives mu of 1.051 at ff_cold over 200
+   samples, S21 of 10.03 dB at ff, 1.62 V, 125 C, low passives and 10.05 dB
+   at ss, 1.62 V, -40 C, low passives over 16 samples, S11 of -9.51 dB
+   (against -9.11 dB), the noise figure at 5.20 dB (against 5.23 dB) and
+   the fall of S21 at 1.5 GHz at 1.21 dB (against 1.25 dB). Supply power at
+   tt rises to 15.75 mW on its highest sample.
+
+The reference's tolerance
+   Trials on copies of every sparam, startup and headroom deck of that run,
+   each sample included, with the reference scaled: the lowest S21 at the
+   crossings falls below 10 dB at 0.5 % less reference (9.996 dB), mu at
+   ff_cold below 1 at 1.5 to 2 % more (1.017 at 1 %, 0.984 at 2 %), and
+   the power at tt above 16 mW at 2 % more (16.03 mW). The headroom and
+   density rows keep their margin over that range. The two-tone, noise,
+   loop and model testbenches were not run with the reference scaled. Every
+   row that holds therefore holds for a reference within 0.4 % of 400 uA,
+   as far as these testbenches show, and the crossings' 0.03 dB sets the
+   low side.
 
 
 Design failures of the gain-step mode

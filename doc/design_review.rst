@@ -369,7 +369,7 @@ The runs are described in ``doc/design_notes.rst``.
        the stack got 3.2 mA at tt and was off at ss, 1.62 V, -40 C. The
        testbenches' ideal current source hid it.
      - critical
-     - Every testbench feeds the pin through a pfet_01v8 mirror (80/1 um,
+     - Every testbench feeds the pin through a pfet_01v8 mirror (160/1 um,
        ``spice/reference.spice``). M5 is now a diode that takes the pin's
        current, so the pin sits at vb, 0.85 to 0.90 V, and M6, M7 and R7 are
        gone.
@@ -452,13 +452,13 @@ The runs are described in ``doc/design_notes.rst``.
        power row.
      - serious
      - M3 runs at 0.82 mA at tt (1.1 times), the bench reference's diode has
-       its own supply, and M7's branch is gone. Power at tt is 14.4 to
-       15.5 mW over 16 samples.
+       its own supply, and M7's branch is gone. Power at tt is 15.1 to
+       15.8 mW over 16 samples.
      - Rows ``power`` and ``m3_margin``
    * - 55
      - A room of 0.35 V is below a 20/1 um pfet's own saturation.
      - serious
-     - The bench pfets are 80/1 um, and the row holds the output pfet's
+     - The bench pfets are 160/1 um, and the row holds the output pfet's
        Vsd - \|Vdsat\| at 0.1 V.
      - Row ``iref_room`` at every corner and in the sweep
    * - 56
@@ -466,8 +466,8 @@ The runs are described in ``doc/design_notes.rst``.
        pull against each other.
      - serious
      - The diode M5 route was chosen, because it needs no loop and leaves the
-       pin near 0.87 V. Rbx was kept at 214 ohm, which puts the stack near
-       36 times the reference with M5 at its lower Vds. The stack current
+       pin near 0.87 V. Rbx puts the stack near 18 times the reference
+       with M5 at its lower Vds. The stack current
        follows VDD through M1's output conductance, and the gain spread goals
        carry the result.
      - Rows ``power``, ``m2_headroom`` and the gain spread goals
@@ -518,3 +518,9 @@ The runs are described in ``doc/design_notes.rst``.
        (pro-rated to the metal's thickness for the others), stated in the
        script, which refuses a wire that falls short.
      - The track table in the design notes
+   * - 63
+     - M5's offset against M1 took mu at ff_cold to 0.92 on 2 of 200
+       samples, and S21 at the low-passive crossings to 9.8 dB.
+     - minor
+     - M5 has four fingers at M1's density, fed 400 uA.
+     - Rows ``mu_ff_cold_tail`` and ``s21_band_crossings``
