@@ -101,18 +101,18 @@ The LNA needs a reference current proportional to absolute temperature,
 400 uA at 27 C. Its slope holds the input match at both ends of the
 temperature range, because N1's gain falls as the devices heat up and the
 PTAT current restores it. With a constant 400 uA the LNA misses the gain
-when hot and keeps little S11 margin when cold.
+when hot and keeps little S11 margin when cold. The measured comparison is
+in Reference current under Receiver figures, and the corner figures of the
+next section assume the PTAT reference.
 
 Every row that the LNA meets holds at every corner, with the sign-off's
 mismatch samples, for a reference within 0.4 % of 400 uA (trials on the
 sparam, startup and headroom testbenches of ``signoff run`` at commit
-fa24607; the others were not run with the reference scaled). The lowest S21 at
-ff_hot_low sets the low side, and mu at ff_cold and the power at tt the high
-side, which reaches 1.5 %. The stack current follows the reference one for
-one, and nothing in the LNA trims it, so the tolerance of your reference
-adds directly to the spread of the gain and of mu. The measured comparison is
-in Reference current under Receiver figures, and the corner figures of the
-next section assume the PTAT reference.
+fa24607, the others not run with the reference scaled). The lowest S21 at
+ff_hot_low sets the low side, and mu at ff_cold and the power at tt the
+high side, which reaches 1.5 %. The stack current follows the reference one
+for one, and nothing in the LNA trims it, so the tolerance of your
+reference adds directly to the spread of the gain and of mu.
 
 Performance
 -----------
