@@ -8,7 +8,7 @@ elkloop headroom of every transistor
 * supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * LNA from its core and passives, loops tied, 50 ohm source, load through 100 pF

@@ -5,16 +5,16 @@ elkloop loop gain
 .include $ROOT/spice/reference.spice
 .option num_threads=1
 
-* supply, and the PTAT reference through an output stage for each copy, 400 uA at 27 C
+* supply, and the PTAT reference through an output stage for each copy
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-brefv ptatv 0 i = 400u * (temper + 273.15) / 300.15
+brefv ptatv 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xrefv irefv ptatv vdd vref ref_mirror
-brefn ptatn 0 i = 400u * (temper + 273.15) / 300.15
+brefn ptatn 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xrefn irefn ptatn vdd vref ref_mirror
-brefva ptatva 0 i = 400u * (temper + 273.15) / 300.15
+brefva ptatva 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xrefva irefva ptatva vdd vref ref_mirror
-brefna ptatna 0 i = 400u * (temper + 273.15) / 300.15
+brefna ptatna 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xrefna irefna ptatna vdd vref ref_mirror
 
 * V-V loop broken between sense and fbv, N2 loop closed

@@ -10,7 +10,7 @@ elkloop power-up
 .csparam tstop = 30u
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 vref vref 0 dc {vdd} pwl(0 0 100n {vdd})
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15 * min(max(v(vref) / {vdd}, 0), 1)
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15 * min(max(v(vref) / {vdd}, 0), 1)
 xref iref ptat vdd vref ref_mirror
 
 * quiet 50 ohm source, load coupled through 100 pF

@@ -6,10 +6,10 @@ elkloop two-tone intermodulation
 .option num_threads=1
 .option reltol=1e-5 abstol=1e-15 vntol=1e-10 chgtol=1e-18
 
-* supply, and the PTAT reference through its output stage, 400 uA at 27 C
+* supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * two tones from 50 ohm, amplitude is the open-circuit voltage of one tone

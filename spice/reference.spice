@@ -1,5 +1,8 @@
 * elkloop bench reference
 
+* PTAT reference current at 27 C, which the LNA's rows need within 0.4 %
+.param iref_27c = 400u
+
 * Output stage of a PTAT reference: the reference's current into a pfet diode on the
 * reference's own supply, mirrored 1:1 into the pin by a pfet on the LNA's supply.
 * 160/1 um keeps |Vdsat| near 0.35 V at tt, and its mismatch small.

@@ -8,7 +8,7 @@ elkloop N1 open loop
 * supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * both loops open, sense loaded by a replica of R2, Cf and R1, out by 50 ohm

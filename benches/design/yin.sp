@@ -8,7 +8,7 @@ elkloop input admittance below the band
 * supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * pin driven by an ideal source, port 2 at 50 ohm through 100 pF

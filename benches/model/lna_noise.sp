@@ -6,10 +6,10 @@ elkloop transistor LNA noise for the model
 .include @ROOT@/spice/reference.spice
 .option num_threads=1
 
-* supply, and the PTAT reference through its output stage, 400 uA at 27 C
+* supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * noiseless 50 ohm source and load, so that F is referred to 290 K

@@ -6,10 +6,10 @@ elkloop N1 block noise
 .include @ROOT@/spice/reference.spice
 .option num_threads=1
 
-* supply, and the PTAT reference through its output stage, 400 uA at 27 C
+* supply, and the PTAT reference through its output stage
 vdd vdd 0 dc {vdd}
 vref vref 0 dc {vdd}
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * input held by a voltage source for vn, fed by a current source for in
@@ -19,7 +19,7 @@ vin ins 0 dc 0 ac 1
 vfbvs fbvs 0 dc 0
 xopen ino outo senseo fbvo senseo irefo vdd 0 lna_open
 xrepo senseo repo 0 lna_feedback
-brefo ptato 0 i = 400u * (temper + 273.15) / 300.15
+brefo ptato 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xrefo irefo ptato vdd vref ref_mirror
 iin 0 ino dc 0 ac 1
 vfbvo fbvo 0 dc 0

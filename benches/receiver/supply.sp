@@ -8,7 +8,7 @@ elkloop supply to output
 * One rail feeds the LNA and the reference's mirror, so the ripple rides on both.
 vdd vdd 0 dc {vdd} ac 1
 vref vref 0 dc {vdd} ac 1
-bref ptat 0 i = 400u * (temper + 273.15) / 300.15
+bref ptat 0 i = {iref_27c} * (temper + 273.15) / 300.15
 xref iref ptat vdd vref ref_mirror
 
 * input terminated in 50 ohm, load coupled through 100 pF
