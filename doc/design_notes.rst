@@ -29,8 +29,10 @@ The figures name their run:
    each run on 2026-12-23 at commit 7ed2ae7, where a section quotes them
    before the real part. ``make sweep``, ``make sweep-schematic``, ``make
    noise-shares`` and ``make gate-noise`` were run again on 2026-12-24 at
-   commit 73b5fb3 (the circuit of b6c73e8) for that section and the tables below. ``make bias-loop``
-   is gone with the follower M7.
+   commit 73b5fb3 (the circuit of b6c73e8) for that section and the noise
+   and gate-resistance tables below, and ``make sweep`` and ``make
+   sweep-schematic`` once more at commit 8f9f5b5 for the corner sweep
+   tables. ``make bias-loop`` is gone with the follower M7.
 
 ``make model-iip3``
    ``make model-iip3`` of 2026-12-24 at commit af73720: the model testbench
@@ -1002,60 +1004,61 @@ value, which is 12.47 dB extracted. M3's margin and the room of the
 reference's output pfet must be at least 0.1 V, and the highest DC current
 density of the resistors at most 100 uA/um. The stack current is in mA. A
 combination is named by process, supply and temperature (ss_1v62_m40 is ss,
-1.62 V, -40 C). Both runs are of 2026-12-24 at commit 73b5fb3, the circuit
-of the real part.
+1.62 V, -40 C). Both runs are of 2026-12-24 at commit 8f9f5b5, the circuit
+with M5 at four fingers.
 
 Extracted core (``make sweep``):
 
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
-ss_1v62_m40_low  ss      1.62  -40    low      10.113     10.739 *   -12.257    1.1309 3.6407    3.1194   0.53273     0.71455     0.76805     0.55668     49.126            5.0669
-ss_1v62_m40_high ss      1.62  -40    high     11.139     12.272     -10.454    1.1662 3.5472    2.9465   0.52038     0.66564     0.75623     0.54641     50.249            5.1827
-ss_1v62_125_low  ss      1.62  125    low      10.481     11.315 *   -10.768    1.1395 5.1777 *  4.4753   0.40191     0.49894     0.65475     0.39623     85.479            8.8163
-ss_1v62_125_high ss      1.62  125    high     11.385     12.696     -8.9142 *  1.1748 5.1238 *  4.3003   0.37984     0.40725     0.64114     0.37821     87.078            8.9812
-ss_1v98_m40_low  ss      1.98  -40    low      10.196     11.286 *   -15.276    1.1306 3.531     3.0886   0.84545     0.73026     0.78317     0.91553     68.414            5.7205
-ss_1v98_m40_high ss      1.98  -40    high     11.193     12.644     -14.202    1.1665 3.4408    2.9128   0.83308     0.67677     0.76952     0.90514     56.237            5.8003
-ss_1v98_125_low  ss      1.98  125    low      10.709     11.831     -14.427    1.1394 5.049 *   4.426    0.70861     0.51351     0.67073     0.75404     92.858            9.5773
-ss_1v98_125_high ss      1.98  125    high     11.603     13.111     -11.977    1.1752 5.004 *   4.2429   0.68598     0.41588     0.65548     0.73572     94.157            9.7114
-ff_1v62_m40_low  ff      1.62  -40    low      10.622     11.874     -15.286    1.1307 3.4145    2.9395   0.63557     0.63848     0.6962      0.59764     53.281            5.3606
-ff_1v62_m40_high ff      1.62  -40    high     11.583     13.229     -14.706    1.1659 3.2726    2.7627   0.62171     0.58871     0.6826      0.58741     52.97             5.4633
-ff_1v62_125_low  ff      1.62  125    low      10.142     11.399 *   -12.571    1.139  4.9565    4.2725   0.48406     0.43646     0.58772     0.42785     88.467            9.1245
-ff_1v62_125_high ff      1.62  125    high     11.123     12.669     -10.218    1.1729 4.9101    4.1027   0.45625     0.3453      0.57196     0.40988     89.939            9.2763
-ff_1v98_m40_low  ff      1.98  -40    low      10.626     12.099     -10.195    1.1304 3.4351    2.9421   0.96697     0.64191     0.71111     0.95652     73.981            5.9597
-ff_1v98_m40_high ff      1.98  -40    high     11.574     13.311     -10.395    1.1658 3.2789    2.7551   0.95243     0.5886      0.69626     0.94617     58.432            6.0267
-ff_1v98_125_low  ff      1.98  125    low      11.064     11.829     -14.4      1.1388 4.8573    4.2382   0.80892     0.44322     0.60541     0.78572     94.732            9.7706
-ff_1v98_125_high ff      1.98  125    high     11.901     13.024     -12.869    1.1729 4.8113    4.0573   0.7795      0.34804     0.58818     0.76747     95.955            9.8968
+ss_1v62_m40_low  ss      1.62  -40    low      10.105     10.707 *   -12.133    1.1309 3.6504    3.1233   0.53334     0.71496     0.76805     0.55705     48.939            5.0476
+ss_1v62_m40_high ss      1.62  -40    high     11.137     12.261     -10.398    1.1662 3.5527    2.9479   0.52042     0.66568     0.75623     0.54644     50.236            5.1814
+ss_1v62_125_low  ss      1.62  125    low      10.48      11.315 *   -10.739    1.1395 5.1789 *  4.4736   0.40057     0.49794     0.65475     0.39545     85.87             8.8566
+ss_1v62_125_high ss      1.62  125    high     11.382     12.707     -8.9146 *  1.1748 5.1204 *  4.2952   0.37678     0.40423     0.64114     0.37638     87.923            9.0684
+ss_1v98_m40_low  ss      1.98  -40    low      10.19      11.262 *   -15.251    1.1306 3.5331    3.0919   0.84609     0.7307      0.78317     0.91591     68.414            5.6997
+ss_1v98_m40_high ss      1.98  -40    high     11.191     12.635     -14.129    1.1665 3.4458    2.9142   0.83313     0.67682     0.76952     0.90517     56.224            5.7989
+ss_1v98_125_low  ss      1.98  125    low      10.709     11.833     -14.382    1.1394 5.0502 *  4.4243   0.70721     0.51244     0.67073     0.75324     93.278            9.6207
+ss_1v98_125_high ss      1.98  125    high     11.606     13.123     -11.984    1.1752 5.0008 *  4.2377   0.68277     0.41265     0.65548     0.73386     95.065            9.805
+ff_1v62_m40_low  ff      1.62  -40    low      10.615     11.85      -15.26     1.1307 3.4167    2.9427   0.63619     0.63889     0.6962      0.59801     53.281            5.3398
+ff_1v62_m40_high ff      1.62  -40    high     11.582     13.221     -14.636    1.1659 3.2725    2.7639   0.62176     0.58875     0.6826      0.58743     52.957            5.4619
+ff_1v62_125_low  ff      1.62  125    low      10.148     11.401 *   -12.535    1.139  4.9575    4.2708   0.48259     0.43546     0.58772     0.42707     88.882            9.1672
+ff_1v62_125_high ff      1.62  125    high     11.161     12.684     -10.219    1.1729 4.9065    4.0975   0.45286     0.34229     0.57196     0.40805     90.832            9.3684
+ff_1v98_m40_low  ff      1.98  -40    low      10.621     12.082     -10.369    1.1304 3.4369    2.9449   0.96762     0.64236     0.71111     0.9569      73.981            5.9374
+ff_1v98_m40_high ff      1.98  -40    high     11.573     13.305     -10.462    1.1658 3.2788    2.7562   0.95247     0.58864     0.69626     0.94619     58.418            6.0252
+ff_1v98_125_low  ff      1.98  125    low      11.065     11.832     -14.419    1.1388 4.8583    4.2365   0.80738     0.44217     0.60541     0.78493     95.174            9.8162
+ff_1v98_125_high ff      1.98  125    high     11.904     13.039     -12.878    1.173  4.808     4.0522   0.77592     0.34486     0.58818     0.76561     96.906            9.9949
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 
 S11 misses at ss, 1.62 V, 125 C with high passives (-8.91 dB), the noise
 figure at the four combinations of ss at 125 C (5.00 to 5.18 dB), and the
 gain at 1.5 GHz at four combinations with low passives, most at ss, 1.62 V,
--40 C (1.73 dB below typical). All three stand in ``signoff/pending``. mu is
-at least 1.13, M3's margin at least 0.57 V, the reference's room at least
-0.38 V, and Rload carries at most 96 uA/um, at ff, 1.98 V, 125 C.
+-40 C (1.76 dB below typical). All three stand in ``signoff/pending``. mu is
+at least 1.13, M3's margin at least 0.57 V, M1's at least 0.38 V and the
+reference's room at least 0.38 V, all three least at ss, 1.62 V, 125 C with
+high passives, and Rload carries at most 97 uA/um, at ff, 1.98 V, 125 C.
 
 Schematic (``make sweep-schematic``):
 
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min    nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
-ss_1v62_m40_low  ss      1.62  -40    low      10.283     10.773 *   -16.361    1.131     3.6851    3.1257   0.53178     0.71354     0.7616      0.55652     49.553            5.1109
-ss_1v62_m40_high ss      1.62  -40    high     11.232     12.018     -16.562    1.1672    3.5526    2.9443   0.51948     0.66437     0.74943     0.54626     50.634            5.2224
-ss_1v62_125_low  ss      1.62  125    low      10.639     11.312     -16.192    1.1397    5.1092 *  4.4744   0.40006     0.49828     0.64851     0.39534     85.833            8.8528
-ss_1v62_125_high ss      1.62  125    high     11.469     12.419     -14.75     1.1761    4.9953    4.2873   0.37803     0.40641     0.63458     0.37732     87.383            9.0127
-ss_1v98_m40_low  ss      1.98  -40    low      10.339     10.958 *   -14.795    0.75517 * 3.6633    3.1069   0.84452     0.72938     0.77656     0.91536     68.826            5.7602
-ss_1v98_m40_high ss      1.98  -40    high     11.273     12.114     -18.468    0.44583 * 3.5232    2.9189   0.83219     0.67566     0.7625      0.90497     56.585            5.8361
-ss_1v98_125_low  ss      1.98  125    low      10.843     11.54      -17.744    1.1395    5.0606 *  4.4373   0.70672     0.51301     0.66423     0.75312     93.171            9.6097
-ss_1v98_125_high ss      1.98  125    high     11.677     12.597     -17.385    0.80101 * 4.9345    4.2386   0.68412     0.41523     0.64861     0.7348      94.43             9.7395
-ff_1v62_m40_low  ff      1.62  -40    low      10.739     11.471     -12.847    1.0643    3.5516    2.9684   0.63407     0.64119     0.70379     0.59564     52.796            5.2973
-ff_1v62_m40_high ff      1.62  -40    high     11.643     12.646     -16.566    0.80866 * 3.4061    2.7793   0.62021     0.59188     0.69021     0.58541     52.387            5.4032
-ff_1v62_125_low  ff      1.62  125    low      11.02      11.599     -15.418    1.1393    4.9152    4.2807   0.48136     0.43953     0.59432     0.42512     87.792            9.0548
-ff_1v62_125_high ff      1.62  125    high     11.788     12.657     -14.586    1.1744    4.8036    4.0972   0.45356     0.34894     0.57866     0.40715     89.293            9.2097
-ff_1v98_m40_low  ff      1.98  -40    low      10.715     11.488     -9.2751 *  0.24391 * 3.5715    2.9787   0.96554     0.6449      0.71938     0.95451     73.444            5.8864
-ff_1v98_m40_high ff      1.98  -40    high     11.62      12.602     -11.672    0.15401 * 3.4109    2.7765   0.95098     0.59208     0.70448     0.94415     57.768            5.9582
-ff_1v98_125_low  ff      1.98  125    low      11.186     11.791     -15.662    1.1391    4.8874    4.2574   0.80623     0.44654     0.61256     0.78296     93.983            9.6934
-ff_1v98_125_high ff      1.98  125    high     11.963     12.813     -16.245    1.1745    4.7609    4.06     0.7768      0.35194     0.59537     0.76471     95.25             9.8241
+ss_1v62_m40_low  ss      1.62  -40    low      10.271     10.75 *    -16.275    1.131     3.6905    3.1304   0.53315     0.71443     0.7616      0.55735     49.142            5.0685
+ss_1v62_m40_high ss      1.62  -40    high     11.227     12.008     -16.515    1.1672    3.5554    2.9468   0.52026     0.66506     0.74943     0.54674     50.411            5.1994
+ss_1v62_125_low  ss      1.62  125    low      10.64      11.314     -16.208    1.1397    5.1078 *  4.4731   0.3995      0.49787     0.64851     0.39501     85.994            8.8694
+ss_1v62_125_high ss      1.62  125    high     11.468     12.426     -14.776    1.1761    4.99      4.2826   0.37574     0.40418     0.63458     0.37594     88.011            9.0775
+ss_1v98_m40_low  ss      1.98  -40    low      10.329     10.942 *   -14.964    0.78741 * 3.668     3.1109   0.84593     0.73035     0.77656     0.9162      68.826            5.7148
+ss_1v98_m40_high ss      1.98  -40    high     11.269     12.106     -18.609    0.45741 * 3.5257    2.921    0.83299     0.6764      0.7625      0.90546     56.348            5.8117
+ss_1v98_125_low  ss      1.98  125    low      10.844     11.543     -17.762    1.1395    5.0591 *  4.4361   0.70612     0.51256     0.66423     0.75278     93.348            9.628
+ss_1v98_125_high ss      1.98  125    high     11.679     12.604     -17.436    0.78501 * 4.9291    4.2338   0.6817      0.41283     0.64861     0.7334      95.108            9.8094
+ff_1v62_m40_low  ff      1.62  -40    low      10.74      11.473     -12.831    1.0595    3.5511    2.9679   0.63392     0.64109     0.70379     0.59555     52.796            5.3022
+ff_1v62_m40_high ff      1.62  -40    high     11.647     12.653     -16.453    0.79341 * 3.4038    2.7774   0.6195      0.59125     0.69021     0.58498     52.602            5.4253
+ff_1v62_125_low  ff      1.62  125    low      11.023     11.611     -15.483    1.1393    4.9097    4.2758   0.47904     0.43798     0.59432     0.42388     88.439            9.1217
+ff_1v62_125_high ff      1.62  125    high     11.789     12.673     -14.65     1.1744    4.7947    4.0894   0.44933     0.34523     0.57866     0.40486     90.394            9.3233
+ff_1v98_m40_low  ff      1.98  -40    low      10.716     11.489     -9.2653 *  0.24137 * 3.5711    2.9783   0.96539     0.6448      0.71938     0.95442     73.444            5.8913
+ff_1v98_m40_high ff      1.98  -40    high     11.623     12.607     -11.614    0.14469 * 3.4089    2.7749   0.95025     0.59141     0.70448     0.94372     57.994            5.9815
+ff_1v98_125_low  ff      1.98  125    low      11.191     11.804     -15.544    1.1391    4.882     4.2527   0.8038      0.44492     0.61256     0.7817      94.671            9.7644
+ff_1v98_125_high ff      1.98  125    high     11.969     12.83      -16.335    1.1746    4.7521    4.0523   0.77236     0.34805     0.59537     0.76239     96.419            9.9447
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 
 The schematic lacks the core's drawn capacitance, for which the circuit is
