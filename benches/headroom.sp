@@ -53,12 +53,12 @@ xrd3c nrd3b 0 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 erx arx 0 xcore.xn2.s3 0 1
 xrx arx 0 0 sky130_fd_pr__res_high_po w=5.73 l=7.25
 erbx arbx 0 xcore.xbias.s5 0 1
-xrbx arbx 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.75
+xrbx arbx 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.65
 er4 ar4 0 vdd xcore.xbias.vb3 1
-xr4a ar4 nr4a 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
-xr4b nr4a nr4b 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
-xr4c nr4b nr4c 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
-xr4d nr4c 0 0 sky130_fd_pr__res_high_po w=1.41 l=26.6
+xr4a ar4 nr4a 0 sky130_fd_pr__res_high_po w=1.41 l=22.8
+xr4b nr4a nr4b 0 sky130_fd_pr__res_high_po w=1.41 l=22.8
+xr4c nr4b nr4c 0 sky130_fd_pr__res_high_po w=1.41 l=22.8
+xr4d nr4c 0 0 sky130_fd_pr__res_high_po w=1.41 l=22.8
 erx4 arx4 0 xcore.xbias.s4 0 1
 xrx4 arx4 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.3
 
@@ -69,8 +69,8 @@ let m2 = v(rd2) - v(rs2) - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
 let m3 = v(rd3) - v(rs3) - @m.xr3.msky130_fd_pr__nfet_01v8[vdsat]
 let room = v(rsp) - v(rdp) - abs(@m.xrp.msky130_fd_pr__pfet_01v8[vdsat])
 
-* stack current from the drop on Lpk's DC resistance (ind_q10, 2.1 nH)
-let stack = 1000 * v(vdd, pk) / (1.58269e8 * 2.1e-9 / 0.92868)
+* stack current from the drop on Lpk's DC resistance (ind_q10, 2.05 nH)
+let stack = 1000 * v(vdd, pk) / (1.58269e8 * 2.05e-9 / 0.92868)
 
 * DC current per um of width in each resistor, uA/um
 let rload_d = 1e6 * abs(i(eload)) / 5.73

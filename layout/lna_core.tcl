@@ -16,10 +16,10 @@ set devices {
     R1     res     5.73  2.1   42  {s1 vss}
     R2     res     5.73  2.1   6   {fbv mid}
     Rpd    res     5.73  1.45  4   {pd in}
-    Rbx    res     5.73  2.75  2   {s5 vss}
+    Rbx    res     5.73  2.65  2   {s5 vss}
     Rb1    res     0.69  20    1   {iref g1}
     Rb3    res     0.69  20    1   {vb3 g3}
-    R4     series  1.41  26.6  4   {vdd vb3}
+    R4     series  1.41  22.8  4   {vdd vb3}
     Rx4    res     1.41  11.3  1   {s4 vss}
     Rx     res     5.73  6.5   3   {s3 vss}
     Rd3a   series  5.73  16.4  3   {vdd d3}
@@ -43,7 +43,7 @@ set devices {
 
 # Rbx is 24 times R1, although M1 has only 16 times M5's fingers. The difference is
 # deliberate: M5 runs as a diode at a lower Vds than M1, and Rbx at 24 times R1 puts
-# the stack near 18.5 times the reference.
+# the stack near 18.3 times the reference.
 
 # M1's row: M5's fingers spread among M1's and MD's at both ends, in one guard ring
 # M5 sits in two groups of two fingers, each on a diffusion of its own, so that LVS sees

@@ -12,9 +12,9 @@ xlpd pd board ind_q10 l=43n
 xld d1 s2 ind_q10 l=50n
 * Lg with C1 and Cgs2 resonates near the top of the band
 xlg x g2 ind_q10 l=16n
-* Lpk is plain shunt peaking for the top of the band; 2.1 nH lifts the gain at 2.5 GHz for
+* Lpk is plain shunt peaking for the top of the band; 2.05 nH lifts the gain at 2.5 GHz for
 * the low-passive corners, and more takes mu at ff_cold below 1 on the stack current's tail
-xlpk vdd pk ind_q10 l=2.1n
+xlpk vdd pk ind_q10 l=2.05n
 
 * Winding capacitance of the off-chip parts, from the minimum self-resonance of a 0402
 * wire-wound series (0402HR), 1.93 GHz at 51 nH

@@ -32,10 +32,10 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=iref}
 N 220 30 220 50 {lab=s5}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s5}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {two legs in parallel, 113 ohm, 24 times R1 against 16 times in width. M5 runs as a diode at about 0.87 V, where M1 has about 1.05 V, so the stack runs near 18.5 times the reference} 340 220 0 0 0.25 0.25 {}
+T {two legs in parallel, 111 ohm, 24 times R1 against 16 times in width. M5 runs as a diode at about 0.87 V, where M1 has about 1.05 V, so the stack runs near 18.3 times the reference} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=Rbx[0]
 W=5.73
-L=2.75
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 160 250 0 0 {name=l7 lab=vss}
 T {second leg} 340 470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=Rbx[1]
 W=5.73
-L=2.75
+L=2.65
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -117,10 +117,10 @@ N 200 1530 200 1550 {lab=vss}
 C {lab_pin.sym} 200 1550 3 0 {name=l21 lab=vss}
 N 160 1500 180 1500 {lab=vss}
 C {lab_pin.sym} 160 1500 0 0 {name=l22 lab=vss}
-T {four legs in series, about 25.5 kohm from VDD, set the N2 current. It rises with the supply, which is high at the cold corners and low at the hot ones. Less N2 current keeps mu at ff_cold above 1 for 7 % more stack current} 340 1720 0 0 0.25 0.25 {}
+T {four legs in series, about 22 kohm from VDD, set the N2 current. It rises with the supply, which is high at the cold corners and low at the hot ones. Less N2 current holds mu at ff_cold above 1 on the stack current's tail, and more of that costs IIP3 at ff_cold} 340 1720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1750 0 0 {name=R4[0]
 W=1.41
-L=26.6
+L=22.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 160 1750 0 0 {name=l25 lab=vss}
 T {second leg} 340 1970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2000 0 0 {name=R4[1]
 W=1.41
-L=26.6
+L=22.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 160 2000 0 0 {name=l28 lab=vss}
 T {third leg} 340 2220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2250 0 0 {name=R4[2]
 W=1.41
-L=26.6
+L=22.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -159,7 +159,7 @@ C {lab_pin.sym} 160 2250 0 0 {name=l31 lab=vss}
 T {fourth leg} 340 2470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 2500 0 0 {name=R4[3]
 W=1.41
-L=26.6
+L=22.8
 model=res_high_po
 spiceprefix=X
 mult=1}
