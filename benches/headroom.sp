@@ -51,7 +51,7 @@ xrd3a ard3 nrd3a 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrd3b nrd3a nrd3b 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrd3c nrd3b 0 0 sky130_fd_pr__res_high_po w=5.73 l=16.4
 erx arx 0 xcore.xn2.s3 0 1
-xrx arx 0 0 sky130_fd_pr__res_high_po w=5.73 l=7.25
+xrx arx 0 0 sky130_fd_pr__res_high_po w=5.73 l=6.5
 erbx arbx 0 xcore.xbias.s5 0 1
 xrbx arbx 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.65
 er4 ar4 0 vdd xcore.xbias.vb3 1
