@@ -45,8 +45,9 @@ Condition               Range
 ======================  ======================================================
 VDD                     1.62 to 1.98 V
 Temperature             -40 to 125 C
-Reference current       400 uA at 27 C within 0.4 %, proportional to absolute
-                        temperature, ramping with VDD
+Reference current       400 uA at 27 C, proportional to absolute temperature,
+                        ramping with VDD (see Bias reference for its
+                        tolerance)
 Reference source room   at least 0.1 V of Vsd - |Vdsat| above its saturation
                         with the pin at 0.85 to 0.90 V
 Package ground          50 pH from the chip's ground to the board's
@@ -56,11 +57,11 @@ Source                  50 ohm
 Load                    50 ohm through at least 100 pF
 ======================  ======================================================
 
-The stack current is about 18 times the reference (7.2 mA at tt), and N2
-runs at about 0.8 mA from a bias branch of its own fed from VDD (0.88 mA at
+The stack current is about 18 times the reference (7.3 mA at tt), and N2
+runs at about 0.8 mA from a bias branch of its own fed from VDD (0.87 mA at
 ff_cold, 0.63 mA at ff_hot). The testbenches feed the reference through the
 output stage of ``spice/reference.spice``, a 160/1 um pfet_01v8 mirror on
-VDD, whose room is at least 0.40 V at every corner.
+VDD, whose room is at least 0.39 V at every corner.
 
 The match is tuned for a package with 50 pH of ground inductance, for
 example flip-chip bumps on a laminate with four ground bumps in parallel.
@@ -71,10 +72,12 @@ falls to 0.52 at 350 pH (trials in the design notes).
 Operating points
 ----------------
 
-With nominal devices (``signoff run`` of 2026-12-24 at commit fa24607,
+With nominal devices (``signoff run`` of 2026-12-25 at commit cbc56b4,
 headroom and startup testbenches, extracted core). M3's current is read from
-Rx, the margins are Vds - Vdsat, and the reference room is the output pfet's
-Vsd - \|Vdsat\|. ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low (ff,
+Rx in ``signoff sim`` of the headroom testbench at commit c044dc3, whose
+replica of Rx has the drawn legs; the other columns are the same in both
+runs. The margins are Vds - Vdsat, and the reference room is the output
+pfet's Vsd - \|Vdsat\|. ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low (ff,
 1.62 V, 125 C) have low resistors and MIM capacitors, and hold the least
 gain.
 
@@ -82,13 +85,13 @@ gain.
 Corner       Stack       M3          V(iref)   M1        M2        M3          Reference   Supply
              current     current               margin    margin    margin      room        power
 ===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
-tt           7.18 mA     0.82 mA     0.87 V    0.68 V    0.57 V    0.69 V      0.68 V      15.34 mW
-ss_cold      5.80 mA     0.82 mA     0.89 V    0.83 V    0.68 V    0.77 V      0.91 V      13.97 mW
-ff_cold      6.03 mA     0.88 mA     0.85 V    0.95 V    0.59 V    0.70 V      0.95 V      14.56 mW
-ff_hot       9.37 mA     0.63 mA     0.89 V    0.45 V    0.34 V    0.57 V      0.41 V      17.21 mW
-ss_hot_low   8.86 mA     0.76 mA     0.90 V    0.40 V    0.50 V    0.65 V      0.40 V      16.61 mW
-ss_cold_low  5.05 mA     0.75 mA     0.87 V    0.53 V    0.71 V    0.77 V      0.56 V      10.08 mW
-ff_hot_low   9.17 mA     0.82 mA     0.87 V    0.48 V    0.44 V    0.59 V      0.43 V      17.24 mW
+tt           7.29 mA     0.80 mA     0.87 V    0.67 V    0.56 V    0.80 V      0.68 V      15.36 mW
+ss_cold      5.89 mA     0.80 mA     0.89 V    0.83 V    0.67 V    0.90 V      0.90 V      13.94 mW
+ff_cold      6.12 mA     0.87 mA     0.85 V    0.95 V    0.59 V    0.82 V      0.94 V      14.55 mW
+ff_hot       9.53 mA     0.63 mA     0.89 V    0.45 V    0.34 V    0.67 V      0.40 V      17.35 mW
+ss_hot_low   8.98 mA     0.73 mA     0.90 V    0.40 V    0.49 V    0.76 V      0.39 V      16.65 mW
+ss_cold_low  5.11 mA     0.73 mA     0.88 V    0.53 V    0.71 V    0.86 V      0.56 V      10.03 mW
+ff_hot_low   9.30 mA     0.82 mA     0.87 V    0.48 V    0.43 V    0.68 V      0.42 V      17.30 mW
 ===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
 
 The power row holds at tt only. Hot, the PTAT reference raises the stack
@@ -105,55 +108,61 @@ when hot and keeps little S11 margin when cold. The measured comparison is
 in Reference current under Receiver figures, and the corner figures of the
 next section assume the PTAT reference.
 
-Every row that the LNA meets holds at every corner, with the sign-off's
-mismatch samples, for a reference within 0.4 % of 400 uA (trials on the
-sparam, startup and headroom testbenches of ``signoff run`` at commit
-fa24607, the others not run with the reference scaled). The lowest S21 at
-ff_hot_low sets the low side, and mu at ff_cold and the power at tt the
-high side, which reaches 1.5 %. The stack current follows the reference one
-for one, and nothing in the LNA trims it, so the tolerance of your
-reference adds directly to the spread of the gain and of mu.
+At 400 uA the lowest S21 at the low-passive crossings misses 10 dB on a
+few mismatch samples (see Limitations), and no other reference value mends
+it: the gain at those crossings needs more current, and mu at ff_cold and
+the power at tt need less. Every row that the LNA meets at 400 uA still
+holds for a reference from 1 % below to 1 % above it, and mu at ff_cold
+and the power at tt fail at 2 % above (trials on the sparam, startup and
+headroom testbenches of ``signoff run`` at commit cbc56b4, the others not
+run with the reference scaled). Over that range the samples below 10 dB at
+the crossings number 20 at 1 % below and 1 at 1 % above, of 400. The stack
+current follows the reference one for one, and nothing in the LNA trims it,
+so the tolerance of your reference adds directly to the spread of the gain
+and of mu.
 
 Performance
 -----------
 
 The transistor figures are from ``signoff run signoff/elkloop.toml`` of
-2026-12-24 at commit fa24607 on the extracted core. Typical is tt (1.8 V,
+2026-12-25 at commit cbc56b4 on the extracted core. Typical is tt (1.8 V,
 27 C) with nominal devices, or the range of the 16 mismatch samples at tt
 where the row runs with mismatch only. The range is over the five locked
 corners tt, ss_cold, ff_cold, ff_hot and ss_hot_low, each with 16 mismatch
 samples, and over ss_cold_low and ff_hot_low for the rows that run there
 without a corner list. Two more rows hold the lowest S21 at ss_cold_low and
-ff_hot_low over 16 samples each, and mu at ff_cold over 200 samples. The
+ff_hot_low over 200 samples each, and mu at ff_cold over 300 samples. The
 model figures come from the same run's model testbench.
 
 ==============================  ===================  ===================  ==========================  =========
 Parameter                       Typical              Range                Limit                       View
 ==============================  ===================  ===================  ==========================  =========
-S21, 0.5 to 2.5 GHz, lowest     11.3 dB              10.4 dB, and 10.0    at least 10 dB              extracted
-                                                     dB at ff_hot_low
-S21 at 1.5 GHz                  12.5 dB              11.3 to 13.4 dB      within 1 dB of typical      extracted
-                                                                          (missed, 1.21 dB below)
-S11, 0.5 to 2.5 GHz, highest    -14.3 to -15.0 dB    -9.5 dB              at most -10 dB (missed)     extracted
-Noise figure, band, highest     4.02 to 4.07 dB      5.20 dB              at most 5 dB (missed)       extracted
-Noise figure at 1 GHz           3.47 dB                                   3.5 dB (stretch)            extracted
-IIP3, tones 1.45 and 1.55 GHz   -8.8 to -9.2 dBm     -11.3 to -8.8 dBm    at least -12 dBm            extracted
-IIP3 across the band, lowest    -16.6 dBm                                 -8 dBm (stretch, missed)    model
-Supply power                    15.1 to 15.8 mW                           at most 16 mW               extracted
+S21, 0.5 to 2.5 GHz, lowest     11.4 dB              10.6 dB, and 9.86    at least 10 dB (missed at   extracted
+                                                     dB at ss_cold_low    the crossings)
+                                                     over 200 samples
+S21 at 1.5 GHz                  12.6 dB              11.4 to 13.5 dB      within 1 dB of typical      extracted
+                                                                          (missed, 1.25 dB below)
+S11, 0.5 to 2.5 GHz, highest    -13.7 to -14.6 dB    -9.5 dB              at most -10 dB (missed)     extracted
+Noise figure, band, highest     3.98 to 4.02 dB      5.15 dB              at most 5 dB (missed)       extracted
+Noise figure at 1 GHz           3.43 dB                                   3.5 dB (stretch)            extracted
+IIP3, tones 1.45 and 1.55 GHz   -9.5 to -9.8 dBm     -11.9 to -9.2 dBm    at least -12 dBm            extracted
+IIP3 across the band, lowest    -16.7 dBm                                 -8 dBm (stretch, missed)    model
+Supply power                    15.0 to 15.8 mW                           at most 16 mW               extracted
 Start-up settling               1.1 us               1.5 us               at most 10 us               extracted
-Rollett mu, 10 MHz to 10 GHz    1.15                 1.10, and 1.05 over  above 1                     extracted
-                                                     200 samples at
+Rollett mu, 10 MHz to 10 GHz    1.15                 1.10, and 1.04 over  above 1                     extracted
+                                                     300 samples at
                                                      ff_cold
 Loop phase margin               91 deg               77 deg               at least 45 deg             extracted
-Loop gain margin                9.6 dB               7.5 dB               at least 6 dB               extracted
-M3's Vds - Vdsat                0.69 V               0.57 V               at least 0.1 V              extracted
-Reference room                  0.68 V               0.40 V               at least 0.1 V              extracted
-Resistor DC density, highest    70 uA/um             91 uA/um (Rload)     at most 100 uA/um           extracted
-Model S21 error at 1.5 GHz      0.19 to 0.22 dB      0.26 dB              at most 0.5 dB              model
+Loop gain margin                9.6 dB               7.4 dB               at least 6 dB               extracted
+M3's Vds - Vdsat                0.80 V               0.67 V               at least 0.1 V              extracted
+Reference room                  0.68 V               0.39 V               at least 0.1 V              extracted
+Resistor DC density, highest    71 uA/um             92 uA/um (Rload)     at most 100 uA/um           extracted
+Model S21 error at 1.5 GHz      0.18 to 0.23 dB      0.27 dB              at most 0.5 dB              model
 ==============================  ===================  ===================  ==========================  =========
 
-S11 misses at ff_cold on seven of its 16 samples (-11.1 to -9.5 dB), and the
-noise figure at ss_hot_low on all of them. M1's gate resistance, which the
+S11 misses at ff_cold on six of its 16 samples (-11.6 to -9.5 dB) and at
+ff_hot on seven (-10.2 to -9.9 dB), and the noise figure at ss_hot_low on
+all of its samples. M1's gate resistance, which the
 extraction leaves out, adds about 0.17 dB to the noise figure at ss_hot_low
 (5.35 dB nominal, trial on the core of commit b6c73e8). The limitations
 below give the reasons.
@@ -195,7 +204,7 @@ does. The target prints a ``run:`` line (target, commit, clean or modified
 tree, and the view of the core) and its figures as ``name = value``, and
 writes the plot shown into ``doc/`` with the run in its title. The targets
 are not part of sign-off, and no row judges them. Every figure below comes
-from ``make receiver`` at commit fa24607 with a clean tree on the extracted
+from ``make receiver`` at commit cbc56b4 with a clean tree on the extracted
 core (capacitance only).
 
 ==============================  ================================================
@@ -224,8 +233,8 @@ point is interpolated between the levels on either side of it.
 =================  ==========  ===========  =========  ==============================
 Small-signal gain  Input P1dB  Output P1dB  View       Run
 =================  ==========  ===========  =========  ==============================
-12.44 dB           -20.6 dBm   -9.2 dBm     extracted  ``make receiver-compression``,
-                                                       fa24607
+12.58 dB           -20.6 dBm   -9.0 dBm     extracted  ``make receiver-compression``,
+                                                       cbc56b4
 =================  ==========  ===========  =========  ==============================
 
 The gain begins to fall well below the 1 dB point, by 0.2 dB at -26 dBm and
@@ -245,12 +254,12 @@ coupling.
 Parameter               Value                View       Run
 ======================  ===================  =========  ==========================
 S22, highest            -4.7 dB              extracted  ``make receiver-ports``,
-                                                        fa24607
-S12, highest            -29.2 dB             extracted  same
-S21                     11.26 to 13.10 dB    extracted  same
-Flatness                1.83 dB              extracted  same
-Mean group delay        250 ps               extracted  same
-Group-delay variation   155 ps               extracted  same
+                                                        cbc56b4
+S12, highest            -29.5 dB             extracted  same
+S21                     11.36 to 13.26 dB    extracted  same
+Flatness                1.90 dB              extracted  same
+Mean group delay        251 ps               extracted  same
+Group-delay variation   154 ps               extracted  same
 ======================  ===================  =========  ==========================
 
 The output is not matched. S22 is highest at the bottom of the band and
@@ -266,14 +275,14 @@ An AC source of 1 V rides on VDD and on the reference mirror's supply, as on
 one shared rail. The input is terminated in 50 ohm and the output drives
 50 ohm through 100 pF. The transfer is v(load) over the ripple. Relative to
 S21 it is the ripple referred to the input as an incident wave, so a figure
-of -24.5 dB means that a 1 mV ripple looks like 60 uV arriving at the input.
+of -24.7 dB means that a 1 mV ripple looks like 58 uV arriving at the input.
 
 =========  ================  ========  ================  =========  ============================
 Frequency  Supply to output  S21       Relative to S21   View       Run
 =========  ================  ========  ================  =========  ============================
-10 MHz     -12.1 dB          -6.2 dB   -5.9 dB           extracted  ``make receiver-supply``,
-                                                                    fa24607
-1.5 GHz    -12.1 dB          12.5 dB   -24.5 dB          extracted  same
+10 MHz     -12.1 dB          -6.1 dB   -6.0 dB           extracted  ``make receiver-supply``,
+                                                                    cbc56b4
+1.5 GHz    -12.0 dB          12.6 dB   -24.7 dB          extracted  same
 =========  ================  ========  ================  =========  ============================
 
 At 10 MHz the LNA has no gain for the signal, so supply ripple there reaches
@@ -296,33 +305,33 @@ with the 35 or 75 ohm source at 1.5 GHz by more than 0.1 dB.
 =========  =======  ================  ========  ==============  =========
 Frequency  NFmin    Gamma_opt         Rn        NF from 50 ohm  View
 =========  =======  ================  ========  ==============  =========
-0.5 GHz    3.91 dB  0.098 at -10 deg  36.9 ohm  3.96 dB         extracted
-1.0 GHz    3.27 dB  0.221 at 83 deg   28.6 ohm  3.47 dB         extracted
-1.5 GHz    3.08 dB  0.348 at 114 deg  21.1 ohm  3.57 dB         extracted
-2.0 GHz    3.05 dB  0.425 at 138 deg  13.9 ohm  3.77 dB         extracted
-2.5 GHz    3.39 dB  0.407 at 159 deg  10.9 ohm  4.04 dB         extracted
+0.5 GHz    3.88 dB  0.103 at -9 deg   36.7 ohm  3.92 dB         extracted
+1.0 GHz    3.23 dB  0.224 at 82 deg   28.4 ohm  3.43 dB         extracted
+1.5 GHz    3.04 dB  0.349 at 113 deg  20.9 ohm  3.53 dB         extracted
+2.0 GHz    3.02 dB  0.425 at 137 deg  13.8 ohm  3.73 dB         extracted
+2.5 GHz    3.36 dB  0.405 at 159 deg  10.8 ohm  4.00 dB         extracted
 =========  =======  ================  ========  ==============  =========
 
-All rows come from ``make receiver-noise`` at fa24607. The fit meets its own
+All rows come from ``make receiver-noise`` at cbc56b4. The fit meets its own
 seven sources within 0.001 dB, and the check at 1.5 GHz gives:
 
 ======  ==========  ============  =========
 Source  Direct      From the fit  View
 ======  ==========  ============  =========
-35 ohm  3.509 dB    3.509 dB      extracted
-75 ohm  3.962 dB    3.963 dB      extracted
+35 ohm  3.477 dB    3.478 dB      extracted
+75 ohm  3.917 dB    3.917 dB      extracted
 ======  ==========  ============  =========
 
 Gamma_opt moves away from 50 ohm towards the top of the band, where a 50 ohm
-source costs up to 0.75 dB against NFmin. The noise figure from 50 ohm
-agrees with the noise testbench of sign-off (3.47 dB at 1 GHz and 4.04 dB at
+source costs up to 0.74 dB against NFmin. The noise figure from 50 ohm
+agrees with the noise testbench of sign-off (3.43 dB at 1 GHz and 4.00 dB at
 2.5 GHz in the run of ``make typical`` at the same commit).
 
 ``make typical`` fits the same noise parameters and writes them after the
 S-parameters of ``build/typical/elkloop_tt.s2p`` as a Touchstone 1.0 noise
 block (frequency, NFmin in dB, the magnitude and angle of Gamma_opt, and Rn
 normalised to 50 ohm), so that RF tools read them. It fails on the same
-0.1 dB check. Run at fa24607 on the extracted core, it gave the same
+0.1 dB check. Run at cbc56b4 on the extracted core, it gave the same
 35 and 75 ohm figures as the table above.
 
 .. image:: receiver_noise.png
@@ -338,13 +347,13 @@ of its value at 400 uA and S11 stays at most -10 dB across the band.
 Window           S21 at 1.5 GHz per     Limited by          View       Run
                  10 % of reference
 ===============  =====================  ==================  =========  ===============================
-354 to 476 uA    0.36 dB                S21 on both sides   extracted  ``make receiver-reference``,
-                                                                       fa24607
+354 to 477 uA    0.35 dB                S21 on both sides   extracted  ``make receiver-reference``,
+                                                                       cbc56b4
 ===============  =====================  ==================  =========  ===============================
 
 At tt, a reference of 400 uA within 11 % holds S21 within 0.5 dB. S11
-alone stays at most -10 dB from about 280 to 600 uA. The supply current is
-18.6 times the reference plus about 1.1 mA, including the reference's own
+alone stays at most -10 dB from about 285 to 620 uA. The supply current is
+19.0 times the reference plus about 0.9 mA, including the reference's own
 branch. The rows at the other corners need a much closer reference (see
 Bias reference).
 
@@ -355,16 +364,16 @@ run). The reference column gives the current at that temperature.
 Temperature  Kind      Reference  S11,         S21,         S21 at 1.5 GHz  Supply current
                                   highest      lowest
 ===========  ========  =========  ===========  ===========  ==============  ==============
--40 C        PTAT      311 uA     -15.9 dB     11.07 dB     12.36 dB        6.82 mA
--40 C        constant  400 uA     -10.5 dB     11.31 dB     13.10 dB        8.49 mA
-27 C         either    400 uA     -14.6 dB     11.26 dB     12.47 dB        8.52 mA
-125 C        PTAT      531 uA     -12.6 dB     11.47 dB     12.61 dB        10.97 mA
-125 C        constant  400 uA     -10.0 dB     9.80 dB      11.52 dB        8.54 mA
+-40 C        PTAT      311 uA     -15.7 dB     11.17 dB     12.51 dB        6.80 mA
+-40 C        constant  400 uA     -10.9 dB     11.40 dB     13.25 dB        8.51 mA
+27 C         either    400 uA     -14.2 dB     11.36 dB     12.61 dB        8.53 mA
+125 C        PTAT      531 uA     -12.2 dB     11.56 dB     12.74 dB        11.02 mA
+125 C        constant  400 uA     -9.8 dB      9.91 dB      11.66 dB        8.54 mA
 ===========  ========  =========  ===========  ===========  ==============  ==============
 
 Hot, a constant reference drops the lowest S21 below the 10 dB that the
-specification asks for and leaves S11 at the -10 dB limit. Cold, it leaves
-S11 with 0.5 dB of margin. This is why the LNA asks for a PTAT reference.
+specification asks for and S11 above the -10 dB limit. Cold, it leaves
+S11 with 0.9 dB of margin. This is why the LNA asks for a PTAT reference.
 
 .. image:: receiver_reference.png
 
@@ -379,7 +388,7 @@ a Q of 10 from 0.5 to 2.5 GHz. Their pads and terminals are estimated in
 Name   Value    Place                            Realisation
 =====  =======  ===============================  ==============================
 Lb     4.25 nH  pin to Cin                       on-chip spiral
-Lpk    2 nH     VDD to Rload (shunt peaking)     on-chip spiral
+Lpk    2.05 nH  VDD to Rload (shunt peaking)     on-chip spiral
 Lg     16 nH    C1 to M2's gate                  large spiral, low self-resonance
 Ld     50 nH    M1's drain to M2's source        off-chip part, through two pads
 Lpd    43 nH    Rpd to the board's ground        off-chip part, through one pad
@@ -396,7 +405,7 @@ choose a part with more.
 Layout
 ------
 
-The drawn core measures 783 x 499 um (390,740 um2). It holds every transistor,
+The drawn core measures 783 x 502 um (392,940 um2). It holds every transistor,
 resistor and MIM capacitor, and no inductor. M5's four fingers sit among M1's
 64 in one diffusion row and one guard ring (16, two of M5, 32, two of M5 and
 16 fingers), each pair on a diffusion of its own, with dummy fingers at both
@@ -459,7 +468,7 @@ Band 0.5 to 2.5 GHz                 SKY130's nfet_01v8 is slower than the publis
 1.8 V supply                        The current-reuse stack needs the headroom. M2's
                                     gate sits at VDD, and its Vds is Vgs2 less the
                                     drop on Rload and Lpk, lowest at ff_hot.
-Stack current 7.2 mA, not 3.2 mA    M1 was doubled to 64 fingers and R1 lowered to
+Stack current 7.3 mA, not 3.2 mA    M1 was doubled to 64 fingers and R1 lowered to
                                     4.6 ohm for the noise figure and the gain at the
                                     hot corners. The power is near 15 mW against
                                     about 8 mW in the original budget.
@@ -495,20 +504,25 @@ Limitations
 With the real surroundings in place (the pads, the winding capacitance of
 the off-chip parts and the package's ground), the input match and the noise
 figure at the top of the band no longer both hold at every corner. S11
-reaches -9.5 dB at ff_cold on some mismatch samples, where the amplifier
-sits near mu of 1, and -8.9 dB at ss, 1.62 V, 125 C with high passives in
-the corner sweep. The noise figure is 5.2 dB at 125 C with ss
-devices, and about 0.17 dB more with M1's gate resistance, which neither the
-kit's device cards nor the extraction carry. S21 at 1.5 GHz spreads from
-1.21 dB below to 0.91 dB above its typical value over the corners, against
-1 dB. The model's IIP3 falls below -8 dBm above about 0.8 GHz and reads 1.4 to
-4.6 dB below the transistors at 1.5 GHz. All of them are listed in
-``signoff/pending`` with their analysis. S21 at typical lies between 11.3 and
-13.1 dB across the band.
+reaches -9.5 dB at ff_cold and -9.9 dB at ff_hot on some mismatch samples,
+and -8.5 dB at ss, 1.62 V, 125 C with high passives in the corner sweep.
+The noise figure is 5.15 dB at 125 C with ss devices, and about 0.17 dB
+more with M1's gate resistance, which neither the kit's device cards nor
+the extraction carry. S21 at 1.5 GHz spreads from 1.25 dB below to 0.88 dB
+above its typical value over the corners, against 1 dB. The model's IIP3
+falls below -8 dBm above about 0.8 GHz and reads 1.4 to 4.6 dB below the
+transistors at 1.5 GHz. All of them are listed in ``signoff/pending`` with
+their analysis. S21 at typical lies between 11.4 and 13.3 dB across the
+band.
 
-The lowest S21 at ff_hot_low keeps only 0.03 dB above 10 dB on its worst
-mismatch sample, and mu at ff_cold 0.05 above 1 over 200 samples, so the
-reference must hold 400 uA within 0.4 % (see Bias reference).
+The gain is not met at every part: at the low-passive crossings the lowest
+S21 falls below 10 dB on the mismatch samples with the least stack
+current, 9.86 dB at ss_cold_low (three of 200 samples) and 9.998 dB at
+ff_hot_low (one of 200), at 2.5 GHz, against 10.23 and 10.33 dB with
+nominal devices. The gain there needs more stack current, while mu at
+ff_cold, which keeps 0.04 above 1 over 300 samples, and the power at tt
+need less, and no reference value gives both (see Bias reference). The row
+stands in ``signoff/pending`` with its analysis and the attempts made on it.
 
 The match is tuned for 50 pH of ground inductance. A package with much less
 or much more costs S11 at the hot corners or at ff_cold (see Operating

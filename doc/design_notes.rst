@@ -16,7 +16,8 @@ The figures name their run:
    earlier sections the run of 2026-12-23 at commit 7ed2ae7. Figures of the
    landed core before the band-top revision come from the same command at
    commit 143eff4, with the corners of that time (ff_hot_low in place of
-   ss_hot_low).
+   ss_hot_low). The section on the mismatch tail quotes the runs of
+   commits fa24607 (2026-12-24), 8cf1ddb and cbc56b4 (2026-12-25).
 
 ``signoff sim``
    ``signoff sim signoff/elkloop.toml BENCH --corner CORNER --samples 0``,
@@ -31,8 +32,8 @@ The figures name their run:
    noise-shares`` and ``make gate-noise`` were run again on 2026-12-24 at
    commit 73b5fb3 (the circuit of b6c73e8) for that section and the noise
    and gate-resistance tables below, and ``make sweep`` and ``make
-   sweep-schematic`` once more at commit 8f9f5b5 for the corner sweep
-   tables. ``make bias-loop`` is gone with the follower M7.
+   sweep-schematic`` at commit 8f9f5b5 and again on 2026-12-25 at commit
+   cbc56b4 for the corner sweep tables. ``make bias-loop`` is gone with the follower M7.
 
 ``make model-iip3``
    ``make model-iip3`` of 2026-12-24 at commit af73720: the model testbench
@@ -553,6 +554,113 @@ The reference's tolerance
    as far as these testbenches show, and the crossings' 0.03 dB sets the
    low side.
 
+The stack current's tail
+   The rows above ran 16 samples at the crossings and 200 at ff_cold. Run
+   over 200 samples at each crossing and 300 at ff_cold (``signoff sim`` at
+   commit 4717b7f, the circuit of 83f6462), S21 fell below 10 dB on 14
+   samples at ss_cold_low (9.65 dB at sample 56, 10.10 dB nominal) and on
+   18 at ff_hot_low (9.86 dB, 10.15 dB nominal), and mu at ff_cold on one
+   (0.987 at sample 267, which carries 6.9 % more stack current than
+   nominal). At the crossings the gain at 2.5 GHz follows the stack current
+   by about 0.07 dB per percent, and with nominal devices mu at ff_cold
+   falls below 1 at about 6.5 % more. Both rows need margin against the
+   spread rather than a narrower spread, which M5's area at M1's density
+   buys only with more reference current, and the power at tt has no room
+   for that.
+
+   The crossings and ff_cold differ in supply (1.62 against 1.98 V) and in
+   passives (low against high), and tt lies between them on both. The stack
+   current rises by 8.4 % from 1.62 to 1.98 V at tt, 7.1 % of it through
+   M1's own Vds (its drain follows VDD - Vgs2) and the rest through the
+   reference's pfet. Trials on copies of the ``signoff sim`` decks, with
+   nominal devices and the worst samples of that run:
+
+   - A stack current free of the supply, from an ideal reference scaled by
+     1 - 0.233 (VDD - 1.8 V): the worst crossing sample rose from 9.65 to
+     10.07 dB and mu at ff_cold from 0.987 to 1.122, and the lowest S21 at
+     ss_cold_low moved to 0.5 GHz, where the current barely acts. No circuit
+     was found that does this within the power. A sink that draws a
+     supply-dependent current from iref needs 80 to 100 uA at tt, with the
+     reference raised to match. A sink mirrored from N2's bias branch
+     follows the resistor corner and the temperature as well, and took the
+     worst crossing sample to 9.20 dB (1.6 times the branch's current, the
+     reference at 480 uA). M5 cannot copy M1's Vds, because the reference's
+     pfet needs the room above the pin at 1.62 V.
+   - N2 biased from M5's gate through Rb3, with R4, M4 and Rx4 removed. N2's
+     current then follows the PTAT reference and not the supply: mu at
+     ff_cold rose to 1.131 and S11 improved at every corner, but the gain
+     at 2.5 GHz at ss_cold_low fell (9.38 dB), the noise figure at ff_hot
+     reached 5.01 dB and the fall of S21 at 1.5 GHz grew by 0.13 dB. Left
+     out.
+   - A reference that follows the poly corner as 1/R to the power 0.5, as a
+     delta-Vbe over R source does in part: 10.13 dB at the crossings and mu
+     of 1.166, but S11 at ff_hot of -9.61 dB, Rload 8 % denser at the
+     low-passive corners, and a different demand on the reference. Left
+     out.
+   - Lpk, Lb, Lg, Ld and Lpd one at a time, and Lb against Lpk: Lpk trades
+     about 1.3 dB of the worst crossing sample per nH against 0.43 of mu at
+     ff_cold, Lb does the same with S11 at the hot corners as well, and no
+     point held both rows.
+   - Less N2 current (R4 longer) raises mu at ff_cold and lowers the noise
+     figure at the hot corners, costs S11 there, and frees supply current
+     that Rbx can give to the stack. With R4's legs at 26.6 um, Rbx's at
+     2.75 um and Lpk at 2.1 nH, ``signoff run`` of commit 8cf1ddb met mu at
+     ff_cold (1.048 over 300 samples) and left 5 of 200 samples below 10 dB
+     at ss_cold_low, but IIP3 at ff_cold fell from -11.3 to -12.27 dBm,
+     below the -12 dBm row, on 14 of its 16 samples. Trials on that run's
+     two-tone decks gave -11.60, -11.78 and -12.03 dBm with R4's legs at
+     21.5, 22.8 and 24.7 um. N2's current at ff_cold sets IIP3 there as
+     well as mu, which bounds this lever.
+
+The repair
+   R4's four legs go from 19 to 22.8 um (about 22 kohm), Rbx's two legs
+   from 2.5 to 2.65 um (about 24 times R1) and Lpk from 2 to 2.05 nH. N2
+   loses about 11 % of its current, the stack gains about 1.5 % at tt
+   for the same supply power, and Lpk spends part of the margin that mu
+   gains at ff_cold on the gain at 2.5 GHz. Trials on the decks of
+   8cf1ddb's run, with R4 at 22.8 um and Rbx at 2.65 um:
+
+   ====  ===============  ====================  ====================  ===========
+   Lpk   mu at ff_cold,   ss_cold_low, lowest   ff_hot_low, lowest    IIP3 at
+         300 samples      S21 of 200            S21 of 200            ff_cold
+   ====  ===============  ====================  ====================  ===========
+   2.0   1.060            9.67 dB (15 below)    9.86 dB (12 below)    -11.84 dBm
+   2.05  1.026            9.75 dB (8 below)     9.93 dB (5 below)     -11.81 dBm
+   2.1   0.995            9.83 dB (5 below)     10.00 dB (0 below)    -11.78 dBm
+   ====  ===============  ====================  ====================  ===========
+
+   ``signoff run`` of commit cbc56b4 gives mu of 1.039 at ff_cold over
+   300 samples, and S21 at the crossings of 9.86 dB at ss_cold_low (three
+   of 200 samples below 10 dB) and 9.998 dB at ff_hot_low (one of 200).
+   IIP3 at ff_cold is -11.89 dBm against -11.31 dBm before, S11 -9.49 dB at
+   ff_cold and -9.85 dB at ff_hot (against -9.51 dB at ff_cold), the noise
+   figure 5.15 dB (against 5.20 dB) and the fall of S21 at 1.5 GHz 1.25 dB
+   (against 1.21 dB). Supply power at tt is 15.76 mW on its highest sample.
+   In ``make sweep`` S11 at ss, 1.62 V, 125 C, high passives falls from
+   -8.91 to -8.47 dB and Rload's density rises to 98.5 uA/um at ff, 1.98 V,
+   125 C, high passives. The crossings' row stays in ``signoff/pending``.
+
+The reference's tolerance, again
+   Trials on copies of that run's sparam decks (ff_cold over 300 samples,
+   the crossings over 200 each), startup decks (tt, 16 samples) and
+   headroom decks (every corner, nominal), with the reference scaled:
+
+   ==========  ===============  ====================  ====================  ==========
+   Reference   mu at ff_cold    ss_cold_low, lowest   ff_hot_low, lowest    Power at
+                                S21 of 200            S21 of 200            tt
+   ==========  ===============  ====================  ====================  ==========
+   -1 %        1.073            9.74 dB (14 below)    9.92 dB (6 below)     15.62 mW
+   -0.5 %      1.056            9.80 dB (9 below)     9.96 dB (2 below)     15.69 mW
+   +0.5 %      1.023            9.92 dB (2 below)     10.04 dB              15.83 mW
+   +1 %        1.007            9.98 dB (1 below)     10.07 dB              15.90 mW
+   +2 %        0.974            10.09 dB              10.15 dB              16.04 mW
+   ==========  ===============  ====================  ====================  ==========
+
+   No reference value holds mu, the power and the crossings together. The
+   headroom and density rows keep their margin over this range (Rload at
+   most 94.2 uA/um). The two-tone, noise, loop and model testbenches were
+   not run with the reference scaled.
+
 
 Design failures of the gain-step mode
 -------------------------------------
@@ -1000,65 +1108,66 @@ devices at all 16 combinations of process, supply, temperature and passives,
 on the extracted core, and ``make sweep-schematic`` does the same on the
 schematic. Both write the whole table to ``build/``, with a * on every
 figure that misses its limit. S21 at 1.5 GHz must lie within 1 dB of its tt
-value, which is 12.47 dB extracted. M3's margin and the room of the
+value, which is 12.61 dB extracted. M3's margin and the room of the
 reference's output pfet must be at least 0.1 V, and the highest DC current
 density of the resistors at most 100 uA/um. The stack current is in mA. A
 combination is named by process, supply and temperature (ss_1v62_m40 is ss,
-1.62 V, -40 C). Both runs are of 2026-12-24 at commit 8f9f5b5, the circuit
-with M5 at four fingers.
+1.62 V, -40 C). Both runs are of 2026-12-25 at commit cbc56b4, the circuit
+with R4's legs at 22.8 um, with only the receiver plots changed in the tree.
 
 Extracted core (``make sweep``):
 
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
-ss_1v62_m40_low  ss      1.62  -40    low      10.105     10.707 *   -12.133    1.1309 3.6504    3.1233   0.53334     0.71496     0.76805     0.55705     48.939            5.0476
-ss_1v62_m40_high ss      1.62  -40    high     11.137     12.261     -10.398    1.1662 3.5527    2.9479   0.52042     0.66568     0.75623     0.54644     50.236            5.1814
-ss_1v62_125_low  ss      1.62  125    low      10.48      11.315 *   -10.739    1.1395 5.1789 *  4.4736   0.40057     0.49794     0.65475     0.39545     85.87             8.8566
-ss_1v62_125_high ss      1.62  125    high     11.382     12.707     -8.9146 *  1.1748 5.1204 *  4.2952   0.37678     0.40423     0.64114     0.37638     87.923            9.0684
-ss_1v98_m40_low  ss      1.98  -40    low      10.19      11.262 *   -15.251    1.1306 3.5331    3.0919   0.84609     0.7307      0.78317     0.91591     68.414            5.6997
-ss_1v98_m40_high ss      1.98  -40    high     11.191     12.635     -14.129    1.1665 3.4458    2.9142   0.83313     0.67682     0.76952     0.90517     56.224            5.7989
-ss_1v98_125_low  ss      1.98  125    low      10.709     11.833     -14.382    1.1394 5.0502 *  4.4243   0.70721     0.51244     0.67073     0.75324     93.278            9.6207
-ss_1v98_125_high ss      1.98  125    high     11.606     13.123     -11.984    1.1752 5.0008 *  4.2377   0.68277     0.41265     0.65548     0.73386     95.065            9.805
-ff_1v62_m40_low  ff      1.62  -40    low      10.615     11.85      -15.26     1.1307 3.4167    2.9427   0.63619     0.63889     0.6962      0.59801     53.281            5.3398
-ff_1v62_m40_high ff      1.62  -40    high     11.582     13.221     -14.636    1.1659 3.2725    2.7639   0.62176     0.58875     0.6826      0.58743     52.957            5.4619
-ff_1v62_125_low  ff      1.62  125    low      10.148     11.401 *   -12.535    1.139  4.9575    4.2708   0.48259     0.43546     0.58772     0.42707     88.882            9.1672
-ff_1v62_125_high ff      1.62  125    high     11.161     12.684     -10.219    1.1729 4.9065    4.0975   0.45286     0.34229     0.57196     0.40805     90.832            9.3684
-ff_1v98_m40_low  ff      1.98  -40    low      10.621     12.082     -10.369    1.1304 3.4369    2.9449   0.96762     0.64236     0.71111     0.9569      73.981            5.9374
-ff_1v98_m40_high ff      1.98  -40    high     11.573     13.305     -10.462    1.1658 3.2788    2.7562   0.95247     0.58864     0.69626     0.94619     58.418            6.0252
-ff_1v98_125_low  ff      1.98  125    low      11.065     11.832     -14.419    1.1388 4.8583    4.2365   0.80738     0.44217     0.60541     0.78493     95.174            9.8162
-ff_1v98_125_high ff      1.98  125    high     11.904     13.039     -12.878    1.173  4.808     4.0522   0.77592     0.34486     0.58818     0.76561     96.906            9.9949
+ss_1v62_m40_low  ss      1.62  -40    low      10.228     10.862 *   -11.811    1.131  3.6087    3.0867   0.53121     0.7135      0.85953     0.55576     49.586            5.1143
+ss_1v62_m40_high ss      1.62  -40    high     11.25      12.433     -10.055    1.1663 3.5105    2.9144   0.51764     0.66312     0.8495      0.54472     51.043            5.2646
+ss_1v62_125_low  ss      1.62  125    low      10.598     11.45 *    -10.32     1.1396 5.1291 *  4.4275   0.39652     0.49483     0.7571      0.39308     87.055            8.9788
+ss_1v62_125_high ss      1.62  125    high     11.486     12.854     -8.4701 *  1.1748 5.0685 *  4.2524   0.37152     0.39895     0.74548     0.37322     89.382            9.2189
+ss_1v98_m40_low  ss      1.98  -40    low      10.294     11.403 *   -15.415    1.1307 3.5047    3.0613   0.84386     0.72911     0.91304     0.9146      60.797            5.7718
+ss_1v98_m40_high ss      1.98  -40    high     11.286     12.792     -13.835    1.1665 3.4095    2.8851   0.83024     0.67405     0.90155     0.90343     57.089            5.8882
+ss_1v98_125_low  ss      1.98  125    low      10.82      11.972     -13.905    1.1395 5.0051 *  4.3824   0.70295     0.50909     0.81248     0.75084     94.555            9.7524
+ss_1v98_125_high ss      1.98  125    high     11.706     13.279     -11.48     1.1752 4.9525    4.1975   0.67723     0.40699     0.79958     0.73065     96.635            9.9669
+ff_1v62_m40_low  ff      1.62  -40    low      10.713     11.987     -15.449    1.1308 3.3812    2.9076   0.63404     0.63741     0.78719     0.59673     52.471            5.4119
+ff_1v62_m40_high ff      1.62  -40    high     11.669     13.367     -14.414    1.166  3.2417    2.7329   0.61893     0.58613     0.77528     0.58572     53.822            5.5512
+ff_1v62_125_low  ff      1.62  125    low      10.262     11.507 *   -12.37     1.1391 4.9155    4.2314   0.47814     0.43236     0.68306     0.4247      90.138            9.2969
+ff_1v62_125_high ff      1.62  125    high     11.26      12.789     -10.035    1.1728 4.865     4.0616   0.44701     0.33699     0.66919     0.4049      92.373            9.5274
+ff_1v98_m40_low  ff      1.98  -40    low      10.69      12.188     -10.267    1.1305 3.4073    2.9153   0.96536     0.64075     0.83649     0.9556      66.579            6.0147
+ff_1v98_m40_high ff      1.98  -40    high     11.637     13.417     -10.439    1.1659 3.2516    2.7288   0.94951     0.58585     0.82363     0.94446     59.34             6.1203
+ff_1v98_125_low  ff      1.98  125    low      11.122     11.929     -14.504    1.1389 4.8185    4.1996   0.8027      0.43889     0.73334     0.78253     96.514            9.9545
+ff_1v98_125_high ff      1.98  125    high     11.953     13.138     -12.809    1.1729 4.7678    4.0176   0.76975     0.33929     0.71834     0.76241     98.548            10.164
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 
-S11 misses at ss, 1.62 V, 125 C with high passives (-8.91 dB), the noise
-figure at the four combinations of ss at 125 C (5.00 to 5.18 dB), and the
+S11 misses at ss, 1.62 V, 125 C with high passives (-8.47 dB), the noise
+figure at three combinations of ss at 125 C (5.01 to 5.13 dB), and the
 gain at 1.5 GHz at four combinations with low passives, most at ss, 1.62 V,
--40 C (1.76 dB below typical). All three stand in ``signoff/pending``. mu is
-at least 1.13, M3's margin at least 0.57 V, M1's at least 0.38 V and the
-reference's room at least 0.38 V, all three least at ss, 1.62 V, 125 C with
-high passives, and Rload carries at most 97 uA/um, at ff, 1.98 V, 125 C.
+-40 C (1.75 dB below typical). All three stand in ``signoff/pending``. mu is
+at least 1.13, M3's margin at least 0.67 V, M1's at least 0.37 V and the
+reference's room at least 0.37 V, the last two least at ss, 1.62 V, 125 C
+with high passives, and Rload carries at most 98.5 uA/um, at ff, 1.98 V,
+125 C, high passives.
 
 Schematic (``make sweep-schematic``):
 
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min    nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
-ss_1v62_m40_low  ss      1.62  -40    low      10.271     10.75 *    -16.275    1.131     3.6905    3.1304   0.53315     0.71443     0.7616      0.55735     49.142            5.0685
-ss_1v62_m40_high ss      1.62  -40    high     11.227     12.008     -16.515    1.1672    3.5554    2.9468   0.52026     0.66506     0.74943     0.54674     50.411            5.1994
-ss_1v62_125_low  ss      1.62  125    low      10.64      11.314     -16.208    1.1397    5.1078 *  4.4731   0.3995      0.49787     0.64851     0.39501     85.994            8.8694
-ss_1v62_125_high ss      1.62  125    high     11.468     12.426     -14.776    1.1761    4.99      4.2826   0.37574     0.40418     0.63458     0.37594     88.011            9.0775
-ss_1v98_m40_low  ss      1.98  -40    low      10.329     10.942 *   -14.964    0.78741 * 3.668     3.1109   0.84593     0.73035     0.77656     0.9162      68.826            5.7148
-ss_1v98_m40_high ss      1.98  -40    high     11.269     12.106     -18.609    0.45741 * 3.5257    2.921    0.83299     0.6764      0.7625      0.90546     56.348            5.8117
-ss_1v98_125_low  ss      1.98  125    low      10.844     11.543     -17.762    1.1395    5.0591 *  4.4361   0.70612     0.51256     0.66423     0.75278     93.348            9.628
-ss_1v98_125_high ss      1.98  125    high     11.679     12.604     -17.436    0.78501 * 4.9291    4.2338   0.6817      0.41283     0.64861     0.7334      95.108            9.8094
-ff_1v62_m40_low  ff      1.62  -40    low      10.74      11.473     -12.831    1.0595    3.5511    2.9679   0.63392     0.64109     0.70379     0.59555     52.796            5.3022
-ff_1v62_m40_high ff      1.62  -40    high     11.647     12.653     -16.453    0.79341 * 3.4038    2.7774   0.6195      0.59125     0.69021     0.58498     52.602            5.4253
-ff_1v62_125_low  ff      1.62  125    low      11.023     11.611     -15.483    1.1393    4.9097    4.2758   0.47904     0.43798     0.59432     0.42388     88.439            9.1217
-ff_1v62_125_high ff      1.62  125    high     11.789     12.673     -14.65     1.1744    4.7947    4.0894   0.44933     0.34523     0.57866     0.40486     90.394            9.3233
-ff_1v98_m40_low  ff      1.98  -40    low      10.716     11.489     -9.2653 *  0.24137 * 3.5711    2.9783   0.96539     0.6448      0.71938     0.95442     73.444            5.8913
-ff_1v98_m40_high ff      1.98  -40    high     11.623     12.607     -11.614    0.14469 * 3.4089    2.7749   0.95025     0.59141     0.70448     0.94372     57.994            5.9815
-ff_1v98_125_low  ff      1.98  125    low      11.191     11.804     -15.544    1.1391    4.882     4.2527   0.8038      0.44492     0.61256     0.7817      94.671            9.7644
-ff_1v98_125_high ff      1.98  125    high     11.969     12.83      -16.335    1.1746    4.7521    4.0523   0.77236     0.34805     0.59537     0.76239     96.419            9.9447
+ss_1v62_m40_low  ss      1.62  -40    low      10.395     10.899 *   -16.314    1.1311    3.6566    3.0946   0.53102     0.713       0.8531      0.55606     49.782            5.1345
+ss_1v62_m40_high ss      1.62  -40    high     11.338     12.16      -16.321    1.1672    3.5248    2.9145   0.51748     0.66253     0.84273     0.54502     51.21             5.2817
+ss_1v62_125_low  ss      1.62  125    low      10.76      11.46      -15.876    1.1398    5.0662 *  4.4274   0.39546     0.4948      0.75092     0.39264     87.165            8.9902
+ss_1v62_125_high ss      1.62  125    high     11.57      12.573     -14.317    1.1762    4.9527    4.2411   0.37049     0.39897     0.739       0.37279     89.453            9.2262
+ss_1v98_m40_low  ss      1.98  -40    low      10.434     11.067 *   -15.233    0.82628 * 3.6404    3.0808   0.84372     0.72878     0.90637     0.91489     61.215            5.786
+ss_1v98_m40_high ss      1.98  -40    high     11.363     12.233     -18.682    0.49171 * 3.4994    2.8929   0.83011     0.67368     0.89449     0.90372     57.203            5.9
+ss_1v98_125_low  ss      1.98  125    low      10.955     11.677     -17.854    1.1396    5.0214 *  4.3947   0.70188     0.50927     0.80596     0.75037     94.609            9.758
+ss_1v98_125_high ss      1.98  125    high     11.778     12.743     -17.141    0.88808 * 4.8939    4.195    0.67618     0.40725     0.79271     0.73019     96.658            9.9694
+ff_1v62_m40_low  ff      1.62  -40    low      10.84      11.593     -12.956    1.0744    3.5156    2.9327   0.63178     0.63964     0.79477     0.59426     52.095            5.373
+ff_1v62_m40_high ff      1.62  -40    high     11.735     12.772     -16.718    0.81207 * 3.3732    2.7468   0.61667     0.58868     0.7829      0.58326     53.454            5.5133
+ff_1v62_125_low  ff      1.62  125    low      11.098     11.706     -15.449    1.1394    4.8717    4.2363   0.4746      0.43494     0.6897      0.42151     89.677            9.2493
+ff_1v62_125_high ff      1.62  125    high     11.851     12.763     -14.491    1.1744    4.7609    4.054    0.44351     0.34002     0.67595     0.40172     91.914            9.48
+ff_1v98_m40_low  ff      1.98  -40    low      10.787     11.573     -9.2291 *  0.21757 * 3.5414    2.9484   0.96315     0.64324     0.84485     0.95312     66.042            5.9673
+ff_1v98_m40_high ff      1.98  -40    high     11.687     12.692     -11.597    0.13127 * 3.3817    2.7478   0.94729     0.58866     0.83198     0.94198     58.902            6.0751
+ff_1v98_125_low  ff      1.98  125    low      11.25      11.878     -15.464    1.1392    4.8465    4.2158   0.79914     0.44171     0.74062     0.7793      95.991            9.9005
+ff_1v98_125_high ff      1.98  125    high     12.019     12.902     -16.339    1.1746    4.7194    4.0184   0.76621     0.34258     0.7257      0.75919     98.038            10.112
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 
 The schematic lacks the core's drawn capacitance, for which the circuit is
@@ -1100,9 +1209,12 @@ S21 and S22 from 10 MHz to 10 GHz at ff_cold, the locked corner of lowest mu
 
 .. image:: elkloop_mu_ff_cold.png
 
-The lowest mu is 1.19 at 10 MHz below the band, 1.41 near 0.3 GHz and 1.62
-near 3 GHz above it (nominal devices). Over the five corners with mismatch
-the lowest is 1.16 (``signoff run``). Each minimum has its own cause:
+The lowest mu is 1.17 at 10 MHz below the band, 1.54 near 0.5 GHz in the
+band and 1.20 near 3 GHz above it (nominal devices, ``make stability-plot``
+of 2026-12-25 at commit cbc56b4). Over the five corners with 16 mismatch
+samples the lowest is 1.10, and over 300 samples at ff_cold 1.04, both near
+2.9 GHz (``signoff run`` of commit cbc56b4). Each minimum has its own
+cause:
 
 - Near 10 MHz the load's 100 pF coupling leaves S22 near -1.5 dB while the
   pin network still matches the input.

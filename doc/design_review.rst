@@ -524,3 +524,10 @@ The runs are described in ``doc/design_notes.rst``.
      - minor
      - M5 has four fingers at M1's density, fed 400 uA.
      - Rows ``mu_ff_cold_tail`` and ``s21_band_crossings``
+   * - 64
+     - Over 300 and 200 samples, mu at ff_cold fell to 0.99 and S21 at the
+       crossings to 9.65 dB.
+     - minor
+     - Less N2 current, more stack current, Lpk 2.05 nH. S21 misses on 4
+       of 400 samples (pending).
+     - The same rows

@@ -27,12 +27,12 @@ for the transistors in system simulations. The datasheet
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` on commit fa24607 (2026-12-24), on the
+`signoff run signoff/elkloop.toml` on commit cbc56b4 (2026-12-25), on the
 extracted core (capacitance only), with 16 mismatch samples where the row
 asks for them. Beside the five locked corners, the configuration holds two
 crossings with low passives, ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low
-(ff, 1.62 V, 125 C), where the gain is least, and mu at ff_cold over 200
-samples. The testbenches give the LNA real surroundings: the reference
+(ff, 1.62 V, 125 C), where the gain is least, with 200 samples each, and mu
+at ff_cold over 300 samples. The testbenches give the LNA real surroundings: the reference
 enters through a 160/1 um pfet mirror on VDD, the pin and the output carry a
 pad, the off-chip Ld and Lpd carry the winding capacitance of a real part,
 and 50 pH of package inductance lies between the chip's ground and the
@@ -48,38 +48,41 @@ extracted core there too.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_typical | S21 at least 10 dB | 11.26 dB | tt | met, extracted |
-| gain_corners | S21 at least 10 dB | 10.10 dB | ss_cold_low | met, extracted |
-| s21_band | S21 at least 10 dB | 10.44 dB | ss_hot_low sample 14 | met, extracted |
-| s21_1g5_typical | at least 10 dB | 12.47 dB | tt | met, extracted |
-| s21_1g5_lowest | at least 10 dB | 11.26 dB | ss_hot_low sample 5 | met, extracted |
-| s21_1g5_highest | at most 30 dB | 13.38 dB | ff_cold sample 10 | met, extracted |
-| s11_band | at most -10 dB | -9.51 dB | ff_cold sample 8 | missed, extracted (pending) |
-| nf_band | at most 5 dB | 5.20 dB | ss_hot_low sample 15 | missed, extracted (pending) |
-| mu_stability | at least 1 | 1.10 | ff_cold sample 8 | met, extracted |
-| iip3 | at least -12 dBm | -11.31 dBm | ff_cold sample 10 | met, extracted |
-| power | at most 16 mW | 15.75 mW | tt sample 8 | met, extracted |
-| model_agreement | at most 0.5 dB | 0.263 dB | ff_hot sample 14 | met, model against extracted transistors (marked schematic, see below) |
-| loop_stability | at least 45 deg | 77.2 deg | ff_cold | met, extracted core with a schematic replica load |
-| no_oscillation | at most 1 mV | 5.5e-7 mV | ff_cold | met, extracted |
+| gain_typical | S21 at least 10 dB | 11.36 dB | tt | met, extracted |
+| gain_corners | S21 at least 10 dB | 10.23 dB | ss_cold_low | met, extracted |
+| s21_band | S21 at least 10 dB | 10.55 dB | ss_hot_low sample 2 | met, extracted |
+| s21_1g5_typical | at least 10 dB | 12.61 dB | tt | met, extracted |
+| s21_1g5_lowest | at least 10 dB | 11.36 dB | ss_hot_low sample 14 | met, extracted |
+| s21_1g5_highest | at most 30 dB | 13.49 dB | ff_cold sample 9 | met, extracted |
+| s11_band | at most -10 dB | -9.49 dB | ff_cold sample 9 | missed, extracted (pending) |
+| nf_band | at most 5 dB | 5.15 dB | ss_hot_low sample 12 | missed, extracted (pending) |
+| mu_stability | at least 1 | 1.10 | ff_cold sample 9 | met, extracted |
+| iip3 | at least -12 dBm | -11.89 dBm | ff_cold sample 1 | met, extracted |
+| power | at most 16 mW | 15.76 mW | tt sample 9 | met, extracted |
+| model_agreement | at most 0.5 dB | 0.272 dB | ff_hot sample 14 | met, model against extracted transistors (marked schematic, see below) |
+| loop_stability | at least 45 deg | 76.8 deg | ff_cold | met, extracted core with a schematic replica load |
+| no_oscillation | at most 1 mV | 1.0e-6 mV | ss_cold | met, extracted |
 | startup | at most 10 us | 1.47 us | ff_hot | met, extracted |
-| nf_1g_stretch (stretch) | at most 3.5 dB | 3.47 dB | tt | met, extracted |
-| iip3_model_stretch (stretch) | at least -8 dBm | -16.6 dBm | tt | missed, model (pending) |
-| goal s21_1g5_rise_db | at most 1 dB | 0.91 dB | | met, extracted |
-| goal s21_1g5_fall_db | at most 1 dB | 1.21 dB | | missed, extracted (pending) |
-| mu_ff_cold_tail (project) | at least 1 | 1.051 | ff_cold sample 83 of 200 | met, extracted |
-| s21_band_crossings (project) | at least 10 dB | 10.03 dB | ff_hot_low sample 15 | met, extracted |
-| m2_headroom (project) | at least 0.1 V | 0.342 V | ff_hot | met, extracted |
-| m1_headroom (project) | at least 0.2 V | 0.401 V | ss_hot_low | met, extracted |
-| m3_margin (project) | at least 0.1 V | 0.572 V | ff_hot | met, extracted |
-| iref_room (project) | at least 0.1 V | 0.395 V | ss_hot_low | met, extracted |
-| resistor_current_density (project) | at most 100 uA/um | 90.8 uA/um (Rload) | ff_hot | met, extracted |
-| vv_loop_crossing (project) | at least 0 dB | 5.97 dB | tt | met, extracted core with a schematic replica load |
-| loop_gain_margin (project) | at least 6 dB | 7.51 dB | ff_cold | met, extracted core with a schematic replica load |
+| nf_1g_stretch (stretch) | at most 3.5 dB | 3.43 dB | tt | met, extracted |
+| iip3_model_stretch (stretch) | at least -8 dBm | -16.7 dBm | tt | missed, model (pending) |
+| goal s21_1g5_rise_db | at most 1 dB | 0.88 dB | | met, extracted |
+| goal s21_1g5_fall_db | at most 1 dB | 1.25 dB | | missed, extracted (pending) |
+| mu_ff_cold_tail (project) | at least 1 | 1.039 | ff_cold sample 111 of 300 | met, extracted |
+| s21_band_crossings (project) | at least 10 dB | 9.86 dB | ss_cold_low sample 121 of 200 | missed, extracted (pending): 3 of 200 samples at ss_cold_low and 1 of 200 at ff_hot_low (9.998 dB) |
+| m2_headroom (project) | at least 0.1 V | 0.337 V | ff_hot | met, extracted |
+| m1_headroom (project) | at least 0.2 V | 0.397 V | ss_hot_low | met, extracted |
+| m3_margin (project) | at least 0.1 V | 0.669 V | ff_hot | met, extracted |
+| iref_room (project) | at least 0.1 V | 0.393 V | ss_hot_low | met, extracted |
+| resistor_current_density (project) | at most 100 uA/um | 92.4 uA/um (Rload) | ff_hot | met, extracted |
+| vv_loop_crossing (project) | at least 0 dB | 6.03 dB | tt | met, extracted core with a schematic replica load |
+| loop_gain_margin (project) | at least 6 dB | 7.43 dB | ff_cold | met, extracted core with a schematic replica load |
 
-The lowest S21 at ff_hot_low lies only 0.03 dB over 10 dB, so every row
-holds only for a reference within 0.4 % of 400 uA (the datasheet's Bias
-reference section).
+The gain at the low-passive crossings is not met on every part: the lowest
+S21 falls below 10 dB on 4 of the 400 samples there, those with the least
+stack current, by at most 0.14 dB. It needs more stack current, while mu at
+ff_cold and the power at tt need less, and no reference value gives both
+(the datasheet's Bias reference and Limitations sections, and the design
+notes). The row stands in `signoff/pending` as unmet.
 
 `signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
 SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
@@ -87,15 +90,15 @@ extraction, the LEF that `make lef` writes with Magic (every pin on its own
 net's metal, vdd and vss as power and ground), the coupling row (sense to
 fbn, against 50 fF) and the planted layout fault. M5's four fingers sit among M1's 64 in one
 diffusion row inside one guard ring, and every DC track is sized for its
-current at 125 C. The core measures 783 x 499 um (390,740 um2).
+current at 125 C. The core measures 783 x 502 um (392,940 um2).
 
 The planted faults are caught: R2 given R1's 42 legs in the feedback
-schematic and the drawn core (`gain_typical`, 3.86 dB at tt), Rx drawn as six legs in
-parallel, which moves the model's Gm from 4.04 to 6.37 mS (`gain_corners`),
-and Rb3 strapped to g1 in the layout script (LVS).
+schematic and the drawn core (`gain_typical`, 3.98 dB at tt), Rx drawn as
+six legs in parallel, which raises N2's Gm (`gain_corners`, 8.26 dB at
+ss_cold_low), and Rb3 strapped to g1 in the layout script (LVS).
 
 The model testbench also compares noise at tt with nominal devices: the
-model gives 3.15 dB at 1 GHz and the transistors' noise testbench 3.47 dB.
+model gives 3.12 dB at 1 GHz and the transistors' noise testbench 3.43 dB.
 Its parameters at each corner are written to `model_parameters.txt` in the
 run's folder.
 
