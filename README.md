@@ -211,10 +211,12 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-24, LEF and 60 ns two-tone run | 27 s | 0 s | 89 s | 1500 s | 26 min 56 s |
 | 2026-12-24, four-finger mirror and the tail rows | 46 s | 1 s | 180 s | 3084 s | 55 min 11 s |
 | 2026-12-24, the reference set once in the testbenches | 44 s | 1 s | 213 s | 2576 s | 47 min 15 s |
+| 2026-12-25, lower N2 bias, tail rows over 200 and 300 samples | 29 s | 0 s | 97 s | 1373 s | 24 min 59 s |
 
-The last two runs took about twice as long as the one before them in every
-step, the unchanged tests too (180 and 213 s against 89 s), and over the
+The four-finger mirror's two runs took about twice as long as the one
+before them in every step, the unchanged tests too (180 and 213 s against 89 s), and over the
 30 minutes that CI aims at. The rows added with them (mu at ff_cold over 200 samples and the
 two crossing corners) add about 2 % of the sign-off's simulation time, which
 the model testbench (81 runs of about 130 s) and the two-tone testbench
-(80 runs of about 56 s) dominate.
+(80 runs of about 56 s) dominate. The run of 2026-12-25 (commit a9dff53), with
+those rows at 200 and 300 samples, took 25 minutes, within the aim.
