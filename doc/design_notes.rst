@@ -594,9 +594,10 @@ The stack current's tail
      out.
    - A reference that follows the poly corner as 1/R to the power 0.5, as a
      delta-Vbe over R source does in part: 10.13 dB at the crossings and mu
-     of 1.166, but S11 at ff_hot of -9.61 dB, Rload 8 % denser at the
-     low-passive corners, and a different demand on the reference. Left
-     out.
+     of 1.166, but S11 at ff_hot of -9.61 dB, about 8 % more current
+     through Rload at the low-passive corners (from the reference's
+     scale; the density was not simulated), and a different demand on the
+     reference. Left out.
    - Lpk, Lb, Lg, Ld and Lpd one at a time, and Lb against Lpk: Lpk trades
      about 1.3 dB of the worst crossing sample per nH against 0.43 of mu at
      ff_cold, Lb does the same with S11 at the hot corners as well, and no
