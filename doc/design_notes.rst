@@ -581,11 +581,13 @@ The stack current's tail
      ss_cold_low moved to 0.5 GHz, where the current barely acts. No circuit
      was found that does this within the power. A sink that draws a
      supply-dependent current from iref needs 80 to 100 uA at tt, with the
-     reference raised to match. A sink mirrored from N2's bias branch
+     reference raised to match (an estimate by hand, from the slope that
+     the ideal trial needs). A sink mirrored from N2's bias branch
      follows the resistor corner and the temperature as well, and took the
      worst crossing sample to 9.20 dB (1.6 times the branch's current, the
      reference at 480 uA). M5 cannot copy M1's Vds, because the reference's
-     pfet needs the room above the pin at 1.62 V.
+     pfet needs the room above the pin at 1.62 V (by hand, from the
+     margins of the operating points).
    - N2 biased from M5's gate through Rb3, with R4, M4 and Rx4 removed. N2's
      current then follows the PTAT reference and not the supply: mu at
      ff_cold rose to 1.131 and S11 improved at every corner, but the gain
