@@ -111,12 +111,14 @@ next section assume the PTAT reference.
 At 400 uA the lowest S21 at the low-passive crossings misses 10 dB on a
 few mismatch samples (see Limitations), and no other reference value mends
 it: the gain at those crossings needs more current, and mu at ff_cold and
-the power at tt need less. Every row that the LNA meets at 400 uA still
-holds for a reference from 1 % below to 1 % above it, and mu at ff_cold
-and the power at tt fail at 2 % above (trials on the sparam, startup and
-headroom testbenches of ``signoff run`` at commit cbc56b4, the others not
-run with the reference scaled). Over that range the samples below 10 dB at
-the crossings number 20 at 1 % below and 1 at 1 % above, of 400. The stack
+the power at tt need less. From 1 % below to 1 % above 400 uA, mu at
+ff_cold over 300 samples, the power at tt over 16 samples and the headroom
+and density rows at every corner with nominal devices still hold, and mu
+and the power fail at 2 % above (trials on copies of the decks of
+``signoff run`` at commit cbc56b4). The sparam testbench at tt, ss_cold,
+ff_hot and ss_hot_low and the two-tone, noise, loop and model testbenches
+were not run with the reference scaled. Over that range the samples below
+10 dB at the crossings number 20 at 1 % below and 1 at 1 % above, of 400. The stack
 current follows the reference one for one, and nothing in the LNA trims it,
 so the tolerance of your reference adds directly to the spread of the gain
 and of mu.

@@ -43,7 +43,7 @@ set devices {
 
 # Rbx is 24 times R1, although M1 has only 16 times M5's fingers. The difference is
 # deliberate: M5 runs as a diode at a lower Vds than M1, and Rbx at 24 times R1 puts
-# the stack near 18.3 times the reference.
+# the stack near 18.2 times the reference.
 
 # M1's row: M5's fingers spread among M1's and MD's at both ends, in one guard ring
 # M5 sits in two groups of two fingers, each on a diffusion of its own, so that LVS sees

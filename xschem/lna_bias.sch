@@ -32,7 +32,7 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=iref}
 N 220 30 220 50 {lab=s5}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s5}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {two legs in parallel, 111 ohm, 24 times R1 against 16 times in width. M5 runs as a diode at about 0.87 V, where M1 has about 1.05 V, so the stack runs near 18.3 times the reference} 340 220 0 0 0.25 0.25 {}
+T {two legs in parallel, 111 ohm, 24 times R1 against 16 times in width. M5 runs as a diode at about 0.87 V, where M1 has about 1.05 V, so the stack runs near 18.2 times the reference} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 250 0 0 {name=Rbx[0]
 W=5.73
 L=2.65
