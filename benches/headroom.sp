@@ -43,7 +43,7 @@ xrp rdp rgp rsp rsp sky130_fd_pr__pfet_01v8 l=1 w=160 nf=16 ad=29 as=29 pd=187.2
 
 * Replica legs of the resistors that carry DC, each driven with its resistor's voltage
 eload aload 0 pk sense 1
-xload aload 0 0 sky130_fd_pr__res_high_po w=5.73 l=9.4
+xload aload 0 0 sky130_fd_pr__res_high_po w=5.73 l=9
 er1 ar1 0 xcore.s1 0 1
 xrr1 ar1 0 0 sky130_fd_pr__res_high_po w=5.73 l=2.1
 erd3 ard3 0 vdd xcore.xn2.d3 1
@@ -69,8 +69,8 @@ let m2 = v(rd2) - v(rs2) - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
 let m3 = v(rd3) - v(rs3) - @m.xr3.msky130_fd_pr__nfet_01v8[vdsat]
 let room = v(rsp) - v(rdp) - abs(@m.xrp.msky130_fd_pr__pfet_01v8[vdsat])
 
-* stack current from the drop on Lpk's DC resistance (ind_q10, 2.05 nH)
-let stack = 1000 * v(vdd, pk) / (1.58269e8 * 2.05e-9 / 0.92868)
+* stack current from the drop on Lpk's DC resistance (ind_q10, 2.2 nH)
+let stack = 1000 * v(vdd, pk) / (1.58269e8 * 2.2e-9 / 0.92868)
 
 * DC current per um of width in each resistor, uA/um
 let rload_d = 1e6 * abs(i(eload)) / 5.73

@@ -17,7 +17,7 @@ set devices {
     R2     res     5.73  2.1   6   {fbv mid}
     Rpd    res     5.73  1.45  4   {pd in}
     Rbx    res     5.73  2.65  2   {s5 vss}
-    Rb1    res     0.69  20    1   {iref g1}
+    Rb1    res     0.69  12.5  1   {iref g1}
     Rb3    res     0.69  20    1   {vb3 g3}
     R4     series  1.41  22.8  4   {vdd vb3}
     Rx4    res     1.41  11.3  1   {s4 vss}
@@ -25,10 +25,10 @@ set devices {
     Rd3a   series  5.73  16.4  3   {vdd d3}
     Rd3b   series  5.73  16.4  3   {vdd d3}
     Rd3c   series  5.73  16.4  3   {vdd d3}
-    Rg2    res     0.69  9.5   1   {vdd g2}
-    Rload  res     5.73  9.4   18  {pk sense}
-    Rlg    res     5.73  0.55  4   {x g2}
-    Rso    res     5.73  0.6   10  {sense out}
+    Rg2    res     0.69  15.5  1   {vdd g2}
+    Rload  res     5.73  9     18  {pk sense}
+    Rlg    res     5.73  0.74  5   {x g2}
+    Rso    res     5.73  0.6   15  {sense out}
     Rg3    res     5.73  1.2   2   {gc3 g3}
     Cin    mim     30    30    9   {g1 gx}
     Cf     mim     30    30    33  {mid s1}
@@ -37,7 +37,7 @@ set devices {
     Cg3    mim     30    30    3   {fbn gc3}
     Ccomp  mim     9     9     1   {s3 vss}
     Cc3    mim     30    30    9   {in d3}
-    C1     mim     24    24    1   {d1 x}
+    C1     mim     23    23    1   {d1 x}
     C2     mim     30    30    66  {s2 vss}
 }
 

@@ -6,15 +6,17 @@
 * Lb resonates with M1's gate above the band; 4.25 nH gives the input its voltage gain at
 * 2.5 GHz for the noise figure, and more takes S11 and mu at ff_cold.
 xlb in gx ind_q10 l=4.25n
-* Lpd with Rpd loads the pin below the band only, where N2 turns regenerative
-xlpd pd board ind_q10 l=43n
-* Ld carries M1's current into M2's source and is about 470 ohm at 1.5 GHz
-xld d1 s2 ind_q10 l=50n
+* Lpd with Rpd loads the pin below the band only, where N2 turns regenerative. At 36 nH
+* its tail into the band also trims S11 at the hot and low-supply corners.
+xlpd pd board ind_q10 l=36n
+* Ld carries M1's current into M2's source and is about 400 ohm at 1.5 GHz. More of it
+* costs S11 at the hot and low-supply corners, less costs mu at ff_cold.
+xld d1 s2 ind_q10 l=43n
 * Lg with C1 and Cgs2 resonates near the top of the band
 xlg x g2 ind_q10 l=16n
-* Lpk is plain shunt peaking for the top of the band; 2.05 nH lifts the gain at 2.5 GHz for
-* the low-passive corners, and more takes mu at ff_cold below 1 on the stack current's tail
-xlpk vdd pk ind_q10 l=2.05n
+* Lpk is plain shunt peaking for the top of the band; 2.2 nH lifts the gain at 2.5 GHz for
+* the low-passive corners, and more takes S11 at ff_cold above -10 dB and mu towards 1
+xlpk vdd pk ind_q10 l=2.2n
 
 * Winding capacitance of the off-chip parts, from the minimum self-resonance of a 0402
 * wire-wound series (0402HR), 1.93 GHz at 51 nH

@@ -1,6 +1,6 @@
 * elkloop bench reference
 
-* PTAT reference current at 27 C, which the LNA's rows need within 0.4 %
+* PTAT reference current at 27 C (the datasheet's Bias reference gives its tolerance)
 .param iref_27c = 400u
 
 * Output stage of a PTAT reference: the reference's current into a pfet diode on the

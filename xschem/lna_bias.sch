@@ -58,10 +58,10 @@ N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l9 lab=vss}
 N 160 500 180 500 {lab=vss}
 C {lab_pin.sym} 160 500 0 0 {name=l10 lab=vss}
-T {10 kohm feeds g1 and adds no noise in band} 340 720 0 0 0.25 0.25 {}
+T {about 6.4 kohm feeds g1. Its loss at the gate lowers the input's Q for S11 at the hot and low-supply corners, for about 0.03 dB of noise figure} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 750 0 0 {name=Rb1
 W=0.69
-L=20
+L=12.5
 model=res_high_po
 spiceprefix=X
 mult=1}

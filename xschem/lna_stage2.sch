@@ -36,11 +36,11 @@ C {lab_pin.sym} 160 0 0 0 {name=l2 lab=g2}
 N 220 30 220 50 {lab=s2}
 C {lab_pin.sym} 220 50 3 0 {name=l3 lab=s2}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=vss}
-T {1.15 pF in series with Lg and Cgs2 resonates near the top of the band} 340 220 0 0 0.25 0.25 {}
+T {1.06 pF in series with Lg and Cgs2 resonates near the top of the band} 340 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1
 model=cap_mim_m3_1
-W=24
-L=24
+W=23
+L=23
 MF=1
 spiceprefix=X}
 N 200 200 200 220 {lab=d1}
@@ -58,10 +58,10 @@ N 200 450 200 470 {lab=s2}
 C {lab_pin.sym} 200 450 1 0 {name=l7 lab=s2}
 N 200 530 200 550 {lab=vss}
 C {lab_pin.sym} 200 550 3 0 {name=l8 lab=vss}
-T {about 5 kohm holds g2 at VDD and barely loads the Lg resonance} 340 720 0 0 0.25 0.25 {}
+T {about 7.8 kohm holds g2 at VDD and barely loads the Lg resonance} 340 720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 750 0 0 {name=Rg2
 W=0.69
-L=9.5
+L=15.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -71,10 +71,10 @@ N 200 780 200 800 {lab=g2}
 C {lab_pin.sym} 200 800 3 0 {name=l10 lab=g2}
 N 160 750 180 750 {lab=vss}
 C {lab_pin.sym} 160 750 0 0 {name=l11 lab=vss}
-T {about 34 ohm in 18 legs, 103 um wide for the stack's 10 mA at the hot corners. The output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain and gives M2 headroom} 340 970 0 0 0.25 0.25 {}
+T {about 33 ohm in 18 legs, 103 um wide for the stack's 10 mA at the hot corners. The output is loaded mostly by R1 + R2 and the pin, so a low Rload costs little gain and gives M2 headroom} 340 970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1000 0 0 {name=Rload[17:0]
 W=5.73
-L=9.4
+L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -84,10 +84,10 @@ N 200 1030 200 1050 {lab=sense}
 C {lab_pin.sym} 200 1050 3 0 {name=l13 lab=sense}
 N 160 1000 180 1000 {lab=vss}
 C {lab_pin.sym} 160 1000 0 0 {name=l14 lab=vss}
-T {four legs, about 26 ohm across Lg, damp its resonances above the band, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg[3:0]
+T {five legs, about 23 ohm across Lg, damp its resonances above the band, which made both loops oscillate and took mu below 1} 340 1220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1250 0 0 {name=Rlg[4:0]
 W=5.73
-L=0.55
+L=0.74
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -97,8 +97,8 @@ N 200 1280 200 1300 {lab=g2}
 C {lab_pin.sym} 200 1300 3 0 {name=l16 lab=g2}
 N 160 1250 180 1250 {lab=vss}
 C {lab_pin.sym} 160 1250 0 0 {name=l17 lab=vss}
-T {10 legs, about 11 ohm between the loops' sense node and the pin, lifts the output impedance so that mu holds in the band. Legs shorter than 0.51 um fail Magic's poly width rule} 340 1470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rso[9:0]
+T {15 legs, about 7.1 ohm between the loops' sense node and the pin, lift the output impedance so that mu holds in the band. More costs gain at 2.5 GHz at the low-passive corners. Legs shorter than 0.51 um fail Magic's poly width rule} 340 1470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=Rso[14:0]
 W=5.73
 L=0.6
 model=res_high_po
