@@ -72,27 +72,27 @@ falls to 0.52 at 350 pH (trials in the design notes).
 Operating points
 ----------------
 
-With nominal devices (``signoff run`` of 2026-12-25 at commit cbc56b4,
+With nominal devices (``signoff run`` of 2026-12-25 at commit d438218,
 headroom and startup testbenches, extracted core). M3's current is read from
-Rx in ``signoff sim`` of the headroom testbench at commit c044dc3, whose
-replica of Rx has the drawn legs; the other columns are the same in both
-runs. The margins are Vds - Vdsat, and the reference room is the output
+Rx. The margins are Vds - Vdsat, and the reference room is the output
 pfet's Vsd - \|Vdsat\|. ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low (ff,
 1.62 V, 125 C) have low resistors and MIM capacitors, and hold the least
-gain.
+gain. ss_cold_lowv (ss, 1.62 V, -40 C) has high passives, and holds the
+input match of the cold corners at low supply.
 
-===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
-Corner       Stack       M3          V(iref)   M1        M2        M3          Reference   Supply
-             current     current               margin    margin    margin      room        power
-===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
-tt           7.29 mA     0.80 mA     0.87 V    0.67 V    0.56 V    0.80 V      0.68 V      15.36 mW
-ss_cold      5.89 mA     0.80 mA     0.89 V    0.83 V    0.67 V    0.90 V      0.90 V      13.94 mW
-ff_cold      6.12 mA     0.87 mA     0.85 V    0.95 V    0.59 V    0.82 V      0.94 V      14.55 mW
-ff_hot       9.53 mA     0.63 mA     0.89 V    0.45 V    0.34 V    0.67 V      0.40 V      17.35 mW
-ss_hot_low   8.98 mA     0.73 mA     0.90 V    0.40 V    0.49 V    0.76 V      0.39 V      16.65 mW
-ss_cold_low  5.11 mA     0.73 mA     0.88 V    0.53 V    0.71 V    0.86 V      0.56 V      10.03 mW
-ff_hot_low   9.30 mA     0.82 mA     0.87 V    0.48 V    0.43 V    0.68 V      0.42 V      17.30 mW
-===========  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+============  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+Corner        Stack       M3          V(iref)   M1        M2        M3          Reference   Supply
+              current     current               margin    margin    margin      room        power
+============  ==========  ==========  ========  ========  ========  ==========  ==========  ========
+tt            7.30 mA     0.80 mA     0.87 V    0.68 V    0.57 V    0.80 V      0.68 V      15.38 mW
+ss_cold       5.90 mA     0.80 mA     0.89 V    0.84 V    0.68 V    0.90 V      0.90 V      13.96 mW
+ff_cold       6.13 mA     0.87 mA     0.85 V    0.96 V    0.59 V    0.82 V      0.94 V      14.57 mW
+ff_hot        9.55 mA     0.63 mA     0.89 V    0.46 V    0.35 V    0.67 V      0.40 V      17.38 mW
+ss_hot_low    9.00 mA     0.73 mA     0.90 V    0.41 V    0.50 V    0.76 V      0.39 V      16.69 mW
+ss_cold_low   5.13 mA     0.73 mA     0.88 V    0.54 V    0.72 V    0.86 V      0.56 V      10.05 mW
+ff_hot_low    9.32 mA     0.82 mA     0.87 V    0.49 V    0.44 V    0.68 V      0.42 V      17.33 mW
+ss_cold_lowv  5.28 mA     0.56 mA     0.89 V    0.52 V    0.67 V    0.85 V      0.54 V      10.00 mW
+============  ==========  ==========  ========  ========  ========  ==========  ==========  ========
 
 The power row holds at tt only. Hot, the PTAT reference raises the stack
 current and the power with it.
@@ -110,61 +110,65 @@ next section assume the PTAT reference.
 
 At 400 uA the lowest S21 at the low-passive crossings misses 10 dB on a
 few mismatch samples (see Limitations), and no other reference value mends
-it: the gain at those crossings needs more current, and mu at ff_cold and
-the power at tt need less. From 1 % below to 1 % above 400 uA, mu at
-ff_cold over 300 samples, the power at tt over 16 samples and the headroom
-and density rows at every corner with nominal devices still hold, and mu
-and the power fail at 2 % above (trials on copies of the decks of
-``signoff run`` at commit cbc56b4). The sparam testbench at tt, ss_cold,
-ff_hot and ss_hot_low and the two-tone, noise, loop and model testbenches
-were not run with the reference scaled. Over that range the samples below
-10 dB at the crossings number 20 at 1 % below and 1 at 1 % above, of 400. The stack
-current follows the reference one for one, and nothing in the LNA trims it,
-so the tolerance of your reference adds directly to the spread of the gain
-and of mu.
+it, because the gain at those crossings needs more current while mu at
+ff_cold and the power at tt need less. The power at tt sets the high side.
+On its 16 samples it reaches 15.97 mW at 0.5 % above 400 uA and 16.04 mW at
+1 % above, against 15.90 mW at 400 uA (trials on copies of the startup deck
+of the worst sample of ``signoff run`` at commit d438218). mu at ff_cold
+with nominal devices is 1.149 at 400 uA and 1.021 at 7.5 % above (trials on
+that run's sparam deck), and mu over 800 mismatch samples is at least
+1.047. The crossings, the other corners and the two-tone, noise, loop and
+model testbenches were not run with the reference scaled. The stack
+current follows the reference one for one, and nothing in the LNA trims
+it, so the tolerance of your reference adds directly to the spread of the
+gain, of mu and of the power.
 
 Performance
 -----------
 
 The transistor figures are from ``signoff run signoff/elkloop.toml`` of
-2026-12-25 at commit cbc56b4 on the extracted core. Typical is tt (1.8 V,
+2026-12-25 at commit d438218 on the extracted core. Typical is tt (1.8 V,
 27 C) with nominal devices, or the range of the 16 mismatch samples at tt
 where the row runs with mismatch only. The range is over the five locked
 corners tt, ss_cold, ff_cold, ff_hot and ss_hot_low, each with 16 mismatch
 samples, and over ss_cold_low and ff_hot_low for the rows that run there
-without a corner list. Two more rows hold the lowest S21 at ss_cold_low and
-ff_hot_low over 200 samples each, and mu at ff_cold over 300 samples. The
+without a corner list. Three more rows hold the lowest S21 at ss_cold_low
+and ff_hot_low over 200 samples each, mu at ff_cold over 800 samples and
+S11 at ss_cold_lowv over 40 samples. The
 model figures come from the same run's model testbench.
 
 ==============================  ===================  ===================  ==========================  =========
 Parameter                       Typical              Range                Limit                       View
 ==============================  ===================  ===================  ==========================  =========
-S21, 0.5 to 2.5 GHz, lowest     11.4 dB              10.6 dB, and 9.86    at least 10 dB (missed at   extracted
+S21, 0.5 to 2.5 GHz, lowest     11.5 dB              10.6 dB, and 9.93    at least 10 dB (missed at   extracted
                                                      dB at ss_cold_low    the crossings)
                                                      over 200 samples
-S21 at 1.5 GHz                  12.6 dB              11.4 to 13.5 dB      within 1 dB of typical      extracted
-                                                                          (missed, 1.25 dB below)
-S11, 0.5 to 2.5 GHz, highest    -13.7 to -14.6 dB    -9.5 dB              at most -10 dB (missed)     extracted
-Noise figure, band, highest     3.98 to 4.02 dB      5.15 dB              at most 5 dB (missed)       extracted
+S21 at 1.5 GHz                  12.9 dB              11.6 to 13.9 dB      within 1 dB of typical      extracted
+                                                                          (missed, 1.29 dB below)
+S11, 0.5 to 2.5 GHz, highest    -13.7 to -14.3 dB    -9.9 dB, and -10.1   at most -10 dB (missed at   extracted
+                                                     dB at ss_cold_lowv   ff_cold on one sample)
+                                                     over 40 samples
+Noise figure, band, highest     4.06 to 4.12 dB      5.20 dB              at most 5 dB (missed)       extracted
 Noise figure at 1 GHz           3.43 dB                                   3.5 dB (stretch)            extracted
-IIP3, tones 1.45 and 1.55 GHz   -9.5 to -9.8 dBm     -11.9 to -9.2 dBm    at least -12 dBm            extracted
-IIP3 across the band, lowest    -16.7 dBm                                 -8 dBm (stretch, missed)    model
-Supply power                    15.0 to 15.8 mW                           at most 16 mW               extracted
-Start-up settling               1.1 us               1.5 us               at most 10 us               extracted
-Rollett mu, 10 MHz to 10 GHz    1.15                 1.10, and 1.04 over  above 1                     extracted
-                                                     300 samples at
+IIP3, tones 1.45 and 1.55 GHz   -9.1 to -9.6 dBm     -11.5 to -9.1 dBm    at least -12 dBm            extracted
+IIP3 across the band, lowest    -15.8 dBm                                 -8 dBm (stretch, missed)    model
+Supply power                    14.9 to 15.9 mW                           at most 16 mW               extracted
+Start-up settling               0.73 us              0.96 us              at most 10 us               extracted
+Rollett mu, 10 MHz to 10 GHz    1.14                 1.09, and 1.05 over  above 1                     extracted
+                                                     800 samples at
                                                      ff_cold
-Loop phase margin               91 deg               77 deg               at least 45 deg             extracted
-Loop gain margin                9.6 dB               7.4 dB               at least 6 dB               extracted
+Loop phase margin               94 deg               79 deg               at least 45 deg             extracted
+Loop gain margin                10.0 dB              7.9 dB               at least 6 dB               extracted
 M3's Vds - Vdsat                0.80 V               0.67 V               at least 0.1 V              extracted
 Reference room                  0.68 V               0.39 V               at least 0.1 V              extracted
-Resistor DC density, highest    71 uA/um             92 uA/um (Rload)     at most 100 uA/um           extracted
-Model S21 error at 1.5 GHz      0.18 to 0.23 dB      0.27 dB              at most 0.5 dB              model
+Resistor DC density, highest    71 uA/um             93 uA/um (Rload)     at most 100 uA/um           extracted
+Model S21 error at 1.5 GHz      0.16 to 0.21 dB      0.24 dB              at most 0.5 dB              model
 ==============================  ===================  ===================  ==========================  =========
 
-S11 misses at ff_cold on six of its 16 samples (-11.6 to -9.5 dB) and at
-ff_hot on seven (-10.2 to -9.9 dB), and the noise figure at ss_hot_low on
-all of its samples. M1's gate resistance, which the
+S11 misses at ff_cold on one of its 16 samples (-12.3 to -9.9 dB) and holds
+at the other corners, -10.56 dB at ff_hot and -10.13 dB at ss_cold_lowv
+(ss, 1.62 V, -40 C, high passives) on their worst samples. The noise figure
+misses at ss_hot_low on all of its samples. M1's gate resistance, which the
 extraction leaves out, adds about 0.17 dB to the noise figure at ss_hot_low
 (5.35 dB nominal, trial on the core of commit b6c73e8). The limitations
 below give the reasons.
@@ -206,8 +210,9 @@ does. The target prints a ``run:`` line (target, commit, clean or modified
 tree, and the view of the core) and its figures as ``name = value``, and
 writes the plot shown into ``doc/`` with the run in its title. The targets
 are not part of sign-off, and no row judges them. Every figure below comes
-from ``make receiver`` at commit cbc56b4 with a clean tree on the extracted
-core (capacitance only).
+from ``make receiver`` on the circuit of commit d438218, with only
+documents and plots changed in the tree, on the extracted core (capacitance
+only).
 
 ==============================  ================================================
 Target                          Figures
@@ -235,8 +240,8 @@ point is interpolated between the levels on either side of it.
 =================  ==========  ===========  =========  ==============================
 Small-signal gain  Input P1dB  Output P1dB  View       Run
 =================  ==========  ===========  =========  ==============================
-12.58 dB           -20.6 dBm   -9.0 dBm     extracted  ``make receiver-compression``,
-                                                       cbc56b4
+12.87 dB           -20.5 dBm   -8.6 dBm     extracted  ``make receiver-compression``,
+                                                       d438218
 =================  ==========  ===========  =========  ==============================
 
 The gain begins to fall well below the 1 dB point, by 0.2 dB at -26 dBm and
@@ -255,18 +260,18 @@ coupling.
 ======================  ===================  =========  ==========================
 Parameter               Value                View       Run
 ======================  ===================  =========  ==========================
-S22, highest            -4.7 dB              extracted  ``make receiver-ports``,
-                                                        cbc56b4
-S12, highest            -29.5 dB             extracted  same
-S21                     11.36 to 13.26 dB    extracted  same
-Flatness                1.90 dB              extracted  same
-Mean group delay        251 ps               extracted  same
-Group-delay variation   154 ps               extracted  same
+S22, highest            -3.4 dB              extracted  ``make receiver-ports``,
+                                                        d438218
+S12, highest            -28.8 dB             extracted  same
+S21                     11.51 to 13.33 dB    extracted  same
+Flatness                1.82 dB              extracted  same
+Mean group delay        261 ps               extracted  same
+Group-delay variation   192 ps               extracted  same
 ======================  ===================  =========  ==========================
 
 The output is not matched. S22 is highest at the bottom of the band and
 falls towards the top. If a filter or mixer after the LNA needs a 50 ohm
-source, you must allow for S22 near -5 dB.
+source, you must allow for S22 near -3.4 dB.
 
 .. image:: receiver_ports.png
 
@@ -277,14 +282,14 @@ An AC source of 1 V rides on VDD and on the reference mirror's supply, as on
 one shared rail. The input is terminated in 50 ohm and the output drives
 50 ohm through 100 pF. The transfer is v(load) over the ripple. Relative to
 S21 it is the ripple referred to the input as an incident wave, so a figure
-of -24.7 dB means that a 1 mV ripple looks like 58 uV arriving at the input.
+of -24.1 dB means that a 1 mV ripple looks like 62 uV arriving at the input.
 
 =========  ================  ========  ================  =========  ============================
 Frequency  Supply to output  S21       Relative to S21   View       Run
 =========  ================  ========  ================  =========  ============================
-10 MHz     -12.1 dB          -6.1 dB   -6.0 dB           extracted  ``make receiver-supply``,
-                                                                    cbc56b4
-1.5 GHz    -12.0 dB          12.6 dB   -24.7 dB          extracted  same
+10 MHz     -12.2 dB          -6.4 dB   -5.9 dB           extracted  ``make receiver-supply``,
+                                                                    d438218
+1.5 GHz    -11.2 dB          12.9 dB   -24.1 dB          extracted  same
 =========  ================  ========  ================  =========  ============================
 
 At 10 MHz the LNA has no gain for the signal, so supply ripple there reaches
@@ -307,33 +312,34 @@ with the 35 or 75 ohm source at 1.5 GHz by more than 0.1 dB.
 =========  =======  ================  ========  ==============  =========
 Frequency  NFmin    Gamma_opt         Rn        NF from 50 ohm  View
 =========  =======  ================  ========  ==============  =========
-0.5 GHz    3.88 dB  0.103 at -9 deg   36.7 ohm  3.92 dB         extracted
-1.0 GHz    3.23 dB  0.224 at 82 deg   28.4 ohm  3.43 dB         extracted
-1.5 GHz    3.04 dB  0.349 at 113 deg  20.9 ohm  3.53 dB         extracted
-2.0 GHz    3.02 dB  0.425 at 137 deg  13.8 ohm  3.73 dB         extracted
-2.5 GHz    3.36 dB  0.405 at 159 deg  10.8 ohm  4.00 dB         extracted
+0.5 GHz    4.05 dB  0.091 at -30 deg  36.8 ohm  4.09 dB         extracted
+1.0 GHz    3.26 dB  0.204 at 81 deg   28.2 ohm  3.43 dB         extracted
+1.5 GHz    3.05 dB  0.337 at 113 deg  20.9 ohm  3.51 dB         extracted
+2.0 GHz    3.05 dB  0.415 at 137 deg  14.0 ohm  3.73 dB         extracted
+2.5 GHz    3.40 dB  0.396 at 159 deg  11.2 ohm  4.02 dB         extracted
 =========  =======  ================  ========  ==============  =========
 
-All rows come from ``make receiver-noise`` at cbc56b4. The fit meets its own
+All rows come from ``make receiver-noise`` at d438218. The fit meets its own
 seven sources within 0.001 dB, and the check at 1.5 GHz gives:
 
 ======  ==========  ============  =========
 Source  Direct      From the fit  View
 ======  ==========  ============  =========
-35 ohm  3.477 dB    3.478 dB      extracted
-75 ohm  3.917 dB    3.917 dB      extracted
+35 ohm  3.460 dB    3.460 dB      extracted
+75 ohm  3.884 dB    3.884 dB      extracted
 ======  ==========  ============  =========
 
 Gamma_opt moves away from 50 ohm towards the top of the band, where a 50 ohm
-source costs up to 0.74 dB against NFmin. The noise figure from 50 ohm
-agrees with the noise testbench of sign-off (3.43 dB at 1 GHz and 4.00 dB at
-2.5 GHz in the run of ``make typical`` at the same commit).
+source costs up to 0.70 dB against NFmin. The noise figure from 50 ohm
+agrees with the noise testbench of sign-off (3.43 dB at 1 GHz, and 4.09 dB
+at its highest, at 0.5 GHz, in the run of ``make typical`` on the same
+circuit).
 
 ``make typical`` fits the same noise parameters and writes them after the
 S-parameters of ``build/typical/elkloop_tt.s2p`` as a Touchstone 1.0 noise
 block (frequency, NFmin in dB, the magnitude and angle of Gamma_opt, and Rn
 normalised to 50 ohm), so that RF tools read them. It fails on the same
-0.1 dB check. Run at cbc56b4 on the extracted core, it gave the same
+0.1 dB check. Run on the circuit of d438218 on the extracted core, it gave the same
 35 and 75 ohm figures as the table above.
 
 .. image:: receiver_noise.png
@@ -349,13 +355,13 @@ of its value at 400 uA and S11 stays at most -10 dB across the band.
 Window           S21 at 1.5 GHz per     Limited by          View       Run
                  10 % of reference
 ===============  =====================  ==================  =========  ===============================
-354 to 477 uA    0.35 dB                S21 on both sides   extracted  ``make receiver-reference``,
-                                                                       cbc56b4
+354 to 473 uA    0.36 dB                S21 on both sides   extracted  ``make receiver-reference``,
+                                                                       d438218
 ===============  =====================  ==================  =========  ===============================
 
 At tt, a reference of 400 uA within 11 % holds S21 within 0.5 dB. S11
-alone stays at most -10 dB from about 285 to 620 uA. The supply current is
-19.0 times the reference plus about 0.9 mA, including the reference's own
+alone stays at most -10 dB from about 270 to 640 uA. The supply current is
+19.1 times the reference plus about 0.9 mA, including the reference's own
 branch. The rows at the other corners need a much closer reference (see
 Bias reference).
 
@@ -366,16 +372,16 @@ run). The reference column gives the current at that temperature.
 Temperature  Kind      Reference  S11,         S21,         S21 at 1.5 GHz  Supply current
                                   highest      lowest
 ===========  ========  =========  ===========  ===========  ==============  ==============
--40 C        PTAT      311 uA     -15.7 dB     11.17 dB     12.51 dB        6.80 mA
--40 C        constant  400 uA     -10.9 dB     11.40 dB     13.25 dB        8.51 mA
-27 C         either    400 uA     -14.2 dB     11.36 dB     12.61 dB        8.53 mA
-125 C        PTAT      531 uA     -12.2 dB     11.56 dB     12.74 dB        11.02 mA
-125 C        constant  400 uA     -9.8 dB      9.91 dB      11.66 dB        8.54 mA
+-40 C        PTAT      311 uA     -14.3 dB     11.34 dB     12.80 dB        6.81 mA
+-40 C        constant  400 uA     -11.4 dB     11.63 dB     13.56 dB        8.52 mA
+27 C         either    400 uA     -14.0 dB     11.51 dB     12.89 dB        8.54 mA
+125 C        PTAT      531 uA     -12.9 dB     11.70 dB     13.03 dB        11.04 mA
+125 C        constant  400 uA     -10.4 dB     9.95 dB      11.93 dB        8.55 mA
 ===========  ========  =========  ===========  ===========  ==============  ==============
 
 Hot, a constant reference drops the lowest S21 below the 10 dB that the
-specification asks for and S11 above the -10 dB limit. Cold, it leaves
-S11 with 0.9 dB of margin. This is why the LNA asks for a PTAT reference.
+specification asks for and leaves S11 0.4 dB from the -10 dB limit. Cold,
+it leaves S11 with 1.4 dB of margin. This is why the LNA asks for a PTAT reference.
 
 .. image:: receiver_reference.png
 
@@ -390,14 +396,14 @@ a Q of 10 from 0.5 to 2.5 GHz. Their pads and terminals are estimated in
 Name   Value    Place                            Realisation
 =====  =======  ===============================  ==============================
 Lb     4.25 nH  pin to Cin                       on-chip spiral
-Lpk    2.05 nH  VDD to Rload (shunt peaking)     on-chip spiral
+Lpk    2.2 nH   VDD to Rload (shunt peaking)     on-chip spiral
 Lg     16 nH    C1 to M2's gate                  large spiral, low self-resonance
-Ld     50 nH    M1's drain to M2's source        off-chip part, through two pads
-Lpd    43 nH    Rpd to the board's ground        off-chip part, through one pad
+Ld     43 nH    M1's drain to M2's source        off-chip part, through two pads
+Lpd    36 nH    Rpd to the board's ground        off-chip part, through one pad
 =====  =======  ===============================  ==============================
 
-The two off-chip parts must have a self-resonance of at least 1.93 GHz at
-their value, that is at most 133 fF of winding capacitance. The figures
+The two off-chip parts must have at most 133 fF of winding capacitance, a
+self-resonance of at least 2.1 GHz for Ld and 2.3 GHz for Lpd. The figures
 assume a 0402 wire-wound series of that class (the 0402HR series gives
 1.93 GHz at 51 nH), and ``lna_passives`` carries 133 fF across each part.
 A part with less capacitance lowers the noise figure at the hot corners but
@@ -407,7 +413,7 @@ choose a part with more.
 Layout
 ------
 
-The drawn core measures 783 x 502 um (392,940 um2). It holds every transistor,
+The drawn core measures 821 x 502 um (411,630 um2). It holds every transistor,
 resistor and MIM capacitor, and no inductor. M5's four fingers sit among M1's
 64 in one diffusion row and one guard ring (16, two of M5, 32, two of M5 and
 16 fingers), each pair on a diffusion of its own, with dummy fingers at both
@@ -506,25 +512,25 @@ Limitations
 With the real surroundings in place (the pads, the winding capacitance of
 the off-chip parts and the package's ground), the input match and the noise
 figure at the top of the band no longer both hold at every corner. S11
-reaches -9.5 dB at ff_cold and -9.9 dB at ff_hot on some mismatch samples,
-and -8.5 dB at ss, 1.62 V, 125 C with high passives in the corner sweep.
-The noise figure is 5.15 dB at 125 C with ss devices, and about 0.17 dB
-more with M1's gate resistance, which neither the kit's device cards nor
-the extraction carry. S21 at 1.5 GHz spreads from 1.25 dB below to 0.88 dB
+reaches -9.9 dB at ff_cold on one of its 16 mismatch samples, and -8.5 dB
+at ss, 1.62 V, 125 C with high passives in the corner sweep. The noise
+figure is 5.20 dB at 125 C with ss devices, and about 0.17 dB more with
+M1's gate resistance, which neither the kit's device cards nor the
+extraction carry. S21 at 1.5 GHz spreads from 1.29 dB below to 0.98 dB
 above its typical value over the corners, against 1 dB. The model's IIP3
 falls below -8 dBm above about 0.8 GHz and reads 1.4 to 4.6 dB below the
 transistors at 1.5 GHz. All of them are listed in ``signoff/pending`` with
-their analysis. S21 at typical lies between 11.4 and 13.3 dB across the
+their analysis. S21 at typical lies between 11.5 and 13.3 dB across the
 band.
 
 The gain is not met at every part: at the low-passive crossings the lowest
 S21 falls below 10 dB on the mismatch samples with the least stack
-current, 9.86 dB at ss_cold_low (three of 200 samples) and 9.998 dB at
-ff_hot_low (one of 200), at 2.5 GHz, against 10.23 and 10.33 dB with
-nominal devices. The gain there needs more stack current, while mu at
-ff_cold, which keeps 0.04 above 1 over 300 samples, and the power at tt
-need less, and no reference value gives both (see Bias reference). The row
-stands in ``signoff/pending`` with its analysis and the attempts made on it.
+current, 9.93 dB at ss_cold_low (three of 200 samples), at 2.5 GHz, against
+10.26 dB with nominal devices. ff_hot_low holds 10.05 dB over its 200
+samples. The gain there needs more stack current, while the power at tt
+needs less, and no reference value gives both (see Bias reference). mu at
+ff_cold keeps 0.047 above 1 over 800 samples. The row stands in
+``signoff/pending`` with its analysis and the attempts made on it.
 
 The match is tuned for 50 pH of ground inductance. A package with much less
 or much more costs S11 at the hot corners or at ff_cold (see Operating

@@ -17,7 +17,8 @@ The figures name their run:
    landed core before the band-top revision come from the same command at
    commit 143eff4, with the corners of that time (ff_hot_low in place of
    ss_hot_low). The section on the mismatch tail quotes the runs of
-   commits fa24607 (2026-12-24), 8cf1ddb and cbc56b4 (2026-12-25).
+   commits fa24607 (2026-12-24), 8cf1ddb and cbc56b4 (2026-12-25), and
+   the section on mu beyond 300 samples the run of commit d438218.
 
 ``signoff sim``
    ``signoff sim signoff/elkloop.toml BENCH --corner CORNER --samples 0``,
@@ -32,8 +33,9 @@ The figures name their run:
    noise-shares`` and ``make gate-noise`` were run again on 2026-12-24 at
    commit 73b5fb3 (the circuit of b6c73e8) for that section and the noise
    and gate-resistance tables below, and ``make sweep`` and ``make
-   sweep-schematic`` at commit 8f9f5b5 and again on 2026-12-25 at commit
-   cbc56b4 for the corner sweep tables. ``make bias-loop`` is gone with the follower M7.
+   sweep-schematic`` at commit 8f9f5b5 and again on 2026-12-25 on the
+   circuit of commit d438218 for the corner sweep tables, with ``make
+   stability-plot``. ``make bias-loop`` is gone with the follower M7.
 
 ``make model-iip3``
    ``make model-iip3`` of 2026-12-24 at commit af73720: the model testbench
@@ -665,6 +667,70 @@ The reference's tolerance, again
    not run with the reference scaled.
 
 
+mu at ff_cold beyond 300 samples, and S11 at low supply and cold
+   Run over 800 samples at ff_cold, mu fell below 1 on two (0.986 at sample
+   564, which carries 7.1 % more stack current than nominal), and S11 at
+   ss, 1.62 V, -40 C with high passives, a crossing that no locked corner
+   held, rose to -9.55 dB (17 of 40 samples above -10 dB), with -9.85 dB
+   at ff_hot (``signoff sim`` at commit 2a52370, the circuit of 0cb90fc).
+   With nominal devices and the reference 7.5 % high, mu at ff_cold was
+   0.970 (trial), so the lower N2 bias had not widened the margin of mu
+   against the stack current's spread. It had moved the failing samples
+   beyond 300, and its lower N2 current cost S11 at the hot and low-supply
+   corners.
+
+   Trials on copies of those decks, one value at a time (nominal devices,
+   the reference at 1.075 for mu, and the worst samples for S11 and the
+   crossings), showed most values trading mu and S11 at ff_cold against S11
+   at ss_cold_lowv and ff_hot: Lb, Ld, Lpd, C1, R4, Rx, Rg3 and Ccomp all
+   do. A few move ff_cold alone: Lg's inductance (its spiral's capacitance
+   does not, and scaled with it the trade returns), Rpd, Rload (IIP3 at
+   ff_cold fell to -12.17 dBm with its legs at 10.5 um) and Rso. Rb1 lower
+   helps both ends, for gain at the crossings and noise.
+
+   ==============================  ===========  ===============  ===============  =============
+   Attempt                         mu, ff_cold  S11, worst of    S21, worst of    Left out or
+                                   ref +7.5 %   ss_cold_lowv     the crossings    taken
+   ==============================  ===========  ===============  ===============  =============
+   Circuit of 0cb90fc              0.970        -9.55 dB         9.86 dB          --
+   Pattern search over Lb, Lpd,    1.013        -10.09 dB        9.57 dB          left out, the
+   Ld, Lg, Lpk, R4, Rload, Rpd,                 (sample 15)      (sample 121)     crossings
+   Rb1, Rlg and C1 (trials)
+   The same with Rso, Rg2, Rb3     1.115        -9.85 dB, 3 of   9.65 dB, 105     left out, the
+   and Rbx, drawn with Rso at 16                40 above         of 400 below     crossings
+   legs and Lpk at 2 nH (run)
+   Rso at 15 legs, Lpk 2.2 nH      1.021        -10.13 dB over   9.93 dB, 3 of    taken
+   (``signoff run``, d438218)                   40               400 below
+   ==============================  ===========  ===============  ===============  =============
+
+   The search with Rso found that fewer ohms between sense and the pin give
+   back the gain at 2.5 GHz that the match costs at the low-passive
+   crossings, and that mu at ff_cold then keeps its margin. Its trials ran
+   on the older core's extraction, and the drawn core with 16 legs of Rso
+   carried 74 fF more from out to ground, 47 fF more from out to sense and
+   10 to 12 fF more at x and g2, from the straps of the added legs.
+   ``signoff run`` of the working tree with those values met mu over 800
+   samples (1.139) and S11 at every locked corner, but the crossings fell to
+   9.65 dB and S11 at ss_cold_lowv missed on 3 of 40 samples. Trials on
+   that run's decks traded Rso's legs against Lpk: 14 legs with Lpk at
+   2.25 nH gave the crossings more and S11 at ff_cold less, 12 legs the
+   reverse, and 15 legs with 2.2 nH held both.
+
+   The values taken are Rso 15 legs (7.1 ohm), Lpk 2.2 nH, Ld 43 nH,
+   Lpd 36 nH, C1 23 um, Rload's legs 9 um, Rb1 12.5 um (6.4 kohm), Rg2
+   15.5 um and Rlg five legs of 0.74 um (23 ohm). N2's bias is unchanged.
+   ``signoff run`` of commit d438218 gives mu of 1.047 at ff_cold over 800
+   samples, S11 of -10.13 dB at ss_cold_lowv over 40 samples, -10.56 dB at
+   ff_hot and -9.92 dB at ff_cold on one of 16 samples (against -9.49 dB on
+   six), 9.93 dB at the crossings on 3 of 400 samples (against 9.86 dB), a
+   noise figure of 5.20 dB (against 5.15 dB), a fall of S21 at 1.5 GHz of
+   1.29 dB (against 1.25 dB), IIP3 of -11.48 dBm at ff_cold (against
+   -11.89 dBm) and 15.90 mW on the worst sample at tt (against 15.76 mW).
+   S22 at tt rises from -4.7 to -3.4 dB with the lower Rso. With nominal
+   devices mu at ff_cold is 1.021 with the reference 7.5 % high and 0.957
+   at 10 % (trials on that run's deck). The core grows to 821 x 502 um.
+
+
 Design failures of the gain-step mode
 -------------------------------------
 
@@ -1111,43 +1177,43 @@ devices at all 16 combinations of process, supply, temperature and passives,
 on the extracted core, and ``make sweep-schematic`` does the same on the
 schematic. Both write the whole table to ``build/``, with a * on every
 figure that misses its limit. S21 at 1.5 GHz must lie within 1 dB of its tt
-value, which is 12.61 dB extracted. M3's margin and the room of the
+value, which is 12.89 dB extracted. M3's margin and the room of the
 reference's output pfet must be at least 0.1 V, and the highest DC current
 density of the resistors at most 100 uA/um. The stack current is in mA. A
 combination is named by process, supply and temperature (ss_1v62_m40 is ss,
-1.62 V, -40 C). Both runs are of 2026-12-25 at commit cbc56b4, the circuit
-with R4's legs at 22.8 um, with only the receiver plots changed in the tree.
+1.62 V, -40 C). Both runs are of 2026-12-25 on the circuit of commit
+d438218, with only documents and plots changed in the tree.
 
 Extracted core (``make sweep``):
 
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
-ss_1v62_m40_low  ss      1.62  -40    low      10.228     10.862 *   -11.811    1.131  3.6087    3.0867   0.53121     0.7135      0.85953     0.55576     49.586            5.1143
-ss_1v62_m40_high ss      1.62  -40    high     11.25      12.433     -10.055    1.1663 3.5105    2.9144   0.51764     0.66312     0.8495      0.54472     51.043            5.2646
-ss_1v62_125_low  ss      1.62  125    low      10.598     11.45 *    -10.32     1.1396 5.1291 *  4.4275   0.39652     0.49483     0.7571      0.39308     87.055            8.9788
-ss_1v62_125_high ss      1.62  125    high     11.486     12.854     -8.4701 *  1.1748 5.0685 *  4.2524   0.37152     0.39895     0.74548     0.37322     89.382            9.2189
-ss_1v98_m40_low  ss      1.98  -40    low      10.294     11.403 *   -15.415    1.1307 3.5047    3.0613   0.84386     0.72911     0.91304     0.9146      60.797            5.7718
-ss_1v98_m40_high ss      1.98  -40    high     11.286     12.792     -13.835    1.1665 3.4095    2.8851   0.83024     0.67405     0.90155     0.90343     57.089            5.8882
-ss_1v98_125_low  ss      1.98  125    low      10.82      11.972     -13.905    1.1395 5.0051 *  4.3824   0.70295     0.50909     0.81248     0.75084     94.555            9.7524
-ss_1v98_125_high ss      1.98  125    high     11.706     13.279     -11.48     1.1752 4.9525    4.1975   0.67723     0.40699     0.79958     0.73065     96.635            9.9669
-ff_1v62_m40_low  ff      1.62  -40    low      10.713     11.987     -15.449    1.1308 3.3812    2.9076   0.63404     0.63741     0.78719     0.59673     52.471            5.4119
-ff_1v62_m40_high ff      1.62  -40    high     11.669     13.367     -14.414    1.166  3.2417    2.7329   0.61893     0.58613     0.77528     0.58572     53.822            5.5512
-ff_1v62_125_low  ff      1.62  125    low      10.262     11.507 *   -12.37     1.1391 4.9155    4.2314   0.47814     0.43236     0.68306     0.4247      90.138            9.2969
-ff_1v62_125_high ff      1.62  125    high     11.26      12.789     -10.035    1.1728 4.865     4.0616   0.44701     0.33699     0.66919     0.4049      92.373            9.5274
-ff_1v98_m40_low  ff      1.98  -40    low      10.69      12.188     -10.267    1.1305 3.4073    2.9153   0.96536     0.64075     0.83649     0.9556      66.579            6.0147
-ff_1v98_m40_high ff      1.98  -40    high     11.637     13.417     -10.439    1.1659 3.2516    2.7288   0.94951     0.58585     0.82363     0.94446     59.34             6.1203
-ff_1v98_125_low  ff      1.98  125    low      11.122     11.929     -14.504    1.1389 4.8185    4.1996   0.8027      0.43889     0.73334     0.78253     96.514            9.9545
-ff_1v98_125_high ff      1.98  125    high     11.953     13.138     -12.809    1.1729 4.7678    4.0176   0.76975     0.33929     0.71834     0.76241     98.548            10.164
+ss_1v62_m40_low  ss      1.62  -40    low      10.26      11.101 *   -12.467    1.117  3.6629    3.0769   0.53724     0.7183      0.85953     0.55576     49.7              5.1261
+ss_1v62_m40_high ss      1.62  -40    high     11.371     12.733     -10.533    1.1497 3.5528    2.9088   0.52394     0.66975     0.8495      0.54472     51.155            5.2762
+ss_1v62_125_low  ss      1.62  125    low      10.642     11.707 *   -10.911    1.1251 5.1596 *  4.4154   0.4071      0.50396     0.7571      0.39308     87.295            9.0036
+ss_1v62_125_high ss      1.62  125    high     11.618     13.186     -8.9287 *  1.1579 5.0802 *  4.2446   0.38259     0.4115      0.74548     0.37322     89.624            9.2439
+ss_1v98_m40_low  ss      1.98  -40    low      10.405     11.651 *   -13.792    1.1167 3.6406    3.0531   0.85072     0.73451     0.91304     0.9146      60.797            5.7846
+ss_1v98_m40_high ss      1.98  -40    high     11.475     13.115     -14.338    1.1499 3.5233    2.8804   0.83734     0.68145     0.90155     0.90343     57.209            5.9005
+ss_1v98_125_low  ss      1.98  125    low      10.922     12.227     -13.956    1.1249 5.0374 *  4.3737   0.71459     0.51906     0.81248     0.75084     94.774            9.775
+ss_1v98_125_high ss      1.98  125    high     11.887     13.619     -11.973    1.1583 4.9656    4.1929   0.68937     0.42067     0.79958     0.73065     96.849            9.989
+ff_1v62_m40_low  ff      1.62  -40    low      10.861     12.239     -13.883    1.1168 3.5161    2.9012   0.64067     0.64239     0.78719     0.59673     52.58             5.4231
+ff_1v62_m40_high ff      1.62  -40    high     11.886     13.699     -15.005    1.1493 3.3974    2.7299   0.62589     0.59298     0.77528     0.58572     53.93             5.5624
+ff_1v62_125_low  ff      1.62  125    low      10.27      11.758 *   -12.282    1.1246 4.9394    4.221    0.48984     0.44163     0.68306     0.4247      90.347            9.3184
+ff_1v62_125_high ff      1.62  125    high     11.352     13.119     -10.629    1.1557 4.8703    4.0552   0.45942     0.34969     0.66919     0.4049      92.586            9.5494
+ff_1v98_m40_low  ff      1.98  -40    low      10.898     12.456     -10.688    1.1165 3.5363    2.9095   0.97284     0.64623     0.83649     0.9556      66.579            6.0263
+ff_1v98_m40_high ff      1.98  -40    high     11.906     13.775     -11.108    1.1492 3.4023    2.7261   0.95732     0.59332     0.82363     0.94446     59.449            6.1316
+ff_1v98_125_low  ff      1.98  125    low      11.238     12.179     -12.801    1.1244 4.8613    4.1919   0.81545     0.44879     0.73334     0.78253     96.696            9.9733
+ff_1v98_125_high ff      1.98  125    high     12.141     13.471     -13.239    1.1558 4.7751    4.0139   0.78328     0.35281     0.71834     0.76241     98.729            10.183
 ================ ======= ===== ====== ======== ========== ========== ========== ====== ========= ======== =========== =========== =========== =========== ================= ========
 
-S11 misses at ss, 1.62 V, 125 C with high passives (-8.47 dB), the noise
-figure at three combinations of ss at 125 C (5.01 to 5.13 dB), and the
+S11 misses at ss, 1.62 V, 125 C with high passives (-8.93 dB), the noise
+figure at three combinations of ss at 125 C (5.04 to 5.16 dB), and the
 gain at 1.5 GHz at four combinations with low passives, most at ss, 1.62 V,
--40 C (1.75 dB below typical). All three stand in ``signoff/pending``. mu is
-at least 1.13, M3's margin at least 0.67 V, M1's at least 0.37 V and the
+-40 C (1.79 dB below typical). All three stand in ``signoff/pending``. mu is
+at least 1.12, M3's margin at least 0.67 V, M1's at least 0.38 V and the
 reference's room at least 0.37 V, the last two least at ss, 1.62 V, 125 C
-with high passives, and Rload carries at most 98.5 uA/um, at ff, 1.98 V,
+with high passives, and Rload carries at most 98.7 uA/um, at ff, 1.98 V,
 125 C, high passives.
 
 Schematic (``make sweep-schematic``):
@@ -1155,22 +1221,22 @@ Schematic (``make sweep-schematic``):
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 corner           process vdd_v temp_c passives s21_min_db s21_1g5_db s11_max_db mu_min    nf_max_db nf_1g_db m1_margin_v m2_margin_v m3_margin_v iref_room_v res_density_ua_um stack_ma
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
-ss_1v62_m40_low  ss      1.62  -40    low      10.395     10.899 *   -16.314    1.1311    3.6566    3.0946   0.53102     0.713       0.8531      0.55606     49.782            5.1345
-ss_1v62_m40_high ss      1.62  -40    high     11.338     12.16      -16.321    1.1672    3.5248    2.9145   0.51748     0.66253     0.84273     0.54502     51.21             5.2817
-ss_1v62_125_low  ss      1.62  125    low      10.76      11.46      -15.876    1.1398    5.0662 *  4.4274   0.39546     0.4948      0.75092     0.39264     87.165            8.9902
-ss_1v62_125_high ss      1.62  125    high     11.57      12.573     -14.317    1.1762    4.9527    4.2411   0.37049     0.39897     0.739       0.37279     89.453            9.2262
-ss_1v98_m40_low  ss      1.98  -40    low      10.434     11.067 *   -15.233    0.82628 * 3.6404    3.0808   0.84372     0.72878     0.90637     0.91489     61.215            5.786
-ss_1v98_m40_high ss      1.98  -40    high     11.363     12.233     -18.682    0.49171 * 3.4994    2.8929   0.83011     0.67368     0.89449     0.90372     57.203            5.9
-ss_1v98_125_low  ss      1.98  125    low      10.955     11.677     -17.854    1.1396    5.0214 *  4.3947   0.70188     0.50927     0.80596     0.75037     94.609            9.758
-ss_1v98_125_high ss      1.98  125    high     11.778     12.743     -17.141    0.88808 * 4.8939    4.195    0.67618     0.40725     0.79271     0.73019     96.658            9.9694
-ff_1v62_m40_low  ff      1.62  -40    low      10.84      11.593     -12.956    1.0744    3.5156    2.9327   0.63178     0.63964     0.79477     0.59426     52.095            5.373
-ff_1v62_m40_high ff      1.62  -40    high     11.735     12.772     -16.718    0.81207 * 3.3732    2.7468   0.61667     0.58868     0.7829      0.58326     53.454            5.5133
-ff_1v62_125_low  ff      1.62  125    low      11.098     11.706     -15.449    1.1394    4.8717    4.2363   0.4746      0.43494     0.6897      0.42151     89.677            9.2493
-ff_1v62_125_high ff      1.62  125    high     11.851     12.763     -14.491    1.1744    4.7609    4.054    0.44351     0.34002     0.67595     0.40172     91.914            9.48
-ff_1v98_m40_low  ff      1.98  -40    low      10.787     11.573     -9.2291 *  0.21757 * 3.5414    2.9484   0.96315     0.64324     0.84485     0.95312     66.042            5.9673
-ff_1v98_m40_high ff      1.98  -40    high     11.687     12.692     -11.597    0.13127 * 3.3817    2.7478   0.94729     0.58866     0.83198     0.94198     58.902            6.0751
-ff_1v98_125_low  ff      1.98  125    low      11.25      11.878     -15.464    1.1392    4.8465    4.2158   0.79914     0.44171     0.74062     0.7793      95.991            9.9005
-ff_1v98_125_high ff      1.98  125    high     12.019     12.902     -16.339    1.1746    4.7194    4.0184   0.76621     0.34258     0.7257      0.75919     98.038            10.112
+ss_1v62_m40_low  ss      1.62  -40    low      10.491     11.275 *   -14.468    1.117     3.8188    3.1068   0.53707     0.71782     0.8531      0.55606     49.896            5.1462
+ss_1v62_m40_high ss      1.62  -40    high     11.511     12.613     -14.835    1.1507    3.7053    2.9328   0.5238      0.66919     0.84273     0.54502     51.321            5.2933
+ss_1v62_125_low  ss      1.62  125    low      10.867     11.856     -14.344    1.1253    5.2693 *  4.4451   0.40606     0.50394     0.75092     0.39264     87.404            9.0148
+ss_1v62_125_high ss      1.62  125    high     11.754     13.058     -13.58     1.1594    5.1783 *  4.2659   0.38157     0.41154     0.739       0.37279     89.695            9.2511
+ss_1v98_m40_low  ss      1.98  -40    low      10.609     11.439 *   -14.389    0.82079 * 3.7944    3.0931   0.85059     0.73419     0.90637     0.91489     61.215            5.7987
+ss_1v98_m40_high ss      1.98  -40    high     11.602     12.693     -16.866    0.48852 * 3.673     2.9109   0.83723     0.6811      0.89449     0.90372     57.322            5.9122
+ss_1v98_125_low  ss      1.98  125    low      11.119     12.064     -15.997    1.125     5.2185 *  4.4142   0.71353     0.51925     0.80596     0.75037     94.826            9.7804
+ss_1v98_125_high ss      1.98  125    high     12.009     13.225     -15.786    0.8544 *  5.1147 *  4.2217   0.68833     0.42094     0.79271     0.73019     96.871            9.9913
+ff_1v62_m40_low  ff      1.62  -40    low      11.042     11.969     -12.281    1.0509    3.6687    2.9462   0.63837     0.64459     0.79477     0.59426     52.202            5.3841
+ff_1v62_m40_high ff      1.62  -40    high     11.995     13.238     -15.895    0.7953 *  3.5459    2.766    0.6236      0.59549     0.7829      0.58326     53.56             5.5242
+ff_1v62_125_low  ff      1.62  125    low      11.211     12.111     -13.767    1.1249    5.0709 *  4.2545   0.48624     0.44417     0.6897      0.42151     89.882            9.2705
+ff_1v62_125_high ff      1.62  125    high     12.034     13.259     -13.417    1.1577    4.9826    4.0791   0.45586     0.35267     0.67595     0.40172     92.124            9.5017
+ff_1v98_m40_low  ff      1.98  -40    low      11.047     11.952     -8.87 *    0.24918 * 3.6878    2.9613   0.97057     0.64868     0.84485     0.95312     66.042            5.9786
+ff_1v98_m40_high ff      1.98  -40    high     11.997     13.166     -11.275    0.15683 * 3.5488    2.7662   0.95505     0.5961      0.83198     0.94198     59.008            6.0861
+ff_1v98_125_low  ff      1.98  125    low      11.415     12.276     -14.48     1.1247    5.0402 *  4.2352   0.81182     0.45155     0.74062     0.7793      96.169            9.9189
+ff_1v98_125_high ff      1.98  125    high     12.245     13.395     -14.787    1.1579    4.9369    4.0448   0.77967     0.35604     0.7257      0.75919     98.216            10.13
 ================ ======= ===== ====== ======== ========== ========== ========== ========= ========= ======== =========== =========== =========== =========== ================= ========
 
 The schematic lacks the core's drawn capacitance, for which the circuit is
@@ -1212,11 +1278,11 @@ S21 and S22 from 10 MHz to 10 GHz at ff_cold, the locked corner of lowest mu
 
 .. image:: elkloop_mu_ff_cold.png
 
-The lowest mu is 1.17 at 10 MHz below the band, 1.54 near 0.5 GHz in the
+The lowest mu is 1.15 at 10 MHz below the band, 1.29 near 0.5 GHz in the
 band and 1.20 near 3 GHz above it (nominal devices, ``make stability-plot``
-of 2026-12-25 at commit cbc56b4). Over the five corners with 16 mismatch
-samples the lowest is 1.10, and over 300 samples at ff_cold 1.04, both near
-2.9 GHz (``signoff run`` of commit cbc56b4). Each minimum has its own
+of 2026-12-25 on the circuit of commit d438218). Over the five corners with
+16 mismatch samples the lowest is 1.09, and over 800 samples at ff_cold
+1.05 (``signoff run`` of commit d438218). Each minimum has its own
 cause:
 
 - Near 10 MHz the load's 100 pF coupling leaves S22 near -1.5 dB while the
@@ -1225,7 +1291,7 @@ cause:
   non-inverting path through C1 and Lg, and N2's current turns partly
   regenerative at the pin. Cf and C2 keep the V-V loop closed and M2's
   source grounded there, and Rpd with Lpd loads the pin.
-- At the top of the band the loops hold S22 near -4 dB behind Rso.
+- At the top of the band the loops hold S22 near -3.4 dB behind Rso.
 - Near 3 GHz the Lg branch resonates with the capacitance at d1, and Lb with
   M1's gate lifts the N2 loop. Rlg damps the first and Rg3 rolls off the
   second.

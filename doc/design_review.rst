@@ -531,3 +531,9 @@ The runs are described in ``doc/design_notes.rst``.
      - Less N2 current, more stack current, Lpk 2.05 nH. S21 misses on 4
        of 400 samples (pending).
      - The same rows
+   * - 65
+     - Over 800 samples mu at ff_cold fell to 0.986, and S11 at ss, 1.62 V,
+       -40 C, high passives to -9.55 dB.
+     - minor
+     - Passives retuned, Rso 15 legs, Lpk 2.2 nH; N2's current kept.
+     - Rows ``mu_ff_cold_tail`` and ``s11_ss_cold_lowv``

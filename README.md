@@ -27,14 +27,15 @@ for the transistors in system simulations. The datasheet
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` on commit cbc56b4 (2026-12-25), on the
+`signoff run signoff/elkloop.toml` on commit d438218 (2026-12-25), on the
 extracted core (capacitance only), with 16 mismatch samples where the row
 asks for them. Beside the five locked corners, the configuration holds two
 crossings with low passives, ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low
-(ff, 1.62 V, 125 C), where the gain is least, with 200 samples each, and mu
-at ff_cold over 300 samples. The testbenches give the LNA real surroundings: the reference
-enters through a 160/1 um pfet mirror on VDD, the pin and the output carry a
-pad, the off-chip Ld and Lpd carry the winding capacitance of a real part,
+(ff, 1.62 V, 125 C), where the gain is least, with 200 samples each, mu
+at ff_cold over 800 samples, and S11 over 40 samples at ss_cold_lowv (ss,
+1.62 V, -40 C, high passives), a crossing of low supply and cold. The
+testbenches give the LNA real surroundings: the reference enters through a
+160/1 um pfet mirror on VDD, the pin and the output carry a pad, the off-chip Ld and Lpd carry the winding capacitance of a real part,
 and 50 pH of package inductance lies between the chip's ground and the
 board's. Rows and goals that are not met are listed in `signoff/pending`
 with their reasons and attempts, so the run ends in SIGNOFF OPEN; nothing is
@@ -48,39 +49,40 @@ extracted core there too.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| gain_typical | S21 at least 10 dB | 11.36 dB | tt | met, extracted |
-| gain_corners | S21 at least 10 dB | 10.23 dB | ss_cold_low | met, extracted |
-| s21_band | S21 at least 10 dB | 10.55 dB | ss_hot_low sample 2 | met, extracted |
-| s21_1g5_typical | at least 10 dB | 12.61 dB | tt | met, extracted |
-| s21_1g5_lowest | at least 10 dB | 11.36 dB | ss_hot_low sample 14 | met, extracted |
-| s21_1g5_highest | at most 30 dB | 13.49 dB | ff_cold sample 9 | met, extracted |
-| s11_band | at most -10 dB | -9.49 dB | ff_cold sample 9 | missed, extracted (pending) |
-| nf_band | at most 5 dB | 5.15 dB | ss_hot_low sample 12 | missed, extracted (pending) |
-| mu_stability | at least 1 | 1.10 | ff_cold sample 9 | met, extracted |
-| iip3 | at least -12 dBm | -11.89 dBm | ff_cold sample 1 | met, extracted |
-| power | at most 16 mW | 15.76 mW | tt sample 9 | met, extracted |
-| model_agreement | at most 0.5 dB | 0.272 dB | ff_hot sample 14 | met, model against extracted transistors (marked schematic, see below) |
-| loop_stability | at least 45 deg | 76.8 deg | ff_cold | met, extracted core with a schematic replica load |
-| no_oscillation | at most 1 mV | 1.0e-6 mV | ss_cold | met, extracted |
-| startup | at most 10 us | 1.47 us | ff_hot | met, extracted |
+| gain_typical | S21 at least 10 dB | 11.51 dB | tt | met, extracted |
+| gain_corners | S21 at least 10 dB | 10.26 dB | ss_cold_low | met, extracted |
+| s21_band | S21 at least 10 dB | 10.60 dB | ss_hot_low sample 6 | met, extracted |
+| s21_1g5_typical | at least 10 dB | 12.89 dB | tt | met, extracted |
+| s21_1g5_lowest | at least 10 dB | 11.60 dB | ss_hot_low sample 6 | met, extracted |
+| s21_1g5_highest | at most 30 dB | 13.87 dB | ff_cold sample 16 | met, extracted |
+| s11_band | at most -10 dB | -9.92 dB | ff_cold sample 16 | missed, extracted (pending): 1 of 80 samples |
+| nf_band | at most 5 dB | 5.20 dB | ss_hot_low sample 6 | missed, extracted (pending) |
+| mu_stability | at least 1 | 1.09 | ff_cold sample 16 | met, extracted |
+| iip3 | at least -12 dBm | -11.48 dBm | ff_cold sample 3 | met, extracted |
+| power | at most 16 mW | 15.90 mW | tt sample 16 | met, extracted |
+| model_agreement | at most 0.5 dB | 0.242 dB | ff_hot sample 11 | met, model against extracted transistors (marked schematic, see below) |
+| loop_stability | at least 45 deg | 79.4 deg | ff_cold | met, extracted core with a schematic replica load |
+| no_oscillation | at most 1 mV | 6.5e-7 mV | ss_cold_lowv | met, extracted |
+| startup | at most 10 us | 0.96 us | ff_hot | met, extracted |
 | nf_1g_stretch (stretch) | at most 3.5 dB | 3.43 dB | tt | met, extracted |
-| iip3_model_stretch (stretch) | at least -8 dBm | -16.7 dBm | tt | missed, model (pending) |
-| goal s21_1g5_rise_db | at most 1 dB | 0.88 dB | | met, extracted |
-| goal s21_1g5_fall_db | at most 1 dB | 1.25 dB | | missed, extracted (pending) |
-| mu_ff_cold_tail (project) | at least 1 | 1.039 | ff_cold sample 111 of 300 | met, extracted |
-| s21_band_crossings (project) | at least 10 dB | 9.86 dB | ss_cold_low sample 121 of 200 | missed, extracted (pending): 3 of 200 samples at ss_cold_low and 1 of 200 at ff_hot_low (9.998 dB) |
-| m2_headroom (project) | at least 0.1 V | 0.337 V | ff_hot | met, extracted |
-| m1_headroom (project) | at least 0.2 V | 0.397 V | ss_hot_low | met, extracted |
+| iip3_model_stretch (stretch) | at least -8 dBm | -15.8 dBm | tt | missed, model (pending) |
+| goal s21_1g5_rise_db | at most 1 dB | 0.98 dB | | met, extracted |
+| goal s21_1g5_fall_db | at most 1 dB | 1.29 dB | | missed, extracted (pending) |
+| mu_ff_cold_tail (project) | at least 1 | 1.047 | ff_cold sample 331 of 800 | met, extracted |
+| s21_band_crossings (project) | at least 10 dB | 9.93 dB | ss_cold_low sample 116 of 200 | missed, extracted (pending): 3 of 200 samples at ss_cold_low; ff_hot_low holds 10.05 dB |
+| s11_ss_cold_lowv (project) | at most -10 dB | -10.13 dB | ss_cold_lowv sample 30 of 40 | met, extracted |
+| m2_headroom (project) | at least 0.1 V | 0.350 V | ff_hot | met, extracted |
+| m1_headroom (project) | at least 0.2 V | 0.407 V | ss_hot_low | met, extracted |
 | m3_margin (project) | at least 0.1 V | 0.669 V | ff_hot | met, extracted |
 | iref_room (project) | at least 0.1 V | 0.393 V | ss_hot_low | met, extracted |
-| resistor_current_density (project) | at most 100 uA/um | 92.4 uA/um (Rload) | ff_hot | met, extracted |
-| vv_loop_crossing (project) | at least 0 dB | 6.03 dB | tt | met, extracted core with a schematic replica load |
-| loop_gain_margin (project) | at least 6 dB | 7.43 dB | ff_cold | met, extracted core with a schematic replica load |
+| resistor_current_density (project) | at most 100 uA/um | 92.6 uA/um (Rload) | ff_hot | met, extracted |
+| vv_loop_crossing (project) | at least 0 dB | 5.72 dB | tt | met, extracted core with a schematic replica load |
+| loop_gain_margin (project) | at least 6 dB | 7.86 dB | ff_cold | met, extracted core with a schematic replica load |
 
 The gain at the low-passive crossings is not met on every part: the lowest
-S21 falls below 10 dB on 4 of the 400 samples there, those with the least
-stack current, by at most 0.14 dB. It needs more stack current, while mu at
-ff_cold and the power at tt need less, and no reference value gives both
+S21 falls below 10 dB on 3 of the 400 samples there, those with the least
+stack current, by at most 0.07 dB. It needs more stack current, while the
+power at tt needs less, and no reference value gives both
 (the datasheet's Bias reference and Limitations sections, and the design
 notes). The row stands in `signoff/pending` as unmet.
 
@@ -90,15 +92,15 @@ extraction, the LEF that `make lef` writes with Magic (every pin on its own
 net's metal, vdd and vss as power and ground), the coupling row (sense to
 fbn, against 50 fF) and the planted layout fault. M5's four fingers sit among M1's 64 in one
 diffusion row inside one guard ring, and every DC track is sized for its
-current at 125 C. The core measures 783 x 502 um (392,940 um2).
+current at 125 C. The core measures 821 x 502 um (411,630 um2).
 
 The planted faults are caught: R2 given R1's 42 legs in the feedback
-schematic and the drawn core (`gain_typical`, 3.98 dB at tt), Rx drawn as
-six legs in parallel, which raises N2's Gm (`gain_corners`, 8.26 dB at
+schematic and the drawn core (`gain_typical`, 4.03 dB at tt), Rx drawn as
+six legs in parallel, which raises N2's Gm (`gain_corners`, 8.42 dB at
 ss_cold_low), and Rb3 strapped to g1 in the layout script (LVS).
 
 The model testbench also compares noise at tt with nominal devices: the
-model gives 3.12 dB at 1 GHz and the transistors' noise testbench 3.43 dB.
+model gives 3.11 dB at 1 GHz and the transistors' noise testbench 3.43 dB.
 Its parameters at each corner are written to `model_parameters.txt` in the
 run's folder.
 
