@@ -35,9 +35,9 @@ crossings with low passives, ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low
 at ff_cold over 800 samples, and S11 over 40 samples at ss_cold_lowv (ss,
 1.62 V, -40 C, high passives), a crossing of low supply and cold. The
 testbenches give the LNA real surroundings: the reference enters through a
-160/1 um pfet mirror on VDD, the pin and the output carry a pad, the off-chip Ld and Lpd carry the winding capacitance of a real part,
-and 50 pH of package inductance lies between the chip's ground and the
-board's. Rows and goals that are not met are listed in `signoff/pending`
+160/1 um pfet mirror on VDD, the pin and the output carry a pad, the
+off-chip Ld and Lpd carry the winding capacitance of a real part, and 50 pH
+of package inductance lies between the chip's ground and the board's. Rows and goals that are not met are listed in `signoff/pending`
 with their reasons and attempts, so the run ends in SIGNOFF OPEN; nothing is
 signed off yet. The corner sweep (`make sweep`) misses S11, the noise figure
 and the gain spread at combinations that no locked corner holds, and the
