@@ -69,8 +69,8 @@ let m2 = v(rd2) - v(rs2) - @m.xr2.msky130_fd_pr__nfet_01v8[vdsat]
 let m3 = v(rd3) - v(rs3) - @m.xr3.msky130_fd_pr__nfet_01v8[vdsat]
 let room = v(rsp) - v(rdp) - abs(@m.xrp.msky130_fd_pr__pfet_01v8[vdsat])
 
-* stack current from the drop on Lpk's DC resistance (ind_q10, 2.2 nH)
-let stack = 1000 * v(vdd, pk) / (1.58269e8 * 2.2e-9 / 0.92868)
+* stack current through Lpk's DC resistance, read from the passives' own instance
+let stack = 1000 * @r.xpassives.xlpk.rdc[i]
 
 * DC current per um of width in each resistor, uA/um
 let rload_d = 1e6 * abs(i(eload)) / 5.73
