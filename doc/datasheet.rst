@@ -112,9 +112,11 @@ At 400 uA the lowest S21 at the low-passive crossings misses 10 dB on a
 few mismatch samples (see Limitations), and no other reference value mends
 it, because the gain at those crossings needs more current while mu at
 ff_cold and the power at tt need less. The power at tt sets the high side.
-On its 16 samples it reaches 15.97 mW at 0.5 % above 400 uA and 16.04 mW at
-1 % above, against 15.90 mW at 400 uA (trials on copies of the startup deck
-of the worst sample of ``signoff run`` at commit d438218). mu at ff_cold
+Over 240 mismatch samples it already exceeds 16 mW at 400 uA, 16.08 mW on
+the worst (see Limitations). On the 16 samples of the power row it reaches
+15.97 mW at 0.5 % above 400 uA and 16.04 mW at 1 % above, against 15.90 mW
+at 400 uA (trials on copies of the startup deck of the worst sample of
+``signoff run`` at commit d438218). mu at ff_cold
 with nominal devices is 1.149 at 400 uA and 1.021 at 7.5 % above (trials on
 that run's sparam deck), and mu over 800 mismatch samples is at least
 1.047. The crossings, the other corners and the two-tone, noise, loop and
@@ -127,15 +129,16 @@ Performance
 -----------
 
 The transistor figures are from ``signoff run signoff/elkloop.toml`` of
-2026-12-25 at commit d438218 on the extracted core. Typical is tt (1.8 V,
-27 C) with nominal devices, or the range of the 16 mismatch samples at tt
-where the row runs with mismatch only. The range is over the five locked
-corners tt, ss_cold, ff_cold, ff_hot and ss_hot_low, each with 16 mismatch
-samples, and over ss_cold_low and ff_hot_low for the rows that run there
-without a corner list. Three more rows hold the lowest S21 at ss_cold_low
-and ff_hot_low over 200 samples each, mu at ff_cold over 800 samples and
-S11 at ss_cold_lowv over 40 samples. The
-model figures come from the same run's model testbench.
+2026-12-26 at commit 76d5112 (the circuit of d438218) on the extracted
+core. Typical is tt (1.8 V, 27 C) with nominal devices, or the range of the
+16 mismatch samples at tt where the row runs with mismatch only. The range
+is over the five locked corners tt, ss_cold, ff_cold, ff_hot and
+ss_hot_low, each with 16 mismatch samples, and over ss_cold_low and
+ff_hot_low for the rows that run there without a corner list. More rows
+hold the lowest S21 at ss_cold_low and ff_hot_low over 200 samples each, mu
+and S21 at 1.5 GHz at ff_cold over 800 samples, the supply power at tt over
+240 samples and S11 at ss_cold_lowv over 40 samples. The model figures come
+from the same run's model testbench.
 
 ==============================  ===================  ===================  ==========================  =========
 Parameter                       Typical              Range                Limit                       View
@@ -144,7 +147,9 @@ S21, 0.5 to 2.5 GHz, lowest     11.5 dB              10.6 dB, and 9.93    at lea
                                                      dB at ss_cold_low    the crossings)
                                                      over 200 samples
 S21 at 1.5 GHz                  12.9 dB              11.6 to 13.9 dB      within 1 dB of typical      extracted
-                                                                          (missed, 1.29 dB below)
+                                                                          (missed, 1.29 dB below,
+                                                                          and 1.03 dB above over
+                                                                          800 samples at ff_cold)
 S11, 0.5 to 2.5 GHz, highest    -13.7 to -14.3 dB    -9.9 dB, and -10.1   at most -10 dB (missed at   extracted
                                                      dB at ss_cold_lowv   ff_cold on one sample)
                                                      over 40 samples
@@ -152,7 +157,8 @@ Noise figure, band, highest     4.06 to 4.12 dB      5.20 dB              at mos
 Noise figure at 1 GHz           3.43 dB                                   3.5 dB (stretch)            extracted
 IIP3, tones 1.45 and 1.55 GHz   -9.1 to -9.6 dBm     -11.5 to -9.1 dBm    at least -12 dBm            extracted
 IIP3 across the band, lowest    -15.8 dBm                                 -8 dBm (stretch, missed)    model
-Supply power                    14.9 to 15.9 mW                           at most 16 mW               extracted
+Supply power                    14.9 to 15.9 mW      16.08 mW over 240    at most 16 mW (missed on    extracted
+                                                     samples at tt        2 of 240 samples)
 Start-up settling               0.73 us              0.96 us              at most 10 us               extracted
 Rollett mu, 10 MHz to 10 GHz    1.14                 1.09, and 1.05 over  above 1                     extracted
                                                      800 samples at
@@ -517,7 +523,8 @@ at ss, 1.62 V, 125 C with high passives in the corner sweep. The noise
 figure is 5.20 dB at 125 C with ss devices, and about 0.17 dB more with
 M1's gate resistance, which neither the kit's device cards nor the
 extraction carry. S21 at 1.5 GHz spreads from 1.29 dB below to 0.98 dB
-above its typical value over the corners, against 1 dB. The model's IIP3
+above its typical value over the corners, against 1 dB, and reaches
+1.03 dB above over 800 samples at ff_cold. The model's IIP3
 falls below -8 dBm above about 0.8 GHz and reads 1.4 to 4.6 dB below the
 transistors at 1.5 GHz. All of them are listed in ``signoff/pending`` with
 their analysis. S21 at typical lies between 11.5 and 13.3 dB across the
@@ -531,6 +538,14 @@ samples. The gain there needs more stack current, while the power at tt
 needs less, and no reference value gives both (see Bias reference). mu at
 ff_cold keeps 0.047 above 1 over 800 samples. The row stands in
 ``signoff/pending`` with its analysis and the attempts made on it.
+
+The supply power at tt is not met on every part: it exceeds 16 mW on the
+mismatch samples with the most stack current, 16.08 mW on the worst and on
+two of 240 samples, against 15.38 mW with nominal devices. Those samples
+also carry the highest S21 at 1.5 GHz at ff_cold. Both follow M5's offset
+against M1, which a larger M5 narrows only with more reference current, and
+a lower stack current costs the gain at the low-passive crossings and widens
+the rise. Both rows stand in ``signoff/pending`` with their attempts.
 
 The match is tuned for 50 pH of ground inductance. A package with much less
 or much more costs S11 at the hot corners or at ff_cold (see Operating

@@ -18,7 +18,10 @@ The figures name their run:
    commit 143eff4, with the corners of that time (ff_hot_low in place of
    ss_hot_low). The section on the mismatch tail quotes the runs of
    commits fa24607 (2026-12-24), 8cf1ddb and cbc56b4 (2026-12-25), and
-   the section on mu beyond 300 samples the run of commit d438218.
+   the section on mu beyond 300 samples the run of commit d438218. The
+   section on the power and the rise on the stack current's tail quotes
+   ``signoff sim`` with the samples named, on the working tree of each
+   attempt, and the ``signoff run`` of 2026-12-26 at commit 76d5112.
 
 ``signoff sim``
    ``signoff sim signoff/elkloop.toml BENCH --corner CORNER --samples 0``,
@@ -730,6 +733,73 @@ mu at ff_cold beyond 300 samples, and S11 at low supply and cold
    devices mu at ff_cold is 1.021 with the reference 7.5 % high and 0.957
    at 10 % (trials on that run's deck). The core grows to 821 x 502 um.
 
+
+The power at tt and the rise of S21 at 1.5 GHz on the stack current's tail
+   Run over 240 samples at tt, the supply power exceeded 16 mW on two
+   (16.08 mW at sample 146, 16.02 mW at sample 220, 15.38 mW nominal), and
+   over the 800 samples of ``mu_ff_cold_tail`` S21 at 1.5 GHz at ff_cold
+   reached 13.92 dB at sample 404, 1.03 dB above its typical value of
+   12.89 dB (``signoff sim`` at commit 76d5112, which adds the rows
+   ``power_tt_tail`` and ``s21_1g5_ff_cold_tail``). Both follow the samples
+   with the most stack current. The supply power spreads by 0.245 mW (one
+   sigma) and S21 at 1.5 GHz at ff_cold by 0.056 dB, both from M5's offset
+   against M1, and the 16 samples of the ``power`` row and of the rise goal
+   did not reach that tail.
+
+   Neither row can be taken from the spread itself within the power. M5's
+   area at M1's current density needs the reference current in proportion:
+   six fingers fed 600 uA would narrow the spread by a factor of 0.82,
+   about 0.13 mW off the worst of 240 samples, for 0.36 mW more at nominal
+   (by hand). A lower stack current takes the power but widens the rise,
+   because tt's gain follows the current more than ff_cold's, whose loop
+   gain is higher. With Rbx's legs at 2.55 um, on the samples that were
+   worst before, the power fell to 15.94 mW, but the rise grew to 1.047 dB,
+   S21 at ff_hot_low fell to 9.98 dB and S11 at ss_cold_lowv rose to
+   -10.04 dB (trials on copies of the sign-off decks). Rload, Lpk, Ld and C1
+   lower the rise, and each costs mu at ff_cold, the crossings, S11 at
+   ss_cold_lowv or IIP3 at ff_cold. A linear programme over the
+   sensitivities of 20 values, taken one at a time, held every row at its
+   earlier margin only with six values changed.
+
+   Every change to the core's netlist renumbers the extracted devices, so
+   the mismatch samples are drawn anew. On three draws the highest S21 at
+   1.5 GHz at ff_cold over 800 samples lay 0.148, 0.147 and 0.179 dB above
+   its nominal value, and the first 16 samples at ff_cold held one with
+   4.1 % more supply current than nominal on the circuit of d438218 and one
+   with 5.5 % more on the second attempt below. Trials on one draw
+   therefore predict the rows of a redrawn core to a few hundredths of a
+   dB only, which is the margin these rows have. The attempts below were
+   drawn and run with ``signoff sim`` on the working tree, except where a
+   trial is named.
+
+   ===============================  ============  ===========  ==============================  ===========
+   Attempt                          Power, worst  Rise, worst  Rows lost or worsened           Left out or
+                                    of 240        of 800                                       taken
+   ===============================  ============  ===========  ==============================  ===========
+   Circuit of d438218               16.08 mW      1.03 dB      --                              kept
+   Rbx's legs 2.56 um, Rload's      15.97 mW      0.99 dB      S21 at ff_hot_low 9.89 dB,      left out
+   9.5 um, Ld 39 nH                 (trial)                    ss_cold_low 9.59 dB (11 of
+                                                               200), 10.11 dB nominal
+   Rbx's legs 2.53 um, Rload's      15.93 mW      1.003 dB     S11 at ff_cold -9.71 dB over    left out
+   10.5 um, Lpk 2.4 nH, Lpd 33 nH                              16 samples, mu 1.026, S11 at
+                                                               ss_cold_lowv -10.04 dB, noise
+                                                               figure 5.22 dB
+   The same with Lpk 2.45 nH        --            0.994 dB     mu 1.005, S11 at ff_cold        left out
+   (trial on its decks)                                        -9.62 dB
+   The same with Lpk 2.5 nH         --            0.986 dB     mu 0.985, S11 at ff_cold        left out
+   (trial on its decks)                                        -9.53 dB
+   ===============================  ============  ===========  ==============================  ===========
+
+   The first attempt lowered the gain at 0.5 GHz at ss_cold_low with Ld, so
+   the crossings lost 0.15 dB at nominal and their worst sample fell by
+   0.34 dB. The second met the power over 240 samples and held every
+   weighted row, but its first 16 samples at ff_cold included one with 5.5 %
+   more supply current, which took S11 there 0.21 dB beyond the listed
+   -9.92 dB. Lpk changes no drawn part, so the third attempt ran on the
+   second's own decks and mismatch draw. It met the rise only where mu at
+   ff_cold fell to 1.005 or below 1. The circuit of d438218 is kept. Both
+   rows stand in ``signoff/pending`` as unmet: the power over 240 samples at
+   16.08 mW and the rise over 800 samples at 1.03 dB.
 
 Design failures of the gain-step mode
 -------------------------------------

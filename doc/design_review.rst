@@ -537,3 +537,9 @@ The runs are described in ``doc/design_notes.rst``.
      - minor
      - Passives retuned, Rso 15 legs, Lpk 2.2 nH; N2's current kept.
      - Rows ``mu_ff_cold_tail`` and ``s11_ss_cold_lowv``
+   * - 66
+     - Power at tt reached 16.08 mW over 240 samples, and S21 at 1.5 GHz at
+       ff_cold 1.03 dB above typical over 800.
+     - minor
+     - None kept the weighted rows, so the circuit stays and both are listed.
+     - Row ``power_tt_tail``, goal ``s21_1g5_rise_tail_db``

@@ -27,13 +27,15 @@ for the transistors in system simulations. The datasheet
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` on commit d438218 (2026-12-25), on the
+`signoff run signoff/elkloop.toml` on commit 76d5112 (2026-12-26, the
+circuit of d438218), on the
 extracted core (capacitance only), with 16 mismatch samples where the row
 asks for them. Beside the five locked corners, the configuration holds two
 crossings with low passives, ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low
 (ff, 1.62 V, 125 C), where the gain is least, with 200 samples each, mu
-at ff_cold over 800 samples, and S11 over 40 samples at ss_cold_lowv (ss,
-1.62 V, -40 C, high passives), a crossing of low supply and cold. The
+and S21 at 1.5 GHz at ff_cold over 800 samples, the power at tt over 240
+samples, and S11 over 40 samples at ss_cold_lowv (ss, 1.62 V, -40 C, high
+passives), a crossing of low supply and cold. The
 testbenches give the LNA real surroundings: the reference enters through a
 160/1 um pfet mirror on VDD, the pin and the output carry a pad, the
 off-chip Ld and Lpd carry the winding capacitance of a real part, and 50 pH
@@ -59,16 +61,19 @@ extracted core there too.
 | nf_band | at most 5 dB | 5.20 dB | ss_hot_low sample 6 | missed, extracted (pending) |
 | mu_stability | at least 1 | 1.09 | ff_cold sample 16 | met, extracted |
 | iip3 | at least -12 dBm | -11.48 dBm | ff_cold sample 3 | met, extracted |
-| power | at most 16 mW | 15.90 mW | tt sample 16 | met, extracted |
+| power | at most 16 mW | 15.90 mW | tt sample 16 | met over 16 samples, extracted; missed on 2 of 240 samples (16.08 mW), row power_tt_tail |
 | model_agreement | at most 0.5 dB | 0.242 dB | ff_hot sample 11 | met, model against extracted transistors (marked schematic, see below) |
 | loop_stability | at least 45 deg | 79.4 deg | ff_cold | met, extracted core with a schematic replica load |
 | no_oscillation | at most 1 mV | 6.5e-7 mV | ss_cold_lowv | met, extracted |
 | startup | at most 10 us | 0.96 us | ff_hot | met, extracted |
 | nf_1g_stretch (stretch) | at most 3.5 dB | 3.43 dB | tt | met, extracted |
 | iip3_model_stretch (stretch) | at least -8 dBm | -15.8 dBm | tt | missed, model (pending) |
-| goal s21_1g5_rise_db | at most 1 dB | 0.98 dB | | met, extracted |
+| goal s21_1g5_rise_db | at most 1 dB | 0.98 dB | | met over 16 samples, extracted; missed over 800 samples at ff_cold (1.03 dB), goal s21_1g5_rise_tail_db |
 | goal s21_1g5_fall_db | at most 1 dB | 1.29 dB | | missed, extracted (pending) |
 | mu_ff_cold_tail (project) | at least 1 | 1.047 | ff_cold sample 331 of 800 | met, extracted |
+| s21_1g5_ff_cold_tail (project) | at most 30 dB | 13.92 dB | ff_cold sample 404 of 800 | met, extracted |
+| power_tt_tail (project) | at most 16 mW | 16.08 mW | tt sample 146 of 240 | missed, extracted (pending): 2 of 240 samples |
+| goal s21_1g5_rise_tail_db | at most 1 dB | 1.03 dB | ff_cold sample 404 of 800 | missed, extracted (pending): 9 of 800 samples above 1 dB |
 | s21_band_crossings (project) | at least 10 dB | 9.93 dB | ss_cold_low sample 116 of 200 | missed, extracted (pending): 3 of 200 samples at ss_cold_low; ff_hot_low holds 10.05 dB |
 | s11_ss_cold_lowv (project) | at most -10 dB | -10.13 dB | ss_cold_lowv sample 30 of 40 | met, extracted |
 | m2_headroom (project) | at least 0.1 V | 0.350 V | ff_hot | met, extracted |
@@ -85,6 +90,14 @@ stack current, by at most 0.07 dB. It needs more stack current, while the
 power at tt needs less, and no reference value gives both
 (the datasheet's Bias reference and Limitations sections, and the design
 notes). The row stands in `signoff/pending` as unmet.
+
+The supply power at tt and S21 at 1.5 GHz at ff_cold are not met on every
+part either. Over 240 samples at tt the power exceeds 16 mW on two, by at
+most 0.08 mW, and over 800 samples at ff_cold S21 at 1.5 GHz lies more than
+1 dB above its typical value on nine, by at most 0.03 dB. Both are the
+samples with the most stack current. A lower stack current costs the gain
+at the crossings and widens the rise, and a narrower spread needs more
+reference current, so both rows stand in `signoff/pending` as unmet.
 
 `signoff run signoff/lna_core.toml` judges the drawn core alone and ends in
 SIGNOFF PASS: zero DRC errors in KLayout's and Magic's rules, an LVS match, the
