@@ -228,6 +228,7 @@ Wall-clock times of `.ci/run` on a clean clone, 8 cores.
 | 2026-12-24, the reference set once in the testbenches | 44 s | 1 s | 213 s | 2576 s | 47 min 15 s |
 | 2026-12-25, lower N2 bias, tail rows over 200 and 300 samples | 29 s | 0 s | 97 s | 1373 s | 24 min 59 s |
 | 2026-12-25, retuned passives, mu over 800 samples and the ss_cold_lowv corner | 26 s | 0 s | 99 s | 1256 s | 23 min 1 s |
+| 2026-12-26, the power at tt over 240 samples | 43 s | 0 s | 216 s | 3079 s | 55 min 38 s |
 
 The four-finger mirror's two runs took about twice as long as the one
 before them in every step, the unchanged tests too (180 and 213 s against 89 s), and over the
@@ -237,4 +238,7 @@ the model testbench (81 runs of about 130 s) and the two-tone testbench
 (80 runs of about 56 s) dominate. The run of 2026-12-25 (commit a9dff53), with
 those rows at 200 and 300 samples, took 25 minutes, within the aim. The run of
 commit 5f3d98d, with mu at ff_cold over 800 samples and the ss_cold_lowv
-corner, took 23 minutes.
+corner, took 23 minutes. The run of commit d2f86ac took 56 minutes, over the aim: the row
+power_tt_tail runs the startup testbench's 30 us
+transient for each sample, and the sign-off took about 30 minutes more than
+the run before it.
