@@ -27,8 +27,9 @@ for the transistors in system simulations. The datasheet
 ## Results
 
 Every row of the specification and of the project's own configuration, from
-`signoff run signoff/elkloop.toml` on commit 76d5112 (2026-12-26, the
-circuit of d438218), on the
+`signoff run signoff/elkloop.toml` as `.ci/run` ran it on commit d2f86ac
+(2026-12-26, the circuit of d438218; the run of commit 76d5112 gave the same
+figures), on the
 extracted core (capacitance only), with 16 mismatch samples where the row
 asks for them. Beside the five locked corners, the configuration holds two
 crossings with low passives, ss_cold_low (ss, 1.62 V, -40 C) and ff_hot_low
